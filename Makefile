@@ -1,13 +1,58 @@
-# brace-rail build
+# brace-rail build and checks
 SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+export TMPDIR ?= /tmp
+
 CELLS := ldo_bias ldo_core ldo_pass ldo_inmux ldo_divider ldo_cout trim_lshift trim_comp level_up
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := trim stability psrr load_step startup iq
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
+COSIM := build/cosim/trim_sar_cosim.so
 
-.PHONY: netlist
+.PHONY: all build netlist cosim typical test unit signoff pending clean
+
+# the whole circuit at the typical corner
+all: build typical
+
+build: netlist cosim
+
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
-	cd build/netlist && $(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/$<
+	cd build/netlist && $(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/$< > $*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+# vlnggen names the library after the first .v file on its command line
+$(COSIM): benches/cosim/trim_sar_cosim.v rtl/trim_sar.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --top-module trim_sar_cosim \
+	  $(CURDIR)/benches/cosim/trim_sar_cosim.v $(CURDIR)/rtl/trim_sar.sv > vlnggen.log 2>&1
+	@test -s $@ || { tail -n 20 build/cosim/vlnggen.log >&2; exit 1; }
+
+typical: build
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/brace_rail.toml $$bench --corner tt --schematic || exit 1; \
+	done
+
+# what CI runs
+test: build unit signoff pending
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+brace-rail quiescent current from a transient, run mode at 0.1 mA
+.include spice/brace_rail.spice
+.include benches/lib/regulator_bench.spice
+.include benches/lib/pins_idle.spice
+.options method=gear reltol=1e-4
+
+xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
+
+.control
+alterparam rload=12k
+reset
+tran 20n 40u 20u
+wrdata iq_0p1ma.dat v(vout) i(vsup) i(vmeas)
+.endc
+.end

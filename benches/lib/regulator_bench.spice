@@ -1,0 +1,22 @@
+* Sources and loads around brace_rail, as the regulator benches see them
+
+.param vin_ac=0 ramp0=1 tramp=1n rload=12k istep=0 tstep=1 clk_on=0
+.param pc4=1 pc3=0 pc2=0 pc1=0 pc0=0
+
+* supply through 1 ohm, with its ac drive and start-up ramp
+Vsup  VSUP 0 dc {vdd} ac {vin_ac} pwl(0 {vdd*ramp0} {tramp} {vdd})
+Rsup  VSUP VIN 1
+Vddl  VDDL 0 {vddl}
+
+* reference, bias current and trim clock with their source impedances
+Vref  VREFS 0 0.4
+Rref  VREFS VREF 10k
+Ibias IBIAS 0 10u
+Rbias IBIAS 0 10Meg
+Vclk  CLKS 0 pulse(0 {vddl*clk_on} 0.5u 5n 5n 495n 1u)
+Rclk  CLKS TRIM_CLK 50
+
+* load: a resistor of 1.2 V / I, and a current sink for load steps
+Vmeas VOUT VLOAD 0
+Rload VLOAD 0 {rload}
+Istep VOUT 0 pwl(0 0 {tstep} 0 {tstep+1u} {istep})

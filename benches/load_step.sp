@@ -1,0 +1,14 @@
+brace-rail load step from 0.5 to 5 mA with 1 us edges
+.include spice/brace_rail.spice
+.include benches/lib/regulator_bench.spice
+.include benches/lib/pins_idle.spice
+.param rload=2.4k istep=4.5m tstep=20u
+.options method=gear reltol=1e-4
+
+xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
+
+.control
+tran 5n 40u 15u
+wrdata vout_step.dat v(vout)
+.endc
+.end

@@ -1,0 +1,45 @@
+brace-rail loop gain at FB by Tian's method, 0.1 and 5 mA
+.include spice/brace_rail.spice
+.include benches/lib/regulator_bench.spice
+.include benches/lib/pins_idle.spice
+.param vt_ac=1 it_ac=0
+.options method=gear reltol=1e-4
+
+xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FBD FBI brace_rail_loop
+
+* probe at the break: Vt in series from the divider tap to the OTA side, It into the OTA side
+Vt  FBI FBD dc 0 ac {vt_ac}
+It  0   FBI dc 0 ac {it_ac}
+
+.control
+* 5 mA
+alterparam rload=240
+alterparam vt_ac=1
+alterparam it_ac=0
+reset
+op
+wrdata op_5ma.dat v(vout) i(vmeas)
+ac dec 20 10 1G
+wrdata tianv_5ma.dat v(fbd) v(fbi)
+alterparam vt_ac=0
+alterparam it_ac=1
+reset
+ac dec 20 10 1G
+wrdata tiani_5ma.dat i(vt)
+
+* 0.1 mA
+alterparam rload=12k
+alterparam vt_ac=1
+alterparam it_ac=0
+reset
+op
+wrdata op_0p1ma.dat v(vout) i(vmeas)
+ac dec 20 10 1G
+wrdata tianv_0p1ma.dat v(fbd) v(fbi)
+alterparam vt_ac=0
+alterparam it_ac=1
+reset
+ac dec 20 10 1G
+wrdata tiani_0p1ma.dat i(vt)
+.endc
+.end

@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Trim search with trim_sar co-simulated, then the trimmed regulator over load and line."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LOADS = (("0p1ma", "12k"), ("5ma", "240"))
+LINES = (("1v62", 1.62), ("1v98", 1.98))
+UNTRIMMED_CODE = 0b10000
+SEARCH_START = "1.2u"      # START rises here; DONE follows about 6.3 us later
+RESULT_AT = "9.5u"
+SEARCH_END = "50u"
+
+
+class TrimError(Exception):
+    pass
+
+
+def deck_text(header, netlist, vddl):
+    threshold = vddl / 2
+    bits = "\n".join(f"meas tran r{b} find v(r{b}) at={RESULT_AT}\nlet c{b} = r{b} > {threshold}"
+                     for b in range(4, -1, -1))
+    apply_result = "\n".join(f"alterparam pc{b} = $&c{b}" for b in range(4, -1, -1))
+    regulation = []
+    for line_tag, volts in LINES:
+        for load_tag, ohms in LOADS:
+            regulation.append(
+                f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\nop\n"
+                f"let e = (v(vout) - 1.2) * 1000\necho \"@m err_{line_tag}_{load_tag} $&e\"")
+    offsets = []
+    for load_tag, ohms in LOADS:
+        offsets.append(
+            f"alterparam rload = {ohms}\nreset\nop\n"
+            f"let m = (v(xdut.xloop.inn) - v(xdut.xloop.inp)) * 1000\necho \"@m vos_{load_tag} $&m\"")
+    untrimmed = "\n".join(f"alterparam pc{b} = {(UNTRIMMED_CODE >> b) & 1}" for b in range(4, -1, -1))
+    return f"""brace-rail trim search and trimmed regulation
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/brace_rail.spice
+.include {ROOT}/benches/lib/regulator_bench.spice
+.include {ROOT}/benches/lib/controller.spice
+.model sar_logic d_cosim simulation="{ROOT}/build/cosim/trim_sar_cosim.so"
+.param rload=12k clk_on=1 tstart={SEARCH_START}
+.options method=gear reltol=1e-4
+
+xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
+
+.control
+* search, then the exit into run mode with the bench's PCODE
+tran 5n {SEARCH_END}
+meas tran done_at when v(done)={threshold} rise=1
+echo "@m done_us $&done_at"
+{bits}
+let code = c4 * 16 + c3 * 8 + c2 * 4 + c1 * 2 + c0
+echo "@m code $&code"
+meas tran exit_peak max v(vout) from=done_at to={SEARCH_END}
+echo "@m exit_peak $&exit_peak"
+
+* offset at the production code 10000
+{untrimmed}
+alterparam rload = 12k
+reset
+op
+let m = (v(xdut.xloop.inn) - v(xdut.xloop.inp)) * 1000
+echo "@m vos_untrim $&m"
+
+* the search result applied on PCODE
+{apply_result}
+{chr(10).join(offsets)}
+{chr(10).join(regulation)}
+.endc
+.end
+"""
+
+
+def parse_marks(text):
+    marks = {}
+    for line in text.splitlines():
+        if line.startswith("@m "):
+            words = line.split()
+            if len(words) != 3:
+                raise TrimError(f"garbled mark: {line!r}")
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise TrimError(f"garbled mark: {line!r}") from None
+            marks[words[1]] = value
+    return marks
+
+
+def worst_magnitude(values):
+    if not values:
+        raise TrimError("no value to take the worst of")
+    return max(abs(v) for v in values)
+
+
+def figures(marks):
+    """The trim bench's figures from the marks of one run."""
+    errors = [f"err_{line}_{load}" for line, _ in LINES for load, _ in LOADS]
+    offsets = [f"vos_{load}" for load, _ in LOADS]
+    needed = ["done_us", "code", "exit_peak", "vos_untrim"] + errors + offsets
+    missing = [name for name in needed if name not in marks]
+    if missing:
+        raise TrimError("the run printed no " + ", ".join(missing))
+    result = {
+        "vout_err_mv": worst_magnitude([marks[name] for name in errors]),
+        "vos_trim_mv": worst_magnitude([marks[name] for name in offsets]),
+        "vos_untrim_mv": marks["vos_untrim"],
+        "trim_code": marks["code"],
+        "trim_exit_peak_v": marks["exit_peak"],
+        "search_done_us": marks["done_us"] * 1e6,
+    }
+    for load, _ in LOADS:
+        result[f"vos_trim_{load}_mv"] = marks[f"vos_{load}"]
+    return result
+
+
+def run(folder, header, netlist, vddl):
+    deck = folder / "trim.sp"
+    deck.write_text(deck_text(header, netlist, vddl))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=3600)
+    (folder / "trim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise TrimError(f"ngspice exited with {done.returncode}")
+    return done.stdout
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except KeyError as missing:
+        print(f"trim: {missing} is not set; run me through signoff", file=sys.stderr)
+        return 2
+    try:
+        output = run(folder, header, netlist, vddl)
+        result = figures(parse_marks(output))
+    except (TrimError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,191 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), *args],
+                          capture_output=True, text=True)
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    out = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        out[name] = float(value)
+    return out
+
+
+def write_real(path, scale, *vectors):
+    with open(path, "w") as handle:
+        for k, x in enumerate(scale):
+            handle.write(" ".join(f"{x:.10e} {v[k]:.10e}" for v in vectors) + "\n")
+
+
+def write_complex(path, scale, *vectors):
+    with open(path, "w") as handle:
+        for k, x in enumerate(scale):
+            handle.write(" ".join(f"{x:.10e} {v[k].real:.10e} {v[k].imag:.10e}" for v in vectors) + "\n")
+
+
+def write_op(folder, tag, vout, iload):
+    write_real(folder / f"op_{tag}.dat", [0.0], [vout], [iload])
+
+
+# supply rejection of a plain RC low-pass: 3.01 dB at its pole
+
+def test_psrr_of_rc_lowpass(tmp_path):
+    freq = np.logspace(3, 8, 201)
+    pole = 1e5
+    vin = np.ones_like(freq) + 0j
+    vout = vin / (1 + 1j * freq / pole)
+    for tag, amps in (("5ma", 5e-3), ("0p1ma", 1e-4)):
+        write_op(tmp_path, tag, 1.2003, -amps)
+        write_complex(tmp_path / f"psrr_{tag}.dat", freq, vin, vout)
+    got = figures_of(run("psrr", "--dir", str(tmp_path), "--load", "5ma=5e-3", "--load", "0p1ma=1e-4"))
+    assert got["psrr_100k_db"] == pytest.approx(3.0103, abs=0.05)
+    assert got["psrr_10k_db"] == pytest.approx(10 * math.log10(1.01), abs=0.05)
+    assert got["psrr_1m_db"] == pytest.approx(10 * math.log10(101), abs=0.05)
+    assert got["psrr_100k_0p1ma_db"] == pytest.approx(3.0103, abs=0.05)
+
+
+def test_psrr_refuses_a_parked_regulator():
+    result = run("psrr", "--dir", str(CASES / "parked"), "--load", "5ma=5e-3")
+    assert result.returncode != 0
+    assert "psrr" not in result.stdout
+
+
+def test_iq_refuses_a_parked_regulator():
+    result = run("iq", "--dir", str(CASES / "parked"), "--load", "0p1ma=1e-4")
+    assert result.returncode != 0
+    assert "iq_ua" not in result.stdout
+
+
+def test_iq_known_currents(tmp_path):
+    time = np.linspace(0, 20e-6, 41)
+    vout = np.full_like(time, 1.2)
+    write_real(tmp_path / "iq_0p1ma.dat", time, vout, -np.full_like(time, 185e-6), np.full_like(time, 100e-6))
+    got = figures_of(run("iq", "--dir", str(tmp_path), "--load", "0p1ma=1e-4"))
+    assert got["iq_ua"] == pytest.approx(85.0, rel=1e-3)
+
+
+def test_operating_point_gate_checks_the_load(tmp_path):
+    write_op(tmp_path, "5ma", 1.2, -2.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_point(tmp_path / "op_5ma.dat", 5e-3)
+
+
+# loop gain: the known case of 53 kOhm into 0.5 pF at FB
+
+def loop_case(freq, sign=1.0):
+    s = 2j * np.pi * freq
+    forward = sign * 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 5e6)))
+    z_forward = 1 / (s * 0.5e-12)
+    z_return = 53e3
+    true_loop = forward * z_forward / (z_forward + z_return)
+    voltage_loop = forward + z_return / z_forward
+    current_loop = (1 + forward) * z_forward / z_return
+    v_forward = 1 / (1 + voltage_loop)
+    v_return = -voltage_loop * v_forward
+    i_return = current_loop / (1 + current_loop)
+    return true_loop, voltage_loop, v_return, v_forward, i_return
+
+
+def exact_margin(freq, loop):
+    dense = np.logspace(np.log10(freq[0]), np.log10(freq[-1]), 200001)
+    loop_dense = loop_case(dense)[0]
+    k = np.nonzero(np.abs(loop_dense) < 1)[0][0]
+    return 180 + np.degrees(np.unwrap(np.angle(loop_dense)))[k]
+
+
+def test_tian_reads_the_true_margin_with_the_fb_pole(tmp_path):
+    freq = np.logspace(2, 9, 141)
+    true_loop, voltage_loop, v_return, v_forward, i_return = loop_case(freq)
+    write_op(tmp_path, "5ma", 1.1995, -5e-3)
+    write_complex(tmp_path / "tianv_5ma.dat", freq, v_return, v_forward)
+    write_complex(tmp_path / "tiani_5ma.dat", freq, i_return)
+    got = figures_of(run("loopgain", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    expected = exact_margin(freq, true_loop)
+    assert got["pm_5ma_deg"] == pytest.approx(expected, abs=0.5)
+    assert got["loop_gain_5ma_db"] == pytest.approx(20 * math.log10(1000), abs=0.1)
+    # voltage injection alone hides the FB pole and reads a margin that is too high
+    hidden = measure.loop_figures(freq, voltage_loop)["pm_deg"]
+    assert hidden - expected > 5
+
+
+def test_tian_refuses_a_swapped_sign(tmp_path):
+    freq = np.logspace(2, 9, 141)
+    _, _, v_return, v_forward, i_return = loop_case(freq, sign=-1.0)
+    write_op(tmp_path, "5ma", 1.2, -5e-3)
+    write_complex(tmp_path / "tianv_5ma.dat", freq, v_return, v_forward)
+    write_complex(tmp_path / "tiani_5ma.dat", freq, i_return)
+    result = run("loopgain", "--dir", str(tmp_path), "--load", "5ma=5e-3")
+    assert result.returncode != 0
+
+
+def test_two_pole_margin_against_hand_value():
+    freq = np.logspace(0, 9, 901)
+    s = 2j * np.pi * freq
+    # 60 dB, poles at 1 kHz and at the 1 MHz crossover: 45 degrees
+    loop = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1.0e6)))
+    got = measure.loop_figures(freq, loop)
+    assert got["pm_deg"] == pytest.approx(51.8, abs=0.5)
+    assert got["fc_hz"] == pytest.approx(7.86e5, rel=0.02)
+
+
+# transients
+
+def write_event(folder, event, peak_value):
+    time = np.linspace(0, 40e-6, 401)
+    tau = 2e-6
+    vout = 1.2 * (1 - np.exp(-time / tau)) + (peak_value - 1.2) * np.exp(-((time - 20e-6) / 2e-6) ** 2)
+    write_real(folder / f"vout_{event}.dat", time, vout)
+
+
+@pytest.mark.parametrize("ramp_peak, exit_peak", [(1.24, 1.21), (1.21, 1.24)])
+def test_peak_takes_the_higher_event_in_either_order(tmp_path, ramp_peak, exit_peak):
+    write_event(tmp_path, "ramp", ramp_peak)
+    write_event(tmp_path, "exit", exit_peak)
+    got = figures_of(run("peak", "--dir", str(tmp_path), "--event", "ramp", "--event", "exit"))
+    assert got["vout_peak_v"] == pytest.approx(1.24, abs=2e-3)
+    assert got["vout_end_err_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_undershoot_of_a_known_dip(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    dip = np.where(time > 10e-6, 0.06 * (time - 10e-6) / 1e-6 * np.exp(-(time - 10e-6) / 1e-6) * math.e, 0.0)
+    vout = 1.2 - dip
+    write_real(tmp_path / "vout_step.dat", time, vout)
+    got = figures_of(run("undershoot", "--dir", str(tmp_path), "--step-at", "10e-6"))
+    assert got["undershoot_mv"] == pytest.approx(60.0, abs=0.5)
+    # a step placed after the dip sees no undershoot, so the edge matters
+    late = figures_of(run("undershoot", "--dir", str(tmp_path), "--step-at", "19e-6"))
+    assert late["undershoot_mv"] < 10
+
+
+@pytest.mark.parametrize("what", ["psrr", "loopgain"])
+def test_garbled_input_fails(what):
+    result = run(what, "--dir", str(CASES / "garbled"), "--load", "5ma=5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("what", ["psrr", "loopgain", "iq", "undershoot"])
+def test_missing_input_fails(tmp_path, what):
+    result = run(what, "--dir", str(tmp_path), "--load", "5ma=5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_peak_without_events_fails(tmp_path):
+    assert run("peak", "--dir", str(tmp_path)).returncode != 0

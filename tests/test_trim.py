@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import trim  # noqa: E402
+
+
+def marks(**overrides):
+    values = {"done_us": 7.5e-6, "code": 17, "exit_peak": 1.21, "vos_untrim": -3.2,
+              "vos_0p1ma": 0.4, "vos_5ma": -0.6,
+              "err_1v62_0p1ma": 1.0, "err_1v62_5ma": -2.0, "err_1v98_0p1ma": 0.5, "err_1v98_5ma": 1.5}
+    values.update(overrides)
+    return values
+
+
+def test_figures_take_the_worst_magnitude():
+    got = trim.figures(marks())
+    assert got["vout_err_mv"] == pytest.approx(2.0)
+    assert got["vos_trim_mv"] == pytest.approx(0.6)
+    assert got["vos_untrim_mv"] == pytest.approx(-3.2)
+    assert got["search_done_us"] == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -7.0), (-7.0, 3.0)])
+def test_worst_in_either_order(first, second):
+    got = trim.figures(marks(err_1v62_0p1ma=first, err_1v98_5ma=second))
+    assert got["vout_err_mv"] == pytest.approx(7.0)
+    assert trim.worst_magnitude([first, second]) == pytest.approx(7.0)
+
+
+def test_missing_mark_fails():
+    values = marks()
+    del values["err_1v98_5ma"]
+    with pytest.raises(trim.TrimError):
+        trim.figures(values)
+
+
+def test_garbled_mark_fails():
+    with pytest.raises(trim.TrimError):
+        trim.parse_marks("@m code 1O\n")
+    with pytest.raises(trim.TrimError):
+        trim.parse_marks("@m code\n")
+
+
+def test_marks_read_from_ngspice_output():
+    text = "Note: something\n@m code 21\n@m err_1v62_5ma -0.25\nvos = 3\n"
+    assert trim.parse_marks(text) == {"code": 21.0, "err_1v62_5ma": -0.25}
+
+
+def test_deck_applies_the_result_after_the_untrimmed_offset():
+    text = trim.deck_text("h.lib", "n.spice", 1.2)
+    assert text.index("vos_untrim") < text.index("alterparam pc4 = $&c4")
+    assert text.index("alterparam pc4 = $&c4") < text.index("@m vos_5ma")
+    assert "let c4 = r4 > 0.6" in text
+
+
+def test_without_signoff_environment_it_refuses(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim.main() == 2

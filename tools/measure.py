@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Figures of the regulator benches, read from the files that the decks write with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VOUT_NOMINAL = 1.200
+VOUT_WINDOW = 0.030       # operating-point gate of every small-signal and current figure
+LOAD_TOLERANCE = 0.02
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata files
+
+def read_columns(path, vectors, complex_data=False):
+    """Reads a wrdata file of `vectors` vectors: scale, value (or scale, re, im) for each."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    width = 3 if complex_data else 2
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path.name}:{number}: not a number row") from None
+        if len(values) != width * vectors:
+            raise MeasureError(f"{path.name}:{number}: {len(values)} columns, expected {width * vectors}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path.name}: empty")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name}: not finite")
+    scale = data[:, 0]
+    if complex_data:
+        columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
+    else:
+        columns = [data[:, 2 * k + 1] for k in range(vectors)]
+    return scale, columns
+
+
+def check_operating_point(path, load_amps):
+    """The regulator must sit within 30 mV of 1.200 V with its load current within 2%."""
+    _, (vout, iload) = read_columns(path, 2)
+    vout, iload = vout[-1], abs(iload[-1])
+    if abs(vout - VOUT_NOMINAL) > VOUT_WINDOW:
+        raise MeasureError(f"{Path(path).name}: VOUT {vout:.4f} V is not regulated")
+    if abs(iload - load_amps) > LOAD_TOLERANCE * load_amps:
+        raise MeasureError(f"{Path(path).name}: load {iload * 1e3:.4f} mA, expected {load_amps * 1e3:.4f} mA")
+    return vout
+
+
+def interpolate_log(freq, values, at):
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(freq), values))
+
+
+# loop gain by Tian's method
+# Voltage run: source Vt (f side +, r side -) carries the ac signal, giving v(r) and v(f).
+# Current run: the ac current goes into node f, and i(Vt) is the part that flows into the r side.
+
+def tian_loop_gain(v_return, v_forward, i_return):
+    tv = -v_return / v_forward
+    ti = i_return / (1.0 - i_return)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def loop_figures(freq, loop):
+    """DC gain, phase margin, crossover and gain margin of a negative-feedback loop gain T."""
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop gain phase {phase[0]:.0f} deg at {freq[0]:g} Hz: not negative feedback")
+    if gain_db[0] <= 0:
+        raise MeasureError("loop gain below 0 dB at the lowest frequency")
+    below = np.nonzero(gain_db < 0)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never crosses 0 dB in the sweep")
+    k = below[0]
+    share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+    log_crossover = math.log10(freq[k - 1]) + share * (math.log10(freq[k]) - math.log10(freq[k - 1]))
+    crossover = 10 ** log_crossover
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    margin = 180.0 + phase_at
+    gain_margin = math.inf
+    lag = np.nonzero(phase <= -180.0)[0]
+    if lag.size:
+        j = lag[0]
+        part = (phase[j - 1] + 180.0) / (phase[j - 1] - phase[j])
+        gain_margin = -(gain_db[j - 1] + part * (gain_db[j] - gain_db[j - 1]))
+    return {"dc_db": float(gain_db[0]), "pm_deg": float(margin), "fc_hz": float(crossover),
+            "gm_db": float(gain_margin)}
+
+
+def loopgain(folder, loads):
+    figures = {}
+    for tag, amps in loads:
+        check_operating_point(folder / f"op_{tag}.dat", amps)
+        freq, (v_return, v_forward) = read_columns(folder / f"tianv_{tag}.dat", 2, complex_data=True)
+        freq_i, (i_return,) = read_columns(folder / f"tiani_{tag}.dat", 1, complex_data=True)
+        if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+            raise MeasureError(f"{tag}: the two runs have different sweeps")
+        result = loop_figures(freq, tian_loop_gain(v_return, v_forward, i_return))
+        figures[f"loop_gain_{tag}_db"] = result["dc_db"]
+        figures[f"pm_{tag}_deg"] = result["pm_deg"]
+        figures[f"fc_{tag}_mhz"] = result["fc_hz"] / 1e6
+        if math.isfinite(result["gm_db"]):
+            figures[f"gm_{tag}_db"] = result["gm_db"]
+    return figures
+
+
+# supply rejection, 20 log |v(VIN) / v(VOUT)|
+
+PSRR_POINTS = (("10k", 1e4), ("100k", 1e5), ("1m", 1e6))
+
+
+def psrr(folder, loads):
+    figures = {}
+    for tag, amps in loads:
+        check_operating_point(folder / f"op_{tag}.dat", amps)
+        freq, (vin, vout) = read_columns(folder / f"psrr_{tag}.dat", 2, complex_data=True)
+        rejection = 20 * np.log10(np.abs(vin) / np.abs(vout))
+        suffix = "" if tag == "5ma" else f"_{tag}"
+        for name, at in PSRR_POINTS:
+            figures[f"psrr_{name}{suffix}_db"] = interpolate_log(freq, rejection, at)
+        figures[f"psrr_floor{suffix}_db"] = float(rejection.min())
+    return figures
+
+
+# quiescent current: supply current less load current, averaged over the run's window
+
+def iq(folder, loads):
+    figures = {}
+    for tag, amps in loads:
+        time, (vout, isupply, iload) = read_columns(folder / f"iq_{tag}.dat", 3)
+        if time[-1] <= time[0]:
+            raise MeasureError(f"iq_{tag}.dat: no time span")
+        if np.max(np.abs(vout - VOUT_NOMINAL)) > VOUT_WINDOW:
+            raise MeasureError(f"iq_{tag}.dat: VOUT leaves 1.200 V +/- 30 mV")
+        load = np.trapezoid(np.abs(iload), time) / (time[-1] - time[0])
+        if abs(load - amps) > LOAD_TOLERANCE * amps:
+            raise MeasureError(f"iq_{tag}.dat: load {load * 1e3:.4f} mA, expected {amps * 1e3:.4f} mA")
+        supply = np.trapezoid(np.abs(isupply), time) / (time[-1] - time[0])
+        figures["iq_ua" if tag == "0p1ma" else f"iq_{tag}_ua"] = (supply - load) * 1e6
+    return figures
+
+
+# transients
+
+def peak(folder, events):
+    """Highest VOUT over the start-up events, and the error at the end of the last one."""
+    if not events:
+        raise MeasureError("no start-up event named")
+    peaks = []
+    end_errors = []
+    for event in events:
+        time, (vout,) = read_columns(folder / f"vout_{event}.dat", 1)
+        peaks.append(float(vout.max()))
+        end_errors.append(abs(float(vout[-1]) - VOUT_NOMINAL) * 1e3)
+    return {"vout_peak_v": max(peaks), "vout_end_err_mv": max(end_errors)}
+
+
+def undershoot(folder, step_at):
+    time, (vout,) = read_columns(folder / "vout_step.dat", 1)
+    before = time < step_at
+    if not before.any() or before.all():
+        raise MeasureError(f"vout_step.dat: the step at {step_at:g} s is not inside the run")
+    settled = float(vout[before][-1])
+    if abs(settled - VOUT_NOMINAL) > VOUT_WINDOW:
+        raise MeasureError(f"vout_step.dat: VOUT {settled:.4f} V before the step is not regulated")
+    return {"undershoot_mv": (settled - float(vout[~before].min())) * 1e3,
+            "overshoot_mv": (float(vout[~before].max()) - settled) * 1e3}
+
+
+def parse_loads(words):
+    loads = []
+    for word in words:
+        tag, _, amps = word.partition("=")
+        if not amps:
+            raise MeasureError(f"load '{word}' is not TAG=AMPS")
+        loads.append((tag, float(amps)))
+    return loads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["loopgain", "psrr", "iq", "peak", "undershoot"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--load", action="append", default=[], help="TAG=AMPS, e.g. 5ma=5e-3")
+    parser.add_argument("--event", action="append", default=[])
+    parser.add_argument("--step-at", type=float, default=0.0)
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    try:
+        if args.what == "loopgain":
+            figures = loopgain(folder, parse_loads(args.load))
+        elif args.what == "psrr":
+            figures = psrr(folder, parse_loads(args.load))
+        elif args.what == "iq":
+            figures = iq(folder, parse_loads(args.load))
+        elif args.what == "peak":
+            figures = peak(folder, args.event)
+        else:
+            figures = undershoot(folder, args.step_at)
+        if not figures:
+            raise MeasureError("nothing to measure")
+    except MeasureError as error:
+        print(f"measure {args.what}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=VREF}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=FB}
+C {opin.sym} -240 80 0 0 {name=p3 lab=INP}
+C {opin.sym} -240 120 0 0 {name=p4 lab=INN}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=TRIMH}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=TRIMH_B}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=VIN}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=VSS}
+
+T {inverting input} 0 -140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=TRIMH_B}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=FB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INN}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {run: FB to INN. NMOS alone, because the
+inputs stay below 0.7 V, where a PMOS half
+adds capacitance on FB and no conductance.
+Under 3 kOhm against the 53 kOhm of FB.} 60 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 200 0 0 {name=l5 lab=TRIMH}
+C {lab_pin.sym} 20 170 0 0 {name=l6 lab=VREF}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=INN}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
+T {trim: VREF to INN} 60 160 0 0 0.2 0.2 {}
+C {capa.sym} 200 200 0 0 {name=C2
+m=1
+value=10f}
+C {lab_pin.sym} 200 170 0 0 {name=l9 lab=INN}
+C {lab_pin.sym} 200 230 0 0 {name=l10 lab=VSS}
+T {wire estimate, INN route to the OTA} 230 220 0 0 0.2 0.2 {}
+
+T {non-inverting input} 600 -140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=TRIMH}
+C {lab_pin.sym} 620 -30 0 0 {name=l12 lab=VREF}
+C {lab_pin.sym} 620 30 0 0 {name=l13 lab=INP}
+C {lab_pin.sym} 620 0 0 0 {name=l14 lab=VSS}
+T {trim: VREF to INP, same as M2
+so both inputs see one switch} 660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M4
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 200 0 0 {name=l15 lab=TRIMH_B}
+C {lab_pin.sym} 620 170 0 0 {name=l16 lab=SOFT}
+C {lab_pin.sym} 620 230 0 0 {name=l17 lab=INP}
+C {lab_pin.sym} 620 200 0 0 {name=l18 lab=VSS}
+T {run: soft-start node to INP. Off in trim,
+so INP settles on VREF without the capacitor} 660 140 0 0 0.2 0.2 {}
+C {capa.sym} 800 200 0 0 {name=C3
+m=1
+value=10f}
+C {lab_pin.sym} 800 170 0 0 {name=l19 lab=INP}
+C {lab_pin.sym} 800 230 0 0 {name=l20 lab=VSS}
+T {wire estimate, INP route to the OTA} 830 220 0 0 0.2 0.2 {}
+
+T {soft start} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M5
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 500 0 0 {name=l21 lab=TRIMH_B}
+C {lab_pin.sym} 20 470 0 0 {name=l22 lab=VREF}
+C {lab_pin.sym} 20 530 0 0 {name=l23 lab=RTOP}
+C {lab_pin.sym} 20 500 0 0 {name=l24 lab=VSS}
+T {opens in trim, so the discharged capacitor
+draws no current through the 10 kOhm of VREF} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R1
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 570 0 0 {name=l25 lab=RTOP}
+C {lab_pin.sym} 200 630 0 0 {name=l26 lab=r1}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R2
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 300 570 0 0 {name=l27 lab=r1}
+C {lab_pin.sym} 300 630 0 0 {name=l28 lab=r2}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R3
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 570 0 0 {name=l29 lab=r2}
+C {lab_pin.sym} 400 630 0 0 {name=l30 lab=r3}
+C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=R4
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 570 0 0 {name=l31 lab=r3}
+C {lab_pin.sym} 500 630 0 0 {name=l32 lab=r4}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R5
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 570 0 0 {name=l33 lab=r4}
+C {lab_pin.sym} 600 630 0 0 {name=l34 lab=r5}
+C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=R6
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 700 570 0 0 {name=l35 lab=r5}
+C {lab_pin.sym} 700 630 0 0 {name=l36 lab=r6}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R7
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 570 0 0 {name=l37 lab=r6}
+C {lab_pin.sym} 800 630 0 0 {name=l38 lab=r7}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R8
+w=0.5e-6
+l=119e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 900 570 0 0 {name=l39 lab=r7}
+C {lab_pin.sym} 900 630 0 0 {name=l40 lab=SOFT}
+T {8 x 60 kOhm, with 10 pF and the 10 kOhm
+of VREF a time constant of 5 us} 200 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=C1
+model=cap_cmim
+w=82e-6
+l=82e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 570 0 0 {name=l41 lab=SOFT}
+C {lab_pin.sym} 1100 630 0 0 {name=l42 lab=VSS}
+T {10 pF} 1140 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=M6
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 600 0 0 {name=l43 lab=TRIMH}
+C {lab_pin.sym} 1320 570 0 0 {name=l44 lab=SOFT}
+C {lab_pin.sym} 1320 630 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 1320 600 0 0 {name=l46 lab=VSS}
+T {discharge in trim. L = 1 um keeps its
+leakage into 490 kOhm far below 0.1 mV at 105 C} 1360 540 0 0 0.2 0.2 {}
