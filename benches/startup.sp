@@ -14,7 +14,7 @@ alterparam ramp0=0
 alterparam tramp=10u
 alterparam tstart=1
 reset
-tran 5n 60u
+tran 20n 60u
 wrdata vout_ramp.dat v(vout)
 
 * VIN settled, a search from 20.2 us, then run mode again through the soft start
@@ -22,7 +22,7 @@ alterparam ramp0=1
 alterparam tramp=1n
 alterparam tstart=20.2u
 reset
-tran 5n 90u 26u
+tran 20n 90u 26u
 wrdata vout_exit.dat v(vout)
 .endc
 .end

@@ -51,7 +51,7 @@ xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT
 
 .control
 * search, then the exit into run mode with the bench's PCODE
-tran 5n {SEARCH_END}
+tran 20n {SEARCH_END}
 meas tran done_at when v(done)={threshold} rise=1
 echo "@m done_us $&done_at"
 {bits}

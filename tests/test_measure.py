@@ -189,3 +189,17 @@ def test_missing_input_fails(tmp_path, what):
 
 def test_peak_without_events_fails(tmp_path):
     assert run("peak", "--dir", str(tmp_path)).returncode != 0
+
+
+def test_ripple_of_a_known_sine(tmp_path):
+    time = np.linspace(0, 5e-6, 2001)
+    vout = 1.2 + 0.004 * np.sin(2 * np.pi * 1e6 * time)
+    write_real(tmp_path / "vout_ripple.dat", time, vout, np.full_like(time, 5e-3))
+    got = figures_of(run("ripple", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    assert got["vout_ripple_mv"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_ripple_refuses_a_parked_regulator(tmp_path):
+    time = np.linspace(0, 5e-6, 11)
+    write_real(tmp_path / "vout_ripple.dat", time, np.full_like(time, 2e-3), np.full_like(time, 1e-8))
+    assert run("ripple", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0

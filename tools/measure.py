@@ -184,6 +184,16 @@ def undershoot(folder, step_at):
             "overshoot_mv": (float(vout[~before].max()) - settled) * 1e3}
 
 
+def ripple(folder, load_amps):
+    """Peak-to-peak VOUT in run mode with TRIM_CLK still running."""
+    time, (vout, iload) = read_columns(folder / "vout_ripple.dat", 2)
+    if np.max(np.abs(vout - VOUT_NOMINAL)) > VOUT_WINDOW:
+        raise MeasureError("vout_ripple.dat: VOUT leaves 1.200 V +/- 30 mV")
+    if np.max(np.abs(np.abs(iload) - load_amps)) > LOAD_TOLERANCE * load_amps:
+        raise MeasureError("vout_ripple.dat: the load current is off its nominal value")
+    return {"vout_ripple_mv": float(vout.max() - vout.min()) * 1e3}
+
+
 def parse_loads(words):
     loads = []
     for word in words:
@@ -196,7 +206,7 @@ def parse_loads(words):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["loopgain", "psrr", "iq", "peak", "undershoot"])
+    parser.add_argument("what", choices=["loopgain", "psrr", "iq", "peak", "undershoot", "ripple"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--load", action="append", default=[], help="TAG=AMPS, e.g. 5ma=5e-3")
     parser.add_argument("--event", action="append", default=[])
@@ -212,6 +222,11 @@ def main(argv=None):
             figures = iq(folder, parse_loads(args.load))
         elif args.what == "peak":
             figures = peak(folder, args.event)
+        elif args.what == "ripple":
+            loads = parse_loads(args.load)
+            if len(loads) != 1:
+                raise MeasureError("ripple takes one load")
+            figures = ripple(folder, loads[0][1])
         else:
             figures = undershoot(folder, args.step_at)
         if not figures:
