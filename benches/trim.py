@@ -10,10 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 LOADS = (("0p1ma", "12k"), ("5ma", "240"))
 LINES = (("1v62", 1.62), ("1v98", 1.98))
-UNTRIMMED_CODE = 0b10000
 SEARCH_START = "1.2u"      # START rises here; DONE follows about 6.3 us later
 RESULT_AT = "9.5u"
+UNTRIMMED_FROM = "45u"     # run mode with code 10000, eight soft-start time constants after DONE
 SEARCH_END = "50u"
+SETTLE_FROM = "25u"
+SETTLE_END = "30u"
 
 
 class TrimError(Exception):
@@ -22,21 +24,19 @@ class TrimError(Exception):
 
 def deck_text(header, netlist, vddl):
     threshold = vddl / 2
-    bits = "\n".join(f"meas tran r{b} find v(r{b}) at={RESULT_AT}\nlet c{b} = r{b} > {threshold}"
+    bits = "\n".join(f"meas tran r{b} find v(r{b}) at={RESULT_AT}\nlet c{b} = r{b} > {threshold}\nset c{b} = $&c{b}"
                      for b in range(4, -1, -1))
-    apply_result = "\n".join(f"alterparam pc{b} = $&c{b}" for b in range(4, -1, -1))
+    apply_result = "\n".join(f"alterparam pc{b} = $c{b}" for b in range(4, -1, -1))
     regulation = []
     for line_tag, volts in LINES:
         for load_tag, ohms in LOADS:
+            tag = f"{line_tag}_{load_tag}"
             regulation.append(
-                f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\nop\n"
-                f"let e = (v(vout) - 1.2) * 1000\necho \"@m err_{line_tag}_{load_tag} $&e\"")
-    offsets = []
-    for load_tag, ohms in LOADS:
-        offsets.append(
-            f"alterparam rload = {ohms}\nreset\nop\n"
-            f"let m = (v(xdut.xloop.inn) - v(xdut.xloop.inp)) * 1000\necho \"@m vos_{load_tag} $&m\"")
-    untrimmed = "\n".join(f"alterparam pc{b} = {(UNTRIMMED_CODE >> b) & 1}" for b in range(4, -1, -1))
+                f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\ntran 20n {SETTLE_END}\n"
+                f"meas tran vout_{tag} avg v(vout) from={SETTLE_FROM} to={SETTLE_END}\n"
+                f"meas tran vos_{tag} avg v(xdut.xloop.inn,xdut.xloop.inp) from={SETTLE_FROM} to={SETTLE_END}\n"
+                f"let e = (vout_{tag} - 1.2) * 1000\nlet m = vos_{tag} * 1000\n"
+                f"echo \"@m err_{tag} $&e\"\necho \"@m vos_{tag} $&m\"")
     return f"""brace-rail trim search and trimmed regulation
 .include {header}
 .include {netlist}
@@ -50,7 +50,7 @@ def deck_text(header, netlist, vddl):
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
 .control
-* search, then the exit into run mode with the bench's PCODE
+* search at 0.1 mA with the production code 10000 on PCODE, then the exit into run mode
 tran 20n {SEARCH_END}
 meas tran done_at when v(done)={threshold} rise=1
 echo "@m done_us $&done_at"
@@ -59,18 +59,13 @@ let code = c4 * 16 + c3 * 8 + c2 * 4 + c1 * 2 + c0
 echo "@m code $&code"
 meas tran exit_peak max v(vout) from=done_at to={SEARCH_END}
 echo "@m exit_peak $&exit_peak"
-
-* offset at the production code 10000
-{untrimmed}
-alterparam rload = 12k
-reset
-op
-let m = (v(xdut.xloop.inn) - v(xdut.xloop.inp)) * 1000
+meas tran vos_untrim avg v(xdut.xloop.inn,xdut.xloop.inp) from={UNTRIMMED_FROM} to={SEARCH_END}
+let m = vos_untrim * 1000
 echo "@m vos_untrim $&m"
 
-* the search result applied on PCODE
+* the search result applied on PCODE, the clock stopped
 {apply_result}
-{chr(10).join(offsets)}
+alterparam clk_on = 0
 {chr(10).join(regulation)}
 .endc
 .end
@@ -101,21 +96,21 @@ def worst_magnitude(values):
 def figures(marks):
     """The trim bench's figures from the marks of one run."""
     errors = [f"err_{line}_{load}" for line, _ in LINES for load, _ in LOADS]
-    offsets = [f"vos_{load}" for load, _ in LOADS]
-    needed = ["done_us", "code", "exit_peak", "vos_untrim"] + errors + offsets
+    offsets = {load: [f"vos_{line}_{load}" for line, _ in LINES] for load, _ in LOADS}
+    needed = ["done_us", "code", "exit_peak", "vos_untrim"] + errors + sum(offsets.values(), [])
     missing = [name for name in needed if name not in marks]
     if missing:
         raise TrimError("the run printed no " + ", ".join(missing))
     result = {
         "vout_err_mv": worst_magnitude([marks[name] for name in errors]),
-        "vos_trim_mv": worst_magnitude([marks[name] for name in offsets]),
+        "vos_trim_mv": worst_magnitude([marks[name] for names in offsets.values() for name in names]),
         "vos_untrim_mv": marks["vos_untrim"],
         "trim_code": marks["code"],
         "trim_exit_peak_v": marks["exit_peak"],
         "search_done_us": marks["done_us"] * 1e6,
     }
-    for load, _ in LOADS:
-        result[f"vos_trim_{load}_mv"] = marks[f"vos_{load}"]
+    for load, names in offsets.items():
+        result[f"vos_trim_{load}_mv"] = worst_magnitude([marks[name] for name in names])
     return result
 
 

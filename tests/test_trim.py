@@ -10,7 +10,7 @@ import trim  # noqa: E402
 
 def marks(**overrides):
     values = {"done_us": 7.5e-6, "code": 17, "exit_peak": 1.21, "vos_untrim": -3.2,
-              "vos_0p1ma": 0.4, "vos_5ma": -0.6,
+              "vos_1v62_0p1ma": 0.4, "vos_1v98_0p1ma": 0.3, "vos_1v62_5ma": -0.6, "vos_1v98_5ma": -0.5,
               "err_1v62_0p1ma": 1.0, "err_1v62_5ma": -2.0, "err_1v98_0p1ma": 0.5, "err_1v98_5ma": 1.5}
     values.update(overrides)
     return values
@@ -52,9 +52,10 @@ def test_marks_read_from_ngspice_output():
 
 def test_deck_applies_the_result_after_the_untrimmed_offset():
     text = trim.deck_text("h.lib", "n.spice", 1.2)
-    assert text.index("vos_untrim") < text.index("alterparam pc4 = $&c4")
-    assert text.index("alterparam pc4 = $&c4") < text.index("@m vos_5ma")
+    assert text.index("vos_untrim") < text.index("alterparam pc4 = $c4")
+    assert text.index("alterparam pc4 = $c4") < text.index("@m vos_1v62_5ma")
     assert "let c4 = r4 > 0.6" in text
+    assert "set c4 = $&c4" in text
 
 
 def test_without_signoff_environment_it_refuses(monkeypatch):

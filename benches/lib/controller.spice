@@ -18,4 +18,6 @@ asar_out [d_trim d_done d_c4 d_c3 d_c2 d_c1 d_c0 d_r4 d_r3 d_r2 d_r1 d_r0]
 +        [TRIM DONE CODE4 CODE3 CODE2 CODE1 CODE0 R4 R3 R2 R1 R0] sar_out
 
 .model sar_in    adc_bridge in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=1n fall_delay=1n
-.model sar_out   dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+* The shim sends an output only when it changes, so a bit that is still low at
+* the start stays undefined: out_undef puts it at 0, where the logic holds it.
+.model sar_out   dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n
