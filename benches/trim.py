@@ -24,9 +24,9 @@ class TrimError(Exception):
 
 def deck_text(header, netlist, vddl):
     threshold = vddl / 2
-    bits = "\n".join(f"meas tran r{b} find v(r{b}) at={RESULT_AT}\nlet c{b} = r{b} > {threshold}\nset c{b} = $&c{b}"
-                     for b in range(4, -1, -1))
-    apply_result = "\n".join(f"alterparam pc{b} = $c{b}" for b in range(4, -1, -1))
+    bits = "\n".join(f"meas tran result{b} find v(r{b}) at={RESULT_AT}\nset bit{b} = 0\n"
+                     f"if result{b} > {threshold}\n  set bit{b} = 1\nend" for b in range(4, -1, -1))
+    apply_result = "\n".join(f"alterparam pc{b} = $bit{b}" for b in range(4, -1, -1))
     regulation = []
     for line_tag, volts in LINES:
         for load_tag, ohms in LOADS:
@@ -34,7 +34,8 @@ def deck_text(header, netlist, vddl):
             regulation.append(
                 f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\ntran 20n {SETTLE_END}\n"
                 f"meas tran vout_{tag} avg v(vout) from={SETTLE_FROM} to={SETTLE_END}\n"
-                f"meas tran vos_{tag} avg v(xdut.xloop.inn,xdut.xloop.inp) from={SETTLE_FROM} to={SETTLE_END}\n"
+                f"let vin_diff = v(xdut.xloop.inn) - v(xdut.xloop.inp)\n"
+                f"meas tran vos_{tag} avg vin_diff from={SETTLE_FROM} to={SETTLE_END}\n"
                 f"let e = (vout_{tag} - 1.2) * 1000\nlet m = vos_{tag} * 1000\n"
                 f"echo \"@m err_{tag} $&e\"\necho \"@m vos_{tag} $&m\"")
     return f"""brace-rail trim search and trimmed regulation
@@ -55,11 +56,11 @@ tran 20n {SEARCH_END}
 meas tran done_at when v(done)={threshold} rise=1
 echo "@m done_us $&done_at"
 {bits}
-let code = c4 * 16 + c3 * 8 + c2 * 4 + c1 * 2 + c0
-echo "@m code $&code"
+echo "@m code $bit4$bit3$bit2$bit1$bit0"
 meas tran exit_peak max v(vout) from=done_at to={SEARCH_END}
 echo "@m exit_peak $&exit_peak"
-meas tran vos_untrim avg v(xdut.xloop.inn,xdut.xloop.inp) from={UNTRIMMED_FROM} to={SEARCH_END}
+let vin_diff = v(xdut.xloop.inn) - v(xdut.xloop.inp)
+meas tran vos_untrim avg vin_diff from={UNTRIMMED_FROM} to={SEARCH_END}
 let m = vos_untrim * 1000
 echo "@m vos_untrim $&m"
 
@@ -72,6 +73,12 @@ alterparam clk_on = 0
 """
 
 
+def parse_code(word):
+    if len(word) != 5 or set(word) - {"0", "1"}:
+        raise TrimError(f"garbled code {word!r}")
+    return int(word, 2)
+
+
 def parse_marks(text):
     marks = {}
     for line in text.splitlines():
@@ -80,7 +87,7 @@ def parse_marks(text):
             if len(words) != 3:
                 raise TrimError(f"garbled mark: {line!r}")
             try:
-                value = float(words[2])
+                value = parse_code(words[2]) if words[1] == "code" else float(words[2])
             except ValueError:
                 raise TrimError(f"garbled mark: {line!r}") from None
             marks[words[1]] = value

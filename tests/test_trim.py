@@ -46,16 +46,22 @@ def test_garbled_mark_fails():
 
 
 def test_marks_read_from_ngspice_output():
-    text = "Note: something\n@m code 21\n@m err_1v62_5ma -0.25\nvos = 3\n"
-    assert trim.parse_marks(text) == {"code": 21.0, "err_1v62_5ma": -0.25}
+    text = "Note: something\n@m code 10101\n@m err_1v62_5ma -0.25\nvos = 3\n"
+    assert trim.parse_marks(text) == {"code": 21, "err_1v62_5ma": -0.25}
+
+
+def test_garbled_code_fails():
+    for word in ("1010", "10201", "1.2"):
+        with pytest.raises(trim.TrimError):
+            trim.parse_marks(f"@m code {word}\n")
 
 
 def test_deck_applies_the_result_after_the_untrimmed_offset():
     text = trim.deck_text("h.lib", "n.spice", 1.2)
-    assert text.index("vos_untrim") < text.index("alterparam pc4 = $c4")
-    assert text.index("alterparam pc4 = $c4") < text.index("@m vos_1v62_5ma")
-    assert "let c4 = r4 > 0.6" in text
-    assert "set c4 = $&c4" in text
+    assert text.index("vos_untrim") < text.index("alterparam pc4 = $bit4")
+    assert text.index("alterparam pc4 = $bit4") < text.index("@m vos_1v62_5ma")
+    assert "if result4 > 0.6" in text
+    assert "alterparam pc0 = $bit0" in text
 
 
 def test_without_signoff_environment_it_refuses(monkeypatch):
