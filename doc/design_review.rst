@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of brace-rail was reviewed before any circuit was designed, and again later by a second reading of the plan and the specification. Neither review simulated anything. The table keeps each failing case that held for the plan, its severity, the fix as it is built, and the test or run that covers it today. "Schematic" means the leaf cells as xschem schematics with estimated wire loads, which is all that exists so far. The extracted ldo_core, and with it every "extracted" part of a row, is not built yet and is listed in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - Cm cannot split the poles while Cc holds the gate, so a 4 MHz crossover at 0.1 mA leaves about 23 degrees of phase margin.
+     - breaks phase_margin_0p1ma
+     - The OTA tail has a fixed part (30 uA) and a load-proportional part from a 1/1800 sense copy of the pass device, so the crossover is 1.2 MHz at 0.1 mA and 5.3 MHz at 5 mA at tt. Cc with Rz across the second stage, Cm across the pass device.
+     - stability bench at 0.1 and 5 mA at every corner (schematic). Open at ff_hot and 0.1 mA, listed in signoff/pending.
+   * - R2
+     - gm1 does not reach 300 uS in a 20 uA tail at 105 C, so the 1 MHz PSRR falls to 8 or 9 dB.
+     - breaks psrr_1m at ff_hot
+     - Adaptive tail (R1), and Cff (25 pF cap_cmim with 6 kOhm rppd in series) from VIN into NA, so the gate follows VIN.
+     - psrr bench at every corner (schematic). The PSRR dips to about -1 dB near 11 MHz at tt, so the aim of staying above 0 dB to 100 MHz is not met yet. gm1 is not printed by the bench.
+   * - R3
+     - Five sign decisions truncate, so the residual offset can reach a whole step at 105 C.
+     - breaks vos_trimmed
+     - One extra DAC unit is switched in during the search only, which shifts every trial level by half a step, so the search rounds.
+     - trim bench, vos_trimmed over ten mismatch samples at every corner (schematic). The sweep of an offset over one step is not built.
+   * - R4
+     - After the MSB trial drives N1 to a rail, a small residual cannot pull N1 back inside the 450 ns window.
+     - breaks vos_trimmed at tt
+     - N1 is equalized to NA for about 100 ns after each rising TRIM_CLK edge by the one-shot in trim_comp, through two series NMOS devices in ldo_core.
+     - trim bench (every search runs through the equalizer). The run with one input device shifted by -8.8 mV is not built.
+   * - R5
+     - A PMOS source-follower shifter has no headroom at ss_cold, and the comparator decides on its own offset.
+     - breaks the trim at ss_cold
+     - trim_lshift is an NMOS pair with rppd loads below VIN, read by an NMOS-input StrongARM.
+     - benches/blocks/lshift_dc.sp at the three corners, and the trim bench at ss_cold (schematic).
+   * - R6
+     - The code mux returns to PCODE when DONE rises, so the tester never sees the result.
+     - breaks function
+     - RESULT[4:0] holds the code from DONE until the next START or reset, and CODE = TRIM ? trial : PCODE.
+     - tests/sar/trim_sar_tb.sv (Icarus) checks RESULT for all 32 codes with PCODE at the complement, and CODE = PCODE after TRIM falls.
+   * - R7
+     - Leaving trim with VOUT near 0 slews the gate and VOUT peaks near VIN, or the loop never starts.
+     - breaks function
+     - Soft start in ldo_inmux. INP comes from VREF through an RC whose capacitor is discharged in trim mode.
+     - startup bench, ramp and trim exit at every corner (schematic), and trim_exit_peak_v in the trim bench.
+   * - R8
+     - Without VDDL, level_up settles on mismatch and can park the pass device.
+     - breaks function
+     - level_up rests in run mode without VDDL (benches/blocks/levelup_ramp.sp), and the DAC sinks are then off.
+     - The start-up runs with VDDL late and VDDL absent are not built and are listed in signoff/pending.
+   * - R9
+     - A parked or dead regulator passes the PSRR and Iq rows through the drain junction.
+     - risk, main figure
+     - Every small-signal and current figure is printed only when VOUT is within 30 mV of 1.200 V and the load current within 2%.
+     - tests/test_measure.py with the parked case in tests/cases/parked, for which the PSRR and Iq measurements fail.
+   * - R10
+     - FB has 53 kOhm into the INN capacitance, a pole at 6 to 10 MHz that a series injection at FB hides.
+     - breaks the phase margin rows
+     - Speed-up capacitor (0.5 pF) across the upper divider, and loop gain by Tian's method at FB.
+     - tests/test_measure.py, the known-answer case of 53 kOhm into 0.5 pF.
+   * - R11
+     - The output error budget left out divider mismatch, line regulation and the trim-to-run shift.
+     - risk to vout_trimmed
+     - rppd 2 um wide in the divider, second stage at the mirror's current density, and every term in the budget.
+     - vout_trimmed over ten mismatch samples at every corner (schematic).
+   * - R12
+     - A DAC unit from a fixed bias does not follow the load-dependent tail.
+     - breaks vos_trimmed at load
+     - The unit current is a fixed fraction of the tail (line NT).
+     - vos_trim_0p1ma_mv and vos_trim_5ma_mv printed by the trim bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - S1
+     - TRIM_CLK keeps running in run mode, so the equalizer would short N1 to NA every 1 us and, with second-stage mismatch, put 1 MHz ripple on VOUT.
+     - risk to the PLL supply
+     - ldo_core closes the equalizer only when EQ and TRIMH are both high, through two series NMOS devices.
+     - The project's own row eq_ripple_run: VOUT peak-to-peak at 5 mA with TRIM_CLK running, three mismatch samples at tt, at most 2 mV.
+   * - S2
+     - The trim is found with the tail at its light-load value, and the mirror's input-referred offset shrinks at 5 mA, so a trimmed sample is overcorrected there.
+     - risk to vout_trimmed
+     - The load-proportional part of the tail is small (it adds about 28% to the tail at 5 mA, not a factor of four), which limits the shift. The remaining shift is measured, not budgeted in advance.
+     - The trim bench prints the trimmed offset at 0.1 and 5 mA over the mismatch samples, and vout_trimmed includes the 5 mA error.
+   * - S3
+     - The regulator rows that must hold after extraction pass on the schematic, because nothing says which ldo_core netlist the benches include.
+     - hides a failing row
+     - Not built yet. Rule for when it is: the trim, stability, PSRR and model-comparison benches include the ldo_core netlist extracted in the same CI run, and fail when it is missing.
+     - signoff/pending, under the key for the extracted ldo_core in the regulator benches.
+   * - S4
+     - With START sampled as a level, a tester that holds START high past DONE restarts the search and loses RESULT.
+     - breaks function
+     - A search starts only on a sampled 0-to-1 change of START while idle, so START must fall before another search.
+     - tests/sar/trim_sar_tb.sv holds START high past DONE for every code (a level-sampled controller fails 32 of its checks).

@@ -1,9 +1,34 @@
 # Design notes
 
-Each design failure met while building brace-rail, with its cause and the fix, and each attempt at a row that is still missed. Figures name the run that made them and come from schematics unless marked otherwise.
+Each design failure met while building brace-rail, with its cause and the fix, and each attempt at a row that is still missed. Figures name the run that made them and come from schematics unless marked otherwise. Block benches are the decks in benches/blocks, run with `tools/ngrun CORNER DECK`; whole-circuit runs are `signoff sim signoff/brace_rail.toml BENCH --corner C --schematic`.
+
+## Regulation loop (ldo_bias, ldo_core, ldo_pass)
+
+- **The adaptive tail cut the loop gain.** The first sense copy fed a large share of the pass current into the tail, and the local loop through the sense copy, the tail and the gate pulled the gain of the first stage down. The sense copy is now 1/1800 of the pass device, so the load-proportional part adds only about 28% to the 30 uA tail at 5 mA (benches/blocks/loop_run.sp at tt).
+- **Phase margin at 0.1 mA with Cff alone.** Cff from VIN into NA added a zero-pole pair close to crossover. A 6 kOhm resistor in series with the 25 pF Cff moved the pair above crossover, and the margin at 0.1 mA rose to 54.5 degrees at tt (stability bench, tt).
+- **Load step undershoot.** With a 20 uA fixed tail the gate slewed too slowly for a 1 us edge. The fixed tail is 30 uA, which gives 71 mV at tt in benches/blocks/loop_run.sp; ff_hot still reads 106 mV there and is listed as open.
+- **Miller branch in trim mode at ss_cold.** An NMOS-only switch in series with Cc did not open fully at ss_cold and 1.62 V, so the second stage loaded N1 during the search. The switch is now a transmission gate driven by TRIMH and TRIMH_B.
+- **DAC switch matching.** Sharing one switch between the units of a bit put the switch resistance in series with a different number of units per bit. Each unit now has its own source switch, so every unit sees the same degeneration.
+- **A loop netlist with a right-half-plane pole.** One intermediate ldo_core netlist gave a Tian loop gain whose phase showed positive feedback at low frequency. The loop-gain script refuses such a loop instead of printing a margin, which is how it was found, and the netlist was corrected before the stability figures above were taken.
+
+## Equalizer and comparator (trim_comp, level_up)
+
+- **The SR latch held the previous decision.** With unequal loads on the two StrongARM outputs, the NAND latch kept its state when both outputs returned high. Equal buffers on both outputs and a NOR latch on their complements fixed it (benches/blocks/comp_decide.sp).
+- **The EQ one-shot did not re-arm.** Its RC node was only partly discharged between clock edges. The node is now cleared while CLK is low.
+- **Comparator offset.** A ten-sample mismatch run of benches/blocks/comp_offset.sp at tt gave 6.3 mV sigma at the comparator inputs, inside the 10 mV budget.
+- **Equalizer ripple in run mode.** A TRIM_CLK that keeps running after the search would fire EQ every 1 us and short N1 to NA in run mode. ldo_core closes the equalizer only when EQ and TRIMH are both high, through two series NMOS devices. The own row eq_ripple_run holds the VOUT ripple at 5 mA with the clock running to 2 mV over three mismatch samples.
+
+## Input mux and level shifter (ldo_inmux, trim_lshift)
+
+- **The shifter's tail switch leaked in run mode.** A gate-switched tail left a few nA through the pair. The tail is now switched at its source.
+- **VREF loaded by the soft-start capacitor in trim mode.** The discharge switch and the INP switch shared a node, so the bench's 10 kOhm source saw the capacitor. An extra series switch disconnects VREF from the soft-start RC while TRIMH is high.
 
 ## Controller and co-simulation
 
 - **The co-simulation library did not build.** A comment in the d_cosim wrapper began with the tool's own name, and Verilator read it as a pragma (BADVLTPRAGMA). The comment was reworded.
 - **vlnggen built an executable instead of a library.** It names its output after the first `.v` file on its command line, and with only `.sv` sources it found none. The wrapper is now `benches/cosim/trim_sar_cosim.v`.
 - **The controller test passed codes through unsigned arithmetic.** The ideal comparator in the Icarus test mixed a 5-bit code with a negative target, so the comparison wrapped and code 0 failed. The test now converts the code to `int` first.
+- **Undefined CODE bits at the start of a run.** The d_cosim shim sends an output only when it changes, so a bit that stays low never reaches the bridge. The output bridges set `out_undef=0`, which is the level the logic holds after reset.
+- **CODE stayed at 00000 with the clock stopped.** The shim evaluates the logic on clock edges, so with TRIM_CLK off the DAC never saw PCODE. The trim bench first read 67 mV of output error and 22 mV of offset (trim bench, tt), all from code 00000. TRIM_CLK now keeps running in the regulation transients after the search, as it does for a tester, and START stays low.
+- **A comparison in a `let` was always true.** `let x = a > b` in an ngspice control block does not give a 0/1 result. The trim bench reads each RESULT bit with `meas ... find` and sets the bit with `if`.
+- **START held high restarted the search.** With START sampled as a level, a tester holding START past DONE started a second search and lost RESULT. The controller now starts only on a sampled 0-to-1 change of START while idle. The Icarus test holds START high past DONE for every code (128 checks pass, and a level-sampled controller fails 32 of them).
