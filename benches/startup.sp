@@ -9,7 +9,8 @@ brace-rail start-up: a 10 us VIN ramp, then the exit from a trim search
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
 .control
-* VIN ramp with VREF present from the start, controller idle
+* VIN ramp with VREF present from the start, controller idle and clock stopped
+alterparam clk_on=0
 alterparam ramp0=0
 alterparam tramp=10u
 alterparam tstart=1
@@ -18,11 +19,12 @@ tran 20n 60u
 wrdata vout_ramp.dat v(vout)
 
 * VIN settled, a search from 20.2 us, then run mode again through the soft start
+alterparam clk_on=1
 alterparam ramp0=1
 alterparam tramp=1n
 alterparam tstart=20.2u
 reset
-tran 20n 90u 26u
+tran 20n 75u 26u
 wrdata vout_exit.dat v(vout)
 .endc
 .end

@@ -137,8 +137,9 @@ def ldo_core():
     s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '46u', 'Rff, 6 kOhm, keeps the mirror pole clear of Cff')
 
     # equalizer
-    s.nmos('MEQ1', 900, 700, 'N1', 'EQ', 'EQM', 'VSS', '4u', '0.5u', 1)
-    s.nmos('MEQ2', 900, 900, 'EQM', 'TRIMH', 'NA', 'VSS', '4u', '0.5u', 1)
+    s.nmos('MEQ1', 900, 700, 'N1', 'TRIMH', 'EQM', 'VSS', '4u', '0.5u', 1,
+           'TRIMH side on N1, so the EQ edge never kicks N1 in run mode')
+    s.nmos('MEQ2', 900, 900, 'EQM', 'EQ', 'NA', 'VSS', '4u', '0.5u', 1)
     s.text(960, 960, 'equalizer, shorts N1 to NA only while EQ and TRIMH are high')
 
     # trim DAC
