@@ -1,0 +1,97 @@
+# brace-rail
+
+brace-rail is a capacitor-less, trimmed 1.2 V LDO hard macro for IHP SG13G2. It feeds the PLL and CDR of an optical-link transceiver from the 1.8 V rail (1.62 to 1.98 V) at 0.1 to 5 mA, and its main figure is supply rejection. All compensation and the 200 pF output capacitor are on chip.
+
+The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is removed at the tester by load-balance trim: a 5-bit current DAC sinks current from one side or the other of the first-stage mirror until the two branch currents balance. During the search the pass gate is parked and both OTA inputs sit on VREF, the first stage acts as the preamplifier, a level shifter and a StrongARM comparator read the sign, and a successive-approximation controller in SystemVerilog sets the code MSB first. The tester reads the result and applies it on the production code pins.
+
+```
+              VIN 1.8 V
+                |
+   IBIAS --> ldo_bias --PB NB NT--> ldo_core ------ GATE ----> ldo_pass ----+---- VOUT 1.2 V
+                |  ^ ISNS            OTA, trim DAC,                         |
+                |  +------------------------------------- sense copy --+    +-- ldo_divider -- FB
+   VREF --> ldo_inmux --INP INN-->   Cc Rz Cff,                             +-- ldo_cout 200 pF
+            soft start   ^ FB        equalizer
+                              N1 NA |        ^ CODE[4:0]
+                          trim_lshift        |
+                                |            |
+   TRIM_CLK ----------->  trim_comp --DOUT--> trim_sar (VDDL 1.2 V) <-- START, PCODE[4:0]
+                                             |  TRIM, DONE, RESULT[4:0]
+                          level_up <---------+  TRIM (VDDL) to TRIMH, TRIMH_B (VIN)
+```
+
+## Normal operation
+
+In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, so the loop crossover moves from about 1 MHz at 0.1 mA to about 5 MHz at 5 mA. A 25 pF Cff from VIN into the mirror makes the gate follow VIN above the loop bandwidth. The DAC code comes from PCODE[4:0].
+
+## Trim
+
+| Step | What happens |
+|---|---|
+| START rises | The controller takes it on a rising TRIM_CLK edge (1 MHz) while idle. TRIM rises, the pass gate is parked at VIN and both OTA inputs go to VREF. |
+| set-up cycle | The parked regulator and the preamplifier settle. |
+| five decisions | MSB first. After each rising clock edge N1 is equalized to NA for about 100 ns, and the comparator decides on the falling edge. One extra DAC unit during the search shifts the trial levels by half a step, so the result rounds. |
+| DONE rises | TRIM falls, RESULT[4:0] holds the code until the next START or reset, and the regulator restarts through the soft start. |
+| tester | Reads RESULT and drives it on PCODE. START must fall before another search. |
+
+One code step is about 1.25 mV at the OTA input at 27 C, and the span is about +/-19 mV. The trim is done at the temperature of use. The controller ports are in rtl/trim_sar.sv.
+
+## Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| VIN, VSS | 1.8 V | supply and ground |
+| VOUT | 1.2 V | regulated output, 0.1 to 5 mA |
+| VREF | 0.4 V | reference, from a 10 kOhm source |
+| IBIAS | | 10 uA sunk by the bench |
+| VDDL | 1.2 V | logic rail of the controller and the trim pins |
+| TRIM_CLK | VDDL | 1 MHz trim clock |
+| TRIM, CODE[4:0] | VDDL | from trim_sar: trim mode and the DAC code (trial code in trim, PCODE otherwise) |
+| DOUT | VDDL | comparator decision to trim_sar |
+
+## Results
+
+All figures come from the schematics of the leaf cells with estimated wire loads, simulated in ngspice 45 with the IHP SG13G2 models. No layout is drawn yet, so no figure is extracted. Each figure names the run that made it; `sim tt` is `signoff sim signoff/brace_rail.toml BENCH --corner tt --schematic --samples 0`, a single run without mismatch.
+
+| Figure | Limit | tt | Run |
+|---|---|---|---|
+| output error after trim, worst of 0.1/5 mA and 1.62/1.98 V | at most 10 mV | 2.3 mV | trim, sim tt |
+| trimmed input offset | at most 1.5 mV | 0.76 mV | trim, sim tt |
+| input offset at code 10000 | reported | -0.67 mV | trim, sim tt |
+| DC loop gain at 5 mA | at least 60 dB | 74.4 dB | stability, sim tt |
+| phase margin at 5 mA / 0.1 mA | at least 45 deg | 67.5 / 54.5 deg | stability, sim tt |
+| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | at least 46 / 26 / 12 dB | 59.7 / 43.8 / 18.3 dB | psrr, sim tt |
+| PSRR at 0.1 mA, 10 kHz / 100 kHz / 1 MHz | reported | 60.7 / 41.6 / 9.6 dB | psrr, sim tt |
+| load step 0.5 to 5 mA, undershoot | at most 100 mV | 72.5 mV | load_step, sim tt |
+| start-up peak, VIN ramp and trim exit | at most 1.30 V | 1.198 V | startup, sim tt |
+| quiescent current at 0.1 mA | at most 120 uA | 98.8 uA | iq, sim tt |
+| VOUT ripple at 5 mA with TRIM_CLK running | at most 2 mV (own row) | 0.99 mV | eq_ripple, sim tt |
+
+The slow and fast corners and the mismatch runs are judged by `signoff run`, and what they miss is listed in signoff/pending with its figure. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+
+## Setting up
+
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its XSPICE code models and vlnggen, xschem, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+
+Run the whole circuit at the typical corner and print its figures:
+
+    make
+
+Run what CI runs (build from source, the tests, `signoff run` on every configuration in signoff/, and the pending list):
+
+    make test
+
+`.ci/run` installs what CI needs and then calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells as xschem schematics; gen_loop.py and gen_regular.py type out the ones with long regular rows, and their outputs say so |
+| spice | brace_rail.spice, the hand-written top level |
+| rtl | trim_sar.sv |
+| benches | regulator benches (ngspice decks, and trim.py, the trim command bench), block benches in benches/blocks, the d_cosim wrapper in benches/cosim |
+| tools | measure.py (loop gain, PSRR, Iq, peaks, ripple from the benches' data) and ngrun (one block bench at one corner) |
+| tests | tests of the measurement scripts and of the controller, with their inputs in tests/cases |
+| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| doc | design notes and the review table |
