@@ -19,7 +19,9 @@ tran 20n 60u
 wrdata vout_ramp.dat v(vout)
 
 * VIN settled, a search from 20.2 us, then run mode again through the soft start
+* the tester stops TRIM_CLK two cycles after DONE
 alterparam clk_on=1
+alterparam clk_count=30
 alterparam ramp0=1
 alterparam tramp=1n
 alterparam tstart=20.2u

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LOADS = (("0p1ma", "12k"), ("5ma", "240"))
 LINES = (("1v62", 1.62), ("1v98", 1.98))
 SEARCH_START = "1.2u"      # START rises here; DONE follows about 6.3 us later
+SEARCH_CLOCKS = 10         # TRIM_CLK pulses, the last one 2 us after DONE
 RESULT_AT = "9.5u"
 UNTRIMMED_FROM = "45u"     # run mode with code 10000, eight soft-start time constants after DONE
 SEARCH_END = "50u"
@@ -45,13 +46,14 @@ def deck_text(header, netlist, vddl):
 .include {ROOT}/benches/lib/regulator_bench.spice
 .include {ROOT}/benches/lib/controller.spice
 .model sar_logic d_cosim simulation="{ROOT}/build/cosim/trim_sar_cosim.so"
-.param rload=12k clk_on=1 tstart={SEARCH_START}
+.param rload=12k clk_on=1 clk_count={SEARCH_CLOCKS} tstart={SEARCH_START}
 .options method=gear reltol=1e-4
 
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
 .control
-* search at 0.1 mA with the production code 10000 on PCODE, then the exit into run mode
+* search at 0.1 mA with the production code 10000 on PCODE, then the exit into run mode.
+* The tester stops TRIM_CLK after DONE, which keeps the run short.
 tran 20n {SEARCH_END}
 meas tran done_at when v(done)={threshold} rise=1
 echo "@m done_us $&done_at"

@@ -1,6 +1,6 @@
 * Sources and loads around brace_rail, as the regulator benches see them
 
-.param vin_ac=0 ramp0=1 tramp=1n rload=12k istep=0 tstep=1 clk_on=0
+.param vin_ac=0 ramp0=1 tramp=1n rload=12k istep=0 tstep=1 clk_on=0 clk_count=0
 .param pc4=1 pc3=0 pc2=0 pc1=0 pc0=0
 
 * supply through 1 ohm, with its ac drive and start-up ramp
@@ -13,7 +13,8 @@ Vref  VREFS 0 0.4
 Rref  VREFS VREF 10k
 Ibias IBIAS 0 10u
 Rbias IBIAS 0 10Meg
-Vclk  CLKS 0 pulse(0 {vddl*clk_on} 0.5u 5n 5n 495n 1u)
+* clk_count limits the number of clock pulses, 0 runs the clock for the whole run
+Vclk  CLKS 0 pulse(0 {vddl*clk_on} 0.5u 5n 5n 495n 1u {clk_count})
 Rclk  CLKS TRIM_CLK 50
 
 * load: a resistor of 1.2 V / I, and a current sink for load steps
