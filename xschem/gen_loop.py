@@ -129,7 +129,7 @@ def ldo_core():
     s.nmos('MCN', 1500, 200, 'CZ', 'TRIMH_B', 'N1', 'VSS', '20u', '0.5u', 2)
     s.pmos('MCP', 1700, 200, 'N1', 'TRIMH', 'CZ', 'N1', '40u', '0.5u', 4)
     s.text(1500, 260, 'transmission gate, N1 sits near 0.8 V where one NMOS alone is off at ss_cold')
-    s.rppd('RZ', 1900, 200, 'CZ', 'CC', '2u', '116u', 'Rz, 15 kOhm')
+    s.rppd('RZ', 1900, 200, 'CZ', 'CC', '2u', '136u', 'Rz, 17.5 kOhm, zero near the 0.1 mA crossover at ff_hot')
     s.cmim('CC', 2100, 200, 'CC', 'OUT', '129u', 'Cc, 25 pF')
 
     # supply feed-forward

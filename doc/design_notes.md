@@ -6,7 +6,12 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 
 - **The adaptive tail cut the loop gain.** The first sense copy fed a large share of the pass current into the tail, and the local loop through the sense copy, the tail and the gate pulled the gain of the first stage down. The sense copy is now 1/1800 of the pass device, so the load-proportional part adds only about 28% to the 30 uA tail at 5 mA (benches/blocks/loop_run.sp at tt).
 - **Phase margin at 0.1 mA with Cff alone.** Cff from VIN into NA added a zero-pole pair close to crossover. A 6 kOhm resistor in series with the 25 pF Cff moved the pair above crossover, and the margin at 0.1 mA rose to 54.5 degrees at tt (stability bench, tt).
-- **Load step undershoot.** With a 20 uA fixed tail the gate slewed too slowly for a 1 us edge. The fixed tail is 30 uA, which gives 71 mV at tt in benches/blocks/loop_run.sp; ff_hot still reads 106 mV there and is listed as open.
+- **Load step undershoot.** With a 20 uA fixed tail the gate slewed too slowly for a 1 us edge. The fixed tail is 30 uA, which gave 71 mV at tt in benches/blocks/loop_run.sp.
+- **Phase margin at 0.1 mA and undershoot at ff_hot.** The first full `signoff run` (schematic, Rz 15 kOhm, Cm 12 pF) missed two rows at ff_hot: 40.9 degrees at 0.1 mA and 109 mV of undershoot. At 105 C the 0.1 mA crossover falls to 0.89 MHz, and the Rz zero (about 0.5 MHz) gave too little phase there. We tried three settings, each with the stability, load_step and psrr benches at the three corners (`signoff sim ... --schematic --samples 0`):
+  1. Rz 20 kOhm: 51.4 degrees and 84 mV at ff_hot, but the 5 mA margin at ss_cold fell to 39.7 degrees, because the crossover there rose to 8.9 MHz.
+  2. Cm 15 pF with Rz 19 kOhm: every row met, with 47.1 degrees at ff_hot and 0.1 mA, 48.9 degrees at ss_cold and 5 mA, 89 mV, and the 1 MHz PSRR at ss_cold down to 12.7 dB against 12.
+  3. Rz 17.5 kOhm with Cm 12 pF, which is built: 47.1 degrees at ff_hot and 0.1 mA, 46.2 degrees at ss_cold and 5 mA, 94.5 mV at ff_hot, and at least 14.2 dB at 1 MHz.
+  The margins are thin, and the 55 degrees that the plan keeps for extraction is not reached at either corner. rppd makes Rz move against gm2 over the corners (high at ss_cold, low at ff_hot), so the next step is an Rz that tracks 1/gm2, such as a triode device biased from the second stage.
 - **Miller branch in trim mode at ss_cold.** An NMOS-only switch in series with Cc did not open fully at ss_cold and 1.62 V, so the second stage loaded N1 during the search. The switch is now a transmission gate driven by TRIMH and TRIMH_B.
 - **DAC switch matching.** Sharing one switch between the units of a bit put the switch resistance in series with a different number of units per bit. Each unit now has its own source switch, so every unit sees the same degeneration.
 - **A loop netlist with a right-half-plane pole.** One intermediate ldo_core netlist gave a Tian loop gain whose phase showed positive feedback at low frequency. The loop-gain script refuses such a loop instead of printing a margin, which is how it was found, and the netlist was corrected before the stability figures above were taken.
