@@ -8,7 +8,7 @@ brace-rail run mode at 5 mA with TRIM_CLK still running
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
 .control
-tran 20n 30u 20u
+tran 10n 30u 20u
 wrdata vout_ripple.dat v(vout) i(vmeas)
 .endc
 .end

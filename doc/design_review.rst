@@ -19,12 +19,12 @@ First review
      - Cm cannot split the poles while Cc holds the gate, so a 4 MHz crossover at 0.1 mA leaves about 23 degrees of phase margin.
      - breaks phase_margin_0p1ma
      - The OTA tail has a fixed part (30 uA) and a load-proportional part from a 1/1800 sense copy of the pass device, so the crossover is 1.2 MHz at 0.1 mA and 5.3 MHz at 5 mA at tt. Cc with Rz across the second stage, Cm across the pass device.
-     - stability bench at 0.1 and 5 mA at every corner (schematic). Open at ff_hot and 0.1 mA, listed in signoff/pending.
+     - stability bench at 0.1 and 5 mA at every corner (schematic). The lowest margins are 46 to 47 degrees (ss_cold at 5 mA, ff_hot at 0.1 mA), short of the 55 degrees that the plan keeps for extraction.
    * - R2
      - gm1 does not reach 300 uS in a 20 uA tail at 105 C, so the 1 MHz PSRR falls to 8 or 9 dB.
      - breaks psrr_1m at ff_hot
      - Adaptive tail (R1), and Cff (25 pF cap_cmim with 6 kOhm rppd in series) from VIN into NA, so the gate follows VIN.
-     - psrr bench at every corner (schematic). The PSRR dips to about -1 dB near 11 MHz at tt, so the aim of staying above 0 dB to 100 MHz is not met yet. gm1 is not printed by the bench.
+     - psrr bench at every corner (schematic). The PSRR dips below 0 dB near 10 MHz (down to -4.3 dB at ss_cold), so the aim of staying above 0 dB to 100 MHz is not met yet and is listed in signoff/pending. gm1 is not printed by the bench.
    * - R3
      - Five sign decisions truncate, so the residual offset can reach a whole step at 105 C.
      - breaks vos_trimmed
@@ -96,7 +96,7 @@ Second review
    * - S2
      - The trim is found with the tail at its light-load value, and the mirror's input-referred offset shrinks at 5 mA, so a trimmed sample is overcorrected there.
      - risk to vout_trimmed
-     - The load-proportional part of the tail is small (it adds about 28% to the tail at 5 mA, not a factor of four), which limits the shift. The remaining shift is measured, not budgeted in advance.
+     - The load-proportional part of the tail is small (it adds about 28% to the tail at 5 mA, not a factor of four), which limits the shift. The measured shift is a term of the output error budget in the datasheet.
      - The trim bench prints the trimmed offset at 0.1 and 5 mA over the mismatch samples, and vout_trimmed includes the 5 mA error.
    * - S3
      - The regulator rows that must hold after extraction pass on the schematic, because nothing says which ldo_core netlist the benches include.

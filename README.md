@@ -51,23 +51,23 @@ One code step is about 1.25 mV at the OTA input at 27 C, and the span is about +
 
 ## Results
 
-All figures come from the schematics of the leaf cells with estimated wire loads, simulated in ngspice 45 with the IHP SG13G2 models. No layout is drawn yet, so no figure is extracted. Each figure names the run that made it; `sim tt` is `signoff sim signoff/brace_rail.toml BENCH --corner tt --schematic --samples 0`, a single run without mismatch.
+All figures come from the schematics of the leaf cells with estimated wire loads, simulated in ngspice 45 with the IHP SG13G2 models. No layout is drawn yet, so no figure is extracted. "Full run" is `signoff run signoff/brace_rail.toml` on this circuit: three corners, with ten fixed-seed mismatch samples at each corner for the trim rows. The datasheet (doc/datasheet.md) has every corner, the trim steps for the tester and the main curves.
 
-| Figure | Limit | tt | Run |
-|---|---|---|---|
-| output error after trim, worst of 0.1/5 mA and 1.62/1.98 V | at most 10 mV | 2.3 mV | trim, sim tt |
-| trimmed input offset | at most 1.5 mV | 0.76 mV | trim, sim tt |
-| input offset at code 10000 | reported | -0.67 mV | trim, sim tt |
-| DC loop gain at 5 mA | at least 60 dB | 74.4 dB | stability, sim tt |
-| phase margin at 5 mA / 0.1 mA | at least 45 deg | 67.5 / 54.5 deg | stability, sim tt |
-| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | at least 46 / 26 / 12 dB | 59.7 / 43.8 / 18.3 dB | psrr, sim tt |
-| PSRR at 0.1 mA, 10 kHz / 100 kHz / 1 MHz | reported | 60.7 / 41.6 / 9.6 dB | psrr, sim tt |
-| load step 0.5 to 5 mA, undershoot | at most 100 mV | 72.5 mV | load_step, sim tt |
-| start-up peak, VIN ramp and trim exit | at most 1.30 V | 1.198 V | startup, sim tt |
-| quiescent current at 0.1 mA | at most 120 uA | 98.8 uA | iq, sim tt |
-| VOUT ripple at 5 mA with TRIM_CLK running | at most 2 mV (own row) | 0.99 mV | eq_ripple, sim tt |
+| Figure | Limit | tt | Worst corner | Run |
+|---|---|---|---|---|
+| output error after trim, worst of 0.1/5 mA and 1.62/1.98 V | at most 10 mV | 2.29 mV | 2.86 mV (tt sample 1) | trim, full run |
+| input offset after trim | at most 1.5 mV | 0.76 mV | 0.94 mV (ff_hot sample 5) | trim, full run |
+| input offset before trim (code 10000), sigma | reported | 1.18 mV | 1.22 mV (ff_hot) | trim, full run |
+| DC loop gain at 5 mA | at least 60 dB | 74.4 dB | 72.8 dB (ff_hot) | stability, full run |
+| phase margin at 5 mA | at least 45 deg | 60.3 deg | 46.2 deg (ss_cold) | stability, full run |
+| phase margin at 0.1 mA | at least 45 deg | 58.4 deg | 47.1 deg (ff_hot) | stability, full run |
+| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | at least 46 / 26 / 12 dB | 59.6 / 41.2 / 16.4 dB | 58.0 / 36.8 / 14.2 dB (ss_cold) | psrr, full run |
+| load step 0.5 to 5 mA, undershoot | at most 100 mV | 63.9 mV | 94.5 mV (ff_hot) | load_step, full run |
+| start-up peak, VIN ramp and trim exit | at most 1.30 V | 1.198 V | 1.198 V | startup, full run |
+| quiescent current at 0.1 mA | at most 120 uA | 98.8 uA | tt only | iq, full run |
+| VOUT ripple at 5 mA with TRIM_CLK running | at most 2 mV (own row) | 1.12 mV, worst of 3 samples | tt only | eq_ripple, `signoff sim ... eq_ripple --corner tt --schematic` |
 
-The slow and fast corners and the mismatch runs are judged by `signoff run`, and what they miss is listed in signoff/pending with its figure. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+Every locked row that has a bench is met on the schematic. What is not built yet (the ldo_core layout and everything extracted, the model, the controller's own benches and flow, the planted faults) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Setting up
 

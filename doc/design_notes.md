@@ -21,7 +21,8 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **The SR latch held the previous decision.** With unequal loads on the two StrongARM outputs, the NAND latch kept its state when both outputs returned high. Equal buffers on both outputs and a NOR latch on their complements fixed it (benches/blocks/comp_decide.sp).
 - **The EQ one-shot did not re-arm.** Its RC node was only partly discharged between clock edges. The node is now cleared while CLK is low.
 - **Comparator offset.** A ten-sample mismatch run of benches/blocks/comp_offset.sp at tt gave 6.3 mV sigma at the comparator inputs, inside the 10 mV budget.
-- **Equalizer ripple in run mode.** A TRIM_CLK that keeps running after the search would fire EQ every 1 us and short N1 to NA in run mode. ldo_core closes the equalizer only when EQ and TRIMH are both high, through two series NMOS devices. The own row eq_ripple_run holds the VOUT ripple at 5 mA with the clock running to 2 mV over three mismatch samples.
+- **Equalizer ripple in run mode.** A TRIM_CLK that keeps running after the search would fire EQ every 1 us and short N1 to NA in run mode. ldo_core closes the equalizer only when EQ and TRIMH are both high, through two series NMOS devices. The first order of the pair put the EQ-driven device on N1, and its gate overlap kicked N1 on every clock edge even with TRIMH low: the eq_ripple bench read 2.25 mV peak-to-peak at 5 mA (tt, no mismatch), over the 2 mV of the own row eq_ripple_run. With the TRIMH device on N1 and the EQ device on NA, which is the low-impedance diode side, it reads 0.99 mV, and 1.10 to 1.12 mV over the row's three mismatch samples.
+- **Timestep too small in the ripple bench.** One of the three mismatch samples of eq_ripple stopped at 12.6 us with 'timestep too small' at VIN when the deck's largest step was 20 ns. The same sample runs with a 10 ns largest step, so the deck now asks for `tran 10n`.
 
 ## Input mux and level shifter (ldo_inmux, trim_lshift)
 
