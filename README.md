@@ -81,7 +81,7 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 
     make test
 
-`.ci/run` installs what CI needs and then calls `make test`.
+`.ci/run` installs what CI needs and then calls `make test`. The datasheet curves are drawn by `python3 tools/plots.py` after a full run, which also needs matplotlib.
 
 ## Layout of the repository
 
