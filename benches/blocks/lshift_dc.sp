@@ -9,7 +9,7 @@ Vshift vin vin_shift 0
 
 * ldo_bias stand-in, one 2.5 uA diode of the NB device
 Ibias vin nb 2.5u
-Xbias nb nb 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+Xbias nb nb 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 Vtrimh trimh 0 {vdd}
 Vna na 0 dc {cm}
