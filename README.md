@@ -22,7 +22,7 @@ The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is 
 
 ## Normal operation
 
-In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, so the loop crossover moves from about 1 MHz at 0.1 mA to about 5 MHz at 5 mA. A 25 pF Cff from VIN into the mirror makes the gate follow VIN above the loop bandwidth. The DAC code comes from PCODE[4:0].
+In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, so the loop crossover moves from about 1.4 MHz at 0.1 mA to about 6 MHz at 5 mA at tt. A 25 pF Cff from VIN into the mirror makes the gate follow VIN above the loop bandwidth. The DAC code comes from PCODE[4:0].
 
 ## Trim
 

@@ -35,6 +35,7 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **vlnggen built an executable instead of a library.** It names its output after the first `.v` file on its command line, and with only `.sv` sources it found none. The wrapper is now `benches/cosim/trim_sar_cosim.v`.
 - **The controller test passed codes through unsigned arithmetic.** The ideal comparator in the Icarus test mixed a 5-bit code with a negative target, so the comparison wrapped and code 0 failed. The test now converts the code to `int` first.
 - **Undefined CODE bits at the start of a run.** The d_cosim shim sends an output only when it changes, so a bit that stays low never reaches the bridge. The output bridges set `out_undef=0`, which is the level the logic holds after reset.
-- **CODE stayed at 00000 with the clock stopped.** The shim evaluates the logic on clock edges, so with TRIM_CLK off the DAC never saw PCODE. The trim bench first read 67 mV of output error and 22 mV of offset (trim bench, tt), all from code 00000. TRIM_CLK now keeps running in the regulation transients after the search, as it does for a tester, and START stays low.
+- **CODE stayed at 00000 after a reset between analyses.** The trim bench first read 67 mV of output error and 22 mV of offset (trim bench, tt), all from code 00000 in the regulation transients that follow the search. Keeping TRIM_CLK running did not help. The cause is in the Verilator shim: it keeps the outputs it last sent in a static table that outlives `reset`, and sends a bit only when it differs from that table, while XSPICE restarts every output at 0. A code equal to the last one sent (RESULT 10000 on PCODE 10000) therefore never reached the DAC. The co-simulation wrapper now holds its outputs at 0 while RST_N is low, and every bench holds RST_N low for the first 0.2 us, so each high bit is sent again. The trim bench then read 2.29 mV at tt.
+- **Runs with the clock kept running were slow.** With TRIM_CLK running through every transient, one trim run took 7.9 minutes and a start-up run 6.5. The benches now stop the clock a few cycles after DONE (ngspice's pulse count), which gave 1.2 and 3.5 minutes and a whole `signoff run` of about 7 minutes. The eq_ripple bench keeps the clock running, because that is the case it measures.
 - **A comparison in a `let` was always true.** `let x = a > b` in an ngspice control block does not give a 0/1 result. The trim bench reads each RESULT bit with `meas ... find` and sets the bit with `if`.
 - **START held high restarted the search.** With START sampled as a level, a tester holding START past DONE started a second search and lost RESULT. The controller now starts only on a sampled 0-to-1 change of START while idle. The Icarus test holds START high past DONE for every code (128 checks pass, and a level-sampled controller fails 32 of them).
