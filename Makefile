@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
 
-.PHONY: all build netlist cosim typical test unit signoff pending clean
+.PHONY: all build netlist cosim typical test unit signoff pending crossings clean
 
 # the whole circuit at the typical corner
 all: build typical
@@ -49,6 +49,10 @@ signoff: build
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# block benches at the crossings of the ranges, outside CI
+crossings: build
+	tools/crossings
 
 pending:
 	@echo "== signoff/pending"

@@ -1,7 +1,7 @@
 trim_lshift gain, output level and input capacitance
 
-* first-stage common mode: 0.9 V at ss_cold, 0.7 V at ff_hot
-.param cm = {vdd < 1.7 ? 0.9 : (vdd > 1.9 ? 0.7 : 0.85)}
+* first-stage common mode, set by temperature: 0.9 V cold, 0.7 V hot
+.param cm = {temp_c < 0 ? 0.9 : (temp_c > 60 ? 0.7 : 0.85)}
 
 Vin vin_src 0 {vdd}
 Rin vin_src vin 1

@@ -1,6 +1,6 @@
 trim_lshift settling after a rail-to-rail input
 
-.param cm = {vdd < 1.7 ? 0.9 : (vdd > 1.9 ? 0.7 : 0.85)}
+.param cm = {temp_c < 0 ? 0.9 : (temp_c > 60 ? 0.7 : 0.85)}
 .param tedge = 2n
 
 Vin vin_src 0 {vdd}
