@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
 
-.PHONY: all build netlist cosim typical test unit signoff pending clean
+.PHONY: all build netlist cosim gds rulecheck layout-image typical test unit signoff pending clean
 
 # the whole circuit at the typical corner
 all: build typical
@@ -26,6 +26,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 cosim: $(COSIM)
 
+gds: build/gds/ldo_core.gds
+
+# IHP's PCells load from the kit's KLayout folder
+build/gds/ldo_core.gds: layout/ldo_core.py build/netlist/ldo_core.spice
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ldo_core.py \
+	  -rd netlist=build/netlist/ldo_core.spice -rd gds=build/gds/ldo_core.tmp.gds
+	mv build/gds/ldo_core.tmp.gds $@
+
+rulecheck: build/gds/ldo_core.gds
+	python3 tools/rulecheck.py $<
+
+layout-image: build/gds/ldo_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/img/ldo_core_layout.png
+
 # vlnggen names the library after the first .v file on its command line
 $(COSIM): benches/cosim/trim_sar_cosim.v rtl/trim_sar.sv
 	@rm -rf build/cosim && mkdir -p build/cosim
@@ -39,12 +55,12 @@ typical: build
 	done
 
 # what CI runs
-test: build unit signoff pending
+test: build gds unit rulecheck signoff pending
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: build
+signoff: build gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -161,12 +161,6 @@ def ldo_core():
     s.nmos('MSWH', 300, y, 'DH', 'TRIMH', 'VSS', 'VSS', '2u', '0.5u', 1)
     s.text(0, y + 60, 'half-step unit on NA during the search, so the result rounds')
     s.text(0, y + 90, 'unit 1u/4u on NT, 1/32 of PB, 156 nA at light load')
-
-    # wire estimates
-    s.wire_cap('CW1', 2400, 0, 'N1', '20f')
-    s.wire_cap('CW2', 2400, 200, 'NA', '20f')
-    s.wire_cap('CW3', 2400, 400, 'OUT', '50f')
-    s.wire_cap('CW4', 2400, 600, 'TAIL', '10f')
     s.save('ldo_core')
 
 
