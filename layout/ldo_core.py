@@ -40,13 +40,15 @@ ROWS = [
     ("res", "line"),
 ]
 
-DAC_CELLS_PER_ROW = 16
+GRID = 0.005
+DAC_CELLS_PER_ROW = 8
 TIE_REACH = 14.0
 GAP = 0.6
 WELL_GAP = 3.2
 PITCH = 0.6
 TRUNK_PITCH = 0.8
 RES_GAP = 2.0
+RES_SEGMENT = 36.0
 MIM_MAX_AREA = 5625.0
 MIM_GAP = 1.2
 
@@ -71,8 +73,22 @@ def microns(value):
     return float(match.group(1)) * scale
 
 
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
 def size(value):
+    if not on_grid(value):
+        fail(f"{value} um is off the {GRID * 1000:g} nm grid")
     return f"{round(value, 3):g}u"
+
+
+# the fewest equal parts, at least `least`, whose size stays on the grid
+def split(value, least):
+    for count in range(max(1, least), 64 * max(1, least)):
+        if on_grid(value / count):
+            return count
+    fail(f"{value} um cannot be split on the grid")
 
 
 # netlist
@@ -232,7 +248,7 @@ def arrange(row, style, members):
         slots = []
         for device, _ in members:
             if device["type"] == "res":
-                slots.append(res_slot(device))
+                slots += res_slots(device)
             else:
                 slots += fingers(device)
         return [slots]
@@ -292,14 +308,22 @@ def dac_rows(row, members):
     return [[dummy(s) for s in lines[0]]] + lines + [[dummy(s) for s in lines[-1]]]
 
 
-def res_slot(device):
+# LVS merges series rppd of one width, so a long resistor is drawn as a meander of equal segments
+def res_slots(device):
+    count = split(device["l"], math.ceil(device["l"] / RES_SEGMENT))
+    length = device["l"] / count
     plus, minus = device["nets"][:2]
-    length = device["l"]
-    return {
-        "kind": "res", "device": device, "span": device["w"], "top": length + 0.43, "bulk": None,
-        "pins": [(minus, device["w"] / 2, length + 0.28, "up", 0.15),
-                 (plus, device["w"] / 2, -0.28, "down", 0.15)],
-    }
+    nodes = [plus] + [f"{device['name']}_{i}" for i in range(1, count)] + [minus]
+    slots = []
+    for i in range(count):
+        bottom, top = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
+        slots.append({
+            "kind": "res", "w": device["w"], "l": length, "span": device["w"], "top": length + 0.43,
+            "bulk": None,
+            "pins": [(top, device["w"] / 2, length + 0.28, "up", 0.15),
+                     (bottom, device["w"] / 2, -0.28, "down", 0.15)],
+        })
+    return slots
 
 
 def tie_slot(kind, net):
@@ -375,8 +399,7 @@ class Row:
             elif kind in ("ntap", "ptap"):
                 drawing.pcell(kind + "1", {"w": "1u", "l": "1u"}, x, y0)
             elif kind == "res":
-                device = slot["device"]
-                drawing.pcell("rppd", {"w": size(device["w"]), "l": size(device["l"]), "b": "0"}, x, y0)
+                drawing.pcell("rppd", {"w": size(slot["w"]), "l": size(slot["l"]), "b": "0"}, x, y0)
             for net, px, py, direction, half in slot["pins"]:
                 track = self.track_y(net, direction)
                 drawing.box("Metal1", x + px - half, y0 + py, x + px + half, track)
@@ -384,13 +407,14 @@ class Row:
                     drawing.box("Metal1", x + px - 0.13, y0 + py - 0.13, x + px + 0.13, y0 + py + 0.13)
                 drawing.via1(x + px, track)
                 tracks.setdefault((net, track, "Metal2"), []).append(x + px)
-        wells = []
+        wells, previous = [], None
         for slot in self.slots:
             if slot["kind"] in ("pmos", "ntap"):
-                if wells and wells[-1][0] == slot["bulk"]:
+                if previous in ("pmos", "ntap") and wells[-1][0] == slot["bulk"]:
                     wells[-1][2] = slot["x"] + slot["span"]
                 else:
                     wells.append([slot["bulk"], slot["x"], slot["x"] + slot["span"]])
+            previous = slot["kind"]
         for _, x1, x2 in wells:
             drawing.box("NWell", x1 - 0.62, y0 - 0.62, x2 + 0.62, y0 + self.top + 0.62)
 
@@ -406,41 +430,42 @@ class Row:
             run = []
 
 
-def draw_caps(drawing, caps, x0, y0, tracks):
-    """Places the MIM capacitors side by side and brings both plates down to Metal4 lines below them."""
-    x, lines = x0, []
+def draw_caps(drawing, caps, x0, y_top, tracks):
+    """Stacks the MIM capacitors downwards and brings both plates out to Metal4 lines below each."""
+    y_next = y_top
     for device in caps:
         top_net, bottom_net = device["nets"]
 
         # MIM.g allows 5625 um2 a device, so a large capacitor becomes an n x n array of equal units
         n = math.ceil(math.sqrt(device["w"] * device["l"] / MIM_MAX_AREA))
+        while not (on_grid(device["w"] / n) and on_grid(device["l"] / n)):
+            n += 1
         unit_w, unit_l = device["w"] / n, device["l"] / n
+        width = n * unit_w + (n - 1) * MIM_GAP
+        height = n * unit_l + (n - 1) * MIM_GAP
+        x, y0 = x0, y_next - 0.6 - height
         for i in range(n):
             for j in range(n):
                 drawing.pcell("cmim", {"w": size(unit_w), "l": size(unit_l)},
                               x + i * (unit_w + MIM_GAP), y0 + j * (unit_l + MIM_GAP))
-        width = n * unit_w + (n - 1) * MIM_GAP
-        height = n * unit_l + (n - 1) * MIM_GAP
         drawing.box("Metal5", x - 0.6, y0 - 0.6, x + width + 0.6, y0 + height + 0.6)
         drawing.box("TopMetal1", x - 0.04, y0 - 0.04, x + width + 0.04, y0 + height + 0.04)
 
         # bottom plate tab on Metal5
         drawing.box("Metal5", x + 4, y0 - 6, x + 12, y0)
         drawing.via_array("Via4", "Metal4", None, x + 4, y0 - 6, x + 12, y0 - 3, 0.19, 0.3, 0.1)
-        lines.append((bottom_net, x + 8, y0 - 3))
 
         # top plate tab on TopMetal1 down to a Metal5 island
         drawing.box("TopMetal1", x + 20, y0 - 6, x + 29, y0 + 2)
         drawing.box("Metal5", x + 20, y0 - 6, x + 29, y0 - 2)
         drawing.via_array("TopVia1", None, None, x + 20, y0 - 6, x + 29, y0 - 2, 0.42, 0.42, 0.5)
         drawing.via_array("Via4", "Metal4", None, x + 20, y0 - 6, x + 29, y0 - 3, 0.19, 0.3, 0.1)
-        lines.append((top_net, x + 24.5, y0 - 3))
-        x += width + 8
 
-    for i, (net, stub_x, stub_top) in enumerate(lines):
-        line_y = y0 - 8 - 2 * i
-        drawing.box("Metal4", stub_x - 1, line_y - 0.15, stub_x + 1, stub_top)
-        tracks.setdefault((net, line_y, "Metal4"), []).append(stub_x)
+        for i, (net, stub_x) in enumerate(((bottom_net, x + 8), (top_net, x + 24.5))):
+            line_y = y0 - 8 - 2 * i
+            drawing.box("Metal4", stub_x - 1, line_y - 0.15, stub_x + 1, y0 - 3)
+            tracks.setdefault((net, line_y, "Metal4"), []).append(stub_x)
+        y_next = y0 - 14
 
 
 def main():
@@ -465,10 +490,7 @@ def main():
     tracks = {}
     for row in rows:
         row.draw(drawing, tracks)
-    res_row = rows[-1]
-    caps = [device for device, _ in members["cap"]]
-    cap_height = max(d["l"] for d in caps) + MIM_GAP
-    draw_caps(drawing, caps, res_row.width + 10, res_row.y + res_row.top - cap_height, tracks)
+    draw_caps(drawing, [device for device, _ in members["cap"]], max(row.width for row in rows) + 10, 0.0, tracks)
 
     # trunks on Metal3, left of the rows
     count = {}

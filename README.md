@@ -51,7 +51,7 @@ One code step is about 1.25 mV at the OTA input at 27 C, and the span is about +
 
 ## Results
 
-All figures come from the schematics of the leaf cells with estimated wire loads, simulated in ngspice 45 with the IHP SG13G2 models. No layout is drawn yet, so no figure is extracted. "Full run" is `signoff run signoff/brace_rail.toml` on this circuit: three corners, with ten fixed-seed mismatch samples at each corner for the trim rows. The datasheet (doc/datasheet.md) has every corner, the trim steps for the tester and the main curves.
+All figures come from the schematics of the leaf cells with estimated wire loads, simulated in ngspice 45 with the IHP SG13G2 models. ldo_core is now drawn (see Layout below), but these figures were taken before that, on its schematic with estimated wire loads, and no figure is extracted yet. "Full run" is `signoff run signoff/brace_rail.toml` on this circuit: three corners, with ten fixed-seed mismatch samples at each corner for the trim rows. The datasheet (doc/datasheet.md) has every corner, the trim steps for the tester and the main curves.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -69,9 +69,15 @@ All figures come from the schematics of the leaf cells with estimated wire loads
 
 Every locked row that has a bench is met on the schematic. What is not built yet (the ldo_core layout and everything extracted, the model, the controller's own benches and flow, the planted faults) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
+## Layout
+
+ldo_core, the error amplifier with its trim DAC, is the one drawn block. `make gds` draws it from its netlist into build/gds/ldo_core.gds with the kit's KLayout PCells, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on it, and `signoff run signoff/ldo_core.toml` runs DRC, LVS and the extraction. It measures 246 x 293 um. The design notes explain the placement and how to add a device.
+
+![ldo_core layout, drawn by layout/ldo_core.py](doc/img/ldo_core_layout.png)
+
 ## Setting up
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its XSPICE code models and vlnggen, xschem, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its XSPICE code models and vlnggen, xschem, Verilator, Icarus Verilog, Python 3 with NumPy, pytest and the klayout module, KLayout 0.30, and `signoff`, the project's sign-off command. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
 Run the whole circuit at the typical corner and print its figures:
 
@@ -87,11 +93,12 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 
 | Folder | Contents |
 |---|---|
+| layout | ldo_core.py, which draws ldo_core, and snapshot.py, which renders the layout image |
 | xschem | leaf cells as xschem schematics; gen_loop.py and gen_regular.py type out the ones with long regular rows, and their outputs say so |
 | spice | brace_rail.spice, the hand-written top level |
 | rtl | trim_sar.sv |
 | benches | regulator benches (ngspice decks, and trim.py, the trim command bench), block benches in benches/blocks, the d_cosim wrapper in benches/cosim |
-| tools | measure.py (loop gain, PSRR, Iq, peaks, ripple from the benches' data) and ngrun (one block bench at one corner) |
-| tests | tests of the measurement scripts and of the controller, with their inputs in tests/cases |
+| tools | measure.py (loop gain, PSRR, Iq, peaks, ripple from the benches' data), ngrun (one block bench at one corner) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
+| tests | tests of the measurement scripts, the rule check and the controller, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
 | doc | design notes and the review table |

@@ -39,3 +39,42 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **Runs with the clock kept running were slow.** With TRIM_CLK running through every transient, one trim run took 7.9 minutes and a start-up run 6.5. The benches now stop the clock a few cycles after DONE (ngspice's pulse count), which gave 1.2 and 3.5 minutes and a whole `signoff run` of about 7 minutes. The eq_ripple bench keeps the clock running, because that is the case it measures.
 - **A comparison in a `let` was always true.** `let x = a > b` in an ngspice control block does not give a 0/1 result. The trim bench reads each RESULT bit with `meas ... find` and sets the bit with `if`.
 - **START held high restarted the search.** With START sampled as a level, a tester holding START past DONE started a second search and lost RESULT. The controller now starts only on a sampled 0-to-1 change of START while idle. The Icarus test holds START high past DONE for every code (128 checks pass, and a level-sampled controller fails 32 of them).
+
+## Layout (ldo_core)
+
+ldo_core is drawn by layout/ldo_core.py, a KLayout script that reads every device's type, nets and sizes from build/netlist/ldo_core.spice, so `make gds` redraws build/gds/ldo_core.gds after any schematic change. Each device is placed by name in the placement table at the top of the script, which gives its row and, in the pair and mirror rows, its letter in the pattern. The script stops when a netlist device has no entry or an entry matches no device. A new device is one line in the table, for example `("MRZ", "switch", None)`. Every device is drawn as one-finger kit PCells (nmosHV and pmosHV give sg13_hv_nmos and sg13_hv_pmos with ThickGateOx), and LVS merges the parallel fingers again.
+
+| Row | Contents |
+|---|---|
+| load | tail units MT1 to MT6 and second-stage loads ML1 to ML8, in one NWell on VIN |
+| pair (two rows) | MIP (A) and MIN (B) as ABBAABBA over BAABBAAB, one dummy at each end, NWell on TAIL |
+| pmos | MCP in its own NWell on N1, the five VDDL inverter PMOS |
+| mirror | MMA (A), MMB (B) and MS2 (S) interleaved as SABSSSSBAS with a dummy at each end |
+| switch | MS2S, MCN, the equalizer and the inverter NMOS |
+| dac (eight rows and a dummy row above and below) | each unit beside its own 2u switch finger, eight units a row, a dummy at each row end |
+| res | Rz as four 34 um rppd segments, Rff as two 23 um segments |
+| caps, right of the rows | Cc and Cff, each a 2 x 2 array of 64.5 um cap_cmim units |
+
+Every source and drain strip runs up to Metal2 tracks above its row, and every gate runs down to tracks below it, one track a net. Nets that leave a row, and every port, go through Metal3 trunks left of the rows, and the ports are labelled on Metal3 at the top edge. Well and substrate ties are put at the start of each well and at most 14 um apart along a row. The capacitor plates come out on Metal4 lines below each capacitor.
+
+The figures below are from `signoff run signoff/ldo_core.toml --only drc,lvs,pex` on the drawn block and from `make rulecheck`.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 112 devices and 19 ports match |
+| area | 72,254 um2 (246 x 293 um) |
+| extracted wiring | 2348 fF in all, of which N1 315 fF, NA 321 fF, OUT 238 fF, TAIL 126 fF |
+| LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
+
+The wire loads on N1 and NA are about 15 times the 20 fF that the schematic assumed, mostly from the long DAC tracks and the port trunks. They lower the mirror pole and slow the equalized N1 during the trim, so the stability and trim rows need a rerun on the extraction before this layout is taken as final.
+
+Failures met while drawing, with their fixes:
+
+- **Ideal capacitors in the schematic.** The script refused the netlist because of the wire estimate capacitors CW1 to CW4, which are not kit devices. They are removed from the schematic, since the extraction now gives the real loads.
+- **A port with no device.** NB is a port of ldo_core that no device uses. Its trunk is drawn as a short labelled stub, and LVS matches it as an unconnected port.
+- **pSD.b, 39 violations.** The pSD of neighbouring PMOS PCells stood 0.24 um apart (0.31 um is the minimum). One pSD rectangle now covers each run of PMOS fingers.
+- **EXTB.b, EXTB.c and Sal.b between Rz and Rff.** The two resistors were 0.6 um apart, so their EXTBlock and SalBlock layers came too close. Resistors are now 2 um apart.
+- **MIM.g.** A 129 um square cap_cmim is 16,641 um2, and the kit allows 5625 um2 a device. Each capacitor is now drawn as a 2 x 2 array of 64.5 um units, which LVS merges into one device of the same area. The extra perimeter adds about 21 fF (40 aF/um in the kit's model) to each 25 pF capacitor, which is below 0.1%.
+- **A 136 um tall resistor row.** Rz stood taller than everything else. It is drawn as a meander of equal segments in series, which LVS merges. Each segment brings its own contact ends, so the series string reads 17,715 Ohm against 17,610 Ohm for one 136 um piece (ngspice operating point, res_typ), which is 0.6% more, and Rff gains the same share.
+- **Off-grid shapes and a shorted well in a trial netlist.** We drew a trial netlist with the changes expected for the equalizer (a transmission gate with its inverter), a switch in series with Rff, a triode device with a 100 um Rz and a 110 um Cc. A 100 um Rz split in three left the segments off the 5 nm grid, and two NWell segments with the same bulk in one row were joined across the NMOS devices between them, which shorted VIN to VSS and NA. Segment and unit sizes are now chosen on the grid, and a well joins only adjacent slots. The trial then passed DRC and LVS with two lines added to the placement table.
