@@ -41,6 +41,7 @@ ROWS = [
 ]
 
 GRID = 0.005
+MIRROR = ("N1", "NA")
 DAC_CELLS_PER_ROW = 8
 TIE_REACH = 14.0
 GAP = 0.6
@@ -353,6 +354,12 @@ def with_ties(slots):
     return out
 
 
+# N1 and NA take the outer tracks of a row, and VSS runs between their trunks, because every
+# femtofarad from N1 to NA slows the differential settling that the trim search waits for
+def track_order(nets):
+    return sorted(nets, key=lambda net: (net == MIRROR[1], net != MIRROR[0], net))
+
+
 # rows
 class Row:
     def __init__(self, name, slots):
@@ -373,8 +380,8 @@ class Row:
             x += slot["span"]
         self.width = x
         self.top = max(s["top"] for s in self.slots)
-        self.up_nets = sorted({p[0] for s in self.slots for p in s["pins"] if p[3] == "up"})
-        self.down_nets = sorted({p[0] for s in self.slots for p in s["pins"] if p[3] == "down"})
+        self.up_nets = track_order({p[0] for s in self.slots for p in s["pins"] if p[3] == "up"})
+        self.down_nets = track_order({p[0] for s in self.slots for p in s["pins"] if p[3] == "down"})
         self.above = self.top + 1.2 + PITCH * len(self.up_nets)
         self.below = 1.1 + PITCH * len(self.down_nets) if self.down_nets else 0.6
 
@@ -496,7 +503,9 @@ def main():
     count = {}
     for net, _, _ in tracks:
         count[net] = count.get(net, 0) + 1
-    trunk_nets = [p for p in ports] + sorted(n for n in count if n not in ports and count[n] > 1)
+    first = [MIRROR[0], "VSS", MIRROR[1]]
+    trunk_nets = first + [p for p in ports if p not in first] + \
+        sorted(n for n in count if n not in ports and count[n] > 1)
     trunk_x = {net: -2.0 - TRUNK_PITCH * i for i, net in enumerate(trunk_nets)}
     top_y = 2.0
     spans = {}

@@ -64,10 +64,10 @@ The figures below are from `signoff run signoff/ldo_core.toml --only drc,lvs,pex
 | DRC, kit deck | no violation |
 | LVS | 112 devices and 19 ports match |
 | area | 72,254 um2 (246 x 293 um) |
-| extracted wiring | 2348 fF in all, of which N1 315 fF, NA 321 fF, OUT 238 fF, TAIL 126 fF |
+| extracted wiring | 2355 fF in all, of which N1 214 fF, NA 251 fF, OUT 230 fF, TAIL 132 fF |
 | LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
 
-The wire loads on N1 and NA are about 15 times the 20 fF that the schematic assumed, mostly from the long DAC tracks and the port trunks. They lower the mirror pole and slow the equalized N1 during the trim, so the stability and trim rows need a rerun on the extraction before this layout is taken as final.
+The wire loads on N1 and NA are 10 to 12 times the 20 fF that the schematic assumed, mostly to VSS from the long DAC tracks and the port trunks. They lower the mirror pole and slow the equalized N1 during the trim, so the stability and trim rows need a rerun on the extraction before this layout is taken as final.
 
 Failures met while drawing, with their fixes:
 
@@ -77,4 +77,5 @@ Failures met while drawing, with their fixes:
 - **EXTB.b, EXTB.c and Sal.b between Rz and Rff.** The two resistors were 0.6 um apart, so their EXTBlock and SalBlock layers came too close. Resistors are now 2 um apart.
 - **MIM.g.** A 129 um square cap_cmim is 16,641 um2, and the kit allows 5625 um2 a device. Each capacitor is now drawn as a 2 x 2 array of 64.5 um units, which LVS merges into one device of the same area. The extra perimeter adds about 21 fF (40 aF/um in the kit's model) to each 25 pF capacitor, which is below 0.1%.
 - **A 136 um tall resistor row.** Rz stood taller than everything else. It is drawn as a meander of equal segments in series, which LVS merges. Each segment brings its own contact ends, so the series string reads 17,715 Ohm against 17,610 Ohm for one 136 um piece (ngspice operating point, res_typ), which is 0.6% more, and Rff gains the same share.
+- **124 fF from N1 to NA.** The first cut sorted the tracks of a row by name and the trunks in port order, so N1 and NA ran side by side along every DAC row and the whole trunk. That capacitance sits across the very difference that the trim search resolves. N1 and NA now take the outer tracks of each row, and the VSS trunk runs between theirs, which leaves 3 fF between them.
 - **Off-grid shapes and a shorted well in a trial netlist.** We drew a trial netlist with the changes expected for the equalizer (a transmission gate with its inverter), a switch in series with Rff, a triode device with a 100 um Rz and a 110 um Cc. A 100 um Rz split in three left the segments off the 5 nm grid, and two NWell segments with the same bulk in one row were joined across the NMOS devices between them, which shorted VIN to VSS and NA. Segment and unit sizes are now chosen on the grid, and a well joins only adjacent slots. The trial then passed DRC and LVS with two lines added to the placement table.
