@@ -357,7 +357,12 @@ def with_ties(slots):
 # N1 and NA take the outer tracks of a row, and VSS runs between their trunks, because every
 # femtofarad from N1 to NA slows the differential settling that the trim search waits for
 def track_order(nets):
-    return sorted(nets, key=lambda net: (net == MIRROR[1], net != MIRROR[0], net))
+    order = sorted(nets, key=lambda net: (net == MIRROR[1], net != MIRROR[0], net))
+    if order[0] == MIRROR[0] and len(order) > 1:
+        order.insert(1, None)
+    if order[-1] == MIRROR[1] and len(order) > 2:
+        order.insert(-1, None)
+    return order
 
 
 # rows
@@ -503,10 +508,10 @@ def main():
     count = {}
     for net, _, _ in tracks:
         count[net] = count.get(net, 0) + 1
-    first = [MIRROR[0], "VSS", MIRROR[1]]
+    first = [MIRROR[0], None, "VSS", None, MIRROR[1], None]
     trunk_nets = first + [p for p in ports if p not in first] + \
         sorted(n for n in count if n not in ports and count[n] > 1)
-    trunk_x = {net: -2.0 - TRUNK_PITCH * i for i, net in enumerate(trunk_nets)}
+    trunk_x = {net: -2.0 - TRUNK_PITCH * i for i, net in enumerate(trunk_nets) if net}
     top_y = 2.0
     spans = {}
     for (net, track, layer), xs in tracks.items():

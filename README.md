@@ -71,7 +71,7 @@ Every locked row that has a bench is met on the schematic. What is not built yet
 
 ## Layout
 
-ldo_core, the error amplifier with its trim DAC, is the one drawn block. `make gds` draws it from its netlist into build/gds/ldo_core.gds with the kit's KLayout PCells, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on it, and `signoff run signoff/ldo_core.toml` runs DRC, LVS and the extraction. It measures 246 x 293 um. The design notes explain the placement and how to add a device.
+ldo_core, the error amplifier with its trim DAC, is the one drawn block. `make gds` draws it from its netlist into build/gds/ldo_core.gds with the kit's KLayout PCells, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on it, and `signoff run signoff/ldo_core.toml` runs DRC, LVS and the extraction. It measures 249 x 310 um. The design notes explain the placement and how to add a device.
 
 ![ldo_core layout, drawn by layout/ldo_core.py](doc/img/ldo_core_layout.png)
 

@@ -63,11 +63,19 @@ The figures below are from `signoff run signoff/ldo_core.toml --only drc,lvs,pex
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 112 devices and 19 ports match |
-| area | 72,254 um2 (246 x 293 um) |
-| extracted wiring | 2355 fF in all, of which N1 214 fF, NA 251 fF, OUT 230 fF, TAIL 132 fF |
+| area | 77,136 um2 (249 x 310 um) |
+| extracted wiring | 2266 fF in all, of which N1 148 fF, NA 164 fF, OUT 228 fF, TAIL 126 fF |
 | LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
 
-The wire loads on N1 and NA are 10 to 12 times the 20 fF that the schematic assumed, mostly to VSS from the long DAC tracks and the port trunks. They lower the mirror pole and slow the equalized N1 during the trim, so the stability and trim rows need a rerun on the extraction before this layout is taken as final.
+The wire loads on N1 and NA are seven to eight times the 20 fF that the schematic assumed, mostly to VSS from the DAC tracks and the port trunks. We ran the stability bench with the extracted ldo_core in place of its schematic (`signoff sim` on a copy of the regulator's configuration with ldo_core's layout key set, the other blocks as schematics) and against the schematic without wire estimates (`--schematic`).
+
+| Corner | Schematic, 5 mA / 0.1 mA | Extracted ldo_core, 5 mA / 0.1 mA |
+|---|---|---|
+| tt | 60.8 / 58.5 deg | 55.3 / 58.9 deg |
+| ss_cold | 46.8 / 60.8 deg | 39.4 / 59.9 deg |
+| ff_hot | 71.9 / 47.2 deg | 69.0 / 47.6 deg |
+
+The 45 degree row at 5 mA is missed at ss_cold on the extraction. To find the node that costs the margin we added one capacitor at a time to the schematic at ss_cold. 215 fF on N1 took the 5 mA margin from 46.8 to 42.1 degrees, 55 fF on CZ with 75 fF on CC took it to 45.6, and 250 fF on NA, 130 fF on TAIL, 180 fF on CF or 230 fF on OUT each moved it by less than 0.7 degrees. All of them together gave 40.6 degrees. N1 is therefore the node to keep short, and the layout alone cannot recover the margin, because the schematic has only 1.8 degrees to spare there. The extra margin has to come from the compensation.
 
 Failures met while drawing, with their fixes:
 
@@ -78,4 +86,5 @@ Failures met while drawing, with their fixes:
 - **MIM.g.** A 129 um square cap_cmim is 16,641 um2, and the kit allows 5625 um2 a device. Each capacitor is now drawn as a 2 x 2 array of 64.5 um units, which LVS merges into one device of the same area. The extra perimeter adds about 21 fF (40 aF/um in the kit's model) to each 25 pF capacitor, which is below 0.1%.
 - **A 136 um tall resistor row.** Rz stood taller than everything else. It is drawn as a meander of equal segments in series, which LVS merges. Each segment brings its own contact ends, so the series string reads 17,715 Ohm against 17,610 Ohm for one 136 um piece (ngspice operating point, res_typ), which is 0.6% more, and Rff gains the same share.
 - **124 fF from N1 to NA.** The first cut sorted the tracks of a row by name and the trunks in port order, so N1 and NA ran side by side along every DAC row and the whole trunk. That capacitance sits across the very difference that the trim search resolves. N1 and NA now take the outer tracks of each row, and the VSS trunk runs between theirs, which leaves 3 fF between them.
+- **Phase margin at ss_cold and 5 mA on the extraction.** With N1 at 214 fF the extracted block gave 38.1 degrees (stability bench, ss_cold). An empty track beside the N1 and NA tracks of every row and an empty trunk position beside their trunks took N1 to 148 fF and NA to 164 fF and the margin to 39.4 degrees, for 6% more area. The row is still missed, as the table above shows.
 - **Off-grid shapes and a shorted well in a trial netlist.** We drew a trial netlist with the changes expected for the equalizer (a transmission gate with its inverter), a switch in series with Rff, a triode device with a 100 um Rz and a 110 um Cc. A 100 um Rz split in three left the segments off the 5 nm grid, and two NWell segments with the same bulk in one row were joined across the NMOS devices between them, which shorted VIN to VSS and NA. Segment and unit sizes are now chosen on the grid, and a well joins only adjacent slots. The trial then passed DRC and LVS with two lines added to the placement table.
