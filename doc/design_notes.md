@@ -77,6 +77,8 @@ The wire loads on N1 and NA are seven to eight times the 20 fF that the schemati
 
 The 45 degree row at 5 mA is missed at ss_cold on the extraction. To find the node that costs the margin we added one capacitor at a time to the schematic at ss_cold. 215 fF on N1 took the 5 mA margin from 46.8 to 42.1 degrees, 55 fF on CZ with 75 fF on CC took it to 45.6, and 250 fF on NA, 130 fF on TAIL, 180 fF on CF or 230 fF on OUT each moved it by less than 0.7 degrees. All of them together gave 40.6 degrees. N1 is therefore the node to keep short, and the layout alone cannot recover the margin, because the schematic has only 1.8 degrees to spare there. The extra margin has to come from the compensation.
 
+The trim still works on the extraction. The trim bench with the extracted ldo_core at tt without mismatch (`signoff sim ... trim --corner tt --samples 0`) found code 10000 and read 0.76 mV of trimmed offset and 2.29 mV of output error, the same as the schematic.
+
 Failures met while drawing, with their fixes:
 
 - **Ideal capacitors in the schematic.** The script refused the netlist because of the wire estimate capacitors CW1 to CW4, which are not kit devices. They are removed from the schematic, since the extraction now gives the real loads.
