@@ -367,8 +367,7 @@ def track_order(nets):
 
 # rows
 class Row:
-    def __init__(self, name, slots):
-        self.name = name
+    def __init__(self, slots):
         self.slots = with_ties(slots)
         x = 0.0
         for i, slot in enumerate(self.slots):
@@ -397,8 +396,7 @@ class Row:
 
     def draw(self, drawing, tracks):
         y0 = self.y
-        mos = [s for s in self.slots if s["kind"] in ("nmos", "pmos", "ntap", "ptap")]
-        if mos:
+        if any(s["kind"] != "res" for s in self.slots):
             drawing.box("ThickGateOx", -0.6, y0 - 1.0, self.width + 0.6, y0 + self.top + 0.7)
         for slot in self.slots:
             x = slot["x"]
@@ -491,8 +489,8 @@ def main():
 
     rows = []
     for name, style in ROWS:
-        for i, slots in enumerate(arrange(name, style, members[name])):
-            rows.append(Row(f"{name}{i}", slots))
+        for slots in arrange(name, style, members[name]):
+            rows.append(Row(slots))
 
     # stack the rows downwards
     y = 0.0
