@@ -133,13 +133,20 @@ def ldo_core():
     s.cmim('CC', 2100, 200, 'CC', 'OUT', '129u', 'Cc, 25 pF')
 
     # supply feed-forward
-    s.cmim('CFF', 1900, 500, 'VIN', 'CF', '129u', 'Cff, 25 pF, equal to Cc so the gate follows VIN')
-    s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '46u', 'Rff, 6 kOhm, keeps the mirror pole clear of Cff')
+    s.pmos('MFF', 1700, 500, 'CFT', 'TRIMH', 'VIN', 'VIN', '20u', '0.45u', 4,
+           'opens Cff in trim mode, so no charge stored on it pulls NA after EQ')
+    s.cmim('CFF', 1900, 500, 'CFT', 'CF', '129u', 'Cff, 25 pF, equal to Cc so the gate follows VIN')
+    s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '43u', 'Rff, 5.6 kOhm, 6 kOhm with MFF, keeps the mirror pole clear of Cff')
 
     # equalizer
     s.nmos('MEQ1', 900, 700, 'N1', 'TRIMH', 'EQM', 'VSS', '4u', '0.5u', 1,
            'TRIMH side on N1, so the EQ edge never kicks N1 in run mode')
     s.nmos('MEQ2', 900, 900, 'EQM', 'EQ', 'NA', 'VSS', '4u', '0.5u', 1)
+    s.pmos('MEQ3', 1200, 700, 'N1', 'TRIMH_B', 'EQP', 'VIN', '8u', '0.5u', 2,
+           'PMOS half, NA sits near 0.85 V at ss_cold where the NMOS half is off')
+    s.pmos('MEQ4', 1200, 900, 'EQP', 'EQ_B', 'NA', 'VIN', '8u', '0.5u', 2)
+    s.pmos('MEQIP', 1500, 700, 'EQ_B', 'EQ', 'VIN', 'VIN', '1u', '0.45u', 1)
+    s.nmos('MEQIN', 1500, 900, 'EQ_B', 'EQ', 'VSS', 'VSS', '0.5u', '0.45u', 1)
     s.text(960, 960, 'equalizer, shorts N1 to NA only while EQ and TRIMH are high')
 
     # trim DAC
