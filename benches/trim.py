@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim search with trim_sar co-simulated, then the trimmed regulator over load and line."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -17,14 +18,17 @@ UNTRIMMED_FROM = "45u"     # run mode with code 10000, eight soft-start time con
 SEARCH_END = "50u"
 SETTLE_FROM = "25u"
 SETTLE_END = "30u"
+SHIFTED_DEVICE = "@n.xdut.xloop.xcore.xmip.nsg13_hv_pmos[delvto]"
 
 
 class TrimError(Exception):
     pass
 
 
-def deck_text(header, netlist, vddl):
+def deck_text(header, netlist, vddl, shift=None):
     threshold = vddl / 2
+    # reset drops an alter, so the shift is set again before every analysis
+    plant = "" if shift is None else f"alter {SHIFTED_DEVICE} = {shift:g}\n"
     bits = "\n".join(f"meas tran result{b} find v(r{b}) at={RESULT_AT}\nset bit{b} = 0\n"
                      f"if result{b} > {threshold}\n  set bit{b} = 1\nend" for b in range(4, -1, -1))
     apply_result = "\n".join(f"alterparam pc{b} = $bit{b}" for b in range(4, -1, -1))
@@ -33,7 +37,7 @@ def deck_text(header, netlist, vddl):
         for load_tag, ohms in LOADS:
             tag = f"{line_tag}_{load_tag}"
             regulation.append(
-                f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\ntran 20n {SETTLE_END}\n"
+                f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\n{plant}tran 20n {SETTLE_END}\n"
                 f"meas tran vout_{tag} avg v(vout) from={SETTLE_FROM} to={SETTLE_END}\n"
                 f"let vin_diff = v(xdut.xloop.inn) - v(xdut.xloop.inp)\n"
                 f"meas tran vos_{tag} avg vin_diff from={SETTLE_FROM} to={SETTLE_END}\n"
@@ -54,7 +58,7 @@ xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT
 .control
 * search at 0.1 mA with the production code 10000 on PCODE, then the exit into run mode.
 * The tester stops TRIM_CLK after DONE, which keeps the run short.
-tran 20n {SEARCH_END}
+{plant}tran 20n {SEARCH_END}
 meas tran done_at when v(done)={threshold} rise=1
 echo "@m done_us $&done_at"
 {bits}
@@ -123,9 +127,16 @@ def figures(marks):
     return result
 
 
-def run(folder, header, netlist, vddl):
+def check_shift(result, shift):
+    """A planted shift must show in the untrimmed offset, or it never reached the input pair."""
+    if shift is not None and abs(result["vos_untrim_mv"]) < 0.5 * abs(shift) * 1e3:
+        raise TrimError(f"an input shift of {shift * 1e3:g} mV left an untrimmed offset of "
+                        f"{result['vos_untrim_mv']:g} mV")
+
+
+def run(folder, header, netlist, vddl, shift=None):
     deck = folder / "trim.sp"
-    deck.write_text(deck_text(header, netlist, vddl))
+    deck.write_text(deck_text(header, netlist, vddl, shift))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           timeout=3600)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
@@ -134,7 +145,11 @@ def run(folder, header, netlist, vddl):
     return done.stdout
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--input-shift", type=float, metavar="VOLTS",
+                        help="shift the threshold of the INP device MIP by VOLTS")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -144,8 +159,9 @@ def main():
         print(f"trim: {missing} is not set; run me through signoff", file=sys.stderr)
         return 2
     try:
-        output = run(folder, header, netlist, vddl)
+        output = run(folder, header, netlist, vddl, args.input_shift)
         result = figures(parse_marks(output))
+        check_shift(result, args.input_shift)
     except (TrimError, subprocess.TimeoutExpired) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -66,4 +66,24 @@ def test_deck_applies_the_result_after_the_untrimmed_offset():
 
 def test_without_signoff_environment_it_refuses(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert trim.main() == 2
+    assert trim.main([]) == 2
+
+
+def test_shift_is_set_again_after_every_reset():
+    text = trim.deck_text("h.lib", "n.spice", 1.2, shift=-8.8e-3)
+    plant = f"alter {trim.SHIFTED_DEVICE} = -0.0088"
+    assert text.count(plant) == 1 + len(trim.LINES) * len(trim.LOADS)
+    for chunk in text.split("reset\n")[1:]:
+        assert chunk.startswith(plant)
+    assert "alter @" not in trim.deck_text("h.lib", "n.spice", 1.2)
+
+
+@pytest.mark.parametrize("untrimmed", [-9.1, 9.1, -4.5])
+def test_a_shift_that_shows_passes(untrimmed):
+    trim.check_shift({"vos_untrim_mv": untrimmed}, -8.8e-3)
+
+
+@pytest.mark.parametrize("untrimmed", [0.3, -4.3, 4.3])
+def test_a_shift_that_never_reached_the_pair_fails(untrimmed):
+    with pytest.raises(trim.TrimError):
+        trim.check_shift({"vos_untrim_mv": untrimmed}, -8.8e-3)

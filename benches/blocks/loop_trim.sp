@@ -1,4 +1,4 @@
-regulation loop in trim mode: SAR search on a planted offset, DAC step, settling after EQ, trimmed offset in run mode
+regulation loop in trim mode: SAR search on a planted offset, DAC step, settling after EQ from the opposite side, trimmed offset in run mode, DAC off current
 .options method=gear reltol=1e-4
 .param vos=4.7m
 
@@ -27,16 +27,18 @@ Xtd t_vout t_fb 0 ldo_divider
 Ctn1 t_n1 0 20f
 Ctna t_na 0 20f
 
-* S: settling, +0.3 mV (sp) and -0.3 mV (sn) with the previous trial at the opposite rail
+* S: settling into code 10000 at 0.3 mV above (sp) and below (sn) its balance, set once the balance is
+* known; the previous trial (11111 for sp, 00000 for sn) holds N1 at the opposite rail
 Ibsp sp_ibias 0 10u
 Rbsp sp_ibias 0 10Meg
 Rpsp vref sp_ref 10k
 Vossp sp_inp sp_ref 0.3m
 Rnsp vref sp_inn 10k
-Vsp4 sp_c4 0 pwl(0 0 0.5u 0 0.505u {vddl})
+Vsp4 sp_c4 0 {vddl}
+Vsph sp_high 0 pwl(0 {vddl} 0.5u {vddl} 0.505u 0)
 Veqsp sp_eq 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.6u {vdd} 0.605u 0)
 Xspb vin 0 sp_ibias sp_isns sp_pb sp_nb sp_nt ldo_bias
-Xspc vin 0 vddl sp_inp sp_inn sp_gate sp_n1 sp_na sp_pb sp_nb sp_nt sp_c4 0 0 0 0 sp_eq hi 0 ldo_core
+Xspc vin 0 vddl sp_inp sp_inn sp_gate sp_n1 sp_na sp_pb sp_nb sp_nt sp_c4 sp_high sp_high sp_high sp_high sp_eq hi 0 ldo_core
 Xspp vin sp_gate sp_vout sp_isns 0 ldo_pass
 Cspn1 sp_n1 0 20f
 Cspna sp_na 0 20f
@@ -46,11 +48,10 @@ Rbsn sn_ibias 0 10Meg
 Rpsn vref sn_ref 10k
 Vossn sn_inp sn_ref -0.3m
 Rnsn vref sn_inn 10k
-Vsn4 sn_c4 0 {vddl}
-Vsnl sn_low 0 pwl(0 {vddl} 0.5u {vddl} 0.505u 0)
+Vsn4 sn_c4 0 pwl(0 0 0.5u 0 0.505u {vddl})
 Veqsn sn_eq 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.6u {vdd} 0.605u 0)
 Xsnb vin 0 sn_ibias sn_isns sn_pb sn_nb sn_nt ldo_bias
-Xsnc vin 0 vddl sn_inp sn_inn sn_gate sn_n1 sn_na sn_pb sn_nb sn_nt sn_c4 sn_low sn_low sn_low sn_low sn_eq hi 0 ldo_core
+Xsnc vin 0 vddl sn_inp sn_inn sn_gate sn_n1 sn_na sn_pb sn_nb sn_nt sn_c4 0 0 0 0 sn_eq hi 0 ldo_core
 Xsnp vin sn_gate sn_vout sn_isns 0 ldo_pass
 Csnn1 sn_n1 0 20f
 Csnna sn_na 0 20f
@@ -175,7 +176,11 @@ op
 let vos_trimmed_0p1ma_mv = (v(r_fb) - 0.4) * 1e3
 echo "vos_trimmed_0p1ma_mv = $&vos_trimmed_0p1ma_mv"
 
-* settling after EQ falls at 0.6 us
+* settling after EQ falls at 0.6 us, 0.3 mV from the balance of 10000
+let above = $bal16 + 0.3m
+let below = $bal16 - 0.3m
+alter vossp dc = $&above
+alter vossn dc = $&below
 tran 5n 2u 0 5n
 let dpos = v(sp_n1) - v(sp_na)
 let dneg = v(sn_n1) - v(sn_na)
@@ -200,8 +205,22 @@ alter vr2 dc = 0
 alter vr1 dc = 0
 alter vr0 dc = 0
 op
-let isink = @n.xrc.xmsw0a.nsg13_hv_nmos[ids] + @n.xrc.xmsw0b.nsg13_hv_nmos[ids] + @n.xrc.xmsw1a.nsg13_hv_nmos[ids] + @n.xrc.xmsw1b.nsg13_hv_nmos[ids] + @n.xrc.xmsw2a.nsg13_hv_nmos[ids] + @n.xrc.xmsw2b.nsg13_hv_nmos[ids] + @n.xrc.xmsw3a.nsg13_hv_nmos[ids] + @n.xrc.xmsw3b.nsg13_hv_nmos[ids] + @n.xrc.xmsw4a.nsg13_hv_nmos[ids] + @n.xrc.xmsw4b.nsg13_hv_nmos[ids]
-let dac_off_na = isink * 1e9
-echo "dac_off_na = $&dac_off_na"
+* Printed in fA: in nA the sum read 1.1E-06, which was taken for amperes.
+let leak = vector(11)
+let leak[0] = abs(@n.xrc.xmsw0a.nsg13_hv_nmos[ids])
+let leak[1] = abs(@n.xrc.xmsw0b.nsg13_hv_nmos[ids])
+let leak[2] = abs(@n.xrc.xmsw1a.nsg13_hv_nmos[ids])
+let leak[3] = abs(@n.xrc.xmsw1b.nsg13_hv_nmos[ids])
+let leak[4] = abs(@n.xrc.xmsw2a.nsg13_hv_nmos[ids])
+let leak[5] = abs(@n.xrc.xmsw2b.nsg13_hv_nmos[ids])
+let leak[6] = abs(@n.xrc.xmsw3a.nsg13_hv_nmos[ids])
+let leak[7] = abs(@n.xrc.xmsw3b.nsg13_hv_nmos[ids])
+let leak[8] = abs(@n.xrc.xmsw4a.nsg13_hv_nmos[ids])
+let leak[9] = abs(@n.xrc.xmsw4b.nsg13_hv_nmos[ids])
+let leak[10] = abs(@n.xrc.xmswh.nsg13_hv_nmos[ids])
+let dac_off_fa = mean(leak) * length(leak) * 1e15
+let dac_off_switch_fa = vecmax(leak) * 1e15
+echo "dac_off_fa = $&dac_off_fa"
+echo "dac_off_switch_fa = $&dac_off_switch_fa"
 .endc
 .end

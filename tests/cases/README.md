@@ -1,9 +1,12 @@
 # Test cases
 
-Inputs typed out for the measurement tests, in the form that the benches write with ngspice's wrdata.
+Inputs typed out for the measurement tests, in the form that the benches write with ngspice's wrdata or echo.
 
 | Case | What it stands for |
 |---|---|
 | parked | the regulator with its pass gate parked at VIN: VOUT near 0 and the load current gone, with the high but meaningless supply rejection that the drain junction gives (design review R9) |
 | garbled | a truncated operating-point row and a sweep with a non-number, which must stop the measurement |
 | start_level.patch | a deliberate test bug for the controller: START taken as a level, so a START held high past DONE starts another search. tests/test_trim_sar.py applies it to a copy, and the Icarus bench must fail |
+| core_trim/trim.log | the marks of one core_trim run (tt, mismatch sample 8, schematic) |
+| core_trim/sweep_truncating.log | a search that truncates instead of rounding, so one planted offset is left a whole step from its level |
+| core_trim/garbled.log | a core_trim run cut off in the middle of a mark |
