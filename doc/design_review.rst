@@ -29,12 +29,12 @@ First review
      - Five sign decisions truncate, so the residual offset can reach a whole step at 105 C.
      - breaks vos_trimmed
      - One extra DAC unit is switched in during the search only, which shifts every trial level by half a step, so the search rounds.
-     - trim bench, vos_trimmed over ten mismatch samples at every corner (schematic). The sweep of an offset over one step is not built.
+     - trim bench, vos_trimmed over ten mismatch samples at every corner (schematic), and trim_step_sweep at ff_hot, where 11 offsets planted across one step leave at most 0.566 of a step (own row trim_step_rounding, at most 0.6).
    * - R4
      - After the MSB trial drives N1 to a rail, a small residual cannot pull N1 back inside the 450 ns window.
      - breaks vos_trimmed at tt
-     - N1 is equalized to NA for about 100 ns after each rising TRIM_CLK edge by the one-shot in trim_comp, through two series NMOS devices in ldo_core.
-     - trim bench (every search runs through the equalizer). The run with one input device shifted by -8.8 mV is not built.
+     - N1 is equalized to NA for about 100 ns after each rising TRIM_CLK edge by the one-shot in trim_comp, through a series NMOS pair and a series PMOS pair in ldo_core, so it conducts at every corner. Cff is disconnected in trim mode, so no charge stored on it pulls N1 after EQ.
+     - trim_decide, six search steps 0.3 mV from the balance with N1 starting from the previous trial, no wrong decision at every corner (own row trim_wrong_decisions, schematic), and trim_input_shift, the co-simulated search with MIP shifted by -8.8 mV at tt (0.43 mV after trim, own row trim_input_shift_vos).
    * - R5
      - A PMOS source-follower shifter has no headroom at ss_cold, and the comparator decides on its own offset.
      - breaks the trim at ss_cold
@@ -91,7 +91,7 @@ Second review
    * - S1
      - TRIM_CLK keeps running in run mode, so the equalizer would short N1 to NA every 1 us and, with second-stage mismatch, put 1 MHz ripple on VOUT.
      - risk to the PLL supply
-     - ldo_core closes the equalizer only when EQ and TRIMH are both high, through two series NMOS devices.
+     - ldo_core closes the equalizer only when EQ and TRIMH are both high, through a series NMOS pair and a series PMOS pair whose devices on N1 take the mode lines.
      - The project's own row eq_ripple_run: VOUT peak-to-peak at 5 mA with TRIM_CLK running, three mismatch samples at tt, at most 2 mV.
    * - S2
      - The trim is found with the tail at its light-load value, and the mirror's input-referred offset shrinks at 5 mA, so a trimmed sample is overcorrected there.

@@ -139,15 +139,18 @@ def ldo_core():
     s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '43u', 'Rff, 5.6 kOhm, 6 kOhm with MFF, keeps the mirror pole clear of Cff')
 
     # equalizer
-    s.nmos('MEQ1', 900, 700, 'N1', 'TRIMH', 'EQM', 'VSS', '4u', '0.5u', 1,
-           'TRIMH side on N1, so the EQ edge never kicks N1 in run mode')
-    s.nmos('MEQ2', 900, 900, 'EQM', 'EQ', 'NA', 'VSS', '4u', '0.5u', 1)
-    s.pmos('MEQ3', 1200, 700, 'N1', 'TRIMH_B', 'EQP', 'VIN', '8u', '0.5u', 2,
-           'PMOS half, NA sits near 0.85 V at ss_cold where the NMOS half is off')
-    s.pmos('MEQ4', 1200, 900, 'EQP', 'EQ_B', 'NA', 'VIN', '8u', '0.5u', 2)
-    s.pmos('MEQIP', 1500, 700, 'EQ_B', 'EQ', 'VIN', 'VIN', '1u', '0.45u', 1)
-    s.nmos('MEQIN', 1500, 900, 'EQ_B', 'EQ', 'VSS', 'VSS', '0.5u', '0.45u', 1)
-    s.text(960, 960, 'equalizer, shorts N1 to NA only while EQ and TRIMH are high')
+    s.nmos('MEQ1', 900, 700, 'N1', 'EQON', 'NA', 'VSS', '4u', '0.5u', 1)
+    s.pmos('MEQ2', 1200, 700, 'N1', 'EQON_B', 'NA', 'NA', '4u', '0.5u', 1,
+           'bulk on NA, so no body effect at ss_cold, where NA sits near 0.85 V and the NMOS alone is off')
+    s.text(900, 780, 'equalizer, shorts N1 to NA only while EQ and TRIMH are high')
+    s.text(900, 810, 'its gates are static while TRIMH is low, so EQ edges never reach N1 in run mode')
+    s.pmos('MEQG1', 1500, 700, 'EQON_B', 'EQ', 'VIN', 'VIN', '1u', '0.45u', 1)
+    s.pmos('MEQG2', 1700, 700, 'EQON_B', 'TRIMH', 'VIN', 'VIN', '1u', '0.45u', 1)
+    s.nmos('MEQG3', 1500, 900, 'EQON_B', 'EQ', 'EQS', 'VSS', '1u', '0.45u', 1)
+    s.nmos('MEQG4', 1700, 900, 'EQS', 'TRIMH', 'VSS', 'VSS', '1u', '0.45u', 1)
+    s.pmos('MEQG5', 1900, 700, 'EQON', 'EQON_B', 'VIN', 'VIN', '1u', '0.45u', 1)
+    s.nmos('MEQG6', 1900, 900, 'EQON', 'EQON_B', 'VSS', 'VSS', '0.5u', '0.45u', 1)
+    s.text(1500, 960, 'EQ and TRIMH, NAND and inverter on VIN')
 
     # trim DAC
     y0 = 1200

@@ -28,13 +28,12 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 
 The trim rows are judged by benches/trim_decide.sp, which takes the real equalizer, shifter and StrongARM through six search steps (10000 to 01000 and 10000 to 11000 at 0.3 mV above and below the balance of the new code, and the last-bit steps 10010 to 10001 and 10010 to 10011). The previous trial is held at DC before the step, so in four of the six steps N1 starts at the rail on the wrong side, and the bench counts the decisions at DOUT that disagree with the sign of the residual. Figures in this section come from that bench on the schematic unless another run is named.
 
-- **The equalizer was off at ss_cold.** MEQ1 and MEQ2 were NMOS only, and with NA near 0.85 V at ss_cold and 1.62 V on their gates neither turns on once N1 is above NA. From 10000 to 11000 at 0.3 mV below the balance, N1 - NA read +24.5 mV at the strobe (wrong) at ss_cold, against -38.4 mV at tt. A PMOS pair now sits beside the NMOS pair (MEQ3 on N1, gated by TRIMH_B, and MEQ4 on NA, gated by EQ_B from the inverter MEQIP/MEQIN inside ldo_core, both 8u/0.5u with their bulk at VIN). As with the NMOS pair, the device on N1 takes a static mode line, so an EQ edge in run mode reaches only NA. The same step now reads -16.8 mV at ss_cold.
-- **Cff undid the equalization.** Cff and Rff stayed on NA in trim mode. During EQ the imbalance of N1 was dumped into NA and stored on the 25 pF, which then relaxed through the mirror against the residual. From 10000 to 01000 at 0.3 mV above the balance, N1 - NA read -6.5 mV (wrong) at tt and -24.0 mV at ss_cold. MFF, a PMOS switch of 20u/0.45u between VIN and the top plate of Cff with its gate on TRIMH, now leaves the top plate floating in trim mode. In run mode its gate sits at 0 V, so it is fully on at every corner with 440, 520 and 400 ohm at tt, ss_cold and ff_hot (one operating point each). Rff was shortened from 46 um to 43 um so that the branch keeps about 6 kOhm. The step now reads +39.1 mV at tt and +46.1 mV at ss_cold, and the psrr bench still gives 14.4 dB at 1 MHz and 58.0 dB at 10 kHz at ss_cold, and 17.1 dB at 1 MHz at ff_hot.
+- **The equalizer was off at ss_cold.** MEQ1 and MEQ2 were NMOS only, and with NA near 0.85 V at ss_cold and 1.62 V on their gates neither turns on once N1 is above NA. From 10000 to 11000 at 0.3 mV below the balance, N1 - NA read +24.5 mV at the strobe (wrong) at ss_cold, against -38.4 mV at tt.
+  We first added a series PMOS pair with its bulk at VIN beside the NMOS pair. trim_decide then made no wrong decision, but its least margin at ss_cold was only 16.8 mV, and with an ideal 95 ns EQ pulse N1 - NA was still +91 mV when EQ fell (from +336 mV, ss_cold). Near 0.85 V the NMOS sees about 0.8 V of gate drive and the PMOS about 0.9 V with 0.8 V of back bias, so both sit near threshold. Four times the width only brought the 91 mV down to 59 mV.
+  The equalizer is now one transmission gate between N1 and NA (MEQ1, NMOS 4u/0.5u, and MEQ2, PMOS 4u/0.5u with its bulk on NA), driven by EQ AND TRIMH from a NAND and an inverter on VIN (MEQG1 to MEQG6). With its bulk on NA the PMOS has no body effect, and the same pulse leaves 0.35 mV. While TRIMH is low both gates are static, so EQ edges in run mode reach neither N1 nor NA. The least margin at the strobe is now 32.6, 37.8 and 25.3 mV at tt, ss_cold and ff_hot.
+- **Cff undid the equalization.** Cff and Rff stayed on NA in trim mode. During EQ the imbalance of N1 was dumped into NA and stored on the 25 pF, which then relaxed through the mirror against the residual. From 10000 to 01000 at 0.3 mV above the balance, N1 - NA read -6.5 mV (wrong) at tt and -24.0 mV at ss_cold. MFF, a PMOS switch of 20u/0.45u between VIN and the top plate of Cff with its gate on TRIMH, now leaves the top plate floating in trim mode. In run mode its gate sits at 0 V, so it is fully on at every corner with 440, 520 and 400 ohm at tt, ss_cold and ff_hot (one operating point each). Rff was shortened from 46 um to 43 um so that the branch keeps about 6 kOhm. With both fixes the step reads +37.9 mV at tt and +43.0 mV at ss_cold, and the psrr bench still gives 14.4 dB at 1 MHz and 58.0 dB at 10 kHz at ss_cold, and 17.1 dB at 1 MHz at ff_hot.
 - **Operating points fell back to transient ones.** With the Miller branch and Cff open, the plates of Cc and Cff have no DC path in trim mode, and the operating points of the trim decks often ended in ngspice's transient fallback. One such run at tt read +179 mV at the strobe (a wrong decision) in a step that reads -34.5 mV from a converged operating point, and a DC sweep that started from a failed point lost its vectors, so its measure read a stale sweep (a balance of 3.27 mV where the sweep shows 3.93 mV). The trim decks now set `rshunt=1e12`, which gives every node a 1 TOhm path and moves the balance by less than 1 uV. The balance is taken from one continuous sweep in 0.25 mV steps.
 - **compose with negative values.** `compose v values 1 -1 -1` did not give the listed signs (its first element read -1), so the first residuals of trim_decide were planted on the wrong side. The bench lists the steps with 0 and 1 only.
-
-With both fixes the bench makes no wrong decision at tt, ss_cold or ff_hot, and the least N1 - NA on the right side at the strobe is 34.5, 16.8 and 26.9 mV.
-
 - **The block bench's settling cases started on the right side.** In benches/blocks/loop_trim.sp the case at +0.3 mV came from 00000 and the case at -0.3 mV from 11111, so N1 already sat on the side of the answer, and both residuals were taken from 0 V rather than from the balance of 10000. The cases now come from 11111 and 00000 respectively, at 0.3 mV from the balance found by the bench's own DC sweep. At tt, N1 - NA reads +35.2 and -36.1 mV 400 ns after EQ.
 - **The DAC off current was misread.** The block bench printed the leakage of the DAC switches with VDDL absent in nA, and at ss_cold its value of 1.14743E-06 (1.1 fA) was taken for 1147 nA. It now prints the total and the worst switch in fA, 0.35 and 0.091 fA at ss_cold.
 - **Rounding over one step.** trim_step_sweep plants 11 offsets across one step at ff_hot, centred on the decision between codes 15 and 16, and runs a DC search and the run-mode offset at 0.1 and 5 mA for each. The step is 1.571 mV, codes 15 and 16 are both found, and the worst residual is 0.890 mV, 0.566 of a step. The part above half a step is the shift between the light-load trim and the 5 mA reading (second review, S2), which is also why the 0.8 mV stretch goal is missed at a few samples.
