@@ -33,7 +33,7 @@ First review
    * - R4
      - After the MSB trial drives N1 to a rail, a small residual cannot pull N1 back inside the 450 ns window.
      - breaks vos_trimmed at tt
-     - N1 is equalized to NA for about 100 ns after each rising TRIM_CLK edge by the one-shot in trim_comp, through a series NMOS pair and a series PMOS pair in ldo_core, so it conducts at every corner. Cff is disconnected in trim mode, so no charge stored on it pulls N1 after EQ.
+     - N1 is equalized to NA for about 100 ns after each rising TRIM_CLK edge by the one-shot in trim_comp, through a transmission gate in ldo_core whose PMOS has its bulk on NA, so it conducts at every corner. Cff is disconnected in trim mode, so no charge stored on it pulls N1 after EQ.
      - trim_decide, six search steps 0.3 mV from the balance with N1 starting from the previous trial, no wrong decision at every corner (own row trim_wrong_decisions, schematic), and trim_input_shift, the co-simulated search with MIP shifted by -8.8 mV at tt (0.43 mV after trim, own row trim_input_shift_vos).
    * - R5
      - A PMOS source-follower shifter has no headroom at ss_cold, and the comparator decides on its own offset.
@@ -91,7 +91,7 @@ Second review
    * - S1
      - TRIM_CLK keeps running in run mode, so the equalizer would short N1 to NA every 1 us and, with second-stage mismatch, put 1 MHz ripple on VOUT.
      - risk to the PLL supply
-     - ldo_core closes the equalizer only when EQ and TRIMH are both high, through a series NMOS pair and a series PMOS pair whose devices on N1 take the mode lines.
+     - ldo_core closes the equalizer only when EQ and TRIMH are both high, through a transmission gate driven by EQ AND TRIMH, so its gates are static in run mode and no EQ edge reaches N1.
      - The project's own row eq_ripple_run: VOUT peak-to-peak at 5 mA with TRIM_CLK running, three mismatch samples at tt, at most 2 mV.
    * - S2
      - The trim is found with the tail at its light-load value, and the mirror's input-referred offset shrinks at 5 mA, so a trimmed sample is overcorrected there.

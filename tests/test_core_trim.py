@@ -16,8 +16,8 @@ def read(name):
 
 def test_trim_figures_take_the_worse_load():
     got = core_trim.trim_figures(read("trim.log"))
-    assert got["vos_trim_mv"] == pytest.approx(0.86619)
-    assert got["vos_untrim_mv"] == pytest.approx(-1.90799)
+    assert got["vos_trim_mv"] == pytest.approx(0.772707)
+    assert got["vos_untrim_mv"] == pytest.approx(-1.90352)
     assert got["trim_code"] == 14
 
 

@@ -1,5 +1,6 @@
 regulation loop in trim mode: SAR search on a planted offset, DAC step, settling after EQ from the opposite side, trimmed offset in run mode, DAC off current
-.options method=gear reltol=1e-4
+* Cc and Cff float in trim mode; rshunt gives them a DC path for the operating points
+.options method=gear reltol=1e-4 rshunt=1e12
 .param vos=4.7m
 
 * shared supply and reference
@@ -205,7 +206,8 @@ alter vr2 dc = 0
 alter vr1 dc = 0
 alter vr0 dc = 0
 op
-* Printed in fA: in nA the sum read 1.1E-06, which was taken for amperes.
+* Off current of the DAC switches in fA, from the devices alone. The 1 pA/V that rshunt draws
+* at their drains belongs to the bench and is left out.
 let leak = vector(11)
 let leak[0] = abs(@n.xrc.xmsw0a.nsg13_hv_nmos[ids])
 let leak[1] = abs(@n.xrc.xmsw0b.nsg13_hv_nmos[ids])

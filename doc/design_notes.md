@@ -21,7 +21,7 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **The SR latch held the previous decision.** With unequal loads on the two StrongARM outputs, the NAND latch kept its state when both outputs returned high. Equal buffers on both outputs and a NOR latch on their complements fixed it (benches/blocks/comp_decide.sp).
 - **The EQ one-shot did not re-arm.** Its RC node was only partly discharged between clock edges. The node is now cleared while CLK is low.
 - **Comparator offset.** A ten-sample mismatch run of benches/blocks/comp_offset.sp at tt gave 6.3 mV sigma at the comparator inputs, inside the 10 mV budget.
-- **Equalizer ripple in run mode.** A TRIM_CLK that keeps running after the search would fire EQ every 1 us and short N1 to NA in run mode. ldo_core closes the equalizer only when EQ and TRIMH are both high, through two series NMOS devices. The first order of the pair put the EQ-driven device on N1, and its gate overlap kicked N1 on every clock edge even with TRIMH low: the eq_ripple bench read 2.25 mV peak-to-peak at 5 mA (tt, no mismatch), over the 2 mV of the own row eq_ripple_run. With the TRIMH device on N1 and the EQ device on NA, which is the low-impedance diode side, it reads 0.99 mV, and 1.10 to 1.12 mV over the row's three mismatch samples.
+- **Equalizer ripple in run mode.** A TRIM_CLK that keeps running after the search would fire EQ every 1 us and short N1 to NA in run mode. ldo_core closes the equalizer only when EQ and TRIMH are both high, through two series NMOS devices. The first order of the pair put the EQ-driven device on N1, and its gate overlap kicked N1 on every clock edge even with TRIMH low: the eq_ripple bench read 2.25 mV peak-to-peak at 5 mA (tt, no mismatch), over the 2 mV of the own row eq_ripple_run. With the TRIMH device on N1 and the EQ device on NA, which is the low-impedance diode side, it reads 0.99 mV, and 1.10 to 1.12 mV over the row's three mismatch samples. The equalizer is now a transmission gate whose gates stay static while TRIMH is low (see Trim search below), and the row reads 0.21 to 0.22 mV.
 - **Timestep too small in the ripple bench.** One of the three mismatch samples of eq_ripple stopped at 12.6 us with 'timestep too small' at VIN when the deck's largest step was 20 ns. The same sample runs with a 10 ns largest step, so the deck now asks for `tran 10n`.
 
 ## Trim search (ldo_core equalizer and Cff, trim benches)
@@ -34,11 +34,11 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **Cff undid the equalization.** Cff and Rff stayed on NA in trim mode. During EQ the imbalance of N1 was dumped into NA and stored on the 25 pF, which then relaxed through the mirror against the residual. From 10000 to 01000 at 0.3 mV above the balance, N1 - NA read -6.5 mV (wrong) at tt and -24.0 mV at ss_cold. MFF, a PMOS switch of 20u/0.45u between VIN and the top plate of Cff with its gate on TRIMH, now leaves the top plate floating in trim mode. In run mode its gate sits at 0 V, so it is fully on at every corner with 440, 520 and 400 ohm at tt, ss_cold and ff_hot (one operating point each). Rff was shortened from 46 um to 43 um so that the branch keeps about 6 kOhm. With both fixes the step reads +37.9 mV at tt and +43.0 mV at ss_cold, and the psrr bench still gives 14.4 dB at 1 MHz and 58.0 dB at 10 kHz at ss_cold, and 17.1 dB at 1 MHz at ff_hot.
 - **Operating points fell back to transient ones.** With the Miller branch and Cff open, the plates of Cc and Cff have no DC path in trim mode, and the operating points of the trim decks often ended in ngspice's transient fallback. One such run at tt read +179 mV at the strobe (a wrong decision) in a step that reads -34.5 mV from a converged operating point, and a DC sweep that started from a failed point lost its vectors, so its measure read a stale sweep (a balance of 3.27 mV where the sweep shows 3.93 mV). The trim decks now set `rshunt=1e12`, which gives every node a 1 TOhm path and moves the balance by less than 1 uV. The balance is taken from one continuous sweep in 0.25 mV steps.
 - **compose with negative values.** `compose v values 1 -1 -1` did not give the listed signs (its first element read -1), so the first residuals of trim_decide were planted on the wrong side. The bench lists the steps with 0 and 1 only.
-- **The block bench's settling cases started on the right side.** In benches/blocks/loop_trim.sp the case at +0.3 mV came from 00000 and the case at -0.3 mV from 11111, so N1 already sat on the side of the answer, and both residuals were taken from 0 V rather than from the balance of 10000. The cases now come from 11111 and 00000 respectively, at 0.3 mV from the balance found by the bench's own DC sweep. At tt, N1 - NA reads +35.2 and -36.1 mV 400 ns after EQ.
-- **The DAC off current was misread.** The block bench printed the leakage of the DAC switches with VDDL absent in nA, and at ss_cold its value of 1.14743E-06 (1.1 fA) was taken for 1147 nA. It now prints the total and the worst switch in fA, 0.35 and 0.091 fA at ss_cold.
+- **The block bench's settling cases started on the right side.** In benches/blocks/loop_trim.sp the case at +0.3 mV came from 00000 and the case at -0.3 mV from 11111, so N1 already sat on the side of the answer, and both residuals were taken from 0 V rather than from the balance of 10000. The cases now come from 11111 and 00000 respectively, at 0.3 mV from the balance found by the bench's own DC sweep. N1 - NA reads +34.3 and -40.5 mV 400 ns after EQ at tt, and +42.1 and -47.9 mV at ss_cold. Without rshunt the case below the balance read +3.1 mV (wrong) at ss_cold. Its operating point left the floating plate of Cc near the previous trial's N1, and MCP, whose bulk is on N1 (first-cut review V8), then fed that charge into N1 after EQ. With MCP's bulk at VIN the same deck read -50.4 mV, so the bulk change of V8 matters to the trim too.
+- **The DAC off current was misread.** The block bench printed the leakage of the DAC switches with VDDL absent in nA, and at ss_cold its value of 1.14743E-06 (1.1 fA) was taken for 1147 nA. It now prints the off current of the switches alone in fA, 0.29 fA in total and 0.074 fA for the worst switch at ss_cold, and 1.9 pA and 0.48 pA at tt.
 - **Rounding over one step.** trim_step_sweep plants 11 offsets across one step at ff_hot, centred on the decision between codes 15 and 16, and runs a DC search and the run-mode offset at 0.1 and 5 mA for each. The step is 1.571 mV, codes 15 and 16 are both found, and the worst residual is 0.890 mV, 0.566 of a step. The part above half a step is the shift between the light-load trim and the 5 mA reading (second review, S2), which is also why the 0.8 mV stretch goal is missed at a few samples.
 - **A shifted input device.** trim_input_shift runs the co-simulated trim with the threshold of MIP moved by -8.8 mV. At tt the untrimmed offset is -9.59 mV, the search ends at 01001, and the trimmed offset is 0.43 mV with 1.29 mV of output error.
-- **The drawn core alone.** core_trim in signoff/ldo_core.toml searches on v(N1) - v(NA) in five operating points and reads |FB - VREF| in run mode with the schematic ldo_bias, ldo_inmux, ldo_pass and ldo_divider around the core. On the schematic at tt over ten mismatch samples, the worst trimmed offset is 0.87 mV (sample 8, untrimmed -1.91 mV, code 01110).
+- **The drawn core alone.** core_trim in signoff/ldo_core.toml searches on v(N1) - v(NA) in five operating points and reads |FB - VREF| in run mode with the schematic ldo_bias, ldo_inmux, ldo_pass and ldo_divider around the core. On the schematic at tt over ten mismatch samples, the worst trimmed offset is 0.77 mV (sample 8, untrimmed -1.90 mV, code 01110).
 
 ## Input mux and level shifter (ldo_inmux, trim_lshift)
 
