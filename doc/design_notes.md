@@ -30,7 +30,7 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 
 - **The equalizer was off at ss_cold.** MEQ1 and MEQ2 were NMOS only, and with NA near 0.85 V at ss_cold and 1.62 V on their gates neither turns on once N1 is above NA. From 10000 to 11000 at 0.3 mV below the balance, N1 - NA read +24.5 mV at the strobe (wrong) at ss_cold, against -38.4 mV at tt.
   We first added a series PMOS pair with its bulk at VIN beside the NMOS pair. trim_decide then made no wrong decision, but its least margin at ss_cold was only 16.8 mV, and with an ideal 95 ns EQ pulse N1 - NA was still +91 mV when EQ fell (from +336 mV, ss_cold). Near 0.85 V the NMOS sees about 0.8 V of gate drive and the PMOS about 0.9 V with 0.8 V of back bias, so both sit near threshold. Four times the width only brought the 91 mV down to 59 mV.
-  The equalizer is now one transmission gate between N1 and NA (MEQ1, NMOS 4u/0.5u, and MEQ2, PMOS 4u/0.5u with its bulk on NA), driven by EQ AND TRIMH from a NAND and an inverter on VIN (MEQG1 to MEQG6). With its bulk on NA the PMOS has no body effect, and the same pulse leaves 0.35 mV. While TRIMH is low both gates are static, so EQ edges in run mode reach neither N1 nor NA. The least margin at the strobe is now 32.6, 37.8 and 25.3 mV at tt, ss_cold and ff_hot.
+  The equalizer is now one transmission gate between N1 and NA (MEQ1, NMOS 4u/0.5u, and MEQ2, PMOS 4u/0.5u with its bulk on NA), driven by EQ AND TRIMH from a NAND and an inverter on VIN (MEQG1 to MEQG6). With its bulk on NA the PMOS has no body effect, and the same pulse leaves 0.35 mV. While TRIMH is low both gates are static, so EQ edges in run mode reach neither N1 nor NA. In trim mode the drain junction of MEQ2 into the NA well would clamp N1 about 0.5 V above NA. The trim_decide steps take N1 at most 0.32 V above NA, and their starting levels did not move with the change. The least margin at the strobe is now 32.6, 37.8 and 25.3 mV at tt, ss_cold and ff_hot.
 - **Cff undid the equalization.** Cff and Rff stayed on NA in trim mode. During EQ the imbalance of N1 was dumped into NA and stored on the 25 pF, which then relaxed through the mirror against the residual. From 10000 to 01000 at 0.3 mV above the balance, N1 - NA read -6.5 mV (wrong) at tt and -24.0 mV at ss_cold. MFF, a PMOS switch of 20u/0.45u between VIN and the top plate of Cff with its gate on TRIMH, now leaves the top plate floating in trim mode. In run mode its gate sits at 0 V, so it is fully on at every corner with 440, 520 and 400 ohm at tt, ss_cold and ff_hot (one operating point each). Rff was shortened from 46 um to 43 um so that the branch keeps about 6 kOhm. With both fixes the step reads +37.9 mV at tt and +43.0 mV at ss_cold, and the psrr bench still gives 14.4 dB at 1 MHz and 58.0 dB at 10 kHz at ss_cold, and 17.1 dB at 1 MHz at ff_hot.
 - **Operating points fell back to transient ones.** With the Miller branch and Cff open, the plates of Cc and Cff have no DC path in trim mode, and the operating points of the trim decks often ended in ngspice's transient fallback. One such run at tt read +179 mV at the strobe (a wrong decision) in a step that reads -34.5 mV from a converged operating point, and a DC sweep that started from a failed point lost its vectors, so its measure read a stale sweep (a balance of 3.27 mV where the sweep shows 3.93 mV). The trim decks now set `rshunt=1e12`, which gives every node a 1 TOhm path and moves the balance by less than 1 uV. The balance is taken from one continuous sweep in 0.25 mV steps.
 - **compose with negative values.** `compose v values 1 -1 -1` did not give the listed signs (its first element read -1), so the first residuals of trim_decide were planted on the wrong side. The bench lists the steps with 0 and 1 only.
