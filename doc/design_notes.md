@@ -38,6 +38,7 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **The DAC off current was misread.** The block bench printed the leakage of the DAC switches with VDDL absent in nA, and at ss_cold its value of 1.14743E-06 (1.1 fA) was taken for 1147 nA. It now prints the off current of the switches alone in fA, 0.29 fA in total and 0.074 fA for the worst switch at ss_cold, and 1.9 pA and 0.48 pA at tt.
 - **Rounding over one step.** trim_step_sweep plants 11 offsets across one step at ff_hot, centred on the decision between codes 15 and 16, and runs a DC search and the run-mode offset at 0.1 and 5 mA for each. The step is 1.571 mV, codes 15 and 16 are both found, and the worst residual is 0.890 mV, 0.566 of a step. The part above half a step is the shift between the light-load trim and the 5 mA reading (second review, S2), which is also why the 0.8 mV stretch goal is missed at a few samples.
 - **A shifted input device.** trim_input_shift runs the co-simulated trim with the threshold of MIP moved by -8.8 mV. At tt the untrimmed offset is -9.59 mV, the search ends at 01001, and the trimmed offset is 0.43 mV with 1.29 mV of output error.
+- **The whole trim after these changes.** The trim bench over ten mismatch samples at each corner (`signoff sim ... trim --schematic`) gives at most 3.04 mV of output error and 0.92 mV of trimmed offset (both ff_hot sample 3), and 2.29, 1.96 and 2.77 mV of output error without mismatch at tt, ss_cold and ff_hot. The 0.8 mV stretch goal is missed at one sample of 30, against three before.
 - **The drawn core alone.** core_trim in signoff/ldo_core.toml searches on v(N1) - v(NA) in five operating points and reads |FB - VREF| in run mode with the schematic ldo_bias, ldo_inmux, ldo_pass and ldo_divider around the core. On the schematic at tt over ten mismatch samples, the worst trimmed offset is 0.77 mV (sample 8, untrimmed -1.90 mV, code 01110).
 
 ## Input mux and level shifter (ldo_inmux, trim_lshift)
