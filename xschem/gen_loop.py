@@ -133,14 +133,24 @@ def ldo_core():
     s.cmim('CC', 2100, 200, 'CC', 'OUT', '129u', 'Cc, 25 pF')
 
     # supply feed-forward
-    s.cmim('CFF', 1900, 500, 'VIN', 'CF', '129u', 'Cff, 25 pF, equal to Cc so the gate follows VIN')
-    s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '46u', 'Rff, 6 kOhm, keeps the mirror pole clear of Cff')
+    s.pmos('MFF', 1700, 500, 'CFT', 'TRIMH', 'VIN', 'VIN', '20u', '0.45u', 4,
+           'opens Cff in trim mode, so no charge stored on it pulls NA after EQ')
+    s.cmim('CFF', 1900, 500, 'CFT', 'CF', '129u', 'Cff, 25 pF, equal to Cc so the gate follows VIN')
+    s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '43u', 'Rff, 5.6 kOhm, 6 kOhm with MFF, keeps the mirror pole clear of Cff')
 
     # equalizer
-    s.nmos('MEQ1', 900, 700, 'N1', 'TRIMH', 'EQM', 'VSS', '4u', '0.5u', 1,
-           'TRIMH side on N1, so the EQ edge never kicks N1 in run mode')
-    s.nmos('MEQ2', 900, 900, 'EQM', 'EQ', 'NA', 'VSS', '4u', '0.5u', 1)
-    s.text(960, 960, 'equalizer, shorts N1 to NA only while EQ and TRIMH are high')
+    s.nmos('MEQ1', 900, 700, 'N1', 'EQON', 'NA', 'VSS', '4u', '0.5u', 1)
+    s.pmos('MEQ2', 1200, 700, 'N1', 'EQON_B', 'NA', 'NA', '4u', '0.5u', 1,
+           'bulk on NA, so no body effect at ss_cold, where NA sits near 0.85 V and the NMOS alone is off')
+    s.text(900, 780, 'equalizer, shorts N1 to NA only while EQ and TRIMH are high')
+    s.text(900, 810, 'its gates are static while TRIMH is low, so EQ edges never reach N1 in run mode')
+    s.pmos('MEQG1', 1500, 700, 'EQON_B', 'EQ', 'VIN', 'VIN', '1u', '0.45u', 1)
+    s.pmos('MEQG2', 1700, 700, 'EQON_B', 'TRIMH', 'VIN', 'VIN', '1u', '0.45u', 1)
+    s.nmos('MEQG3', 1500, 900, 'EQON_B', 'EQ', 'EQS', 'VSS', '1u', '0.45u', 1)
+    s.nmos('MEQG4', 1700, 900, 'EQS', 'TRIMH', 'VSS', 'VSS', '1u', '0.45u', 1)
+    s.pmos('MEQG5', 1900, 700, 'EQON', 'EQON_B', 'VIN', 'VIN', '1u', '0.45u', 1)
+    s.nmos('MEQG6', 1900, 900, 'EQON', 'EQON_B', 'VSS', 'VSS', '0.5u', '0.45u', 1)
+    s.text(1500, 960, 'EQ and TRIMH, NAND and inverter on VIN')
 
     # trim DAC
     y0 = 1200
