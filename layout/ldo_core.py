@@ -20,6 +20,7 @@ PLACEMENT = [
     ("MS2S", "switch", None),
     ("MCN", "switch", None),
     ("MEQ*", "switch", None),
+    ("MFF", "pmos", None),
     ("MIV*N", "switch", None),
     ("MU*", "dac", None),
     ("MSW*", "dac", None),
