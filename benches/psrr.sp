@@ -1,4 +1,4 @@
-brace-rail supply rejection, VIN driven through 1 ohm, 0.1 and 5 mA
+brace-rail supply rejection, VIN driven through 1 ohm, 0.1 and 5 mA, resistor and current-sink loads
 .include spice/brace_rail.spice
 .include benches/lib/regulator_bench.spice
 .include benches/lib/pins_idle.spice
@@ -8,20 +8,40 @@ brace-rail supply rejection, VIN driven through 1 ohm, 0.1 and 5 mA
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
 .control
-* 5 mA
+* 5 mA, resistor
 alterparam rload=240
+alterparam isink=0
 reset
 op
-wrdata op_5ma.dat v(vout) i(vmeas)
-ac dec 20 100 100Meg
-wrdata psrr_5ma.dat v(vin) v(vout)
+wrdata op_5ma_res.dat v(vout) i(vmeas)
+ac dec 20 10 100Meg
+wrdata psrr_5ma_res.dat v(vin) v(vout)
 
-* 0.1 mA
-alterparam rload=12k
+* 5 mA, current sink
+alterparam rload=1G
+alterparam isink=5m
 reset
 op
-wrdata op_0p1ma.dat v(vout) i(vmeas)
-ac dec 20 100 100Meg
-wrdata psrr_0p1ma.dat v(vin) v(vout)
+wrdata op_5ma_sink.dat v(vout) i(vmeas)
+ac dec 20 10 100Meg
+wrdata psrr_5ma_sink.dat v(vin) v(vout)
+
+* 0.1 mA, resistor
+alterparam rload=12k
+alterparam isink=0
+reset
+op
+wrdata op_0p1ma_res.dat v(vout) i(vmeas)
+ac dec 20 10 100Meg
+wrdata psrr_0p1ma_res.dat v(vin) v(vout)
+
+* 0.1 mA, current sink
+alterparam rload=1G
+alterparam isink=0.1m
+reset
+op
+wrdata op_0p1ma_sink.dat v(vout) i(vmeas)
+ac dec 20 10 100Meg
+wrdata psrr_0p1ma_sink.dat v(vin) v(vout)
 .endc
 .end

@@ -1,4 +1,4 @@
-brace-rail loop gain at FB by Tian's method, 0.1 and 5 mA
+brace-rail loop gain at FB by Tian's method, 0.1 and 5 mA, resistor and current-sink loads
 .include spice/brace_rail.spice
 .include benches/lib/regulator_bench.spice
 .include benches/lib/pins_idle.spice
@@ -12,34 +12,68 @@ Vt  FBI FBD dc 0 ac {vt_ac}
 It  0   FBI dc 0 ac {it_ac}
 
 .control
-* 5 mA
+* 5 mA, resistor
 alterparam rload=240
+alterparam isink=0
 alterparam vt_ac=1
 alterparam it_ac=0
 reset
 op
-wrdata op_5ma.dat v(vout) i(vmeas)
+wrdata op_5ma_res.dat v(vout) i(vmeas)
 ac dec 20 10 1G
-wrdata tianv_5ma.dat v(fbd) v(fbi)
+wrdata tianv_5ma_res.dat v(fbd) v(fbi)
 alterparam vt_ac=0
 alterparam it_ac=1
 reset
 ac dec 20 10 1G
-wrdata tiani_5ma.dat i(vt)
+wrdata tiani_5ma_res.dat i(vt)
 
-* 0.1 mA
-alterparam rload=12k
+* 5 mA, current sink
+alterparam rload=1G
+alterparam isink=5m
 alterparam vt_ac=1
 alterparam it_ac=0
 reset
 op
-wrdata op_0p1ma.dat v(vout) i(vmeas)
+wrdata op_5ma_sink.dat v(vout) i(vmeas)
 ac dec 20 10 1G
-wrdata tianv_0p1ma.dat v(fbd) v(fbi)
+wrdata tianv_5ma_sink.dat v(fbd) v(fbi)
 alterparam vt_ac=0
 alterparam it_ac=1
 reset
 ac dec 20 10 1G
-wrdata tiani_0p1ma.dat i(vt)
+wrdata tiani_5ma_sink.dat i(vt)
+
+* 0.1 mA, resistor
+alterparam rload=12k
+alterparam isink=0
+alterparam vt_ac=1
+alterparam it_ac=0
+reset
+op
+wrdata op_0p1ma_res.dat v(vout) i(vmeas)
+ac dec 20 10 1G
+wrdata tianv_0p1ma_res.dat v(fbd) v(fbi)
+alterparam vt_ac=0
+alterparam it_ac=1
+reset
+ac dec 20 10 1G
+wrdata tiani_0p1ma_res.dat i(vt)
+
+* 0.1 mA, current sink
+alterparam rload=1G
+alterparam isink=0.1m
+alterparam vt_ac=1
+alterparam it_ac=0
+reset
+op
+wrdata op_0p1ma_sink.dat v(vout) i(vmeas)
+ac dec 20 10 1G
+wrdata tianv_0p1ma_sink.dat v(fbd) v(fbi)
+alterparam vt_ac=0
+alterparam it_ac=1
+reset
+ac dec 20 10 1G
+wrdata tiani_0p1ma_sink.dat i(vt)
 .endc
 .end

@@ -1,4 +1,4 @@
-brace-rail start-up: a 10 us VIN ramp, then the exit from a trim search
+brace-rail start-up: a 10 us VIN ramp, then the exit from a trim search, at 0.1 and 5 mA on both base loads
 .include spice/brace_rail.spice
 .include benches/lib/regulator_bench.spice
 .include benches/lib/controller.spice
@@ -9,24 +9,101 @@ brace-rail start-up: a 10 us VIN ramp, then the exit from a trim search
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
 .control
-* VIN ramp with VREF present from the start, controller idle and clock stopped
+* With VIN at 0 V most nodes hang between devices that are all off, and the operating
+* point fails over to ngspice's transient fallback. The ramp therefore starts from uic:
+* every node discharged at t = 0, as on a chip whose supply was off.
+* VIN ramp, 0.1 mA on a resistor
+alterparam rload=12k
+alterparam isink=0
 alterparam clk_on=0
 alterparam ramp0=0
 alterparam tramp=10u
 alterparam tstart=1
 reset
-tran 20n 60u
-wrdata vout_ramp.dat v(vout)
+tran 20n 60u uic
+wrdata vout_ramp_0p1ma_res.dat v(vout) i(vmeas)
 
-* VIN settled, a search from 20.2 us, then run mode again through the soft start
-* the tester stops TRIM_CLK two cycles after DONE
+* VIN ramp, 0.1 mA on a current sink
+alterparam rload=1G
+alterparam isink=0.1m
+alterparam clk_on=0
+alterparam ramp0=0
+alterparam tramp=10u
+alterparam tstart=1
+reset
+tran 20n 60u uic
+wrdata vout_ramp_0p1ma_sink.dat v(vout) i(vmeas)
+
+* VIN ramp, 5 mA on a resistor
+alterparam rload=240
+alterparam isink=0
+alterparam clk_on=0
+alterparam ramp0=0
+alterparam tramp=10u
+alterparam tstart=1
+reset
+tran 20n 60u uic
+wrdata vout_ramp_5ma_res.dat v(vout) i(vmeas)
+
+* VIN ramp, 5 mA on a current sink
+alterparam rload=1G
+alterparam isink=5m
+alterparam clk_on=0
+alterparam ramp0=0
+alterparam tramp=10u
+alterparam tstart=1
+reset
+tran 20n 60u uic
+wrdata vout_ramp_5ma_sink.dat v(vout) i(vmeas)
+
+* Exit from a search: VIN settled, START at 1.2 us, run mode again through the soft start.
+* The tester stops TRIM_CLK two cycles after DONE.
+* trim exit, 0.1 mA on a resistor
+alterparam rload=12k
+alterparam isink=0
 alterparam clk_on=1
-alterparam clk_count=30
+alterparam clk_count=10
 alterparam ramp0=1
 alterparam tramp=1n
-alterparam tstart=20.2u
+alterparam tstart=1.2u
 reset
-tran 20n 75u 26u
-wrdata vout_exit.dat v(vout)
+tran 20n 56u 7u
+wrdata vout_exit_0p1ma_res.dat v(vout) i(vmeas)
+
+* trim exit, 0.1 mA on a current sink
+alterparam rload=1G
+alterparam isink=0.1m
+alterparam clk_on=1
+alterparam clk_count=10
+alterparam ramp0=1
+alterparam tramp=1n
+alterparam tstart=1.2u
+reset
+tran 20n 56u 7u
+wrdata vout_exit_0p1ma_sink.dat v(vout) i(vmeas)
+
+* trim exit, 5 mA on a resistor
+alterparam rload=240
+alterparam isink=0
+alterparam clk_on=1
+alterparam clk_count=10
+alterparam ramp0=1
+alterparam tramp=1n
+alterparam tstart=1.2u
+reset
+tran 20n 56u 7u
+wrdata vout_exit_5ma_res.dat v(vout) i(vmeas)
+
+* trim exit, 5 mA on a current sink
+alterparam rload=1G
+alterparam isink=5m
+alterparam clk_on=1
+alterparam clk_count=10
+alterparam ramp0=1
+alterparam tramp=1n
+alterparam tstart=1.2u
+reset
+tran 20n 56u 7u
+wrdata vout_exit_5ma_sink.dat v(vout) i(vmeas)
 .endc
 .end

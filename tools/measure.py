@@ -67,6 +67,44 @@ def interpolate_log(freq, values, at):
     return float(np.interp(math.log10(at), np.log10(freq), values))
 
 
+# base loads
+# A bench that runs with both base loads (resistor and current sink) writes each file
+# with a suffix _res or _sink, and every figure is printed for each load and, under its
+# own name, for the worse of the two.
+
+HIGHER_IS_WORSE = ("fc_", "undershoot_", "overshoot_", "vout_peak_", "vout_end_err_", "iq_")
+# a gain margin is left out where the phase never reaches -180 degrees
+MAY_BE_ABSENT = ("gm_",)
+
+
+def base_name(name, base):
+    head, _, unit = name.rpartition("_")
+    return f"{head}_{base}_{unit}"
+
+
+def worst_of(per_base):
+    """Merges {base: {figure: value}} into the worse value of each figure, plus each base's own."""
+    bases = list(per_base)
+    names = list(dict.fromkeys(name for base in bases for name in per_base[base]))
+    figures = {}
+    for name in names:
+        values = [per_base[base][name] for base in bases if name in per_base[base]]
+        if len(values) < len(bases) and not name.startswith(MAY_BE_ABSENT):
+            raise MeasureError(f"{name} is missing from one of the {' and '.join(bases)} runs")
+        figures[name] = max(values) if name.startswith(HIGHER_IS_WORSE) else min(values)
+    for base in bases:
+        for name, value in per_base[base].items():
+            figures[base_name(name, base)] = value
+    return figures
+
+
+def over_bases(measure_one, bases):
+    """Runs measure_one(suffix) once per base load, or once with no suffix."""
+    if not bases:
+        return measure_one("")
+    return worst_of({base: measure_one(f"_{base}") for base in bases})
+
+
 # loop gain by Tian's method
 # Voltage run: source Vt (f side +, r side -) carries the ac signal, giving v(r) and v(f).
 # Current run: the ac current goes into node f, and i(Vt) is the part that flows into the r side.
@@ -104,21 +142,24 @@ def loop_figures(freq, loop):
             "gm_db": float(gain_margin)}
 
 
-def loopgain(folder, loads):
-    figures = {}
-    for tag, amps in loads:
-        check_operating_point(folder / f"op_{tag}.dat", amps)
-        freq, (v_return, v_forward) = read_columns(folder / f"tianv_{tag}.dat", 2, complex_data=True)
-        freq_i, (i_return,) = read_columns(folder / f"tiani_{tag}.dat", 1, complex_data=True)
-        if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
-            raise MeasureError(f"{tag}: the two runs have different sweeps")
-        result = loop_figures(freq, tian_loop_gain(v_return, v_forward, i_return))
-        figures[f"loop_gain_{tag}_db"] = result["dc_db"]
-        figures[f"pm_{tag}_deg"] = result["pm_deg"]
-        figures[f"fc_{tag}_mhz"] = result["fc_hz"] / 1e6
-        if math.isfinite(result["gm_db"]):
-            figures[f"gm_{tag}_db"] = result["gm_db"]
-    return figures
+def loopgain(folder, loads, bases=()):
+    def measure_one(suffix):
+        figures = {}
+        for tag, amps in loads:
+            check_operating_point(folder / f"op_{tag}{suffix}.dat", amps)
+            freq, (v_return, v_forward) = read_columns(folder / f"tianv_{tag}{suffix}.dat", 2, complex_data=True)
+            freq_i, (i_return,) = read_columns(folder / f"tiani_{tag}{suffix}.dat", 1, complex_data=True)
+            if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+                raise MeasureError(f"{tag}{suffix}: the two runs have different sweeps")
+            result = loop_figures(freq, tian_loop_gain(v_return, v_forward, i_return))
+            figures[f"loop_gain_{tag}_db"] = result["dc_db"]
+            figures[f"pm_{tag}_deg"] = result["pm_deg"]
+            figures[f"fc_{tag}_mhz"] = result["fc_hz"] / 1e6
+            if math.isfinite(result["gm_db"]):
+                figures[f"gm_{tag}_db"] = result["gm_db"]
+        return figures
+
+    return over_bases(measure_one, bases)
 
 
 # supply rejection, 20 log |v(VIN) / v(VOUT)|
@@ -126,17 +167,27 @@ def loopgain(folder, loads):
 PSRR_POINTS = (("10k", 1e4), ("100k", 1e5), ("1m", 1e6))
 
 
-def psrr(folder, loads):
-    figures = {}
-    for tag, amps in loads:
-        check_operating_point(folder / f"op_{tag}.dat", amps)
-        freq, (vin, vout) = read_columns(folder / f"psrr_{tag}.dat", 2, complex_data=True)
-        rejection = 20 * np.log10(np.abs(vin) / np.abs(vout))
-        suffix = "" if tag == "5ma" else f"_{tag}"
-        for name, at in PSRR_POINTS:
-            figures[f"psrr_{name}{suffix}_db"] = interpolate_log(freq, rejection, at)
-        figures[f"psrr_floor{suffix}_db"] = float(rejection.min())
-    return figures
+PSRR_FLOOR_BAND = (10.0, 100e6)
+
+
+def psrr(folder, loads, bases=()):
+    def measure_one(suffix):
+        figures = {}
+        for tag, amps in loads:
+            check_operating_point(folder / f"op_{tag}{suffix}.dat", amps)
+            freq, (vin, vout) = read_columns(folder / f"psrr_{tag}{suffix}.dat", 2, complex_data=True)
+            low, high = PSRR_FLOOR_BAND
+            if freq[0] > low * 1.001 or freq[-1] < high * 0.999:
+                raise MeasureError(f"psrr_{tag}{suffix}.dat: the sweep does not cover {low:g} Hz to {high:g} Hz")
+            rejection = 20 * np.log10(np.abs(vin) / np.abs(vout))
+            name_tag = "" if tag == "5ma" else f"_{tag}"
+            for name, at in PSRR_POINTS:
+                figures[f"psrr_{name}{name_tag}_db"] = interpolate_log(freq, rejection, at)
+            band = (freq >= low * 0.999) & (freq <= high * 1.001)
+            figures[f"psrr_floor{name_tag}_db"] = float(rejection[band].min())
+        return figures
+
+    return over_bases(measure_one, bases)
 
 
 # quiescent current: supply current less load current, averaged over the run's window
@@ -159,29 +210,51 @@ def iq(folder, loads):
 
 # transients
 
-def peak(folder, events):
-    """Highest VOUT over the start-up events, and the error at the end of the last one."""
+def peak(folder, events, loads=(), bases=()):
+    """Highest VOUT over the start-up events, and the worst error at the end of an event.
+
+    With loads, each event runs at each load current (vout_EVENT_TAG.dat), and the load
+    current at the end of the run must be within 2% of its nominal value.
+    """
     if not events:
         raise MeasureError("no start-up event named")
-    peaks = []
-    end_errors = []
-    for event in events:
-        time, (vout,) = read_columns(folder / f"vout_{event}.dat", 1)
-        peaks.append(float(vout.max()))
-        end_errors.append(abs(float(vout[-1]) - VOUT_NOMINAL) * 1e3)
-    return {"vout_peak_v": max(peaks), "vout_end_err_mv": max(end_errors)}
+
+    def measure_one(suffix):
+        peaks = []
+        end_errors = []
+        runs = [(f"{event}_{tag}", amps) for event in events for tag, amps in loads] or \
+               [(event, None) for event in events]
+        for run, amps in runs:
+            path = folder / f"vout_{run}{suffix}.dat"
+            if amps is None:
+                time, (vout,) = read_columns(path, 1)
+            else:
+                time, (vout, iload) = read_columns(path, 2)
+                end_load = abs(float(iload[-1]))
+                if abs(end_load - amps) > LOAD_TOLERANCE * amps:
+                    raise MeasureError(f"{path.name}: load {end_load * 1e3:.4f} mA at the end, "
+                                       f"expected {amps * 1e3:.4f} mA")
+            peaks.append(float(vout.max()))
+            end_errors.append(abs(float(vout[-1]) - VOUT_NOMINAL) * 1e3)
+        return {"vout_peak_v": max(peaks), "vout_end_err_mv": max(end_errors)}
+
+    return over_bases(measure_one, bases)
 
 
-def undershoot(folder, step_at):
-    time, (vout,) = read_columns(folder / "vout_step.dat", 1)
-    before = time < step_at
-    if not before.any() or before.all():
-        raise MeasureError(f"vout_step.dat: the step at {step_at:g} s is not inside the run")
-    settled = float(vout[before][-1])
-    if abs(settled - VOUT_NOMINAL) > VOUT_WINDOW:
-        raise MeasureError(f"vout_step.dat: VOUT {settled:.4f} V before the step is not regulated")
-    return {"undershoot_mv": (settled - float(vout[~before].min())) * 1e3,
-            "overshoot_mv": (float(vout[~before].max()) - settled) * 1e3}
+def undershoot(folder, step_at, bases=()):
+    def measure_one(suffix):
+        name = f"vout_step{suffix}.dat"
+        time, (vout,) = read_columns(folder / name, 1)
+        before = time < step_at
+        if not before.any() or before.all():
+            raise MeasureError(f"{name}: the step at {step_at:g} s is not inside the run")
+        settled = float(vout[before][-1])
+        if abs(settled - VOUT_NOMINAL) > VOUT_WINDOW:
+            raise MeasureError(f"{name}: VOUT {settled:.4f} V before the step is not regulated")
+        return {"undershoot_mv": (settled - float(vout[~before].min())) * 1e3,
+                "overshoot_mv": (float(vout[~before].max()) - settled) * 1e3}
+
+    return over_bases(measure_one, bases)
 
 
 def ripple(folder, load_amps):
@@ -210,25 +283,29 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--load", action="append", default=[], help="TAG=AMPS, e.g. 5ma=5e-3")
     parser.add_argument("--event", action="append", default=[])
+    parser.add_argument("--base", action="append", default=[], choices=["res", "sink"],
+                        help="base load of a run; with two, the worse figure is printed")
     parser.add_argument("--step-at", type=float, default=0.0)
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
+        if len(set(args.base)) != len(args.base):
+            raise MeasureError("a base load is named twice")
         if args.what == "loopgain":
-            figures = loopgain(folder, parse_loads(args.load))
+            figures = loopgain(folder, parse_loads(args.load), args.base)
         elif args.what == "psrr":
-            figures = psrr(folder, parse_loads(args.load))
+            figures = psrr(folder, parse_loads(args.load), args.base)
         elif args.what == "iq":
             figures = iq(folder, parse_loads(args.load))
         elif args.what == "peak":
-            figures = peak(folder, args.event)
+            figures = peak(folder, args.event, parse_loads(args.load), args.base)
         elif args.what == "ripple":
             loads = parse_loads(args.load)
             if len(loads) != 1:
                 raise MeasureError("ripple takes one load")
             figures = ripple(folder, loads[0][1])
         else:
-            figures = undershoot(folder, args.step_at)
+            figures = undershoot(folder, args.step_at, args.base)
         if not figures:
             raise MeasureError("nothing to measure")
     except MeasureError as error:

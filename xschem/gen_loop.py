@@ -44,6 +44,13 @@ class Sheet:
         if note:
             self.text(x + 40, y - 10, note)
 
+    def rsil(self, name, x, y, p, m, w, l, note=None):
+        self.lines.append(f"C {{sg13g2_pr/rsil.sym}} {x} {y} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rsil\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n}}")
+        self.lab(x, y - 30, p)
+        self.lab(x, y + 30, m)
+        if note:
+            self.text(x + 40, y - 10, note)
+
     def cmim(self, name, x, y, c0, c1, side, note=None):
         self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\nw={side}\nl={side}\nm=1\nspiceprefix=X\n}}")
         self.lab(x, y - 30, c0)
@@ -71,7 +78,7 @@ def ldo_pass():
            'sense copy, 1/1800 of the pass device')
     s.pmos('MK', 0, 400, 'GATE', 'TRIMH_B', 'VIN', 'VIN', '4u', '0.5u', 1,
            'park pull-up, holds GATE at VIN in trim mode')
-    s.cmim('CM', 600, 0, 'GATE', 'VOUT', '89u', 'Cm, 12 pF, splits the 5 mA output pole')
+    s.cmim('CM', 600, 0, 'GATE', 'VOUT', '96u', 'Cm, 14 pF, splits the 5 mA output pole')
     s.wire_cap('CW1', 600, 200, 'GATE', '100f', gnd='VIN')
     s.save('ldo_pass')
 
@@ -127,13 +134,18 @@ def ldo_core():
 
     # Miller branch
     s.nmos('MCN', 1500, 200, 'CZ', 'TRIMH_B', 'N1', 'VSS', '20u', '0.5u', 2)
-    s.pmos('MCP', 1700, 200, 'N1', 'TRIMH', 'CZ', 'N1', '40u', '0.5u', 4)
+    s.pmos('MCP', 1700, 200, 'N1', 'TRIMH', 'CZ', 'TGW', '40u', '0.5u', 4)
     s.text(1500, 260, 'transmission gate, N1 sits near 0.8 V where one NMOS alone is off at ss_cold')
-    s.rppd('RZ', 1900, 200, 'CZ', 'CC', '2u', '136u', 'Rz, 17.5 kOhm, zero near the 0.1 mA crossover at ff_hot')
-    s.cmim('CC', 2100, 200, 'CC', 'OUT', '129u', 'Cc, 25 pF')
+    s.pmos('MWV', 1500, 400, 'TGW', 'TRIMH_B', 'VIN', 'VIN', '1u', '0.5u', 1,
+           'MCP well on VIN in trim mode, where CZ floats and could forward-bias it into N1')
+    s.pmos('MWN', 1700, 400, 'N1', 'TRIMH', 'TGW', 'TGW', '1u', '0.5u', 1,
+           'MCP well at N1 in run mode, since with its well on VIN MCP is off at ss_cold')
+    s.rsil('RZ', 1900, 200, 'CZ', 'CC', '0.5u', '1190u',
+           'Rz, 16 kOhm of rsil, whose rise with temperature follows 1/gm2 where rppd falls')
+    s.cmim('CC', 2100, 200, 'CC', 'OUT', '163u', 'Cc, 40 pF, sets the zero below the 0.1 mA crossover at ff_hot')
 
     # supply feed-forward
-    s.cmim('CFF', 1900, 500, 'VIN', 'CF', '129u', 'Cff, 25 pF, equal to Cc so the gate follows VIN')
+    s.cmim('CFF', 1900, 500, 'VIN', 'CF', '163u', 'Cff, 40 pF, equal to Cc so the gate follows VIN')
     s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '46u', 'Rff, 6 kOhm, keeps the mirror pole clear of Cff')
 
     # equalizer

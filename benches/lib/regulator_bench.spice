@@ -1,6 +1,6 @@
 * Sources and loads around brace_rail, as the regulator benches see them
 
-.param vin_ac=0 ramp0=1 tramp=1n rload=12k istep=0 tstep=1 clk_on=0 clk_count=0
+.param vin_ac=0 ramp0=1 tramp=1n rload=12k isink=0 istep=0 tstep=1 clk_on=0 clk_count=0
 .param pc4=1 pc3=0 pc2=0 pc1=0 pc0=0
 
 * supply through 1 ohm, with its ac drive and start-up ramp
@@ -17,7 +17,12 @@ Rbias IBIAS 0 10Meg
 Vclk  CLKS 0 pulse(0 {vddl*clk_on} 0.5u 5n 5n 495n 1u {clk_count})
 Rclk  CLKS TRIM_CLK 50
 
-* load: a resistor of 1.2 V / I, and a current sink for load steps
+* base load: a resistor of 1.2 V / I, or a current sink of I with the resistor at 1 GOhm
+* The sink follows tanh(V/50 mV), so it lets go of VOUT near 0 V and the operating point
+* and the ramps converge, and draws its full current at 1.2 V with no small-signal conductance.
 Vmeas VOUT VLOAD 0
 Rload VLOAD 0 {rload}
+Bsink VLOAD 0 i={isink}*tanh(v(VLOAD)/50m)
+
+* load step on top of the base load
 Istep VOUT 0 pwl(0 0 {tstep} 0 {tstep+1u} {istep})
