@@ -1,4 +1,4 @@
-brace-rail quiescent current from a transient, run mode at 0.1 mA
+brace-rail ground current from a transient, run mode at 0.1 and 5 mA
 .include spice/brace_rail.spice
 .include benches/lib/regulator_bench.spice
 .include benches/lib/pins_idle.spice
@@ -11,5 +11,10 @@ alterparam rload=12k
 reset
 tran 20n 40u 20u
 wrdata iq_0p1ma.dat v(vout) i(vsup) i(vmeas)
+
+alterparam rload=240
+reset
+tran 20n 40u 20u
+wrdata iq_5ma.dat v(vout) i(vsup) i(vmeas)
 .endc
 .end

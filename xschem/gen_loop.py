@@ -140,12 +140,12 @@ def ldo_core():
            'MCP well on VIN in trim mode, where CZ floats and could forward-bias it into N1')
     s.pmos('MWN', 1700, 400, 'N1', 'TRIMH', 'TGW', 'TGW', '1u', '0.5u', 1,
            'MCP well at N1 in run mode, since with its well on VIN MCP is off at ss_cold')
-    s.rsil('RZ', 1900, 200, 'CZ', 'CC', '0.5u', '1190u',
-           'Rz, 16 kOhm of rsil, whose rise with temperature follows 1/gm2 where rppd falls')
-    s.cmim('CC', 2100, 200, 'CC', 'OUT', '163u', 'Cc, 40 pF, sets the zero below the 0.1 mA crossover at ff_hot')
+    s.rsil('RZ', 1900, 200, 'CZ', 'CC', '0.5u', '1300u',
+           'Rz, 17.5 kOhm of rsil, which rises with temperature as 1/gm2 does, where rppd falls')
+    s.cmim('CC', 2100, 200, 'CC', 'OUT', '141u', 'Cc, 30 pF, sets the zero below the 0.1 mA crossover at ff_hot')
 
     # supply feed-forward
-    s.cmim('CFF', 1900, 500, 'VIN', 'CF', '163u', 'Cff, 40 pF, equal to Cc so the gate follows VIN')
+    s.cmim('CFF', 1900, 500, 'VIN', 'CF', '141u', 'Cff, 30 pF, equal to Cc so the gate follows VIN')
     s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '46u', 'Rff, 6 kOhm, keeps the mirror pole clear of Cff')
 
     # equalizer
