@@ -45,7 +45,7 @@ def write_op(folder, tag, vout, iload):
 # supply rejection of a plain RC low-pass: 3.01 dB at its pole
 
 def test_psrr_of_rc_lowpass(tmp_path):
-    freq = np.logspace(3, 8, 201)
+    freq = np.logspace(1, 8, 281)
     pole = 1e5
     vin = np.ones_like(freq) + 0j
     vout = vin / (1 + 1j * freq / pole)
@@ -57,6 +57,37 @@ def test_psrr_of_rc_lowpass(tmp_path):
     assert got["psrr_10k_db"] == pytest.approx(10 * math.log10(1.01), abs=0.05)
     assert got["psrr_1m_db"] == pytest.approx(10 * math.log10(101), abs=0.05)
     assert got["psrr_100k_0p1ma_db"] == pytest.approx(3.0103, abs=0.05)
+    # a low-pass rejects least at the bottom of the band, 10 Hz
+    assert got["psrr_floor_db"] == pytest.approx(10 * math.log10(1 + 1e-8), abs=1e-3)
+
+
+def resonant_supply_gain(freq, resonance, q):
+    s = 1j * freq / resonance
+    return 1 / (1 + s / q + s * s)
+
+
+def resonant_peak_db(q):
+    return 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+
+
+def test_psrr_floor_of_a_resonance(tmp_path):
+    # supply gain of a second-order section with Q = 2 at 10 MHz peaks at 6.30 dB, just below 10 MHz
+    freq = np.logspace(1, 8, 1401)
+    vin = np.ones_like(freq) + 0j
+    write_op(tmp_path, "5ma", 1.2, -5e-3)
+    write_complex(tmp_path / "psrr_5ma.dat", freq, vin, resonant_supply_gain(freq, 1e7, 2.0))
+    got = figures_of(run("psrr", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    assert got["psrr_floor_db"] == pytest.approx(-resonant_peak_db(2.0), abs=0.05)
+
+
+def test_psrr_sweep_short_of_10_hz_fails(tmp_path):
+    freq = np.logspace(2, 8, 121)
+    vin = np.ones_like(freq) + 0j
+    write_op(tmp_path, "5ma", 1.2, -5e-3)
+    write_complex(tmp_path / "psrr_5ma.dat", freq, vin, vin / (1 + 1j * freq / 1e5))
+    result = run("psrr", "--dir", str(tmp_path), "--load", "5ma=5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_psrr_refuses_a_parked_regulator():
@@ -75,8 +106,19 @@ def test_iq_known_currents(tmp_path):
     time = np.linspace(0, 20e-6, 41)
     vout = np.full_like(time, 1.2)
     write_real(tmp_path / "iq_0p1ma.dat", time, vout, -np.full_like(time, 185e-6), np.full_like(time, 100e-6))
-    got = figures_of(run("iq", "--dir", str(tmp_path), "--load", "0p1ma=1e-4"))
+    write_real(tmp_path / "iq_5ma.dat", time, vout, -np.full_like(time, 5.153e-3), np.full_like(time, 5e-3))
+    got = figures_of(run("iq", "--dir", str(tmp_path), "--load", "0p1ma=1e-4", "--load", "5ma=5e-3"))
     assert got["iq_ua"] == pytest.approx(85.0, rel=1e-3)
+    assert got["iq_5ma_ua"] == pytest.approx(153.0, rel=1e-3)
+
+
+def test_iq_without_the_5ma_run_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 41)
+    vout = np.full_like(time, 1.2)
+    write_real(tmp_path / "iq_0p1ma.dat", time, vout, -np.full_like(time, 185e-6), np.full_like(time, 100e-6))
+    result = run("iq", "--dir", str(tmp_path), "--load", "0p1ma=1e-4", "--load", "5ma=5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_operating_point_gate_checks_the_load(tmp_path):
@@ -203,3 +245,156 @@ def test_ripple_refuses_a_parked_regulator(tmp_path):
     time = np.linspace(0, 5e-6, 11)
     write_real(tmp_path / "vout_ripple.dat", time, np.full_like(time, 2e-3), np.full_like(time, 1e-8))
     assert run("ripple", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+
+
+# both base loads: the worse of the resistor and current-sink runs
+
+BASES = ("--base", "res", "--base", "sink")
+
+
+def write_loop(folder, tag, second_pole):
+    # 60 dB with poles at 1 kHz and second_pole, seen through 1 ohm into 1 fF at the probe
+    freq = np.logspace(1, 9, 161)
+    s = 2j * np.pi * freq
+    forward = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole)))
+    z_forward = 1 / (s * 1e-15)
+    z_return = 1.0
+    true_loop = forward * z_forward / (z_forward + z_return)
+    voltage_loop = forward + z_return / z_forward
+    current_loop = (1 + forward) * z_forward / z_return
+    v_forward = 1 / (1 + voltage_loop)
+    v_return = -voltage_loop * v_forward
+    i_return = current_loop / (1 + current_loop)
+    write_complex(folder / f"tianv_{tag}.dat", freq, v_return, v_forward)
+    write_complex(folder / f"tiani_{tag}.dat", freq, i_return)
+    return measure.loop_figures(freq, true_loop)["pm_deg"]
+
+
+@pytest.mark.parametrize("res_pole, sink_pole", [(3e6, 0.7e6), (0.7e6, 3e6)])
+def test_loopgain_prints_the_worse_base_in_either_order(tmp_path, res_pole, sink_pole):
+    write_op(tmp_path, "5ma_res", 1.2, -5e-3)
+    write_op(tmp_path, "5ma_sink", 1.2, -5e-3)
+    margin_res = write_loop(tmp_path, "5ma_res", res_pole)
+    margin_sink = write_loop(tmp_path, "5ma_sink", sink_pole)
+    got = figures_of(run("loopgain", "--dir", str(tmp_path), "--load", "5ma=5e-3", *BASES))
+    assert abs(margin_res - margin_sink) > 15
+    assert got["pm_5ma_deg"] == pytest.approx(min(margin_res, margin_sink), abs=0.5)
+    assert got["pm_5ma_res_deg"] == pytest.approx(margin_res, abs=0.5)
+    assert got["pm_5ma_sink_deg"] == pytest.approx(margin_sink, abs=0.5)
+    # the lower margin comes with the lower second pole and so the lower crossover
+    assert got["fc_5ma_mhz"] == pytest.approx(max(got["fc_5ma_res_mhz"], got["fc_5ma_sink_mhz"]))
+
+
+def test_loopgain_without_the_sink_run_fails(tmp_path):
+    write_op(tmp_path, "5ma_res", 1.2, -5e-3)
+    write_loop(tmp_path, "5ma_res", 3e6)
+    write_op(tmp_path, "5ma_sink", 1.2, -5e-3)
+    result = run("loopgain", "--dir", str(tmp_path), "--load", "5ma=5e-3", *BASES)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("res_q, sink_q", [(1.2, 3.0), (3.0, 1.2)])
+def test_psrr_prints_the_worse_base_in_either_order(tmp_path, res_q, sink_q):
+    freq = np.logspace(1, 8, 1401)
+    vin = np.ones_like(freq) + 0j
+    for base, q in (("res", res_q), ("sink", sink_q)):
+        write_op(tmp_path, f"5ma_{base}", 1.2, -5e-3)
+        write_complex(tmp_path / f"psrr_5ma_{base}.dat", freq, vin, resonant_supply_gain(freq, 1e6, q))
+    got = figures_of(run("psrr", "--dir", str(tmp_path), "--load", "5ma=5e-3", *BASES))
+    assert got["psrr_1m_db"] == pytest.approx(-20 * math.log10(3.0), abs=0.05)
+    assert got["psrr_floor_db"] == pytest.approx(-resonant_peak_db(3.0), abs=0.05)
+    assert got["psrr_1m_res_db"] == pytest.approx(-20 * math.log10(res_q), abs=0.05)
+    assert got["psrr_1m_sink_db"] == pytest.approx(-20 * math.log10(sink_q), abs=0.05)
+
+
+def test_psrr_with_a_garbled_sink_run_fails(tmp_path):
+    freq = np.logspace(1, 8, 141)
+    vin = np.ones_like(freq) + 0j
+    write_op(tmp_path, "5ma_res", 1.2, -5e-3)
+    write_complex(tmp_path / "psrr_5ma_res.dat", freq, vin, vin / (1 + 1j * freq / 1e5))
+    write_op(tmp_path, "5ma_sink", 1.2, -5e-3)
+    (tmp_path / "psrr_5ma_sink.dat").write_text((CASES / "garbled" / "psrr_5ma.dat").read_text())
+    result = run("psrr", "--dir", str(tmp_path), "--load", "5ma=5e-3", *BASES)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def write_dip(folder, name, depth):
+    time = np.linspace(0, 40e-6, 4001)
+    dip = np.where(time > 20e-6, depth * (time - 20e-6) / 1e-6 * np.exp(-(time - 20e-6) / 1e-6) * math.e, 0.0)
+    write_real(folder / name, time, 1.2 - dip)
+
+
+@pytest.mark.parametrize("res_depth, sink_depth", [(0.06, 0.09), (0.09, 0.06)])
+def test_undershoot_prints_the_worse_base_in_either_order(tmp_path, res_depth, sink_depth):
+    write_dip(tmp_path, "vout_step_res.dat", res_depth)
+    write_dip(tmp_path, "vout_step_sink.dat", sink_depth)
+    got = figures_of(run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", *BASES))
+    assert got["undershoot_mv"] == pytest.approx(90.0, abs=0.5)
+    assert got["undershoot_res_mv"] == pytest.approx(res_depth * 1e3, abs=0.5)
+    assert got["undershoot_sink_mv"] == pytest.approx(sink_depth * 1e3, abs=0.5)
+
+
+def test_undershoot_without_the_sink_run_fails(tmp_path):
+    write_dip(tmp_path, "vout_step_res.dat", 0.06)
+    result = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", *BASES)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+STARTUP_LOADS = ("--load", "0p1ma=1e-4", "--load", "5ma=5e-3")
+
+
+def write_start(folder, run_name, peak_value, amps, end_value=1.2):
+    time = np.linspace(0, 40e-6, 401)
+    vout = end_value * (1 - np.exp(-time / 2e-6)) + (peak_value - 1.2) * np.exp(-((time - 20e-6) / 2e-6) ** 2)
+    write_real(folder / f"vout_{run_name}.dat", time, vout, np.full_like(time, amps))
+
+
+def write_all_starts(folder, peaks, amps_5ma=5e-3):
+    for event in ("ramp", "exit"):
+        for tag, amps in (("0p1ma", 1e-4), ("5ma", amps_5ma)):
+            for base in ("res", "sink"):
+                write_start(folder, f"{event}_{tag}_{base}", peaks.get((event, tag, base), 1.21), amps)
+
+
+@pytest.mark.parametrize("worst", [("exit", "5ma", "sink"), ("ramp", "0p1ma", "res")])
+def test_peak_prints_the_worst_run_over_events_loads_and_bases(tmp_path, worst):
+    write_all_starts(tmp_path, {worst: 1.27})
+    got = figures_of(run("peak", "--dir", str(tmp_path), "--event", "ramp", "--event", "exit",
+                         *STARTUP_LOADS, *BASES))
+    assert got["vout_peak_v"] == pytest.approx(1.27, abs=2e-3)
+    other = "sink" if worst[2] == "res" else "res"
+    assert got[f"vout_peak_{worst[2]}_v"] == pytest.approx(1.27, abs=2e-3)
+    assert got[f"vout_peak_{other}_v"] == pytest.approx(1.21, abs=2e-3)
+
+
+def test_peak_end_error_of_a_run_that_settles_low(tmp_path):
+    write_all_starts(tmp_path, {})
+    write_start(tmp_path, "exit_5ma_sink", 1.2, 5e-3, end_value=1.185)
+    got = figures_of(run("peak", "--dir", str(tmp_path), "--event", "ramp", "--event", "exit",
+                         *STARTUP_LOADS, *BASES))
+    assert got["vout_end_err_mv"] == pytest.approx(15.0, abs=0.2)
+    assert got["vout_end_err_res_mv"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_peak_refuses_a_run_whose_load_is_off(tmp_path):
+    write_all_starts(tmp_path, {}, amps_5ma=2.5e-3)
+    result = run("peak", "--dir", str(tmp_path), "--event", "ramp", "--event", "exit", *STARTUP_LOADS, *BASES)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_peak_without_one_run_fails(tmp_path):
+    write_all_starts(tmp_path, {})
+    (tmp_path / "vout_exit_0p1ma_sink.dat").unlink()
+    result = run("peak", "--dir", str(tmp_path), "--event", "ramp", "--event", "exit", *STARTUP_LOADS, *BASES)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_a_base_named_twice_fails(tmp_path):
+    write_dip(tmp_path, "vout_step_res.dat", 0.06)
+    result = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", "--base", "res", "--base", "res")
+    assert result.returncode != 0
