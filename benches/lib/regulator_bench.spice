@@ -2,11 +2,13 @@
 
 .param vin_ac=0 ramp0=1 tramp=1n rload=12k isink=0 istep=0 tstep=1 clk_on=0 clk_count=0
 .param pc4=1 pc3=0 pc2=0 pc1=0 pc0=0
+.param vddl0=1 vddl_end=1 tvddl=1n
 
 * supply through 1 ohm, with its ac drive and start-up ramp
 Vsup  VSUP 0 dc {vdd} ac {vin_ac} pwl(0 {vdd*ramp0} {tramp} {vdd})
 Rsup  VSUP VIN 1
-Vddl  VDDL 0 {vddl}
+* VDDL starts at vddl0 and steps to vddl_end at tvddl, in 100 ns
+Vddl  VDDL 0 dc {vddl*vddl0} pwl(0 {vddl*vddl0} {tvddl} {vddl*vddl0} {tvddl+100n} {vddl*vddl_end})
 
 * reference, bias current and trim clock with their source impedances
 Vref  VREFS 0 0.4
