@@ -15,6 +15,17 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **Miller branch in trim mode at ss_cold.** An NMOS-only switch in series with Cc did not open fully at ss_cold and 1.62 V, so the second stage loaded N1 during the search. The switch is now a transmission gate driven by TRIMH and TRIMH_B.
 - **DAC switch matching.** Sharing one switch between the units of a bit put the switch resistance in series with a different number of units per bit. Each unit now has its own source switch, so every unit sees the same degeneration.
 - **A loop netlist with a right-half-plane pole.** One intermediate ldo_core netlist gave a Tian loop gain whose phase showed positive feedback at low frequency. The loop-gain script refuses such a loop instead of printing a margin, which is how it was found, and the netlist was corrected before the stability figures above were taken.
+- **The resistor load hid the weakest margins.** The PLL and CDR draw a nearly constant current, but the benches loaded VOUT with a resistor of 1.2 V/I, which damps the output pole by 1/R. With a current sink of the same current the Rz 17.5 kOhm (rppd) circuit read 38.7 degrees at ss_cold and 5 mA (gain margin 7.9 dB) and 44.1 degrees at ff_hot and 0.1 mA, and the PSRR at 5 mA fell to -6.1 dB at ss_cold (stability and psrr benches, schematic). The stability, psrr, load_step and startup benches now run every case on both loads and print the worse figure. The sink is a bench B-source of I tanh(V/50 mV), so it lets go of VOUT near 0 V and the ramps converge.
+- **Rz against the corners.** We swept an ideal resistor in place of Rz at the three corners (stability bench on the schematic, exploration runs not kept). ss_cold wanted about 12 kOhm and tt about 16 kOhm, while ff_hot gave no more than about 52 degrees at both currents with any value (53.4 and 51.1 degrees at 20 kOhm). No fixed value held 55 degrees at every corner: 15 kOhm gave 50.5 degrees at ss_cold and 5 mA and 41.3 degrees at ff_hot and 0.1 mA. At 5 mA the crossover goes as gm1 Rz gm2/Cm, and at ss_cold gm1, gm2 and rppd are all high, while at 0.1 mA the zero 1/(Rz Cc) must sit well below a crossover of about 1 MHz at ff_hot. rppd runs the wrong way (19.2, 17.6 and 16.1 kOhm at ss_cold, tt and ff_hot for 17.6 kOhm at tt).
+- **A triode Rz has no headroom.** We tried an hv NMOS in triode between CZ and CC, its gate at N1 plus one VGS from a diode stack fed by a PB unit. Its source sits at N1 (0.65 to 0.87 V), so its gate needs about 1.8 V at ss_cold. The stack ran into VIN (gate at 1.61 V with VIN at 1.62 V) and the device read 182 MOhm. A PMOS has the same problem towards ground, so we dropped the triode device.
+- **Large Cc and Cm cost supply rejection.** With rppd Rz, Cc and Cff of 55 pF, Cm of 30 pF and Rz of 20 kOhm gave at least 54.7 degrees, but the 1 MHz PSRR fell to 6.2 dB at ff_hot and the 100 kHz PSRR to 24.8 dB at ss_cold. Cm carries the gate ripple into VOUT, and a large Cc lowers the first-stage bandwidth. Cff must stay equal to Cc: with Cc at 40 pF, Cm at 18 pF and Cff left at 25 pF the 10 kHz PSRR fell to 37.4 dB at ff_hot.
+- **Rz of rsil.** Silicided poly rises with temperature (0.90, 1.00 and 1.07 of its tt value at ss_cold, tt and ff_hot), close to what Rz needs. With 16 kOhm of rsil, Cc and Cff of 40 pF and Cm of 14 pF the schematic reached 56.1, 59.8 and 62.8 degrees at 5 mA and 65.9, 61.3 and 54.8 degrees at 0.1 mA (ss_cold, tt, ff_hot), with 12.8 dB at 1 MHz at ff_hot. The load step then reached 113.4 mV at ff_hot, because the tail slews the larger Cc at I/Cc.
+- **A larger tail drove the bias loop towards positive feedback.** Eight tail units instead of six, with Cc of 30 pF and 14.5 kOhm of rsil, brought the undershoot down to 82 mV at ff_hot, but the 5 mA loop gain at ff_hot read 90.8 dB with -177 degrees at 10 Hz, so the loop-gain script refused it. The sense copy, PB, the tail and the second-stage load form a local loop whose gain grows with the tail. The tail stays at six units.
+- **Built compensation.** Rz is 17.5 kOhm of rsil (0.5 um by 1300 um), Cc and Cff are 30 pF and Cm is 14 pF. On the schematic with the worse of both loads the margins are 51.4, 55.0 and 58.2 degrees at 5 mA and 62.0, 57.7 and 51.2 degrees at 0.1 mA (ss_cold, tt, ff_hot), and the undershoot is 71.5, 71.0 and 91.4 mV (stability and load_step benches). The 55 degrees of the plan are missed at ss_cold and 5 mA and at ff_hot and 0.1 mA, and the 80 mV aim for the undershoot at ff_hot. Both need either a larger tail without the local loop above, or an Rz that tracks gm1 as well as gm2.
+- **The Miller gate PMOS cannot sit in a VIN well.** With MCP's well on VIN its body effect keeps it off at every corner, and MCN alone is off at ss_cold, where N1 sits at 0.84 to 0.87 V: the gate read 877 kOhm at 5 mA and 525 kOhm at 0.1 mA, and the loop gain made no sense. With its well on N1, a floating CZ in trim mode can forward-bias the drain junction into N1. MCP's well (net TGW) is therefore switched: MWV ties it to VIN in trim mode and MWN to N1 in run mode, where the gate carries no current.
+- **Supply rejection near 10 MHz.** At 5 mA the PSRR dips between 9 and 13 MHz at every corner. At ss_cold on the current sink at 12.6 MHz the gate swings 1.5 times and N1 4 times the VIN ripple, which is the closed loop peaking near its crossover. Rff of 12 or 17.6 kOhm instead of 6 kOhm did not move the dip (-6.0 and -5.9 dB at ss_cold), and an ideal 12 kOhm Rz with 59.5 degrees at ss_cold still left -2.0 dB. With the built compensation the floor at 5 mA is -3.9, -3.6 and -3.1 dB (ss_cold, tt, ff_hot), so the own row psrr_floor is missed. At 0.1 mA the floor is at least 6.0 dB.
+- **Start-up from VIN at 0 V.** The startup bench's operating point at t = 0 failed in gmin and source stepping and went through the transient fallback. With VREF present and VIN at 0 V, the soft-start chain and INP and INN hang between inmux switches that are all off. With VREF also at 0 V the operating point converges at once, and with only VDDL and IBIAS at 0 V it still fails. The ramps therefore start from uic, with every node discharged, as on a chip whose supply was off.
+- **Operating points that fail quietly.** Some exploration variants (an ideal resistor for Rz, seven tail units) stopped gmin and source stepping at 0.1 mA and ss_cold and left VOUT at 0.978 V, and ngspice printed that state without an error. The operating-point gate in tools/measure.py caught each of them. The built netlists converge at every corner and load.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
