@@ -13,6 +13,7 @@ PLACEMENT = [
     ("MIP", "pair", "A"),
     ("MIN", "pair", "B"),
     ("MCP", "pmos", None),
+    ("MW*", "pmos", None),
     ("MIV*P", "pmos", None),
     ("MMA", "mirror", "A"),
     ("MMB", "mirror", "B"),
@@ -50,7 +51,11 @@ WELL_GAP = 3.2
 PITCH = 0.6
 TRUNK_PITCH = 0.8
 RES_GAP = 2.0
-RES_SEGMENT = 36.0
+# longest straight piece of each resistor, so a meander stays as tall as the rows beside it;
+# rsil pieces are longer because every piece adds two contact ends
+RES_SEGMENT = {"rppd": 36.0, "rsil": 66.0}
+# pin centre below the body and above its far end, and the top of the drawing, for each PCell
+RES_ENDS = {"rppd": (0.28, 0.43), "rsil": (0.2, 0.53)}
 MIM_MAX_AREA = 5625.0
 MIM_GAP = 1.2
 
@@ -120,9 +125,9 @@ def read_netlist(path):
             device["w"] = microns(params["w"])
             device["l"] = microns(params["l"])
             device["ng"] = int(params.get("ng", "1"))
-        elif model == "rppd":
+        elif model in RES_SEGMENT:
             if params.get("b", "0") != "0":
-                fail(f"{name}: draw rppd without bends")
+                fail(f"{name}: draw {model} without bends")
             device["type"] = "res"
             device["w"] = microns(params["w"])
             device["l"] = microns(params["l"])
@@ -312,18 +317,20 @@ def dac_rows(row, members):
 
 # LVS merges series rppd of one width, so a long resistor is drawn as a meander of equal segments
 def res_slots(device):
-    count = split(device["l"], math.ceil(device["l"] / RES_SEGMENT))
+    model = device["model"]
+    count = split(device["l"], math.ceil(device["l"] / RES_SEGMENT[model]))
+    pin, top = RES_ENDS[model]
     length = device["l"] / count
     plus, minus = device["nets"][:2]
     nodes = [plus] + [f"{device['name']}_{i}" for i in range(1, count)] + [minus]
     slots = []
     for i in range(count):
-        bottom, top = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
+        lower, upper = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
         slots.append({
-            "kind": "res", "w": device["w"], "l": length, "span": device["w"], "top": length + 0.43,
-            "bulk": None,
-            "pins": [(top, device["w"] / 2, length + 0.28, "up", 0.15),
-                     (bottom, device["w"] / 2, -0.28, "down", 0.15)],
+            "kind": "res", "model": model, "w": device["w"], "l": length, "span": device["w"],
+            "top": length + top, "bulk": None,
+            "pins": [(upper, device["w"] / 2, length + pin, "up", 0.15),
+                     (lower, device["w"] / 2, -pin, "down", 0.15)],
         })
     return slots
 
@@ -410,7 +417,7 @@ class Row:
             elif kind in ("ntap", "ptap"):
                 drawing.pcell(kind + "1", {"w": "1u", "l": "1u"}, x, y0)
             elif kind == "res":
-                drawing.pcell("rppd", {"w": size(slot["w"]), "l": size(slot["l"]), "b": "0"}, x, y0)
+                drawing.pcell(slot["model"], {"w": size(slot["w"]), "l": size(slot["l"]), "b": "0"}, x, y0)
             for net, px, py, direction, half in slot["pins"]:
                 track = self.track_y(net, direction)
                 drawing.box("Metal1", x + px - half, y0 + py, x + px + half, track)
