@@ -18,17 +18,44 @@ UNTRIMMED_FROM = "45u"     # run mode with code 10000, eight soft-start time con
 SEARCH_END = "50u"
 SETTLE_FROM = "25u"
 SETTLE_END = "30u"
-SHIFTED_DEVICE = "@n.xdut.xloop.xcore.xmip.nsg13_hv_pmos[delvto]"
+CORE_PATH = "xdut.xloop.xcore"
 
 
 class TrimError(Exception):
     pass
 
 
-def deck_text(header, netlist, vddl, shift=None):
+def input_fingers(netlist_text):
+    """Instance names of the INP device in ldo_core: XMIP on the schematic, one X per finger once extracted."""
+    names, inside = [], False
+    for line in netlist_text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ldo_core"
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and "sg13_hv_pmos" in words and len(words) > 5:
+            if words[2].upper() == "INP" and words[1].upper() == "NA":
+                names.append(head)
+    if not names:
+        raise TrimError("no INP device of ldo_core in the netlist")
+    return names
+
+
+def plant_lines(netlist_text, shift):
+    if shift is None:
+        return ""
+    return "".join(f"alter @n.{CORE_PATH}.{name}.nsg13_hv_pmos[delvto] = {shift:g}\n"
+                   for name in input_fingers(netlist_text))
+
+
+def deck_text(header, netlist, vddl, shift=None, netlist_text=""):
     threshold = vddl / 2
     # reset drops an alter, so the shift is set again before every analysis
-    plant = "" if shift is None else f"alter {SHIFTED_DEVICE} = {shift:g}\n"
+    plant = plant_lines(netlist_text, shift)
     bits = "\n".join(f"meas tran result{b} find v(r{b}) at={RESULT_AT}\nset bit{b} = 0\n"
                      f"if result{b} > {threshold}\n  set bit{b} = 1\nend" for b in range(4, -1, -1))
     apply_result = "\n".join(f"alterparam pc{b} = $bit{b}" for b in range(4, -1, -1))
@@ -136,7 +163,8 @@ def check_shift(result, shift):
 
 def run(folder, header, netlist, vddl, shift=None):
     deck = folder / "trim.sp"
-    deck.write_text(deck_text(header, netlist, vddl, shift))
+    netlist_text = Path(netlist).read_text() if shift is not None else ""
+    deck.write_text(deck_text(header, netlist, vddl, shift, netlist_text))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           timeout=3600)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
@@ -148,7 +176,7 @@ def run(folder, header, netlist, vddl, shift=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--input-shift", type=float, metavar="VOLTS",
-                        help="shift the threshold of the INP device MIP by VOLTS")
+                        help="shift the threshold of every finger of the INP device MIP by VOLTS")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -162,7 +190,7 @@ def main(argv=None):
         output = run(folder, header, netlist, vddl, args.input_shift)
         result = figures(parse_marks(output))
         check_shift(result, args.input_shift)
-    except (TrimError, subprocess.TimeoutExpired) as error:
+    except (TrimError, OSError, subprocess.TimeoutExpired) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -69,13 +69,33 @@ def test_without_signoff_environment_it_refuses(monkeypatch):
     assert trim.main([]) == 2
 
 
+PAIR = Path(__file__).resolve().parent / "cases" / "input_pair"
+
+
 def test_shift_is_set_again_after_every_reset():
-    text = trim.deck_text("h.lib", "n.spice", 1.2, shift=-8.8e-3)
-    plant = f"alter {trim.SHIFTED_DEVICE} = -0.0088"
+    netlist = (PAIR / "schematic.spice").read_text()
+    text = trim.deck_text("h.lib", "n.spice", 1.2, shift=-8.8e-3, netlist_text=netlist)
+    plant = "alter @n.xdut.xloop.xcore.xmip.nsg13_hv_pmos[delvto] = -0.0088\n"
     assert text.count(plant) == 1 + len(trim.LINES) * len(trim.LOADS)
     for chunk in text.split("reset\n")[1:]:
         assert chunk.startswith(plant)
     assert "alter @" not in trim.deck_text("h.lib", "n.spice", 1.2)
+
+
+def test_shift_reaches_every_extracted_finger_of_mip_only():
+    names = trim.input_fingers((PAIR / "extracted.spice").read_text())
+    assert names == ["x22", "x25"]
+
+
+def test_shift_takes_mip_of_ldo_core_alone():
+    assert trim.input_fingers((PAIR / "schematic.spice").read_text()) == ["xmip"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt ldo_core A B\nXMIN N1 INN TAIL TAIL sg13_hv_pmos w=1u\n.ends\n",
+                                  "garbled \x00 text"])
+def test_a_netlist_without_mip_fails(text):
+    with pytest.raises(trim.TrimError):
+        trim.input_fingers(text)
 
 
 @pytest.mark.parametrize("untrimmed", [-9.1, 9.1, -4.5])

@@ -10,3 +10,4 @@ Inputs typed out for the measurement tests, in the form that the benches write w
 | core_trim/trim.log | the marks of one core_trim run (tt, mismatch sample 8, schematic) |
 | core_trim/sweep_truncating.log | a search that truncates instead of rounding, so one planted offset is left a whole step from its level |
 | core_trim/garbled.log | a core_trim run cut off in the middle of a mark |
+| input_pair | two excerpts of ldo_core, as xschem writes it and as a flat extraction writes it, from which the trim bench finds every finger of the INP device to plant an input shift |
