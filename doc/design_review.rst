@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of brace-rail was reviewed before any circuit was designed, and again later by a second reading of the plan and the specification. Neither review simulated anything. The table keeps each failing case that held for the plan, its severity, the fix as it is built, and the test or run that covers it today. "Schematic" means the leaf cells as xschem schematics with estimated wire loads, which is all that exists so far. The extracted ldo_core, and with it every "extracted" part of a row, is not built yet and is listed in signoff/pending.
+The plan of brace-rail was reviewed before any circuit was designed, and again later by a second reading of the plan and the specification. Neither of those reviews simulated anything. The first cut of the circuit was then reviewed by running its own benches under other bench conditions and by reading its netlists, benches and a trim waveform. The tables keep each failing case that held, its severity, the fix as it is built, and the test or run that covers it today. "Schematic" means the leaf cells as xschem schematics. ldo_core is drawn, and every regulator bench in signoff/brace_rail.toml simulates its extraction, while the other blocks stay schematics with estimated wire loads.
 
 First review
 ------------
@@ -101,10 +101,65 @@ Second review
    * - S3
      - The regulator rows that must hold after extraction pass on the schematic, because nothing says which ldo_core netlist the benches include.
      - hides a failing row
-     - Not built yet. Rule for when it is: the trim, stability, PSRR and model-comparison benches include the ldo_core netlist extracted in the same CI run, and fail when it is missing.
-     - signoff/pending, under the key for the extracted ldo_core in the regulator benches.
+     - ldo_core has its layout key in signoff/brace_rail.toml, so every regulator bench (trim, stability, PSRR, load step, start-up and the rest) includes the ldo_core netlist that signoff extracts from the GDS built in the same run. A missing or broken GDS fails the run.
+     - signoff run signoff/brace_rail.toml, whose report names the extracted ldo_core. The model comparison is not built yet and is listed in signoff/pending.
    * - S4
      - With START sampled as a level, a tester that holds START high past DONE restarts the search and loses RESULT.
      - breaks function
      - A search starts only on a sampled 0-to-1 change of START while idle, so START must fall before another search.
      - tests/sar/trim_sar_tb.sv holds START high past DONE for every code (a level-sampled controller fails 32 of its checks).
+
+Review of the first cut
+-----------------------
+
+The first cut (every block on the schematic, three corners, ten mismatch samples on the trim rows) was reviewed by running its own benches under other bench conditions, and by reading its netlists, benches and a trim waveform. The failing cases are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - V1
+     - With a current sink of the same current in place of the bench resistor, the phase margin was 38.7 degrees at ss_cold and 5 mA (gain margin 7.9 dB) and 44.1 degrees at ff_hot and 0.1 mA. The resistor adds 1/R of damping at the output pole that the PLL and CDR do not give.
+     - breaks phase_margin_5ma and phase_margin_0p1ma
+     - Every stability, PSRR, load-step and start-up bench runs both base loads (resistor, and a sink of I tanh(V/50 mV)) and prints the worse. Rz is 17.5 kOhm of rsil, which rises with temperature as 1/gm2 does, Cc and Cff are 30 pF and Cm is 14 pF. The 55 degrees that the plan keeps for extraction are not reached at ss_cold and 5 mA, and the margin there is thin on the extracted core (see signoff/pending).
+     - stability bench with both loads at every corner, on the extracted ldo_core (rows phase_margin_5ma and phase_margin_0p1ma).
+   * - V2
+     - The NMOS-only equalizer did not turn on at ss_cold with N1 above NA (NA near 0.85 V): from 00000 to 10000 at -0.3 mV of residual, N1 - NA was +24.6 mV, the wrong sign, at the strobe.
+     - wrong trim decisions at ss_cold
+     - One transmission gate from N1 to NA, its PMOS bulk on NA so that it has no body effect, driven by EQ AND TRIMH from a NAND and an inverter on VIN inside ldo_core.
+     - own row trim_wrong_decisions at every corner.
+   * - V3
+     - Cff stayed on NA in trim mode, and the charge stored on it during EQ relaxed through the mirror against the residual: from 10000 to 01000 at +0.3 mV, N1 - NA was -9.5 mV (wrong) at the strobe at tt.
+     - wrong trim decisions near a step
+     - MFF, a PMOS driven by TRIMH, opens the top plate of Cff in trim mode. Its on-resistance is part of Rff in run mode.
+     - own row trim_wrong_decisions at every corner, and the PSRR rows, which show that MFF is fully on in run mode.
+   * - V4
+     - The block bench's settling cases did not start from the opposite side of the balance, and the ten-sample trim run rarely makes a large code change next to a small residual, so neither could show V2 or V3.
+     - hides V2 and V3
+     - benches/trim_decide.sp counts wrong comparator decisions over six real search steps (10000 to 01000 and to 11000 at +/-0.3 mV, and a last-bit step), with the previous trial held first, through the real equalizer, shifter and StrongARM. trim_input_shift and trim_step_sweep are built.
+     - own rows trim_wrong_decisions (every corner), trim_input_shift_vos (tt) and trim_step_rounding (ff_hot), and the planted fault strobe_from_x, which trim_wrong_decisions must catch.
+   * - V5
+     - The load-step undershoot was 94.5 mV at ff_hot against 100 mV, before any wiring was extracted.
+     - thin margin
+     - Cc of 30 pF with Rz of rsil. The 80 mV aim is missed at ff_hot, because a faster tail drove the bias loop towards positive feedback (design notes, "Regulation loop").
+     - load_step bench with both base loads at every corner on the extracted core (row load_step_undershoot), and the aim in signoff/pending.
+   * - V6
+     - The PSRR at 5 mA dipped to -4.3 dB near 10 MHz at ss_cold, so supply ripple there would reach the PLL amplified.
+     - harms the PLL supply
+     - Not mended. The dip is the closed loop peaking near its 5 mA crossover. The attempts are in the design notes.
+     - own rows psrr_floor and psrr_floor_0p1ma, 10 Hz to 100 MHz with both loads. psrr_floor is missed and listed in signoff/pending.
+   * - V7
+     - The startup bench's operating point converged only through the transient fallback, and both start-up events ran at 0.1 mA only.
+     - start-up not shown at load
+     - With VIN at 0 V the soft-start chain hangs between inmux switches that are all off, so no operating point exists. The start-up decks start from every node discharged (uic) and run both events at 0.1 and 5 mA with both loads. startup_vddl runs VDDL 20 us late and VDDL absent.
+     - rows startup_peak and startup_settles, and own rows startup_vddl_peak and startup_vddl_settles, at every corner.
+   * - V8
+     - MCP had its bulk on N1. A block bench printed a DAC leakage of 1147 nA. The ground current at 5 mA was not stated.
+     - lesser
+     - With its well on VIN, MCP is off at ss_cold, where N1 sits at 0.84 to 0.87 V, so its well (TGW) is switched: on VIN in trim mode, when CZ floats, and on N1 in run mode. The leakage figure was in nA of a value near 1e-6, about 1 fA, and loop_trim.sp now prints it in fA. The iq bench reports the ground current at 5 mA (iq_5ma_ua).
+     - iq bench, loop_trim.sp, and the datasheet.

@@ -76,26 +76,26 @@ ldo_core is drawn by layout/ldo_core.py, a KLayout script that reads every devic
 |---|---|
 | load | tail units MT1 to MT6 and second-stage loads ML1 to ML8, in one NWell on VIN |
 | pair (two rows) | MIP (A) and MIN (B) as ABBAABBA over BAABBAAB, one dummy at each end, NWell on TAIL |
-| pmos | MCP in its own NWell on N1, the five VDDL inverter PMOS |
+| pmos | MCP with MWN in an NWell on TGW, MWV and MFF on VIN, the equalizer PMOS in an NWell on NA, the five VDDL inverter PMOS |
 | mirror | MMA (A), MMB (B) and MS2 (S) interleaved as SABSSSSBAS with a dummy at each end |
 | switch | MS2S, MCN, the equalizer and the inverter NMOS |
 | dac (eight rows and a dummy row above and below) | each unit beside its own 2u switch finger, eight units a row, a dummy at each row end |
-| res | Rz as four 34 um rppd segments, Rff as two 23 um segments |
-| caps, right of the rows | Cc and Cff, each a 2 x 2 array of 64.5 um cap_cmim units |
+| res | Rz as twenty 65 um rsil segments, Rff as two rppd segments |
+| caps, right of the rows | Cc and Cff, each a 2 x 2 array of 70.5 um cap_cmim units |
 
 Every source and drain strip runs up to Metal2 tracks above its row, and every gate runs down to tracks below it, one track a net. Nets that leave a row, and every port, go through Metal3 trunks left of the rows, and the ports are labelled on Metal3 at the top edge. Well and substrate ties are put at the start of each well and at most 14 um apart along a row. The capacitor plates come out on Metal4 lines below each capacitor.
 
-The figures below are from `signoff run signoff/ldo_core.toml --only drc,lvs,pex` on the drawn block and from `make rulecheck`.
+The figures below are from `signoff run signoff/ldo_core.toml` on the drawn block as it now stands, with the compensation and trim changes, and from `make rulecheck`.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
-| LVS | 112 devices and 19 ports match |
-| area | 77,136 um2 (249 x 310 um) |
+| LVS | 121 devices and 19 ports match |
+| area | 93,729 um2 (263 x 356 um) |
 | extracted wiring | 2266 fF in all, of which N1 148 fF, NA 164 fF, OUT 228 fF, TAIL 126 fF |
 | LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
 
-The wire loads on N1 and NA are seven to eight times the 20 fF that the schematic assumed, mostly to VSS from the DAC tracks and the port trunks. We ran the stability bench with the extracted ldo_core in place of its schematic (`signoff sim` on a copy of the regulator's configuration with ldo_core's layout key set, the other blocks as schematics) and against the schematic without wire estimates (`--schematic`).
+The first cut of the layout (112 devices, 77,136 um2) gave the wire loads in the table, and the first stability runs below were taken on it. The wire loads on N1 and NA were seven to eight times the 20 fF that the schematic assumed, mostly to VSS from the DAC tracks and the port trunks. We ran the stability bench with the extracted ldo_core in place of its schematic (`signoff sim` on a copy of the regulator's configuration with ldo_core's layout key set, the other blocks as schematics) and against the schematic without wire estimates (`--schematic`).
 
 | Corner | Schematic, 5 mA / 0.1 mA | Extracted ldo_core, 5 mA / 0.1 mA |
 |---|---|---|
@@ -118,3 +118,28 @@ Failures met while drawing, with their fixes:
 - **124 fF from N1 to NA.** The first cut sorted the tracks of a row by name and the trunks in port order, so N1 and NA ran side by side along every DAC row and the whole trunk. That capacitance sits across the very difference that the trim search resolves. N1 and NA now take the outer tracks of each row, and the VSS trunk runs between theirs, which leaves 3 fF between them.
 - **Phase margin at ss_cold and 5 mA on the extraction.** With N1 at 214 fF the extracted block gave 38.1 degrees (stability bench, ss_cold). An empty track beside the N1 and NA tracks of every row and an empty trunk position beside their trunks took N1 to 148 fF and NA to 164 fF and the margin to 39.4 degrees, for 6% more area. The row is still missed, as the table above shows.
 - **Off-grid shapes and a shorted well in a trial netlist.** We drew a trial netlist with the changes expected for the equalizer (a transmission gate with its inverter), a switch in series with Rff, a triode device with a 100 um Rz and a 110 um Cc. A 100 um Rz split in three left the segments off the 5 nm grid, and two NWell segments with the same bulk in one row were joined across the NMOS devices between them, which shorted VIN to VSS and NA. Segment and unit sizes are now chosen on the grid, and a well joins only adjacent slots. The trial then passed DRC and LVS with two lines added to the placement table.
+
+## Regulator benches on the extracted ldo_core
+
+- **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
+- **The trim exit made the start-up bench the slowest run.** On the extraction one start-up run with all eight transients took more than 20 minutes at ss_cold, of which the four exits from trim took 16, and it finished last in a 40 minute sign-off. The exit from trim is now its own bench (startup_exit, rows startup_exit_peak and startup_exit_settles), so it runs on its own core beside the VIN ramps.
+- **Phase margin on the extraction.** The built compensation gave 45.2 degrees at ss_cold and 5 mA and 52.1 degrees at ff_hot and 0.1 mA with the extracted ldo_core and the worse of both loads (full run), against 51.4 and 51.2 on the schematic. The rows are met, but the 55 degrees that the plan keeps are not, and signoff/pending says so.
+
+## Crossings of the ranges
+
+The block benches ran once at four crossings that the specification's ranges allow, outside CI, with `tools/crossings` (ngrun corners ss_cold_1v98: ss, -40 C, 1.98 V; ff_hot_1v62: ff, 105 C, 1.62 V; ff_wcs_hot: ff devices with wcs passives at 105 C and 1.8 V; ss_bcs_cold: ss devices with bcs passives at -40 C and 1.8 V). The runs were on the schematics of trim_comp, ldo_divider, ldo_inmux, level_up and trim_lshift, before the compensation and trim changes of ldo_core, which those blocks do not contain.
+
+| Bench | Figure | Worst crossing | Value | At the three corners |
+|---|---|---|---|---|
+| comp_decide | correct decisions at +/-1 mV, of 10 | every crossing | 10 | 10 |
+| comp_decide | decision delay to DOUT | ss_bcs_cold | 7.95 ns | 11.5 ns (ss_cold) |
+| comp_decide | EQ pulse width | ff_wcs_hot / ss_bcs_cold | 132.6 / 90.6 ns | 91.3 to 137.3 ns |
+| divider_op | divider current | ss_bcs_cold | 5.63 uA | 4.60 to 5.49 uA |
+| inmux_modes | soft-start time constant | ff_wcs_hot | 6.2 us | 4.2 to 6.0 us |
+| inmux_leak | FB switch resistance | ff_hot_1v62 | 2.80 kOhm | 1.84 to 2.07 kOhm |
+| levelup_switch | slowest edge | ff_hot_1v62 | 10.6 ns | 12.9 ns (ss_cold) |
+| levelup_ramp | OUT with VDDL absent or late | every crossing | below 4 mV | below 4 mV |
+| lshift_dc | gain at 1 mV, tail drain-source voltage | ff_hot_1v62 | 4.36, 184 mV | 4.43 to 7.61, 162 to 208 mV |
+| lshift_settle | settling after a rail-to-rail input | ff_wcs_hot | 55 ns | 45 to 48 ns |
+
+No block stopped working at a crossing. One bench failure was found. lshift_dc and lshift_settle chose the shifter's input common mode from the supply, as a stand-in for the corner, so at ss_cold_1v98 they fed 0.7 V where NA sits near 0.9 V at -40 C, and the tail read 35 mV with a gain of 3.8. The common mode now follows the temperature that ngrun passes (temp_c), and the same crossing reads a gain of 7.7 with 169 mV across the tail.
