@@ -22,7 +22,7 @@ The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is 
 
 ## Normal operation
 
-In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, so the loop crossover moves from about 1.4 MHz at 0.1 mA to about 6 MHz at 5 mA at tt. A 25 pF Cff from VIN into the mirror makes the gate follow VIN above the loop bandwidth. The DAC code comes from PCODE[4:0].
+In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, so the loop crossover moves from about 1.4 MHz at 0.1 mA to about 6 MHz at 5 mA at tt. A 30 pF Cff from VIN into the mirror makes the gate follow VIN above the loop bandwidth, and it is opened in trim mode. The DAC code comes from PCODE[4:0].
 
 ## Trim
 
@@ -51,27 +51,37 @@ One code step is about 1.25 mV at the OTA input at 27 C, and the span is about +
 
 ## Results
 
-All figures come from the schematics of the leaf cells with estimated wire loads, simulated in ngspice 45 with the IHP SG13G2 models. ldo_core is now drawn (see Layout below), but these figures were taken before that, on its schematic with estimated wire loads, and no figure is extracted yet. "Full run" is `signoff run signoff/brace_rail.toml` on this circuit: three corners, with ten fixed-seed mismatch samples at each corner for the trim rows. The datasheet (doc/datasheet.md) has every corner, the trim steps for the tester and the main curves.
+ldo_core is drawn, and every regulator bench simulates its extraction (C only) with the other blocks as xschem schematics with estimated wire loads, in ngspice 45 with the IHP SG13G2 models. The "extracted ldo_core" column comes from the full run, `signoff run signoff/brace_rail.toml` at three corners with ten fixed-seed mismatch samples at each corner on the trim rows, except where a run is named. The "schematic" column is `signoff sim signoff/brace_rail.toml stability psrr load_step iq --corner tt,ss_cold,ff_hot --schematic --samples 0` on the same circuit. Each cell gives the worst corner, and the worse of the resistor and current-sink loads.
 
-| Figure | Limit | tt | Worst corner | Run |
+| Figure | Limit | Schematic | Extracted ldo_core | Run (extracted) |
 |---|---|---|---|---|
-| output error after trim, worst of 0.1/5 mA and 1.62/1.98 V | at most 10 mV | 2.29 mV | 2.86 mV (tt sample 1) | trim, full run |
-| input offset after trim | at most 1.5 mV | 0.76 mV | 0.94 mV (ff_hot sample 5) | trim, full run |
-| input offset before trim (code 10000), sigma | reported | 1.18 mV | 1.22 mV (ff_hot) | trim, full run |
-| DC loop gain at 5 mA | at least 60 dB | 74.4 dB | 72.8 dB (ff_hot) | stability, full run |
-| phase margin at 5 mA | at least 45 deg | 60.3 deg | 46.2 deg (ss_cold) | stability, full run |
-| phase margin at 0.1 mA | at least 45 deg | 58.4 deg | 47.1 deg (ff_hot) | stability, full run |
-| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | at least 46 / 26 / 12 dB | 59.6 / 41.2 / 16.4 dB | 58.0 / 36.8 / 14.2 dB (ss_cold) | psrr, full run |
-| load step 0.5 to 5 mA, undershoot | at most 100 mV | 63.9 mV | 94.5 mV (ff_hot) | load_step, full run |
-| start-up peak, VIN ramp and trim exit | at most 1.30 V | 1.198 V | 1.198 V | startup, full run |
-| quiescent current at 0.1 mA | at most 120 uA | 98.8 uA | tt only | iq, full run |
-| VOUT ripple at 5 mA with TRIM_CLK running | at most 2 mV (own row) | 1.12 mV, worst of 3 samples | tt only | eq_ripple, `signoff sim ... eq_ripple --corner tt --schematic` |
+| output error after trim, over 0.1/5 mA and 1.62/1.98 V | at most 10 mV | | 2.95 mV (ff_hot sample 8) | trim, full run |
+| input offset after trim | at most 1.5 mV | | 1.00 mV (ff_hot sample 8) | trim, full run |
+| input offset before trim (code 10000), sigma | reported | | 0.81 mV (tt) | trim, full run |
+| input offset after trim, ldo_core alone | at most 1.5 mV | | 0.81 mV (tt sample 8) | core_trim, `signoff run signoff/ldo_core.toml` |
+| DC loop gain at 5 mA | at least 60 dB | 72.8 dB (ff_hot) | 72.8 dB (ff_hot) | stability, full run |
+| phase margin at 5 mA | at least 45 deg | 51.8 deg (ss_cold) | 45.2 deg (ss_cold) | stability, full run |
+| phase margin at 0.1 mA | at least 45 deg | 51.3 deg (ff_hot) | 52.1 deg (ff_hot) | stability, full run |
+| PSRR at 5 mA, 10 kHz | at least 46 dB | 57.3 dB (ss_cold) | 57.8 dB (ss_cold) | psrr, full run |
+| PSRR at 5 mA, 100 kHz | at least 26 dB | 38.5 dB (ff_hot) | 38.4 dB (ff_hot) | psrr, full run |
+| PSRR at 5 mA, 1 MHz | at least 12 dB | 12.7 dB (ff_hot) | 12.1 dB (ff_hot) | psrr, full run |
+| lowest PSRR, 10 Hz to 100 MHz, 5 mA | at least 0 dB (own row) | -3.8 dB (ss_cold), missed | -5.1 dB (ss_cold), missed | psrr, full run |
+| lowest PSRR, 10 Hz to 100 MHz, 0.1 mA | at least 0 dB (own row) | 6.1 dB (ss_cold) | 5.3 dB (ss_cold) | psrr, full run |
+| load step 0.5 to 5 mA, undershoot | at most 100 mV | 91.3 mV (ff_hot) | 88.8 mV (ff_hot) | load_step, full run (tt: 69.3 mV, `signoff sim ... load_step --corner tt`) |
+| start-up peak, 10 us VIN ramp | at most 1.30 V | | 1.198 V | startup, full run |
+| start-up with VDDL 20 us late or absent, peak | at most 1.30 V (own row) | | 1.200 V | startup_vddl, full run (ff_hot: 1.2006 V, `signoff sim ... startup_vddl --corner ff_hot`) |
+| quiescent current at 0.1 mA | at most 120 uA at tt | 98.8 uA (tt) | 98.8 uA (tt) | iq, full run |
+| ground current at 5 mA | reported | 152.8 uA (tt), 186.9 uA (ff_hot) | | iq, schematic column |
+| VOUT ripple at 5 mA with TRIM_CLK running | at most 2 mV (own row) | | 0.23 mV, worst of 3 samples at tt | eq_ripple, full run |
+| wrong trim decisions, six steps at +/-0.3 mV | 0 (own row) | | 0 at every corner | trim_decide, full run |
+| trimmed offset with MIP shifted by -8.8 mV | at most 1.5 mV (own row) | | 0.43 mV (tt) | trim_input_shift, full run |
+| worst residual over one trim step | at most 0.6 step (own row) | | 0.567 step, 0.89 mV (ff_hot) | trim_step_sweep, full run |
 
-Every locked row that has a bench is met on the schematic. What is not built yet (the ldo_core layout and everything extracted, the model, the controller's own benches and flow, the planted faults) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+The full run was made before the exit from trim became a bench of its own and before `rshunt` entered the ngspice options. In it the load_step run at tt and the startup_vddl run at ff_hot stopped on their operating points, and the two single runs named in the table are those cases after the fix. Every locked row that has a bench is met. The margins at ss_cold and 5 mA (45.2 degrees) and at ff_hot for the 1 MHz PSRR (12.1 dB) are thin. What is missed or not built yet (the lowest PSRR at 5 mA, the model, the controller's own benches and flow, two planted faults) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Layout
 
-ldo_core, the error amplifier with its trim DAC, is the one drawn block. `make gds` draws it from its netlist into build/gds/ldo_core.gds with the kit's KLayout PCells, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on it, and `signoff run signoff/ldo_core.toml` runs DRC, LVS and the extraction. It measures 249 x 310 um. The design notes explain the placement and how to add a device.
+ldo_core, the error amplifier with its trim DAC, is the one drawn block. `make gds` draws it from its netlist into build/gds/ldo_core.gds with the kit's KLayout PCells, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on it, and `signoff run signoff/ldo_core.toml` runs DRC, LVS and the extraction. It measures 263 x 356 um (93,729 um2, from the LVS check of `signoff run signoff/ldo_core.toml`). The design notes explain the placement and how to add a device.
 
 ![ldo_core layout, drawn by layout/ldo_core.py](doc/img/ldo_core_layout.png)
 

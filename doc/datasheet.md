@@ -2,7 +2,7 @@
 
 brace-rail is a 1.2 V, 5 mA LDO hard macro for IHP SG13G2 with on-chip compensation and output capacitance and a tester-trimmed error amplifier. It is meant for a PLL and CDR supplied from a shared 1.8 V rail.
 
-Every figure on this page comes from the schematics of the leaf cells with estimated wire loads, simulated in ngspice. Nothing is extracted yet. The run that made each figure is named beside it. "Full run" is `signoff run signoff/brace_rail.toml` at the commit that carries this page, with ten fixed-seed mismatch samples at each corner for the trim rows.
+The error amplifier and trim DAC (ldo_core) are drawn, and every figure on this page comes from its extracted netlist (C only) inside the regulator, with the other blocks as schematics with estimated wire loads, simulated in ngspice, unless the row says otherwise. The run that made each figure is named beside it. "Full run" is `signoff run signoff/brace_rail.toml` with ten fixed-seed mismatch samples at each corner for the trim rows. Each small-signal and transient figure is the worse of a resistor load and a current-sink load of the same current.
 
 ## Operating conditions
 
@@ -22,23 +22,30 @@ Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, worst-case passives) and
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
-| output error after trim, worst | 0.1 and 5 mA, 1.62 and 1.98 V, 10 samples | 2.86 mV | 1.95 mV | 2.59 mV | at most 10 mV | trim, full run |
-| input offset after trim, worst | 10 samples | 0.88 mV | 0.59 mV | 0.94 mV | at most 1.5 mV | trim, full run |
-| input offset before trim, sigma | code 10000, 10 samples | 1.18 mV | 1.13 mV | 1.22 mV | reported | trim, full run |
+| output error after trim, worst | 0.1 and 5 mA, 1.62 and 1.98 V, 10 samples | 2.49 mV | 2.06 mV | 2.95 mV | at most 10 mV | trim, full run |
+| input offset after trim, worst | 10 samples | 0.85 mV | 0.71 mV | 1.00 mV | at most 1.5 mV | trim, full run |
+| input offset before trim, sigma | code 10000, 10 samples | 0.81 mV | 0.77 mV | 0.84 mV | reported | trim, full run |
+| input offset after trim, ldo_core alone | 10 samples a corner | 0.81 mV (worst of all corners) | | | at most 1.5 mV | core_trim, `signoff run signoff/ldo_core.toml` |
 | DC loop gain | 5 mA | 74.4 dB | 74.1 dB | 72.8 dB | at least 60 dB | stability, full run |
-| phase margin | 5 mA | 60.3 deg | 46.2 deg | 71.5 deg | at least 45 deg | stability, full run |
-| phase margin | 0.1 mA | 58.4 deg | 60.5 deg | 47.1 deg | at least 45 deg | stability, full run |
-| PSRR | 5 mA, 10 kHz | 59.6 dB | 58.0 dB | 59.0 dB | at least 46 dB | psrr, full run |
-| PSRR | 5 mA, 100 kHz | 41.2 dB | 36.8 dB | 42.1 dB | at least 26 dB | psrr, full run |
-| PSRR | 5 mA, 1 MHz | 16.4 dB | 14.2 dB | 17.1 dB | at least 12 dB | psrr, full run |
-| PSRR | 0.1 mA, 10 kHz | 60.6 dB | 59.9 dB | 59.7 dB | reported | psrr, full run |
-| PSRR | 0.1 mA, 100 kHz | 44.8 dB | 37.9 dB | 40.2 dB | reported | psrr, full run |
-| PSRR | 0.1 mA, 1 MHz | 12.2 dB | 12.0 dB | 8.1 dB | reported | psrr, full run |
-| load step undershoot | 0.5 to 5 mA, 1 us edges | 63.9 mV | 45.9 mV | 94.5 mV | at most 100 mV | load_step, full run |
-| start-up peak | VIN ramp of 10 us, and trim exit | 1.198 V | 1.198 V | 1.198 V | at most 1.30 V | startup, full run |
-| output error at the end of start-up | | 2.09 mV | 2.12 mV | 2.38 mV | at most 10 mV | startup, full run |
+| phase margin | 5 mA | 49.8 deg | 45.2 deg | 54.4 deg | at least 45 deg | stability, full run |
+| phase margin | 0.1 mA | 58.4 deg | 62.1 deg | 52.1 deg | at least 45 deg | stability, full run |
+| PSRR | 5 mA, 10 kHz | 59.3 dB | 57.8 dB | 58.4 dB | at least 46 dB | psrr, full run |
+| PSRR | 5 mA, 100 kHz | 39.4 dB | 39.6 dB | 38.4 dB | at least 26 dB | psrr, full run |
+| PSRR | 5 mA, 1 MHz | 13.9 dB | 16.2 dB | 12.1 dB | at least 12 dB | psrr, full run |
+| PSRR, lowest from 10 Hz to 100 MHz | 5 mA | -4.6 dB | -5.1 dB | -4.1 dB | at least 0 dB (own row, missed) | psrr, full run |
+| PSRR | 0.1 mA, 10 kHz | 60.3 dB | 60.1 dB | 59.1 dB | reported | psrr, full run |
+| PSRR | 0.1 mA, 100 kHz | 45.2 dB | 44.6 dB | 42.9 dB | reported | psrr, full run |
+| PSRR | 0.1 mA, 1 MHz | 10.4 dB | 12.3 dB | 8.7 dB | reported | psrr, full run |
+| PSRR, lowest from 10 Hz to 100 MHz | 0.1 mA | 6.2 dB | 5.3 dB | 6.7 dB | at least 0 dB (own row) | psrr, full run |
+| load step undershoot | 0.5 to 5 mA, 1 us edges | 69.3 mV | 56.8 mV | 88.8 mV | at most 100 mV | load_step, full run (tt: `signoff sim ... load_step --corner tt`) |
+| start-up peak | 10 us VIN ramp and trim exit | 1.198 V | 1.198 V | 1.198 V | at most 1.30 V | startup, full run |
+| output error at the end of start-up | | 2.33 mV | 2.34 mV | 2.68 mV | at most 10 mV | startup, full run |
+| start-up peak, VDDL 20 us late or absent | 0.1 and 5 mA | 1.200 V | 1.200 V | 1.201 V | at most 1.30 V (own row) | startup_vddl, full run (ff_hot: `signoff sim ... startup_vddl --corner ff_hot`) |
 | quiescent current | 0.1 mA, run mode | 98.8 uA | | | at most 120 uA | iq, full run |
-| VOUT ripple with TRIM_CLK running | 5 mA, 3 samples | 1.12 mV | | | at most 2 mV (own row) | eq_ripple, sim tt with its three samples |
+| ground current | 5 mA, run mode | 152.8 uA | 127.1 uA | 186.9 uA | reported | iq, schematic (`signoff sim ... iq --schematic` at the three corners) |
+| VOUT ripple with TRIM_CLK running | 5 mA, 3 samples | 0.23 mV | | | at most 2 mV (own row) | eq_ripple, full run |
+
+The ground current at 5 mA is well above the quiescent current at 0.1 mA. The load-proportional part of the OTA bias explains part of the difference, and the rest has not been traced yet. Two schematic runs at tt on nearly the same circuit during the compensation work read 129.5 and 152.8 uA.
 
 ## Trim at the tester
 
@@ -67,6 +74,12 @@ The budget below gives the worst case at VOUT, which is three times the error at
 
 The trim bench measures the total directly, and its worst over the full run is given in the table above.
 
+## Area
+
+ldo_core is 263 x 356 um (93,729 um2), from the LVS check of `signoff run signoff/ldo_core.toml`. Nearly half of it is Cc and Cff, two 30 pF cap_cmim arrays. The other blocks are not drawn yet.
+
+![ldo_core layout](img/ldo_core_layout.png)
+
 ## Curves
 
 ![Supply rejection at 5 and 0.1 mA at the three corners](img/psrr.png)
@@ -75,4 +88,4 @@ The trim bench measures the total directly, and its worst over the full run is g
 
 ![VOUT for the VIN ramp and for the exit from trim](img/startup.png)
 
-The curves are drawn by tools/plots.py from the data of the full run.
+The curves are drawn by tools/plots.py from the data of the first full run on the schematic, before the compensation and trim changes, and have not been redrawn since.
