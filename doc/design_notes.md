@@ -127,7 +127,7 @@ Failures met while drawing, with their fixes:
 
 ## Crossings of the ranges
 
-The block benches ran once at four crossings that the specification's ranges allow, outside CI, with `tools/crossings` (ngrun corners ss_cold_1v98: ss, -40 C, 1.98 V; ff_hot_1v62: ff, 105 C, 1.62 V; ff_wcs_hot: ff devices with wcs passives at 105 C and 1.8 V; ss_bcs_cold: ss devices with bcs passives at -40 C and 1.8 V). The runs were on the schematics of trim_comp, ldo_divider, ldo_inmux, level_up and trim_lshift, before the compensation and trim changes of ldo_core, which those blocks do not contain.
+The block benches ran once at four crossings that the specification's ranges allow, outside CI, with `tools/crossings` (ngrun corners ss_cold_1v98: ss, -40 C, 1.98 V; ff_hot_1v62: ff, 105 C, 1.62 V; ff_wcs_hot: ff devices with wcs passives at 105 C and 1.8 V; ss_bcs_cold: ss devices with bcs passives at -40 C and 1.8 V). The block runs were on the schematics of trim_comp, ldo_divider, ldo_inmux, level_up and trim_lshift, which the compensation and trim changes of ldo_core left as they were. loop_run (the regulation loop in run mode on a resistor load) and the regulator benches ran on the built circuit, all on schematics.
 
 | Bench | Figure | Worst crossing | Value | At the three corners |
 |---|---|---|---|---|
@@ -141,5 +141,18 @@ The block benches ran once at four crossings that the specification's ranges all
 | levelup_ramp | OUT with VDDL absent or late | every crossing | below 4 mV | below 4 mV |
 | lshift_dc | gain at 1 mV, tail drain-source voltage | ff_hot_1v62 | 4.36, 184 mV | 4.43 to 7.61, 162 to 208 mV |
 | lshift_settle | settling after a rail-to-rail input | ff_wcs_hot | 55 ns | 45 to 48 ns |
+
+The regulation loop and the regulator benches at the crossings:
+
+| Run | Phase margin 5 / 0.1 mA | Loop gain 5 mA | PSRR 10k / 100k / 1M, 5 mA | Lowest PSRR, 5 mA | Undershoot |
+|---|---|---|---|---|---|
+| regulator benches, ss_cold at 1.98 V | 52.8 / 62.0 deg | 75.6 dB | 60.3 / 43.7 / 17.0 dB | -3.5 dB | 58.9 mV |
+| regulator benches, ff_hot at 1.62 V | 60.0 / 51.1 deg | 70.2 dB | 54.8 / 36.0 / 13.4 dB | -3.0 dB | 93.4 mV |
+| loop_run, ss_cold_1v98 | 57.8 / 63.2 deg | | | | 57.9 mV |
+| loop_run, ff_hot_1v62 | 70.2 / 54.4 deg | | | | 90.7 mV |
+| loop_run, ff_wcs_hot | 56.5 / 63.2 deg | | | | 77.8 mV |
+| loop_run, ss_bcs_cold | 68.4 / 53.9 deg | | | | 62.9 mV |
+
+The regulator rows are the worse of both loads (`signoff sim ... --corner C --at vdd=V --schematic`), and loop_run has a resistor load only. Every locked row holds at every crossing. The lowest PSRR at 5 mA is below 0 dB there as at the three corners, and the undershoot at ff_hot with 1.62 V (93.4 mV) is the largest seen, inside the 100 mV row but over the 80 mV aim.
 
 No block stopped working at a crossing. One bench failure was found. lshift_dc and lshift_settle chose the shifter's input common mode from the supply, as a stand-in for the corner, so at ss_cold_1v98 they fed 0.7 V where NA sits near 0.9 V at -40 C, and the tail read 35 mV with a gain of 3.8. The common mode now follows the temperature that ngrun passes (temp_c), and the same crossing reads a gain of 7.7 with 169 mV across the tail.
