@@ -67,9 +67,9 @@ ldo_core is drawn, and every regulator bench simulates its extraction (C only) w
 | PSRR at 5 mA, 1 MHz | at least 12 dB | 12.7 dB (ff_hot) | 12.1 dB (ff_hot) | psrr, full run |
 | lowest PSRR, 10 Hz to 100 MHz, 5 mA | at least 0 dB (own row) | -3.8 dB (ss_cold), missed | -5.1 dB (ss_cold), missed | psrr, full run |
 | lowest PSRR, 10 Hz to 100 MHz, 0.1 mA | at least 0 dB (own row) | 6.1 dB (ss_cold) | 5.3 dB (ss_cold) | psrr, full run |
-| load step 0.5 to 5 mA, undershoot | at most 100 mV | 91.3 mV (ff_hot) | 88.8 mV (ff_hot) | load_step, full run (tt: 69.3 mV, `signoff sim ... load_step --corner tt`) |
+| load step 0.5 to 5 mA, undershoot | at most 100 mV | 91.3 mV (ff_hot) | 88.8 mV (ff_hot) | load_step, full run (tt: 69.3 mV, clean-clone CI run) |
 | start-up peak, 10 us VIN ramp | at most 1.30 V | | 1.198 V | startup, full run |
-| start-up with VDDL 20 us late or absent, peak | at most 1.30 V (own row) | | 1.200 V | startup_vddl, full run (ff_hot: 1.2006 V, `signoff sim ... startup_vddl --corner ff_hot`) |
+| start-up with VDDL 20 us late or absent, peak | at most 1.30 V (own row) | | 1.200 V | startup_vddl, full run (ff_hot: 1.2006 V, clean-clone CI run) |
 | quiescent current at 0.1 mA | at most 120 uA at tt | 98.8 uA (tt) | 98.8 uA (tt) | iq, full run |
 | ground current at 5 mA | reported | 152.8 uA (tt), 186.9 uA (ff_hot) | | iq, schematic column |
 | VOUT ripple at 5 mA with TRIM_CLK running | at most 2 mV (own row) | | 0.23 mV, worst of 3 samples at tt | eq_ripple, full run |
@@ -77,7 +77,7 @@ ldo_core is drawn, and every regulator bench simulates its extraction (C only) w
 | trimmed offset with MIP shifted by -8.8 mV | at most 1.5 mV (own row) | | 0.43 mV (tt) | trim_input_shift, full run |
 | worst residual over one trim step | at most 0.6 step (own row) | | 0.567 step, 0.89 mV (ff_hot) | trim_step_sweep, full run |
 
-The full run was made before the exit from trim became a bench of its own and before `rshunt` entered the ngspice options. In it the load_step run at tt and the startup_vddl run at ff_hot stopped on their operating points, and the two single runs named in the table are those cases after the fix. Every locked row that has a bench is met. The margins at ss_cold and 5 mA (45.2 degrees) and at ff_hot for the 1 MHz PSRR (12.1 dB) are thin. What is missed or not built yet (the lowest PSRR at 5 mA, the model, the controller's own benches and flow, two planted faults) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+The first full run was made before the exit from trim became a bench of its own and before `rshunt` entered the ngspice options, and in it the load_step run at tt and the startup_vddl run at ff_hot stopped on their operating points. The clean-clone `.ci/run` on the final circuit then ran every row in one run (about 32 minutes on 8 cores, SIGNOFF OPEN for the regulator with only pending rows failing, SIGNOFF PASS for ldo_core). It repeated the figures above to the third digit and added 1.198 V and 2.69 mV for the exit from trim (startup_exit). Every locked row that has a bench is met. The margins at ss_cold and 5 mA (45.2 degrees) and at ff_hot for the 1 MHz PSRR (12.1 dB) are thin. What is missed or not built yet (the lowest PSRR at 5 mA, the model, the controller's own benches and flow, two planted faults) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Layout
 

@@ -37,10 +37,10 @@ Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, worst-case passives) and
 | PSRR | 0.1 mA, 100 kHz | 45.2 dB | 44.6 dB | 42.9 dB | reported | psrr, full run |
 | PSRR | 0.1 mA, 1 MHz | 10.4 dB | 12.3 dB | 8.7 dB | reported | psrr, full run |
 | PSRR, lowest from 10 Hz to 100 MHz | 0.1 mA | 6.2 dB | 5.3 dB | 6.7 dB | at least 0 dB (own row) | psrr, full run |
-| load step undershoot | 0.5 to 5 mA, 1 us edges | 69.3 mV | 56.8 mV | 88.8 mV | at most 100 mV | load_step, full run (tt: `signoff sim ... load_step --corner tt`) |
+| load step undershoot | 0.5 to 5 mA, 1 us edges | 69.3 mV | 56.8 mV | 88.8 mV | at most 100 mV | load_step, full run (tt: clean-clone CI run) |
 | start-up peak | 10 us VIN ramp and trim exit | 1.198 V | 1.198 V | 1.198 V | at most 1.30 V | startup, full run |
 | output error at the end of start-up | | 2.33 mV | 2.34 mV | 2.68 mV | at most 10 mV | startup, full run |
-| start-up peak, VDDL 20 us late or absent | 0.1 and 5 mA | 1.200 V | 1.200 V | 1.201 V | at most 1.30 V (own row) | startup_vddl, full run (ff_hot: `signoff sim ... startup_vddl --corner ff_hot`) |
+| start-up peak, VDDL 20 us late or absent | 0.1 and 5 mA | 1.200 V | 1.200 V | 1.201 V | at most 1.30 V (own row) | startup_vddl, full run (ff_hot: clean-clone CI run) |
 | quiescent current | 0.1 mA, run mode | 98.8 uA | | | at most 120 uA | iq, full run |
 | ground current | 5 mA, run mode | 152.8 uA | 127.1 uA | 186.9 uA | reported | iq, schematic (`signoff sim ... iq --schematic` at the three corners) |
 | VOUT ripple with TRIM_CLK running | 5 mA, 3 samples | 0.23 mV | | | at most 2 mV (own row) | eq_ripple, full run |
