@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
 
-.PHONY: all build netlist cosim gds rulecheck layout-image typical test unit signoff pending crossings clean
+.PHONY: all build netlist cosim gds rulecheck layout-image typical test unit signoff pending crossings clean sar-flow
 
 # the whole circuit at the typical corner
 all: build typical
@@ -65,6 +65,10 @@ signoff: build gds
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# trim_sar through the OpenROAD flow, into build/sar_flow
+sar-flow:
+	python3 flow/sar_flow.py
 
 # block benches at the crossings of the ranges, outside CI
 crossings: build

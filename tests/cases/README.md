@@ -11,3 +11,7 @@ Inputs typed out for the measurement tests, in the form that the benches write w
 | core_trim/sweep_truncating.log | a search that truncates instead of rounding, so one planted offset is left a whole step from its level |
 | core_trim/garbled.log | a core_trim run cut off in the middle of a mark |
 | input_pair | two excerpts of ldo_core, as xschem writes it and as a flat extraction writes it, from which the trim bench finds every finger of the INP device to plant an input shift |
+| sar_flow/known | the reports of a finished controller flow run, as the flow and its sign-off sessions write them, with two DRC violations, one antenna violation and a negative hold slack at the fast corner |
+| sar_flow/drc_cut.rpt | a detailed-route DRC report cut off in the middle of a line |
+| sar_flow/slow_garbled.log, sar_flow/fast_cut.log | a slow-corner log with a slack that is not a number, and a fast-corner log that ends before its hold slack |
+| sar_flow/fast_unconstrained.log | a fast-corner log in which OpenSTA timed no path (slack INF) |
