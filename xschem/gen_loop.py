@@ -1,4 +1,4 @@
-"""Types out ldo_pass.sch, ldo_bias.sch and ldo_core.sch, whose DAC rows are 63 repeated unit devices."""
+"""Types out ldo_core.sch, whose DAC rows are 63 repeated unit devices."""
 from pathlib import Path
 
 XS = Path(__file__).resolve().parent
@@ -58,51 +58,8 @@ class Sheet:
         if note:
             self.text(x + 40, y - 10, note)
 
-    def wire_cap(self, name, x, y, net, value, gnd='VSS'):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\nfootprint=1206\ndevice=\"wire estimate\"}}")
-        self.lab(x, y - 30, net)
-        self.lab(x, y + 30, gnd)
-        self.text(x + 30, y - 10, f"wire estimate, {net}")
-
     def save(self, cell):
         (XS / f"{cell}.sch").write_text("\n".join(self.lines) + "\n")
-
-
-def ldo_pass():
-    s = Sheet()
-    for i, p in enumerate("VIN GATE VOUT ISNS TRIMH_B".split()):
-        s.port(40 * i, p)
-    s.pmos('MP', 0, 0, 'VOUT', 'GATE', 'VIN', 'VIN', '1800u', '0.5u', 180,
-           'pass device, 180 fingers of 10u, gm/Id about 6 at 5 mA and 0.42 V dropout at ss_cold')
-    s.pmos('MS', 0, 200, 'ISNS', 'GATE', 'VIN', 'VIN', '1u', '0.5u', 1,
-           'sense copy, 1/1800 of the pass device')
-    s.pmos('MK', 0, 400, 'GATE', 'TRIMH_B', 'VIN', 'VIN', '4u', '0.5u', 1,
-           'park pull-up, holds GATE at VIN in trim mode')
-    s.cmim('CM', 600, 0, 'GATE', 'VOUT', '96u', 'Cm, 14 pF, splits the 5 mA output pole')
-    s.wire_cap('CW1', 600, 200, 'GATE', '100f', gnd='VIN')
-    s.save('ldo_pass')
-
-
-def ldo_bias():
-    s = Sheet()
-    for i, p in enumerate("VIN VSS IBIAS ISNS PB NB NT".split()):
-        s.port(40 * i, p)
-    s.pmos('MPI', 0, 0, 'IBIAS', 'IBIAS', 'VIN', 'VIN', '8u', '2u', 1, 'takes the 10 uA of IBIAS')
-    s.pmos('MPNB', 0, 200, 'NB', 'IBIAS', 'VIN', 'VIN', '2u', '2u', 1, '1/4 of MPI, 2.5 uA')
-    s.nmos('MNB', 0, 400, 'NB', 'NB', 'VSS', 'VSS', '2u', '2u', 1, 'NB diode, w=2u l=2u at 2.5 uA')
-    s.nmos('MNF1', 0, 600, 'PB', 'NB', 'VSS', 'VSS', '2u', '2u', 1)
-    s.nmos('MNF2', 0, 800, 'PB', 'NB', 'VSS', 'VSS', '2u', '2u', 1)
-    s.text(60, 840, 'fixed 5 uA of PB, two NB units')
-    s.nmos('MNS', 600, 0, 'ISNS', 'ISNS', 'VSS', 'VSS', '4u', '1u', 1, 'takes the sense current')
-    s.nmos('MNSM', 600, 200, 'PB', 'ISNS', 'VSS', 'VSS', '2u', '1u', 1,
-           'half of the sense current into PB, 1.4 uA at 5 mA')
-    s.pmos('MPB', 600, 400, 'PB', 'PB', 'VIN', 'VIN', '16u', '1u', 1, 'PB diode, one tail unit')
-    s.pmos('MPT', 600, 600, 'NT', 'PB', 'VIN', 'VIN', '4u', '1u', 1, 'NT current, 1/4 of PB')
-    s.nmos('MNT', 600, 800, 'NT', 'NT', 'VSS', 'VSS', '8u', '4u', 8,
-           'NT diode, eight DAC units, so a unit is 1/32 of PB and a step 1.25 mV')
-    s.wire_cap('CW1', 1200, 0, 'PB', '30f')
-    s.wire_cap('CW2', 1200, 200, 'NT', '20f')
-    s.save('ldo_bias')
 
 
 def ldo_core():
@@ -187,6 +144,4 @@ def ldo_core():
 
 
 if __name__ == "__main__":
-    ldo_pass()
-    ldo_bias()
     ldo_core()

@@ -104,7 +104,7 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 | Folder | Contents |
 |---|---|
 | layout | ldo_core.py, which draws ldo_core, and snapshot.py, which renders the layout image |
-| xschem | leaf cells as xschem schematics; gen_loop.py and gen_regular.py type out the ones with long regular rows, and their outputs say so |
+| xschem | leaf cells as xschem schematics. gen_loop.py types out ldo_core and gen_regular.py types out ldo_divider and ldo_cout, the cells with long regular rows, and their outputs say so. ldo_bias, ldo_pass and the other cells are hand-drawn |
 | spice | brace_rail.spice, the hand-written top level |
 | rtl | trim_sar.sv |
 | benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the d_cosim wrapper in benches/cosim |
