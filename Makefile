@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
 
-.PHONY: all build netlist cosim gds rulecheck layout-image typical test unit signoff pending crossings clean
+.PHONY: all build netlist cosim gds rulecheck layout-image typical sar test unit signoff pending crossings clean
 
 # the whole circuit at the typical corner
 all: build typical
@@ -53,6 +53,11 @@ typical: build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/brace_rail.toml $$bench --corner tt --schematic || exit 1; \
 	done
+
+# controller benches in Icarus
+sar:
+	python3 benches/sar/run.py sar_bench
+	python3 benches/sar/run.py sar_reset
 
 # what CI runs
 test: build gds unit rulecheck signoff pending

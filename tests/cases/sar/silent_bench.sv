@@ -1,0 +1,3 @@
+module sar_bench;
+    initial $finish;
+endmodule

@@ -107,7 +107,7 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 | xschem | leaf cells as xschem schematics; gen_loop.py and gen_regular.py type out the ones with long regular rows, and their outputs say so |
 | spice | brace_rail.spice, the hand-written top level |
 | rtl | trim_sar.sv |
-| benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the d_cosim wrapper in benches/cosim |
+| benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the d_cosim wrapper in benches/cosim, and the controller's Icarus benches in benches/sar (sar_bench against the real-number model, sar_reset), which `make sar` runs |
 | tools | measure.py (loop gain, PSRR, Iq, peaks, ripple from the benches' data), ngrun (one block bench at one corner), crossings (the block benches at the crossings of the ranges) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
 | tests | tests of the measurement scripts, the rule check and the controller, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configurations (brace_rail.toml for the regulator, ldo_core.toml for the drawn core alone), the copies of the locked limits, and the pending list |

@@ -1,12 +1,16 @@
 # Test cases
 
-Inputs typed out for the measurement tests, in the form that the benches write with ngspice's wrdata or echo.
+Inputs typed out for the measurement tests, in the form that the benches write with ngspice's wrdata or echo or with Icarus's $display.
 
 | Case | What it stands for |
 |---|---|
 | parked | the regulator with its pass gate parked at VIN: VOUT near 0 and the load current gone, with the high but meaningless supply rejection that the drain junction gives (design review R9) |
 | garbled | a truncated operating-point row and a sweep with a non-number, which must stop the measurement |
-| start_level.patch | a deliberate test bug for the controller: START taken as a level, so a START held high past DONE starts another search. tests/test_trim_sar.py applies it to a copy, and the Icarus bench must fail |
+| start_level.patch | a deliberate test bug for the controller: START taken as a level, so a START held high past DONE starts another search. tests/test_sar_bench.py applies it to a copy, and sar_bench must fail |
+| sar/result_not_reset.patch | a deliberate test bug for the controller: RESULT left out of the reset, which the reset test must report as five unknown outputs |
+| sar/passing.log, sar/failing.log | controller bench output with no failure and with two, each failure on its own FAIL line |
+| sar/garbled.log, sar/missing.log, sar/fail_count.log, sar/twice.log | controller bench output with a count that is not a number, a missing figure, a failure count that disagrees with its FAIL lines, and a figure printed twice, all of which must stop the runner |
+| sar/garbled_bench.sv, sar/silent_bench.sv, sar/broken_bench.sv | stand-ins for sar_bench that print a garbled figure, print nothing, and do not compile |
 | core_trim/trim.log | the marks of one core_trim run (tt, mismatch sample 8, schematic) |
 | core_trim/sweep_truncating.log | a search that truncates instead of rounding, so one planted offset is left a whole step from its level |
 | core_trim/garbled.log | a core_trim run cut off in the middle of a mark |
