@@ -9,7 +9,8 @@ module brace_rail_model #(
     parameter real STEP_MV     = 1.25,   // one code step at TEMP_REF_C
     parameter real STEP_TC     = 0.0,    // relative change of the step per kelvin
     parameter real TEMP_REF_C  = 27.0,
-    parameter real HALF_STEPS  = 0.5,    // shift of the trial levels by the extra unit, in steps
+    parameter real TRIM_STEP_RATIO = 1.0,  // step in trim mode over the step in run mode
+    parameter real HALF_STEPS  = 0.5,    // shift of the trial levels by the extra unit, in trim steps
     parameter real UNIT_A      = 0.0,    // DAC unit current, for the record
 
     // loop gain: T0 (1 + s/z1)(1 - s/z2) / ((1 + s/p1)(1 + s/p2)(1 + s/(q3 w3) + s^2/w3^2)(1 + s/p4))
@@ -42,7 +43,7 @@ module brace_rail_model #(
     parameter real ZO_Z2_HZ    = 5e6,
     parameter real ZO_Z3_HZ    = 1.5e7
 ) (
-    input  real        vos_mv,        // untrimmed input offset
+    input  real        vos_mv,        // untrimmed input offset, VREF - FB in run mode
     input  real        temp_c,
     input  logic       trim,          // trim mode: the extra unit shifts the trial levels
     input  logic [4:0] code,          // DAC code, the trial code or PCODE
@@ -58,8 +59,12 @@ module brace_rail_model #(
         return STEP_MV * (1.0 + STEP_TC * (temp - TEMP_REF_C));
     endfunction
 
-    // code c moves the offset by (c - 15.5) steps, the extra unit by half a step more
-    assign residual_mv = vos_mv + step_mv(temp_c) * (real'(code) - 15.5 - (trim ? HALF_STEPS : 0.0));
+    // Code c moves the offset by (c - 15.5) steps, and in trim mode the extra unit moves it
+    // by about half a step more. The trim-mode step is smaller because the tail then carries
+    // no load share, and the mode's own offset is folded into HALF_STEPS.
+    assign residual_mv = trim
+        ? vos_mv + step_mv(temp_c) * TRIM_STEP_RATIO * (real'(code) - 15.5 - HALF_STEPS)
+        : vos_mv + step_mv(temp_c) * (real'(code) - 15.5);
     assign comp = residual_mv < 0.0;
 
     // complex factors at s = j 2 pi f, as (re, im)
