@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
 
-.PHONY: all build netlist cosim gds rulecheck layout-image typical sar sar-flow test unit signoff pending crossings clean
+.PHONY: all build netlist cosim gds rulecheck layout-image typical sar sar-flow records test unit signoff pending crossings clean
 
 # the whole circuit at the typical corner
 all: build typical
@@ -74,6 +74,10 @@ signoff: build gds
 # trim_sar through the OpenROAD flow, into build/sar_flow
 sar-flow:
 	python3 flow/sar_flow.py
+
+# trim residual over the span at three corners and the yield over 1000 offsets, on the model
+records: build gds
+	python3 tools/model_records.py --out build/records
 
 # block benches at the crossings of the ranges, outside CI
 crossings: build

@@ -44,7 +44,7 @@ First review
      - The code mux returns to PCODE when DONE rises, so the tester never sees the result.
      - breaks function
      - RESULT[4:0] holds the code from DONE until the next START or reset, and CODE = TRIM ? trial : PCODE.
-     - tests/sar/trim_sar_tb.sv (Icarus) checks RESULT for all 32 codes with PCODE at the complement, and CODE = PCODE after TRIM falls.
+     - sar_bench (Icarus, against the model's comparator decision) checks RESULT for all 32 codes at three places in each code's bin with PCODE at the complement, and CODE = PCODE after TRIM falls.
    * - R7
      - Leaving trim with VOUT near 0 slews the gate and VOUT peaks near VIN, or the loop never starts.
      - breaks function
@@ -102,12 +102,12 @@ Second review
      - The regulator rows that must hold after extraction pass on the schematic, because nothing says which ldo_core netlist the benches include.
      - hides a failing row
      - ldo_core has its layout key in signoff/brace_rail.toml, so every regulator bench (trim, stability, PSRR, load step, start-up and the rest) includes the ldo_core netlist that signoff extracts from the GDS built in the same run. A missing or broken GDS fails the run.
-     - signoff run signoff/brace_rail.toml, whose report names the extracted ldo_core. The model comparison is not built yet and is listed in signoff/pending.
+     - signoff run signoff/brace_rail.toml, whose report names the extracted ldo_core. The model bench compares the model's PSRR at 100 kHz with the extracted transistors at each corner (model_psrr).
    * - S4
      - With START sampled as a level, a tester that holds START high past DONE restarts the search and loses RESULT.
      - breaks function
      - A search starts only on a sampled 0-to-1 change of START while idle, so START must fall before another search.
-     - tests/sar/trim_sar_tb.sv holds START high past DONE for every code (a level-sampled controller fails 32 of its checks).
+     - sar_bench holds START high past DONE after every search (a level-sampled controller fails at least 32 of its checks, tests/test_sar_bench.py).
 
 Review of the first cut
 -----------------------

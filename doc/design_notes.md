@@ -66,7 +66,20 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **CODE stayed at 00000 after a reset between analyses.** The trim bench first read 67 mV of output error and 22 mV of offset (trim bench, tt), all from code 00000 in the regulation transients that follow the search. Keeping TRIM_CLK running did not help. The cause is in the Verilator shim: it keeps the outputs it last sent in a static table that outlives `reset`, and sends a bit only when it differs from that table, while XSPICE restarts every output at 0. A code equal to the last one sent (RESULT 10000 on PCODE 10000) therefore never reached the DAC. The co-simulation wrapper now holds its outputs at 0 while RST_N is low, and every bench holds RST_N low for the first 0.2 us, so each high bit is sent again. The trim bench then read 2.29 mV at tt.
 - **Runs with the clock kept running were slow.** With TRIM_CLK running through every transient, one trim run took 7.9 minutes and a start-up run 6.5. The benches now stop the clock a few cycles after DONE (ngspice's pulse count), which gave 1.2 and 3.5 minutes and a whole `signoff run` of about 7 minutes. The eq_ripple bench keeps the clock running, because that is the case it measures.
 - **A comparison in a `let` was always true.** `let x = a > b` in an ngspice control block does not give a 0/1 result. The trim bench reads each RESULT bit with `meas ... find` and sets the bit with `if`.
-- **START held high restarted the search.** With START sampled as a level, a tester holding START past DONE started a second search and lost RESULT. The controller now starts only on a sampled 0-to-1 change of START while idle. The Icarus test holds START high past DONE for every code (128 checks pass, and a level-sampled controller fails 32 of them).
+- **START held high restarted the search.** With START sampled as a level, a tester holding START past DONE started a second search and lost RESULT. The controller now starts only on a sampled 0-to-1 change of START while idle. sar_bench holds START high past DONE after every search, and a level-sampled controller (tests/cases/start_level.patch) fails at least 32 of its checks.
+- **A decision on the wrong clock edge went unseen.** In the first cut of sar_bench, COMP came straight from the model, so a controller clocked on the falling edge still read the right decision and passed. The comparator strobes on the falling edge and its latch holds the decision until the next one, so the bench now updates COMP from the model only at falling edges. The planted falling-edge fault (tests/faults/sar_falling_edge.patch) then fails 755 checks.
+- **Icarus reads `$isunknown` of a bit picked by a variable index as 1.** sar_reset compares each output bit with both levels instead.
+
+## Real-number model
+
+The model (rtl/brace_rail_model.sv) takes its parameters from runs that the model bench makes at the same corner: the regulator at 5 mA into its current sink with the loop opened at FBI (FBI holds the DC of FBD through 1 GH and takes the test signal through 1 F), and ldo_core with its leaves in DC at four codes in both modes. The loop gain, the supply gain and the output impedance with the loop open are each fitted as a gain with fixed sets of poles and zeros. The closed loop then gives PSRR = |1 + T| / |Hs| and the load-step response.
+
+- **A general rational fit did not converge on the loop gain.** A Sanathanan-Koerner fit found the supply gain and the output impedance within 0.25 and 1.6 dB, but on the loop gain, with 98 dB at DC and a phase that falls past -300 degrees by 100 MHz, it gave a negative DC gain and poles in the right half plane at every order tried. The fit is now a damped least-squares fit in the logarithms of a fixed set of corners (two poles, a zero, a right-half-plane zero, a pole pair and a far pole for T), started from three scalings of one set of starting corners. The loop gain then fits within 1.1 to 1.6 dB over 10 Hz to 100 MHz at the three corners (model bench, `signoff sim`, extracted ldo_core).
+- **Opening the loop at FBI reproduces the closed loop.** The PSRR from the open-loop runs, before any fit, was within 0.3 dB of the psrr bench at 100 kHz at ff_hot, so the break point loads nothing that matters. The fitted model is within 0.56, 1.12 and 0.50 dB at tt, ss_cold and ff_hot (model bench, `signoff sim ... model` at each corner, before the full run).
+- **Icarus limits shaped the model.** It has no unpacked structs, no unpacked array parameters, and functions may not take output arguments, and local unpacked arrays in an automatic task crashed vvp. The complex arithmetic is written as tasks on real pairs, the mode states are module arrays, and the parameters are scalars that the bench passes with `-P`. `inside` and `within` are keywords, which cost two compile errors in the records bench.
+- **The trim-mode step is 9% smaller than the run-mode step.** With the pass gate parked the tail carries no load share, so the DAC step read through the N1-NA balance is 0.905 to 0.920 of the step in run mode at 5 mA (model bench at the three corners). The search therefore lands off by up to two codes at the ends of the span, and the records on the model show a residual of up to about 2.6 mV at 5 mA there. Within the offsets that the mismatch run gives (sigma 1.13 mV, schematic), the residual stays inside half a step. The model carries the ratio as TRIM_STEP_RATIO, and the shift of the trial levels (0.53 to 0.54 steps instead of 0.5) as HALF_STEPS.
+- **The model's load step is small-signal.** It gives 33 to 45 mV where the load_step bench on the transistors reads 57 to 89 mV, because the gate slews during the 1 us edge and the model has no slew limit. It is printed by the model bench and gates nothing.
+- **Cff at half size.** With Cff drawn 100 um square (about 15 pF), the gate stops following VIN and the PSRR at 100 kHz falls from 38 to 20 to 22 dB at the three corners, on the transistors and in the model alike (model bench on a patched copy). The model's first PSRR pole moves from 1.0 to 1.5 kHz down to 140 to 200 Hz. This slip is the planted fault cff_half, caught by the model's own PSRR row at 100 kHz.
 
 ## Layout (ldo_core)
 

@@ -19,3 +19,7 @@ Inputs typed out for the measurement tests, in the form that the benches write w
 | sar_flow/drc_cut.rpt | a detailed-route DRC report cut off in the middle of a line |
 | sar_flow/slow_garbled.log, sar_flow/fast_cut.log | a slow-corner log with a slack that is not a number, and a fast-corner log that ends before its hold slack |
 | sar_flow/fast_unconstrained.log | a fast-corner log in which OpenSTA timed no path (slack INF) |
+| model/rc_impedance.dat | a parallel RC of 1 kOhm with its corner at 1 kHz, as wrdata prints an impedance; typed out by model/make_cases.py |
+| model/garbled.dat | the same with a row cut short and a non-number in it |
+| records/tt_sample_N | ten mismatch-sample logs of core_trim whose untrimmed offsets alternate between -1 and +1 mV, so their sigma is sqrt(10/9) mV |
+| records/parameters_garbled.txt | a model parameter file with a name and no value |
