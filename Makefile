@@ -9,6 +9,9 @@ BENCHES := trim stability psrr load_step startup startup_exit iq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
+SPEC ?= build/signoff/brace_rail/spec
+RECORDS ?= build/records
+PLOT_OPTIONS ?=
 
 .PHONY: all build netlist cosim gds rulecheck layout-image typical sar sar-flow test unit signoff pending crossings clean
 
@@ -41,6 +44,12 @@ rulecheck: build/gds/ldo_core.gds
 layout-image: build/gds/ldo_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/img/ldo_core_layout.png
+
+# datasheet curves from a finished signoff run and the trim model's records
+.PHONY: plots
+plots:
+	python3 -m pip install --quiet matplotlib
+	python3 tools/plots.py --spec $(SPEC) --records $(RECORDS) $(PLOT_OPTIONS)
 
 # vlnggen names the library after the first .v file on its command line
 $(COSIM): benches/cosim/trim_sar_cosim.v rtl/trim_sar.sv

@@ -1,0 +1,12 @@
+* The cells of bench psrr
+* ldo_core, extracted by Magic
+.subckt ldo_core VIN VSS VDDL INP INN OUT N1 NA PB NB NT CODE4 CODE3 CODE2 CODE1 CODE0 EQ TRIMH TRIMH_B
+X1 OUT PB VIN VIN sg13_hv_pmos ad=5.44p pd=32.68u as=5.44p ps=32.68u w=16u l=1u pre_layout=0
+X5 cft cf cap_cmim l=70.5u w=70.5u
+.ends ldo_core
+
+* level_up
+.subckt level_up VIN VDDL VSS IN OUT OUT_B
+XM1 IN_B IN VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XM2 IN_B IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ends

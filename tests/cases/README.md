@@ -19,3 +19,6 @@ Inputs typed out for the measurement tests, in the form that the benches write w
 | sar_flow/drc_cut.rpt | a detailed-route DRC report cut off in the middle of a line |
 | sar_flow/slow_garbled.log, sar_flow/fast_cut.log | a slow-corner log with a slack that is not a number, and a fast-corner log that ends before its hold slack |
 | sar_flow/fast_unconstrained.log | a fast-corner log in which OpenSTA timed no path (slack INF) |
+| plots/trim_span_tt.csv | a model record of five trim searches with known offsets, codes and residuals |
+| plots/garbled.csv, plots/cut.csv, plots/swapped.csv, plots/code_32.csv, plots/header_only.csv | model records with a code that is not a number, a row cut off, the code and residual columns swapped, a code outside the 5-bit range, and no rows, all of which must stop the plots |
+| plots/extracted, plots/schematic | the start of a bench's cells.spice with ldo_core extracted by Magic and with every cell from the schematic, from which the plot titles name the netlist |
