@@ -23,3 +23,6 @@ Inputs typed out for the measurement tests, in the form that the benches write w
 | model/garbled.dat | the same with a row cut short and a non-number in it |
 | records/tt_sample_N | ten mismatch-sample logs of core_trim whose untrimmed offsets alternate between -1 and +1 mV, so their sigma is sqrt(10/9) mV |
 | records/parameters_garbled.txt | a model parameter file with a name and no value |
+| plots/trim_span_tt.csv | a model record of five trim searches with known offsets, codes and residuals |
+| plots/garbled.csv, plots/cut.csv, plots/swapped.csv, plots/code_32.csv, plots/header_only.csv | model records with a code that is not a number, a row cut off, the code and residual columns swapped, a code outside the 5-bit range, and no rows, all of which must stop the plots |
+| plots/extracted, plots/schematic | the start of a bench's cells.spice with ldo_core extracted by Magic and with every cell from the schematic, from which the plot titles name the netlist |
