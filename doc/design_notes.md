@@ -138,6 +138,10 @@ Failures met while drawing, with their fixes:
 - **The trim exit made the start-up bench the slowest run.** On the extraction one start-up run with all eight transients took more than 20 minutes at ss_cold, of which the four exits from trim took 16, and it finished last in a 40 minute sign-off. The exit from trim is now its own bench (startup_exit, rows startup_exit_peak and startup_exit_settles), so it runs on its own core beside the VIN ramps.
 - **Phase margin on the extraction.** The built compensation gave 45.2 degrees at ss_cold and 5 mA and 52.1 degrees at ff_hot and 0.1 mA with the extracted ldo_core and the worse of both loads (full run), against 51.4 and 51.2 on the schematic. The rows are met, but the 55 degrees that the plan keeps are not, and signoff/pending says so.
 
+## Ground current
+
+- **The ground current at 5 mA depended on the operating point that ngspice found.** Two runs on nearly the same circuit read 129.5 and 152.8 uA at tt. benches/blocks/ground_trace.sp splits the current at 5 mA (tools/ngrun on the schematic): divider 5.0, tail 42.6, second stage 57.0, bias 21.6 and sense copy 3.2 uA, which add up to 129.5 uA, and the rest was 23.3 uA at tt and 55.9 uA at ff_hot, all in trim_comp. With TRIM_CLK parked low the StrongARM stays strobed, its inputs both sit at VIN because the shifter is off, and the operating point can land on the balanced, unstable state of the latch, where both sides conduct. A real comparator leaves that state within nanoseconds, and the resolved latch draws nothing. The iq bench now starts the latch resolved with an initial condition, and the same run at ff_hot then reads 131.6 uA at 5 mA instead of 186.9 uA. The quiescent current at 0.1 mA did not change (98.8 uA at tt), because its operating point had found the resolved state already. Parking the comparator in reset outside trim mode would remove the hazard in the circuit, but it needs a TRIMH input on trim_comp, which changes the cell's ports, and it is not done here.
+
 ## Crossings of the ranges
 
 The block benches ran once at four crossings that the specification's ranges allow, outside CI, with `tools/crossings` (ngrun corners ss_cold_1v98: ss, -40 C, 1.98 V; ff_hot_1v62: ff, 105 C, 1.62 V; ff_wcs_hot: ff devices with wcs passives at 105 C and 1.8 V; ss_bcs_cold: ss devices with bcs passives at -40 C and 1.8 V). The block runs were on the schematics of trim_comp, ldo_divider, ldo_inmux, level_up and trim_lshift, which the compensation and trim changes of ldo_core left as they were. loop_run (the regulation loop in run mode on a resistor load) and the regulator benches ran on the built circuit, all on schematics.
