@@ -51,33 +51,26 @@ One code step is about 1.25 mV at the OTA input at 27 C, and the span is about +
 
 ## Results
 
-ldo_core is drawn, and every regulator bench simulates its extraction (C only) with the other blocks as xschem schematics with estimated wire loads, in ngspice 45 with the IHP SG13G2 models. The "extracted ldo_core" column comes from the full run, `signoff run signoff/brace_rail.toml` at three corners with ten fixed-seed mismatch samples at each corner on the trim rows, except where a run is named. The "schematic" column is `signoff sim signoff/brace_rail.toml stability psrr load_step iq --corner tt,ss_cold,ff_hot --schematic --samples 0` on the same circuit. Each cell gives the worst corner, and the worse of the resistor and current-sink loads.
+ldo_core is drawn, and every regulator bench simulates its extraction (C only) with the other blocks as xschem schematics with estimated wire loads, in ngspice 45 with the IHP SG13G2 models. The figures below come from the clean-clone CI run at commit c9a2d66 (`signoff run signoff/brace_rail.toml` at three corners, with ten fixed-seed mismatch samples at each corner on the trim rows), except where a run is named. Each cell gives the worst corner, and the worse of the resistor and current-sink loads. The datasheet in doc gives every corner, the trim as tester steps, the model and the curves.
 
-| Figure | Limit | Schematic | Extracted ldo_core | Run (extracted) |
-|---|---|---|---|---|
-| output error after trim, over 0.1/5 mA and 1.62/1.98 V | at most 10 mV | | 2.95 mV (ff_hot sample 8) | trim, full run |
-| input offset after trim | at most 1.5 mV | | 1.00 mV (ff_hot sample 8) | trim, full run |
-| input offset before trim (code 10000), sigma | reported | | 0.81 mV (tt) | trim, full run |
-| input offset after trim, ldo_core alone | at most 1.5 mV | | 0.81 mV (tt sample 8) | core_trim, `signoff run signoff/ldo_core.toml` |
-| DC loop gain at 5 mA | at least 60 dB | 72.8 dB (ff_hot) | 72.8 dB (ff_hot) | stability, full run |
-| phase margin at 5 mA | at least 45 deg | 51.8 deg (ss_cold) | 45.2 deg (ss_cold) | stability, full run |
-| phase margin at 0.1 mA | at least 45 deg | 51.3 deg (ff_hot) | 52.1 deg (ff_hot) | stability, full run |
-| PSRR at 5 mA, 10 kHz | at least 46 dB | 57.3 dB (ss_cold) | 57.8 dB (ss_cold) | psrr, full run |
-| PSRR at 5 mA, 100 kHz | at least 26 dB | 38.5 dB (ff_hot) | 38.4 dB (ff_hot) | psrr, full run |
-| PSRR at 5 mA, 1 MHz | at least 12 dB | 12.7 dB (ff_hot) | 12.1 dB (ff_hot) | psrr, full run |
-| lowest PSRR, 10 Hz to 100 MHz, 5 mA | at least 0 dB (own row) | -3.8 dB (ss_cold), missed | -5.1 dB (ss_cold), missed | psrr, full run |
-| lowest PSRR, 10 Hz to 100 MHz, 0.1 mA | at least 0 dB (own row) | 6.1 dB (ss_cold) | 5.3 dB (ss_cold) | psrr, full run |
-| load step 0.5 to 5 mA, undershoot | at most 100 mV | 91.3 mV (ff_hot) | 88.8 mV (ff_hot) | load_step, full run (tt: 69.3 mV, clean-clone CI run) |
-| start-up peak, 10 us VIN ramp | at most 1.30 V | | 1.198 V | startup, full run |
-| start-up with VDDL 20 us late or absent, peak | at most 1.30 V (own row) | | 1.200 V | startup_vddl, full run (ff_hot: 1.2006 V, clean-clone CI run) |
-| quiescent current at 0.1 mA | at most 120 uA at tt | 98.8 uA (tt) | 98.8 uA (tt) | iq, full run |
-| ground current at 5 mA | reported | 152.8 uA (tt), 186.9 uA (ff_hot) | | iq, schematic column |
-| VOUT ripple at 5 mA with TRIM_CLK running | at most 2 mV (own row) | | 0.23 mV, worst of 3 samples at tt | eq_ripple, full run |
-| wrong trim decisions, six steps at +/-0.3 mV | 0 (own row) | | 0 at every corner | trim_decide, full run |
-| trimmed offset with MIP shifted by -8.8 mV | at most 1.5 mV (own row) | | 0.43 mV (tt) | trim_input_shift, full run |
-| worst residual over one trim step | at most 0.6 step (own row) | | 0.567 step, 0.89 mV (ff_hot) | trim_step_sweep, full run |
+| Figure | Limit | Extracted ldo_core | Run |
+|---|---|---|---|
+| output error after trim, over 0.1/5 mA and 1.62/1.98 V | at most 10 mV | 2.94 mV (ff_hot sample 8) | trim |
+| input offset after trim | at most 1.5 mV | 1.00 mV (ff_hot sample 8) | trim |
+| input offset before trim (code 10000), sigma | reported | 0.84 mV (ff_hot) | trim |
+| DC loop gain at 5 mA | at least 60 dB | 72.8 dB (ff_hot) | stability |
+| phase margin at 5 mA / 0.1 mA | at least 45 deg | 45.2 deg (ss_cold) / 52.1 deg (ff_hot) | stability |
+| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | 46 / 26 / 12 dB | 57.8 (ss_cold) / 38.4 (ff_hot) / 12.1 dB (ff_hot) | psrr |
+| lowest PSRR, 10 Hz to 100 MHz, 5 mA | at least 0 dB (own row) | -5.1 dB (ss_cold), missed | psrr |
+| load step 0.5 to 5 mA, undershoot | at most 100 mV | 88.8 mV (ff_hot) | load_step |
+| start-up peak, VIN ramp, exit from trim, VDDL late or absent | at most 1.30 V | 1.198 V, 1.198 V, 1.201 V | startup, startup_exit, startup_vddl |
+| quiescent current at 0.1 mA | at most 120 uA at tt | 98.8 uA | iq |
+| ground current at 5 mA | reported | 129.5 uA (tt), 131.6 uA (ff_hot) | iq, `signoff sim` at b2f5465 |
+| model PSRR against the transistors, 100 kHz, 5 mA | at most 3 dB | 1.12 dB (ss_cold) | model |
+| sar_bench failures of checks, sar_reset unknown outputs | 0, 0 | 0 of 1031, 0 of 12 | sar_bench, sar_reset |
+| trim_sar flow: DRC, antenna, worst setup and hold slack | 0, 0, at least 0 | 0, 0, 98.4 ns and 0.153 ns | sar_flow |
 
-The first full run was made before the exit from trim became a bench of its own and before `rshunt` entered the ngspice options, and in it the load_step run at tt and the startup_vddl run at ff_hot stopped on their operating points. The clean-clone `.ci/run` on the final circuit then ran every row in one run (about 32 minutes on 8 cores, SIGNOFF OPEN for the regulator with only pending rows failing, SIGNOFF PASS for ldo_core). It repeated the figures above to the third digit and added 1.198 V and 2.69 mV for the exit from trim (startup_exit). Every locked row that has a bench is met. The margins at ss_cold and 5 mA (45.2 degrees) and at ff_hot for the 1 MHz PSRR (12.1 dB) are thin. What is missed or not built yet (the lowest PSRR at 5 mA, the model, the controller's own benches and flow, two planted faults) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+Every locked row is met, and the four planted faults are caught (strobe_from_x, cff_half, sar_falling_edge in the regulator's run, live_pair_dummies in the run of ldo_core). The margins at ss_cold and 5 mA (45.2 degrees) and at ff_hot for the 1 MHz PSRR (12.1 dB) are thin. What is missed (the lowest PSRR at 5 mA, which is an own row, and the plan's aims for phase margin, undershoot and the trimmed-offset stretch goal) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Layout
 
@@ -87,7 +80,7 @@ ldo_core, the error amplifier with its trim DAC, is the one drawn block. `make g
 
 ## Setting up
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its XSPICE code models and vlnggen, xschem, Verilator, Icarus Verilog, Python 3 with NumPy, pytest and the klayout module, KLayout 0.30, and `signoff`, the project's sign-off command. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its XSPICE code models and vlnggen, xschem, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module, KLayout 0.30, and `signoff`, the project's sign-off command. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
 Run the whole circuit at the typical corner and print its figures:
 
@@ -97,7 +90,18 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 
     make test
 
-`.ci/run` installs what CI needs and then calls `make test`. The datasheet curves are drawn by `python3 tools/plots.py` after a full run, which also needs matplotlib.
+`.ci/run` installs what CI needs and then calls `make test`.
+
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make sar` | the controller's Icarus benches, sar_bench and sar_reset |
+| `make sar-flow` | trim_sar through the OpenROAD flow at the slow and fast corners |
+| `make records` | the trim residual over the +/-20 mV span at three corners and the trim yield over 1000 offsets, on the model (about 5 minutes) |
+| `make plots` | installs matplotlib and draws the datasheet curves from a full run and the records |
+| `make crossings` | the block benches at the crossings of the ranges |
+| `make layout-image` | the picture of the ldo_core layout |
 
 ## Layout of the repository
 
@@ -106,9 +110,10 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 | layout | ldo_core.py, which draws ldo_core, and snapshot.py, which renders the layout image |
 | xschem | leaf cells as xschem schematics. gen_loop.py types out ldo_core and gen_regular.py types out ldo_divider and ldo_cout, the cells with long regular rows, and their outputs say so. ldo_bias, ldo_pass and the other cells are hand-drawn |
 | spice | brace_rail.spice, the hand-written top level |
-| rtl | trim_sar.sv |
-| benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the d_cosim wrapper in benches/cosim, and the controller's Icarus benches in benches/sar (sar_bench against the real-number model, sar_reset), which `make sar` runs |
-| tools | measure.py (loop gain, PSRR, Iq, peaks, ripple from the benches' data), ngrun (one block bench at one corner), crossings (the block benches at the crossings of the ranges) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
+| rtl | trim_sar.sv, the controller, and brace_rail_model.sv, the real-number model |
+| flow | sar_flow.py and its configuration, which run trim_sar through OpenROAD-flow-scripts |
+| benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the d_cosim wrapper in benches/cosim, the controller's Icarus benches in benches/sar (sar_bench against the real-number model, sar_reset), which `make sar` runs, and the model bench (model.py with benches/model) |
+| tools | measure.py (loop gain, PSRR, Iq, peaks, ripple from the benches' data), model_fit.py (the model's poles and zeros), model_records.py (the trim records on the model), plots.py (the datasheet curves), ngrun (one block bench at one corner), crossings (the block benches at the crossings of the ranges) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
 | tests | tests of the measurement scripts, the rule check and the controller, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configurations (brace_rail.toml for the regulator, ldo_core.toml for the drawn core alone), the copies of the locked limits, and the pending list |
-| doc | design notes and the review table |
+| doc | the datasheet, the design notes and the review table |
