@@ -50,28 +50,9 @@ alter vtrimhb dc = $vh
 """
 
 
-def deck_text(header, netlist, leaves, offsets):
-    includes = "\n".join(f".include {ROOT}/build/netlist/{cell}.spice" for cell in leaves)
-    sweep = offsets is not None
-    points = []
-    if sweep:
-        for k, fraction in enumerate(offsets):
-            points.append(f"let planted = $bal16 + {fraction} * $step\nalter vos dc = $&planted\n"
-                          + search_and_read(f"p{k}"))
-    else:
-        points.append(search_and_read("trim"))
-    balance = ""
-    if sweep:
-        balance = "alter vtrimh dc = $vh\nalter vtrimhb dc = 0\n" + "\n".join(
-            f"let c = {code}\n{code_bits('c')}\ndc vos -25m 25m 0.05m\nlet diff = v(n1) - v(na)\n"
-            f"meas dc balance_{code} when diff=0\nset bal{code} = \"$&balance_{code}\"" for code in (15, 16)) + """
-let step = $bal16 - $bal15
-set step = "$&step"
-let m = $step * 1e3
-echo "@m step $&m"
-"""
-    return f"""ldo_core trim search on the N1-NA balance, offset in run mode at the found code
-.include {header}
+def fixture(header, netlist, includes="", rload="12k"):
+    """ldo_core with its bias, input mux, pass device and divider, the mode and code sources, in trim mode."""
+    return f""".include {header}
 .include {netlist}
 {includes}
 * Cc and Cff float in trim mode; rshunt gives them a DC path for the operating points
@@ -110,8 +91,32 @@ Xbias vin 0 ibias isns pb nb nt ldo_bias
 Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 0 trimh trimh_b ldo_core
 Xpass vin gate vout isns trimh_b ldo_pass
 Xdiv vout fb 0 ldo_divider
-Rload vout 0 12k
+Rload vout 0 {rload}
+"""
 
+
+def deck_text(header, netlist, leaves, offsets):
+    includes = "\n".join(f".include {ROOT}/build/netlist/{cell}.spice" for cell in leaves)
+    sweep = offsets is not None
+    points = []
+    if sweep:
+        for k, fraction in enumerate(offsets):
+            points.append(f"let planted = $bal16 + {fraction} * $step\nalter vos dc = $&planted\n"
+                          + search_and_read(f"p{k}"))
+    else:
+        points.append(search_and_read("trim"))
+    balance = ""
+    if sweep:
+        balance = "alter vtrimh dc = $vh\nalter vtrimhb dc = 0\n" + "\n".join(
+            f"let c = {code}\n{code_bits('c')}\ndc vos -25m 25m 0.05m\nlet diff = v(n1) - v(na)\n"
+            f"meas dc balance_{code} when diff=0\nset bal{code} = \"$&balance_{code}\"" for code in (15, 16)) + """
+let step = $bal16 - $bal15
+set step = "$&step"
+let m = $step * 1e3
+echo "@m step $&m"
+"""
+    return f"""ldo_core trim search on the N1-NA balance, offset in run mode at the found code
+{fixture(header, netlist, includes)}
 .control
 set noaskquit
 op

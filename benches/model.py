@@ -12,7 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import model_fit  # noqa: E402
+from core_trim import CoreTrimError, fixture, need, parse_marks  # noqa: E402
 
 LOAD_A = 5e-3
 FIT_FROM, FIT_TO = 10.0, 100e6
@@ -121,43 +123,7 @@ let m = balance * 1e3
 echo "@m other_{code} $&m"
 """)
     return f"""ldo_core offset and DAC step for the model
-.include {header}
-.include {netlist}
-* Cc and Cff float in trim mode; rshunt gives them a DC path for the operating points
-.options method=gear reltol=1e-4 rshunt=1e12
-
-Vsup vsup 0 {{vdd}}
-Rsup vsup vin 1
-Vddl vddl 0 {{vddl}}
-Vref vrefs 0 0.4
-Ibias ibias 0 10u
-Rbias ibias 0 10Meg
-Vtrimh trimh 0 0
-Vtrimhb trimh_b 0 {{vdd}}
-
-* INP from VREF through 10 kOhm with the planted offset vos; INN from VREF or FB through ldo_inmux
-Vos inps vrefs 0
-Rinp inps inp 10k
-Rref vrefs vref 10k
-Xmux vref fb inp_mux inn trimh trimh_b vin 0 ldo_inmux
-
-Vc4 c4s 0 0
-Vc3 c3s 0 0
-Vc2 c2s 0 0
-Vc1 c1s 0 0
-Vc0 c0s 0 0
-Rc4 c4s code4 1k
-Rc3 c3s code3 1k
-Rc2 c2s code2 1k
-Rc1 c1s code1 1k
-Rc0 c0s code0 1k
-
-Xbias vin 0 ibias isns pb nb nt ldo_bias
-Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 0 trimh trimh_b ldo_core
-Xpass vin gate vout isns trimh_b ldo_pass
-Xdiv vout fb 0 ldo_divider
-Rload vout 0 240
-
+{fixture(header, netlist, rload="240")}
 .control
 set noaskquit
 op
@@ -165,6 +131,9 @@ let level = v(vddl)
 set vl = "$&level"
 let level = v(vsup)
 set vh = "$&level"
+alter vtrimh dc = 0
+alter vtrimhb dc = $vh
+op
 let unit = @n.xbias.xmnt.nsg13_hv_nmos[ids] * {UNIT_PER_NT}
 echo "@m unit_a $&unit"
 {chr(10).join(codes)}
@@ -174,28 +143,6 @@ echo "@m other_temp {other}"
 .endc
 .end
 """
-
-
-def parse_marks(text):
-    marks = {}
-    for line in text.splitlines():
-        if not line.startswith("@m "):
-            continue
-        words = line.split()
-        if len(words) != 3:
-            raise ModelError(f"garbled mark: {line!r}")
-        try:
-            marks[words[1]] = float(words[2])
-        except ValueError:
-            raise ModelError(f"garbled mark: {line!r}") from None
-    return marks
-
-
-def need(marks, names):
-    missing = [name for name in names if name not in marks]
-    if missing:
-        raise ModelError("the run printed no " + ", ".join(missing))
-    return [marks[name] for name in names]
 
 
 def trim_parameters(marks, temp):
@@ -314,7 +261,7 @@ def main(argv=None):
         (folder / "parameters.txt").write_text("".join(f"{k} {v:.9g}\n" for k, v in values.items()))
         model = run_model(folder, values, vos)
         transistors = transistor_psrr(folder)
-    except (ModelError, model_fit.FitError, OSError, subprocess.TimeoutExpired) as error:
+    except (ModelError, CoreTrimError, model_fit.FitError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     needed = ["psrr_10k_db", "psrr_100k_db", "psrr_1m_db", "loop_gain_db", "psrr_pole_hz", "undershoot_mv"]

@@ -29,7 +29,7 @@ First review
      - Five sign decisions truncate, so the residual offset can reach a whole step at 105 C.
      - breaks vos_trimmed
      - One extra DAC unit is switched in during the search only, which shifts every trial level by half a step, so the search rounds.
-     - trim bench, vos_trimmed over ten mismatch samples at every corner (schematic), and trim_step_sweep at ff_hot, where 11 offsets planted across one step leave at most 0.566 of a step (own row trim_step_rounding, at most 0.6).
+     - trim bench, vos_trimmed over ten mismatch samples at every corner (schematic), and trim_step_sweep at ff_hot, where 11 offsets planted across one step leave at most 0.566 of a step (own row trim_step_rounding, at most 0.6), and the records on the model over the whole span at three corners (`make records`), which hold the residual to half a step up to about +/-8 mV of offset and show up to 2.6 mV at the ends of the span, where the trim-mode step is 9% smaller than the run-mode step at 5 mA.
    * - R4
      - After the MSB trial drives N1 to a rail, a small residual cannot pull N1 back inside the 450 ns window.
      - breaks vos_trimmed at tt

@@ -129,11 +129,8 @@ def test_operating_point_gate_checks_the_load(tmp_path):
 
 # loop gain: the known case of 53 kOhm into 0.5 pF at FB
 
-def loop_case(freq, sign=1.0):
-    s = 2j * np.pi * freq
-    forward = sign * 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 5e6)))
-    z_forward = 1 / (s * 0.5e-12)
-    z_return = 53e3
+def tian_probe(freq, forward, z_forward, z_return):
+    """The loop through a probe between impedances z_forward and z_return, as Tian's two runs see it."""
     true_loop = forward * z_forward / (z_forward + z_return)
     voltage_loop = forward + z_return / z_forward
     current_loop = (1 + forward) * z_forward / z_return
@@ -141,6 +138,12 @@ def loop_case(freq, sign=1.0):
     v_return = -voltage_loop * v_forward
     i_return = current_loop / (1 + current_loop)
     return true_loop, voltage_loop, v_return, v_forward, i_return
+
+
+def loop_case(freq, sign=1.0):
+    s = 2j * np.pi * freq
+    forward = sign * 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 5e6)))
+    return tian_probe(freq, forward, 1 / (s * 0.5e-12), 53e3)
 
 
 def exact_margin(freq, loop):
@@ -257,14 +260,7 @@ def write_loop(folder, tag, second_pole):
     freq = np.logspace(1, 9, 161)
     s = 2j * np.pi * freq
     forward = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole)))
-    z_forward = 1 / (s * 1e-15)
-    z_return = 1.0
-    true_loop = forward * z_forward / (z_forward + z_return)
-    voltage_loop = forward + z_return / z_forward
-    current_loop = (1 + forward) * z_forward / z_return
-    v_forward = 1 / (1 + voltage_loop)
-    v_return = -voltage_loop * v_forward
-    i_return = current_loop / (1 + current_loop)
+    true_loop, _, v_return, v_forward, i_return = tian_probe(freq, forward, 1 / (s * 1e-15), 1.0)
     write_complex(folder / f"tianv_{tag}.dat", freq, v_return, v_forward)
     write_complex(folder / f"tiani_{tag}.dat", freq, i_return)
     return measure.loop_figures(freq, true_loop)["pm_deg"]

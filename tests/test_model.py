@@ -73,12 +73,12 @@ def test_trim_parameters_refuse_a_falling_offset_and_a_missing_mark():
         model_bench.trim_parameters(swapped, 105.0)
     cut = dict(TRIM_MARKS)
     del cut["balance_16"]
-    with pytest.raises(model_bench.ModelError, match="balance_16"):
+    with pytest.raises(model_bench.CoreTrimError, match="balance_16"):
         model_bench.trim_parameters(cut, 105.0)
 
 
 def test_garbled_mark_fails():
-    with pytest.raises(model_bench.ModelError, match="garbled"):
+    with pytest.raises(model_bench.CoreTrimError, match="garbled"):
         model_bench.parse_marks("@m run_16 0.887\n@m run_31\n")
 
 
