@@ -11,7 +11,7 @@ module brace_rail_model #(
     parameter real TEMP_REF_C  = 27.0,
     parameter real TRIM_STEP_RATIO = 1.0,  // step in trim mode over the step in run mode
     parameter real HALF_STEPS  = 0.5,    // shift of the trial levels by the extra unit, in trim steps
-    parameter real UNIT_A      = 0.0,    // DAC unit current, for the record
+    parameter real UNIT_A      = 0.0,    // DAC unit current
 
     // loop gain: T0 (1 + s/z1)(1 - s/z2) / ((1 + s/p1)(1 + s/p2)(1 + s/(q3 w3) + s^2/w3^2)(1 + s/p4))
     parameter real T0_DB       = 80.0,
@@ -57,6 +57,12 @@ module brace_rail_model #(
 
     function automatic real step_mv(input real temp);
         return STEP_MV * (1.0 + STEP_TC * (temp - TEMP_REF_C));
+    endfunction
+
+    // code c sinks (2c - 31) units more from one side of the mirror than from the other, and
+    // the extra unit of the search one more
+    function automatic real dac_current_a(input logic [4:0] c, input logic searching);
+        return UNIT_A * (2.0 * real'(c) - 31.0 + (searching ? 1.0 : 0.0));
     endfunction
 
     // Code c moves the offset by (c - 15.5) steps, and in trim mode the extra unit moves it

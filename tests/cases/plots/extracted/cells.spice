@@ -7,6 +7,6 @@ X5 cft cf cap_cmim l=70.5u w=70.5u
 
 * level_up
 .subckt level_up VIN VDDL VSS IN OUT OUT_B
-XM1 IN_B IN VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XM2 IN_B IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XM1 IN_B IN VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1
+XM2 IN_B IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends
