@@ -14,8 +14,8 @@ SPEEDUP_SIDE = "18e-6"  # 0.5 pF of MIM across the upper string
 FB_WIRE = "20f"
 
 # output capacitor
-COUT_UNITS = 8
-COUT_SIDE = "129e-6"    # 25 pF per plate, 200 pF in all
+COUT_UNITS = 28
+COUT_SIDE = "64.5e-6"   # MIM.g allows 5625 um2 a device; 28 units read 192 pF at wcs, 175 pF at tt
 
 
 def label(x, y, net, n):
@@ -62,7 +62,7 @@ def cout():
         out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} 0 0 0 {{name=C{i + 1}\nmodel=cap_cmim\nw={COUT_SIDE}\n"
                    f"l={COUT_SIDE}\nm=1\nspiceprefix=X\n}}")
         out += [label(x, -30, "VOUT", 2 * i), label(x, 30, "VSS", 2 * i + 1)]
-    out.append(text(0, 80, "8 plates of 25 pF, the 200 pF of the specification; sets the 0.1 mA output pole"))
+    out.append(text(0, 80, "28 plates of 6.25 pF, 175 pF at tt and at most 200 pF at wcs; sets the 0.1 mA output pole"))
     return out
 
 
