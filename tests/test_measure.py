@@ -394,3 +394,73 @@ def test_a_base_named_twice_fails(tmp_path):
     write_dip(tmp_path, "vout_step_res.dat", 0.06)
     result = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", "--base", "res", "--base", "res")
     assert result.returncode != 0
+
+
+# output noise from a binary raw file
+
+def write_raw(path, names, columns, plot="Noise Spectral Density Curves"):
+    header = ["Title: test", "Date: none", f"Plotname: {plot}", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    data = np.column_stack(columns).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+
+
+def rc_noise(freq, resistance, capacitance, temp=300.0):
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    white = 4 * measure.BOLTZMANN * temp * resistance
+    return np.sqrt(white / (1 + (freq / corner) ** 2)), white, corner
+
+
+def write_noise_case(folder, tag, amps, density, divider_share):
+    freq = np.logspace(1, 7, 601)
+    total, white, corner = rc_noise(freq, 10e3, 1e-9)
+    total = total * density
+    names = ["frequency", "onoise_spectrum", "onoise_n.xdut.xloop.xdiv.xr1.nr1",
+             "onoise_n.xdut.xloop.xdiv.xr1.nr1_body thermal noise", "onoise_n.xdut.xloop.xcore.xmip.n"]
+    share = total * divider_share
+    rest = total * math.sqrt(1 - divider_share ** 2)
+    write_raw(folder / f"noise_{tag}.raw", names, [freq, total, share, share, rest])
+    write_op(folder, tag, 1.2, -amps)
+    return white, corner
+
+
+def test_noise_of_rc(tmp_path):
+    # 10 kOhm into 1 nF: 12.9 nV/rtHz flat, corner at 15.9 kHz, kT/C above it
+    white, corner = write_noise_case(tmp_path, "5ma", 5e-3, 1.0, 0.5)
+    write_noise_case(tmp_path, "0p1ma", 1e-4, 2.0, 0.5)
+    got = figures_of(run("noise", "--dir", str(tmp_path), "--load", "5ma=5e-3", "--load", "0p1ma=1e-4"))
+    assert got["noise_1k_nv"] == pytest.approx(1e9 * math.sqrt(white / (1 + (1e3 / corner) ** 2)), rel=0.01)
+    assert got["noise_100k_nv"] == pytest.approx(1e9 * math.sqrt(white / (1 + (1e5 / corner) ** 2)), rel=0.01)
+    band = math.sqrt(white * corner * (math.atan(1e5 / corner) - math.atan(10 / corner)))
+    assert got["noise_rms_100k_uv"] == pytest.approx(band * 1e6, rel=0.01)
+    wide = math.sqrt(white * corner * (math.atan(1e6 / corner) - math.atan(10 / corner)))
+    assert got["noise_rms_1m_uv"] == pytest.approx(wide * 1e6, rel=0.01)
+    # the parts of a device are not counted again
+    assert got["noise_divider_100k_nv"] == pytest.approx(0.5 * got["noise_100k_nv"], rel=0.01)
+    assert got["noise_100k_0p1ma_nv"] == pytest.approx(2 * got["noise_100k_nv"], rel=0.01)
+    assert got["noise_rms_1m_0p1ma_uv"] == pytest.approx(2 * got["noise_rms_1m_uv"], rel=0.01)
+
+
+def test_noise_missing_garbled_and_dead(tmp_path):
+    write_noise_case(tmp_path, "5ma", 5e-3, 1.0, 0.5)
+    assert run("noise", "--dir", str(tmp_path), "--load", "5ma=5e-3", "--load", "0p1ma=1e-4").returncode != 0
+    raw = tmp_path / "noise_5ma.raw"
+    blob = raw.read_bytes()
+    raw.write_bytes(blob[:-12])
+    assert run("noise", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+    raw.write_bytes(blob.replace(b"Flags: real", b"Flags: cplx"))
+    assert run("noise", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+    write_noise_case(tmp_path, "5ma", 5e-3, 1.0, 0.5)
+    write_op(tmp_path, "5ma", 0.9, -5e-3)
+    assert run("noise", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+
+
+def test_noise_negative_density_fails(tmp_path):
+    freq = np.logspace(1, 7, 601)
+    total, _, _ = rc_noise(freq, 10e3, 1e-9)
+    total[100] = -total[100]
+    write_raw(tmp_path / "noise_5ma.raw", ["frequency", "onoise_spectrum", "onoise_n.xdut.xloop.xdiv.xr1.nr1"],
+              [freq, total, total])
+    write_op(tmp_path, "5ma", 1.2, -5e-3)
+    assert run("noise", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0

@@ -267,6 +267,91 @@ def ripple(folder, load_amps):
     return {"vout_ripple_mv": float(vout.max() - vout.min()) * 1e3}
 
 
+# output noise from a .noise run that keeps every device's share (ngspice binary raw file)
+
+NOISE_POINTS = (("1k", 1e3), ("100k", 1e5), ("1m", 1e6))
+NOISE_BANDS = (("100k", 100e3), ("1m", 1e6))
+NOISE_LOW = 10.0
+BOLTZMANN = 1.380649e-23
+
+
+def read_raw(path):
+    """Names and columns of a real-valued ngspice binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    blob = path.read_bytes()
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError(f"{path.name}: no binary section")
+    header = blob[:mark].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.strip().split("\t")
+            if len(parts) < 3:
+                raise MeasureError(f"{path.name}: unreadable variable line '{line.strip()}'")
+            names.append(parts[1])
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        else:
+            fields[key] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path.name}: not a real-valued plot")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path.name}: no variable or point count") from None
+    if len(names) != count:
+        raise MeasureError(f"{path.name}: {len(names)} variables listed, {count} announced")
+    body = blob[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path.name}: {len(body)} bytes of data, expected {8 * count * points}")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return names, data
+
+
+def band_rms(freq, density, high):
+    """rms of a voltage density from NOISE_LOW to high, integrated over log frequency."""
+    if freq[0] > NOISE_LOW * 1.001 or freq[-1] < high * 0.999:
+        raise MeasureError(f"the sweep does not cover {NOISE_LOW:g} Hz to {high:g} Hz")
+    band = (freq >= NOISE_LOW * 0.999) & (freq <= high * 1.001)
+    return math.sqrt(np.trapezoid(density[band] ** 2 * freq[band], np.log(freq[band])))
+
+
+def noise(folder, loads, share="xdiv."):
+    figures = {}
+    for tag, amps in loads:
+        check_operating_point(folder / f"op_{tag}.dat", amps)
+        names, data = read_raw(folder / f"noise_{tag}.raw")
+        try:
+            freq = data[:, names.index("frequency")]
+            total = data[:, names.index("onoise_spectrum")]
+        except ValueError:
+            raise MeasureError(f"noise_{tag}.raw: no frequency or onoise_spectrum") from None
+        if not np.all(np.isfinite(total)) or np.any(total <= 0):
+            raise MeasureError(f"noise_{tag}.raw: the output noise is not a positive number everywhere")
+        # a device's total is the name that its parts extend (onoise_DEV, onoise_DEV_thermal)
+        matching = [name for name in names if name.startswith("onoise_") and share in name]
+        totals = {name for name in matching
+                  if not any(name != other and name.startswith(other + "_") for other in matching)}
+        parts = [k for k, name in enumerate(names) if name in totals]
+        if not parts:
+            raise MeasureError(f"noise_{tag}.raw: no device matches '{share}'")
+        part = np.sqrt(np.sum(data[:, parts] ** 2, axis=1))
+        name_tag = "" if tag == "5ma" else f"_{tag}"
+        for name, at in NOISE_POINTS:
+            figures[f"noise_{name}{name_tag}_nv"] = interpolate_log(freq, total, at) * 1e9
+        for name, high in NOISE_BANDS:
+            figures[f"noise_rms_{name}{name_tag}_uv"] = band_rms(freq, total, high) * 1e6
+        figures[f"noise_divider_100k{name_tag}_nv"] = interpolate_log(freq, part, 1e5) * 1e9
+    return figures
+
+
 def parse_loads(words):
     loads = []
     for word in words:
@@ -279,7 +364,7 @@ def parse_loads(words):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["loopgain", "psrr", "iq", "peak", "undershoot", "ripple"])
+    parser.add_argument("what", choices=["loopgain", "psrr", "iq", "peak", "undershoot", "ripple", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--load", action="append", default=[], help="TAG=AMPS, e.g. 5ma=5e-3")
     parser.add_argument("--event", action="append", default=[])
@@ -299,6 +384,8 @@ def main(argv=None):
             figures = iq(folder, parse_loads(args.load))
         elif args.what == "peak":
             figures = peak(folder, args.event, parse_loads(args.load), args.base)
+        elif args.what == "noise":
+            figures = noise(folder, parse_loads(args.load))
         elif args.what == "ripple":
             loads = parse_loads(args.load)
             if len(loads) != 1:
