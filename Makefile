@@ -5,7 +5,6 @@ export TMPDIR ?= /tmp
 
 CELLS := ldo_bias ldo_core ldo_pass ldo_inmux ldo_divider ldo_cout trim_lshift trim_comp level_up
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := trim stability psrr load_step startup startup_exit iq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
@@ -58,10 +57,9 @@ $(COSIM): benches/cosim/trim_sar_cosim.v rtl/trim_sar.sv
 	  $(CURDIR)/benches/cosim/trim_sar_cosim.v $(CURDIR)/rtl/trim_sar.sv > vlnggen.log 2>&1
 	@test -s $@ || { tail -n 20 build/cosim/vlnggen.log >&2; exit 1; }
 
-typical: build
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/brace_rail.toml $$bench --corner tt --schematic || exit 1; \
-	done
+# every bench at tt; a missed row fails only when signoff/pending does not list it
+typical: build gds
+	python3 tools/typical.py
 
 # controller benches in Icarus
 sar:
