@@ -46,9 +46,24 @@ def fake_spec(spec):
                 write_rows(spec / "startup" / corner / f"vout_{event}_{tag}_sink.dat", time,
                            np.full_like(time, 1.2), np.full_like(time, amps))
         write_rows(spec / "load_step" / corner / "vout_step_sink.dat", time, np.full_like(time, 1.2))
+        noise = spec / "noise" / corner
+        noise.mkdir(parents=True)
+        shutil.copy(CASES / "extracted" / "cells.spice", noise)
+        for tag, amps, _, _ in plots.LOADS:
+            write_rows(noise / f"op_{tag}.dat", [0.0], [1.2], [-amps])
+            write_noise_raw(noise / f"noise_{tag}.raw", freq, 100e-9 / np.sqrt(1 + (freq / 1e5) ** 2))
 
 
-def fake_records(folder, corners=plots.CORNERS):
+def write_noise_raw(path, freq, density):
+    names = ["frequency", "onoise_spectrum"]
+    header = ["Title: test", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(freq)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    data = np.column_stack([freq, density]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+
+
+def fake_records(folder, corners=plots.RECORD_CORNERS):
     folder.mkdir(exist_ok=True)
     for corner in corners:
         shutil.copy(CASES / "trim_span_tt.csv", folder / f"trim_span_{corner}.csv")
@@ -76,7 +91,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_span_short_of_40_mv_fails(tmp_path):
     fake_records(tmp_path)
-    assert set(plots.span_records(tmp_path)) == set(plots.CORNERS)
+    assert set(plots.span_records(tmp_path)) == set(plots.RECORD_CORNERS)
     lines = (CASES / "trim_span_tt.csv").read_text().splitlines()
     (tmp_path / "trim_span_ff_hot.csv").write_text("\n".join(lines[:4]) + "\n")
     with pytest.raises(plots.PlotError, match="span"):
@@ -109,6 +124,15 @@ def test_psrr_curve_of_rc_lowpass(tmp_path):
     fake_spec(tmp_path)
     freq, rejection = plots.psrr_curves(tmp_path)["ss_cold"]
     assert np.interp(5.0, np.log10(freq), rejection) == pytest.approx(3.0103, abs=0.01)
+
+
+def test_noise_curve(tmp_path):
+    fake_spec(tmp_path)
+    freq, density = plots.noise_curves(tmp_path)["ss_hot", "5ma"]
+    assert np.interp(5.0, np.log10(freq), density) == pytest.approx(100e-9 / np.sqrt(2), rel=0.01)
+    (tmp_path / "noise" / "ff_hot_wcs" / "noise_0p1ma.raw").unlink()
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.noise_curves(tmp_path)
 
 
 def test_exit_runs_from_either_bench(tmp_path):

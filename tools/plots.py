@@ -14,8 +14,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_wcs")
+# the trim records run on the model at three corners (make records)
+RECORD_CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_hot": "tab:red",
+           "ff_hot_wcs": "tab:orange"}
 LOADS = (("5ma", 5e-3, "5 mA", "-"), ("0p1ma", 1e-4, "0.1 mA", "--"))
 STYLES = {tag: style for tag, _, _, style in LOADS}
 
@@ -110,6 +113,20 @@ def load_step_curves(spec):
     return curves
 
 
+def noise_curves(spec):
+    curves = {}
+    for corner in CORNERS:
+        folder = spec / "noise" / corner
+        for tag, amps, _, _ in LOADS:
+            with reading(folder):
+                measure.check_operating_point(folder / f"op_{tag}.dat", amps)
+                names, data = measure.read_raw(folder / f"noise_{tag}.raw")
+            if "frequency" not in names or "onoise_spectrum" not in names:
+                raise PlotError(f"{folder}: noise_{tag}.raw has no output noise spectrum")
+            curves[corner, tag] = (data[:, names.index("frequency")], data[:, names.index("onoise_spectrum")])
+    return curves
+
+
 def exit_folder(spec, corner):
     """The exit runs have their own bench, startup_exit, and were part of startup before."""
     for bench in ("startup_exit", "startup"):
@@ -173,7 +190,7 @@ def read_record(path):
 
 def span_records(folder):
     records = {}
-    for corner in CORNERS:
+    for corner in RECORD_CORNERS:
         record = read_record(Path(folder) / f"trim_span_{corner}.csv")
         if np.ptp(record.vos_mv) < 2 * SPAN_MV - 0.5:
             raise PlotError(f"trim_span_{corner}.csv: the planted offsets span "
@@ -296,6 +313,18 @@ def draw_startup(curves, subtitle, path):
     save(fig, path)
 
 
+def draw_noise(curves, subtitle, path):
+    fig, axes = figure(f"Output noise density, current-sink load\n{subtitle}")
+    axis = axes[0, 0]
+    for (corner, tag), (freq, density) in curves.items():
+        axis.loglog(freq, density * 1e9, color=COLOURS[corner], linestyle=STYLES[tag])
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("noise (nV/rtHz)", fontsize=8)
+    axis.legend(handles=corner_handles() + load_handles(), fontsize=7, ncol=2, loc="upper right")
+    fig.tight_layout()
+    save(fig, path)
+
+
 def draw_trim_residual(records, subtitle, path):
     fig, axes = figure(f"Input offset after trim over the planted offset\n{subtitle}")
     axis = axes[0, 0]
@@ -356,11 +385,13 @@ def main(argv=None):
         loop = loop_curves(spec)
         step = load_step_curves(spec)
         startup = startup_curves(spec, with_exit=not args.no_exit)
+        noise = noise_curves(spec)
         views = {
             "psrr": netlist_view(spec / "psrr" / corner for corner in CORNERS),
             "loop": netlist_view(spec / "stability" / corner for corner in CORNERS),
             "step": netlist_view(spec / "load_step" / corner for corner in CORNERS),
             "startup": netlist_view({folder for folder, _, _ in startup.values()}),
+            "noise": netlist_view(spec / "noise" / corner for corner in CORNERS),
         }
         if not args.no_records:
             if not records.is_dir():
@@ -381,7 +412,8 @@ def main(argv=None):
     draw_loop_gain(loop, f"{views['loop']}, {args.run}", out / "loop_gain.png")
     draw_load_step(step, f"{views['step']}, {args.run}", out / "load_step.png")
     draw_startup(startup, f"{views['startup']}, {args.run}", out / "startup.png")
-    written = ["psrr", "loop_gain", "load_step", "startup"]
+    draw_noise(noise, f"{views['noise']}, {args.run}", out / "noise.png")
+    written = ["psrr", "loop_gain", "load_step", "startup", "noise"]
     if not args.no_records:
         model = "trim_sar against the regulator model"
         draw_trim_residual(span, model, out / "trim_residual.png")
