@@ -138,6 +138,14 @@ Failures met while drawing, with their fixes:
 - **The trim exit made the start-up bench the slowest run.** On the extraction one start-up run with all eight transients took more than 20 minutes at ss_cold, of which the four exits from trim took 16, and it finished last in a 40 minute sign-off. The exit from trim is now its own bench (startup_exit, rows startup_exit_peak and startup_exit_settles), so it runs on its own core beside the VIN ramps.
 - **Phase margin on the extraction.** The built compensation gave 45.2 degrees at ss_cold and 5 mA and 52.1 degrees at ff_hot and 0.1 mA with the extracted ldo_core and the worse of both loads (full run), against 51.4 and 51.2 on the schematic. The rows are met, but the 55 degrees that the plan keeps are not, and signoff/pending says so.
 
+## Output noise
+
+The noise bench (benches/noise.sp) runs `.noise` at VOUT with the current-sink load at 0.1 and 5 mA. The reference is the bench's ideal 0.4 V source behind its 10 kOhm, so the noise of VREF itself is left out, and the soft-start RC filters the resistor's share. ngspice writes every device's share with one summary point a sweep, and tools/measure.py adds up the shares of the divider's devices.
+
+The poly resistors do make noise in the kit's models. At tt and 5 mA with the schematic divider (`signoff sim signoff/brace_rail.toml noise --corner tt`, extracted ldo_core, the bench before the gate-drive change) the output read 132.9 nV/rtHz at 100 kHz, of which the divider gave 89.3 nV/rtHz. By hand, the divider's 160 kOhm and 80 kOhm give 53.3 kOhm at FB, and 4kTR at 300 K is 29.7 nV/rtHz there, or 89.2 nV/rtHz at VOUT through 1/F = 3 inside the loop's bandwidth. The two agree within 0.2%, so the rppd devices carry their thermal noise into `.noise`. At ss_hot (105 C, wcs resistors) the divider's share rises to 105.9 nV/rtHz. At 1 kHz the output is 405 nV/rtHz at tt, and there the flicker noise of the OTA's input pair and mirror dominates.
+
+Since the divider sets most of the noise above 10 kHz, a lower-resistance divider or a capacitor across its lower part would lower it. The first costs quiescent current (5 uA at 240 kOhm), and the second adds a pole at FB. Neither is done, and the figures are reported as measured.
+
 ## Ground current
 
 - **The ground current at 5 mA depended on the operating point that ngspice found.** Two runs on nearly the same circuit read 129.5 and 152.8 uA at tt. benches/blocks/ground_trace.sp splits the current at 5 mA (tools/ngrun on the schematic): divider 5.0, tail 42.6, second stage 57.0, bias 21.6 and sense copy 3.2 uA, which add up to 129.5 uA, and the rest was 23.3 uA at tt and 55.9 uA at ff_hot, all in trim_comp. With TRIM_CLK parked low the StrongARM stays strobed, its inputs both sit at VIN because the shifter is off, and the operating point can land on the balanced, unstable state of the latch, where both sides conduct. A real comparator leaves that state within nanoseconds, and the resolved latch draws nothing. The iq bench now starts the latch resolved with an initial condition, and the same run at ff_hot then reads 131.6 uA at 5 mA instead of 186.9 uA. The quiescent current at 0.1 mA did not change (98.8 uA at tt), because its operating point had found the resolved state already. Parking the comparator in reset outside trim mode would remove the hazard in the circuit, but it needs a TRIMH input on trim_comp, which changes the cell's ports, and it is not done here.
