@@ -144,7 +144,7 @@ The noise bench (benches/noise.sp) runs `.noise` at VOUT with the current-sink l
 
 The poly resistors do make noise in the kit's models. At tt and 5 mA with the schematic divider (`signoff sim signoff/brace_rail.toml noise --corner tt`, extracted ldo_core, the bench before the gate-drive change) the output read 132.9 nV/rtHz at 100 kHz, of which the divider gave 89.3 nV/rtHz. By hand, the divider's 160 kOhm and 80 kOhm give 53.3 kOhm at FB, and 4kTR at 300 K is 29.7 nV/rtHz there, or 89.2 nV/rtHz at VOUT through 1/F = 3 inside the loop's bandwidth. The two agree within 0.2%, so the rppd devices carry their thermal noise into `.noise`. At ss_hot (105 C, wcs resistors) the divider's share rises to 105.9 nV/rtHz. At 1 kHz the output is 405 nV/rtHz at tt, and there the flicker noise of the OTA's input pair and mirror dominates.
 
-Since the divider sets most of the noise above 10 kHz, a lower-resistance divider or a capacitor across its lower part would lower it. The first costs quiescent current (5 uA at 240 kOhm), and the second adds a pole at FB. Neither is done, and the figures are reported as measured.
+Since the divider sets most of the noise above 10 kHz, a lower-resistance divider would lower it at the cost of quiescent current (5 uA at 240 kOhm). The speed-up capacitor across the upper part brings the noise gain from 3 down to 1 above its corner, about 2 MHz with today's 0.5 pF, and a corner near 100 kHz would need about 10 pF, which moves a zero and a pole of the loop. Neither is done, and the figures are reported as measured.
 
 ## Ground current
 
