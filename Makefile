@@ -29,21 +29,26 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 cosim: $(COSIM)
 
-gds: build/gds/ldo_core.gds
+DRAWN := ldo_core ldo_divider ldo_cout
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+gds: $(GDS)
 
 # IHP's PCells load from the kit's KLayout folder
-build/gds/ldo_core.gds: layout/ldo_core.py build/netlist/ldo_core.spice
+build/gds/%.gds: layout/%.py layout/kit.py build/netlist/%.spice
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ldo_core.py \
-	  -rd netlist=build/netlist/ldo_core.spice -rd gds=build/gds/ldo_core.tmp.gds
-	mv build/gds/ldo_core.tmp.gds $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py \
+	  -rd netlist=build/netlist/$*.spice -rd gds=build/gds/$*.tmp.gds
+	mv build/gds/$*.tmp.gds $@
 
-rulecheck: build/gds/ldo_core.gds
-	python3 tools/rulecheck.py $<
+rulecheck: $(GDS)
+	@for gds in $(GDS); do python3 tools/rulecheck.py $$gds || exit 1; done
 
-layout-image: build/gds/ldo_core.gds
+layout-image: $(DRAWN:%=doc/img/%_layout.png)
+
+doc/img/%_layout.png: build/gds/%.gds layout/snapshot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< \
-	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/img/ldo_core_layout.png
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=$@
 
 # datasheet curves from a finished signoff run and the trim model's records
 .PHONY: plots

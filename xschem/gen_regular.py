@@ -11,7 +11,6 @@ UNIT_W = "2e-6"
 UPPER_UNITS = 8         # 160 kOhm, VOUT to FB
 LOWER_UNITS = 4         # 80 kOhm, FB to VSS, so F = 1/3 and 5 uA at 1.2 V
 SPEEDUP_SIDE = "18e-6"  # 0.5 pF of MIM across the upper string
-FB_WIRE = "20f"
 
 # output capacitor
 COUT_UNITS = 28
@@ -48,9 +47,6 @@ def divider():
                f"l={SPEEDUP_SIDE}\nm=1\nspiceprefix=X\n}}")
     out += [label(300, 270, "VOUT", n), label(300, 330, "FB", n + 1)]
     out.append(text(360, 290, "speed-up cap, cancels the FB pole into the OTA input"))
-    out.append(f"C {{capa.sym}} 500 300 0 0 {{name=C2\nvalue={FB_WIRE}\nm=1}}")
-    out += [label(500, 270, "FB", n + 2), label(500, 330, "VSS", n + 3)]
-    out.append(text(560, 290, "wire estimate, FB route to the OTA"))
     return out
 
 
