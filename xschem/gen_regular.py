@@ -6,8 +6,8 @@ HERE = Path(__file__).resolve().parent
 HEADER = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 
 # divider
-UNIT_L = "154e-6"       # 20 kOhm of rppd at 2 um width
-UNIT_W = "2e-6"
+UNIT_L = "192.5e-6"     # 20 kOhm of rppd at 2.5 um width
+UNIT_W = "2.5e-6"        # 2 um units gave 1.41 mV (3 sigma) at VOUT, over the 1.4 mV share
 UPPER_UNITS = 8         # 160 kOhm, VOUT to FB
 LOWER_UNITS = 4         # 80 kOhm, FB to VSS, so F = 1/3 and 5 uA at 1.2 V
 SPEEDUP_SIDE = "18e-6"  # 0.5 pF of MIM across the upper string
@@ -42,7 +42,7 @@ def divider():
                    f"model=rppd\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n}}")
         out += [label(0, y - 30, nets[i], n), label(0, y + 30, nets[i + 1], n + 1)]
         n += 2
-    out.append(text(60, -20, "equal 20k units, 2 um wide for 1.4 mV 3-sigma at VOUT"))
+    out.append(text(60, -20, "equal 20k units, 2.5 um wide for 1.0 mV 3-sigma at VOUT"))
     out.append(f"C {{sg13g2_pr/cap_cmim.sym}} 300 300 0 0 {{name=C1\nmodel=cap_cmim\nw={SPEEDUP_SIDE}\n"
                f"l={SPEEDUP_SIDE}\nm=1\nspiceprefix=X\n}}")
     out += [label(300, 270, "VOUT", n), label(300, 330, "FB", n + 1)]
