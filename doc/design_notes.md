@@ -132,6 +132,70 @@ Failures met while drawing, with their fixes:
 - **Phase margin at ss_cold and 5 mA on the extraction.** With N1 at 214 fF the extracted block gave 38.1 degrees (stability bench, ss_cold). An empty track beside the N1 and NA tracks of every row and an empty trunk position beside their trunks took N1 to 148 fF and NA to 164 fF and the margin to 39.4 degrees, for 6% more area. The row is still missed, as the table above shows.
 - **Off-grid shapes and a shorted well in a trial netlist.** We drew a trial netlist with the changes expected for the equalizer (a transmission gate with its inverter), a switch in series with Rff, a triode device with a 100 um Rz and a 110 um Cc. A 100 um Rz split in three left the segments off the 5 nm grid, and two NWell segments with the same bulk in one row were joined across the NMOS devices between them, which shorted VIN to VSS and NA. Segment and unit sizes are now chosen on the grid, and a well joins only adjacent slots. The trial then passed DRC and LVS with two lines added to the placement table.
 
+## Layout (ldo_divider)
+
+ldo_divider is drawn by layout/ldo_divider.py, which follows the string in build/netlist/ldo_divider.spice from VOUT to FB and from FB to VSS, so the unit count and size come from the schematic. The three layout scripts share layout/kit.py, which holds the layer table, the netlist reader, PCell placement and the via helpers, and `make gds` draws all three blocks. Every unit is one straight rppd PCell, and the twelve units stand side by side with 2 um between them and a dummy at each end. The upper units (A) and the lower units (B) are spread evenly over each half of the row and mirrored, which gives ABAABA ABAABA, so both strings have their centroid in the middle of the row and a linear gradient cancels in the ratio. The upper string runs from the left and the lower string comes back from the right, so FB joins two neighbouring columns and its track is short.
+
+| Part | Drawing |
+|---|---|
+| units | 8 + 4 rppd of 2.5 x 192.5 um (20 kOhm each), b = 0, 4.5 um pitch |
+| dummies | one rppd of the same size at each end, both ends on VSS, which LVS drops |
+| substrate ties | a ptap1 strip of the unit's length beside each dummy, on VSS |
+| wiring | each end strip goes up on Metal1 to its own Metal2 track above or below the row; FB takes the track nearest the row, VOUT and VSS the outer ones |
+| speed-up capacitor | one 18 um cap_cmim above the tracks, bottom plate (Metal5) on FB through a Metal3 riser, top plate (TopMetal1) on VOUT |
+| pins | VOUT on TopMetal1 right of the capacitor, FB on the Metal3 riser, VSS on a Metal3 riser at the left edge |
+
+The figures below are from `signoff run signoff/ldo_divider.toml` on the drawn block and from `make rulecheck`.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 13 devices and 3 ports match |
+| area | 15,964 um2 (72 x 221 um) |
+| FB wiring | 6.6 fF to VSS and 2.2 fF to VOUT, against the 20 fF that the schematic assumed |
+| LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
+| divider_vout_error: mean and 3 sigma of 3 FB - VOUT at 1.2 V, 10 samples | -0.93 to +0.75 mV at every corner (limit +/-1.4 mV) |
+
+The row's figure hardly moves between corners, because the samples use the same seeds and the sheet spread and temperature scale every unit alike. Over 100 samples at tt (`signoff sim ... --samples 100`, extracted) the sigma is 0.35 mV, so 3 sigma is 1.04 mV.
+
+Failures met while drawing, with their fixes:
+
+- **The FB wire estimate.** The script refused the netlist because of C2, the 20 fF wire estimate on FB, which is not a kit device. It is removed from the schematic, since the extraction now gives the FB load.
+- **2 um units missed the divider's share.** With the 2 x 154 um units of the first schematic, the ten samples gave a mean of -0.49 mV and a sigma of 0.47 mV, so the row read -1.89 mV against +/-1.4 mV at every corner. Over 100 samples the sigma was 0.469 mV, and 3 sigma 1.41 mV, which is the budget with nothing to spare, so the ten-sample row cannot hold it. The units are now 2.5 um wide and 192.5 um long, the same 20 kOhm, and the rppd mismatch falls with the width and the length together. The block grew from 11,906 to 15,964 um2.
+- **A signed figure with a lone max.** signoff refuses a row whose figure could meet its only bound by being negative. The row now has both a min and a max, and the 3 sigma statistic checks the mean plus and minus 3 sigma against both.
+
+The wider units carry more of rppd's own capacitance, which moves the loop a little. The stability and psrr benches with the three drawn blocks extracted (`signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0`) are compared below with the same benches on ldo_divider's 2 um schematic with C2 and ldo_cout's schematic, both with the extracted ldo_core. Phase margins are the worse of both loads, given at 5 mA / 0.1 mA.
+
+| Bench, corner | Schematic divider and ldo_cout | Drawn, 2.5 um units |
+|---|---|---|
+| stability, tt | 50.2 / 59.0 deg | 53.1 / 56.3 deg |
+| stability, ff_hot | 54.9 / 53.1 deg | 55.5 / 50.7 deg |
+| stability, ff_hot_wcs | 42.6 / 61.2 deg | 45.9 / 58.9 deg |
+| stability, ss_cold and ss_hot | not run | 49.9 / 59.6 and 49.8 / 58.7 deg |
+| psrr, tt: floor at 5 mA, 1 MHz | -4.76 dB, 13.89 dB | -4.19 dB, 13.68 dB |
+| psrr, ss_hot: floor at 5 mA, 1 MHz | -5.85 dB, 9.10 dB | -5.35 dB, 8.83 dB |
+
+The drawn divider with 2 um units gave 50.4 / 59.2 degrees at tt, so the shift comes from the unit size and not from the wiring. The 5 mA margin gains up to 3 degrees and the 0.1 mA margin loses 2 to 3, and the 1 MHz PSRR at ss_hot, which was below its 12 dB row before the blocks were drawn, loses 0.26 dB. Note that ff_hot_wcs at 5 mA read 42.6 degrees before and 45.9 degrees with the drawn blocks.
+
+## Layout (ldo_cout)
+
+ldo_cout is drawn by layout/ldo_cout.py from build/netlist/ldo_cout.spice. The 28 cap_cmim units of 64.5 um (4160 um2 each, under the 5625 um2 of MIM.g) are placed as the squarest grid they fill, 7 x 4, with 1.2 um between MIM edges, where the PCells' Metal5 plates abut. Both plates are strapped as whole sheets: the top plate (VOUT) is one TopMetal1 sheet over the array and the bottom plate (VSS) one Metal5 sheet under it, which runs on 6 um beyond the bottom row as the VSS strap. VOUT is labelled on TopMetal1 along the top edge and VSS on the Metal5 strap. Under the strap, 15 ptap1 strips of 20 um are stacked up to Metal5, so the substrate under the array is tied to VSS in the extraction.
+
+| Check | Result (`signoff run signoff/ldo_cout.toml`, extracted with parasitics = "rc") |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 28 devices and 2 ports match |
+| area | 123,620 um2 (460 x 269 um) |
+| cout_max, capacitance at 1 MHz | 175.3 pF tt, 192.7 ss_cold, 192.8 ss_hot, 157.8 ff_hot, 192.8 ff_hot_wcs (limit 200 pF) |
+| cout_esr, series resistance at 1 MHz | 59.7 mOhm at every corner, reported |
+| LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
+
+Of the 59.7 mOhm, 2 mOhm is the kit model's 55 mOhm a unit, 28 in parallel, and the rest is the extracted wiring of the two sheets, mostly on the Metal5 side. At 200 pF this puts the capacitor's zero near 13 GHz.
+
+The macro's MIM, drawn or in the schematics, is 173,013 um2: ldo_cout 116,487, Cc and Cff in ldo_core 39,762, Cm in ldo_pass 9,216, the soft-start capacitor in ldo_inmux 6,724, trim_comp and level_up 500, and the divider's speed-up capacitor 324. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR), so the macro alone takes 99% of it, and a larger capacitor anywhere in the macro would pass it.
+
+One failure was met while drawing. The first TopMetal1 sheet kept 0.18 um inside the outer MIM edges, as the 18 um PCell does, but the 64.5 um PCell keeps 0.12 um, so every gap between units left a 0.06 um notch at the sheet's edge (18 TM1.b violations). The script now reads the inset from the placed PCell.
+
 ## Regulator benches on the extracted ldo_core
 
 - **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
