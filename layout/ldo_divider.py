@@ -9,7 +9,7 @@ COLUMN_GAP = 2.0
 TAP_GAP = 2.0
 PITCH = 0.6
 TRACK_CLEAR = 1.0
-# pin centre below the body and above its far end, and the top of the drawing, of an rppd PCell
+# pin centre beyond each end of the body, and the poly head's length, of an rppd PCell
 PIN, HEAD = 0.28, 0.43
 
 
@@ -33,11 +33,9 @@ def string(resistors, start, end):
 def pattern(upper, lower):
     if upper % 2 or lower % 2:
         fail(f"{upper} upper and {lower} lower units cannot be mirrored")
-    half = (upper + lower) // 2
     spread = sorted([((i + 0.5) / (upper // 2), "A") for i in range(upper // 2)] +
                     [((i + 0.5) / (lower // 2), "B") for i in range(lower // 2)])
     left = [role for _, role in spread]
-    assert len(left) == half
     return left + left[::-1]
 
 
@@ -136,12 +134,12 @@ def main():
         return -HEAD - TRACK_CLEAR - PITCH * level
 
     # resistors, dummies and taps
-    for index, column in enumerate(columns):
+    for index in range(len(columns)):
         drawing.pcell(model, {"w": size(width), "l": size(length), "b": "0"}, index * pitch, 0.0)
     for x in (tap_left, tap_right):
         drawing.pcell("ptap1", {"w": "1u", "l": size(length)}, x, 0.0)
 
-    # end strips down to Via1 on the Metal2 tracks
+    # end strips out to Via1 on the Metal2 tracks
     for net, index, side in pins:
         x = index * pitch + width / 2
         pin_y = length + PIN if side == "top" else -PIN
