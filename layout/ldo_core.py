@@ -19,16 +19,16 @@ PLACEMENT = [
     ("MMB", "mirror", "B"),
     ("MS2", "mirror", "S"),
     ("MS2S", "switch", None),
+    ("MC", "switch", None),
+    ("MCD", "switch", None),
+    ("MCL", "pmos", None),
     ("MCN", "switch", None),
     ("MEQ*", "switch", None),
-    ("MFF", "pmos", None),
     ("MIV*N", "switch", None),
     ("MU*", "dac", None),
     ("MSW*", "dac", None),
     ("RZ", "res", None),
-    ("RFF", "res", None),
     ("CC", "cap", None),
-    ("CFF", "cap", None),
 ]
 
 # rows from top to bottom, with their arrangement

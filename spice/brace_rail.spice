@@ -15,8 +15,8 @@ xlevel VIN VDDL VSS TRIM TRIMH TRIMH_B level_up
 * regulator
 xbias  VIN VSS IBIAS ISNS PB NB NT ldo_bias
 xinmux VREF FBI INP INN TRIMH TRIMH_B VIN VSS ldo_inmux
-xcore  VIN VSS VDDL INP INN GATE N1 NA PB NB NT CODE4 CODE3 CODE2 CODE1 CODE0 EQ TRIMH TRIMH_B ldo_core
-xpass  VIN GATE VOUT ISNS TRIMH_B ldo_pass
+xcore  VIN VSS VDDL INP INN GATE N1 NA PB NB NT CODE4 CODE3 CODE2 CODE1 CODE0 EQ TRIMH TRIMH_B SX ldo_core
+xpass  VIN GATE VOUT ISNS TRIMH_B SX ldo_pass
 xdiv   VOUT FBD VSS ldo_divider
 xcout  VOUT VSS ldo_cout
 
@@ -27,6 +27,7 @@ xcomp  VIN VDDL VSS SHP SHN TRIM_CLK EQ DOUT trim_comp
 * wire estimates between blocks
 cw_gate  GATE    VSS 60f
 cw_isns  ISNS    VSS 20f
+cw_sx    SX      VSS 20f
 cw_n1    N1      VSS 10f
 cw_na    NA      VSS 10f
 cw_shp   SHP     VSS 10f

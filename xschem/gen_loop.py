@@ -64,7 +64,7 @@ class Sheet:
 
 def ldo_core():
     s = Sheet()
-    ports = ("VIN VSS VDDL INP INN OUT N1 NA PB NB NT CODE4 CODE3 CODE2 CODE1 CODE0 EQ TRIMH TRIMH_B").split()
+    ports = ("VIN VSS VDDL INP INN OUT N1 NA PB NB NT CODE4 CODE3 CODE2 CODE1 CODE0 EQ TRIMH TRIMH_B SX").split()
     for i, p in enumerate(ports):
         s.port(40 * i, p)
 
@@ -82,14 +82,19 @@ def ldo_core():
     s.text(0, 460, 'mirror at moderate inversion, NA about 0.72 V at light load')
 
     # second stage
-    s.nmos('MS2', 900, 200, 'OUT', 'N1', 'S2', 'VSS', '63u', '2u', 6,
-           'second stage, 3.15 mirror widths, 40 uA against 12.6 uA a side at the mirror density')
+    s.nmos('MS2', 900, 200, 'SX', 'N1', 'S2', 'VSS', '48u', '2u', 6,
+           'second stage, 2.4 mirror widths against 8/6 of the tail in ML, so a tail that grows with load pulls the gate up')
+    s.nmos('MC', 900, -300, 'OUT', 'VC', 'SX', 'VSS', '120u', '0.5u', 12,
+           'cascode, wide for gm/Id near 16, Cm and Cc return into its source')
+    s.pmos('MCL', 1300, -300, 'VC', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
+    s.nmos('MCD', 1600, -300, 'VC', 'VC', 'VSS', 'VSS', '2u', '4u', 1,
+           'cascode bias, SX about 0.43 V, 0.27 V across MC at ss_hot and 5 mA')
     s.nmos('MS2S', 900, 400, 'S2', 'TRIMH_B', 'VSS', 'VSS', '40u', '0.5u', 4, 'off in trim mode')
     for i in range(8):
         s.pmos(f'ML{i + 1}', 900 + 200 * i, 0, 'OUT', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
     s.text(900, -80, 'second-stage load, eight PB units')
 
-    # Miller branch
+    # compensation branch
     s.nmos('MCN', 1500, 200, 'CZ', 'TRIMH_B', 'N1', 'VSS', '20u', '0.5u', 2)
     s.pmos('MCP', 1700, 200, 'N1', 'TRIMH', 'CZ', 'TGW', '40u', '0.5u', 4)
     s.text(1500, 260, 'transmission gate, N1 sits near 0.8 V where one NMOS alone is off at ss_cold')
@@ -97,15 +102,10 @@ def ldo_core():
            'MCP well on VIN in trim mode, where CZ floats and could forward-bias it into N1')
     s.pmos('MWN', 1700, 400, 'N1', 'TRIMH', 'TGW', 'TGW', '1u', '0.5u', 1,
            'MCP well at N1 in run mode, since with its well on VIN MCP is off at ss_cold')
-    s.rsil('RZ', 1900, 200, 'CZ', 'CC', '0.5u', '1300u',
-           'Rz, 17.5 kOhm of rsil, which rises with temperature as 1/gm2 does, where rppd falls')
-    s.cmim('CC', 2100, 200, 'CC', 'OUT', '141u', 'Cc, 30 pF, sets the zero below the 0.1 mA crossover at ff_hot')
-
-    # supply feed-forward
-    s.pmos('MFF', 1700, 500, 'CFT', 'TRIMH', 'VIN', 'VIN', '20u', '0.45u', 4,
-           'opens Cff in trim mode, so no charge stored on it pulls NA after EQ')
-    s.cmim('CFF', 1900, 500, 'CFT', 'CF', '141u', 'Cff, 30 pF, equal to Cc so the gate follows VIN')
-    s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '43u', 'Rff, 5.6 kOhm, 6 kOhm with MFF, keeps the mirror pole clear of Cff')
+    s.rsil('RZ', 1900, 200, 'CZ', 'CC', '0.5u', '670u',
+           'Rz, 9 kOhm of rsil, the zero comes from Rz less 1/gm2 because Cc returns into SX')
+    s.cmim('CC', 2100, 200, 'CC', 'SX', '230u',
+           'Cc, 80 pF to SX, which does not follow VIN, so N1 carries no supply ripple')
 
     # equalizer
     s.nmos('MEQ1', 900, 700, 'N1', 'EQON', 'NA', 'VSS', '4u', '0.5u', 1)

@@ -14,8 +14,8 @@ T {MNF1 and MNF2, two NB units,
 a fixed 5 uA into PB} 600 70 0 0 0.2 0.2 {}
 T {diode for the sense
 current, twice MNSM} 945 215 0 1 0.2 0.2 {}
-T {half of the sense current
-into PB, 1.4 uA at 5 mA} 1310 215 0 0 0.2 0.2 {}
+T {1/8 of the sense current
+into PB, 0.35 uA at 5 mA} 1310 215 0 0 0.2 0.2 {}
 T {PB diode, the size of
 one tail unit in ldo_core} 1345 -170 0 1 0.2 0.2 {}
 T {1/4 of MPB for
@@ -136,8 +136,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=MNSM
-l=1u
-w=2u
+l=4u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos

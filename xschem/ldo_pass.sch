@@ -10,8 +10,8 @@ T {sense copy,
 1/1800 of MP} -95 -170 0 1 0.2 0.2 {}
 T {park pull-up, holds GATE
 at VIN in trim mode} -310 -170 0 0 0.2 0.2 {}
-T {Cm, 14 pF, splits the
-output pole at 5 mA} 260 10 0 0 0.2 0.2 {}
+T {Cm, 14 pF, from VOUT into the cascode
+source SX, so the gate keeps following VIN} 260 10 0 0 0.2 0.2 {}
 T {wire estimate, GATE} -190 10 0 0 0.2 0.2 {}
 N 220 -140 220 -170 {lab=VIN}
 N -20 -140 -20 -170 {lab=VIN}
@@ -21,11 +21,10 @@ N -380 -220 -380 -170 {lab=VIN}
 N -20 -220 -20 -170 {lab=VIN}
 N 220 -220 220 -170 {lab=VIN}
 N -260 -220 -260 -10 {lab=VIN}
-N -560 100 160 100 {lab=GATE}
+N -560 100 60 100 {lab=GATE}
 N 20 -140 60 -140 {lab=GATE}
 N 60 -140 180 -140 {lab=GATE}
 N 60 -140 60 100 {lab=GATE}
-N 160 60 160 100 {lab=GATE}
 N -380 -110 -380 100 {lab=GATE}
 N -260 50 -260 100 {lab=GATE}
 N 220 -110 220 -40 {lab=VOUT}
@@ -38,7 +37,9 @@ C {iopin.sym} -560 -220 0 1 {name=pVIN lab=VIN}
 C {iopin.sym} -560 100 0 1 {name=pGATE lab=GATE}
 C {iopin.sym} 500 -40 0 0 {name=pVOUT lab=VOUT}
 C {iopin.sym} -120 -40 0 1 {name=pISNS lab=ISNS}
+N 160 60 160 120 {lab=SX}
 C {ipin.sym} -560 -140 0 0 {name=pTRIMH_B lab=TRIMH_B}
+C {iopin.sym} 160 120 0 0 {name=pSX lab=SX}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -140 0 0 {name=MP
 l=0.5u
 w=1800u
