@@ -88,8 +88,8 @@ Rc1 c1s code1 1k
 Rc0 c0s code0 1k
 
 Xbias vin 0 ibias isns pb nb nt ldo_bias
-Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 0 trimh trimh_b ldo_core
-Xpass vin gate vout isns trimh_b ldo_pass
+Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 0 trimh trimh_b sx ldo_core
+Xpass vin gate vout isns trimh_b sx ldo_pass
 Xdiv vout fb 0 ldo_divider
 Rload vout 0 {rload}
 """

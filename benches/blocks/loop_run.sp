@@ -22,8 +22,8 @@ Vc0 code0 0 0
 
 * loop
 Xbias vin 0 ibias isns pb nb nt ldo_bias
-Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 eq trimh trimh_b ldo_core
-Xpass vin gate vout isns trimh_b ldo_pass
+Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 eq trimh trimh_b sx ldo_core
+Xpass vin gate vout isns trimh_b sx ldo_pass
 Xdiv vout fb 0 ldo_divider
 Xcout vout 0 ldo_cout
 

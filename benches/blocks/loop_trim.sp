@@ -22,8 +22,8 @@ Vt2 t_c2 0 0
 Vt1 t_c1 0 0
 Vt0 t_c0 0 0
 Xtb vin 0 t_ibias t_isns t_pb t_nb t_nt ldo_bias
-Xtc vin 0 vddl t_inp t_inn t_gate t_n1 t_na t_pb t_nb t_nt t_c4 t_c3 t_c2 t_c1 t_c0 0 hi 0 ldo_core
-Xtp vin t_gate t_vout t_isns 0 ldo_pass
+Xtc vin 0 vddl t_inp t_inn t_gate t_n1 t_na t_pb t_nb t_nt t_c4 t_c3 t_c2 t_c1 t_c0 0 hi 0 t_sx ldo_core
+Xtp vin t_gate t_vout t_isns 0 t_sx ldo_pass
 Xtd t_vout t_fb 0 ldo_divider
 Ctn1 t_n1 0 20f
 Ctna t_na 0 20f
@@ -39,8 +39,8 @@ Vsp4 sp_c4 0 {vddl}
 Vsph sp_high 0 pwl(0 {vddl} 0.5u {vddl} 0.505u 0)
 Veqsp sp_eq 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.6u {vdd} 0.605u 0)
 Xspb vin 0 sp_ibias sp_isns sp_pb sp_nb sp_nt ldo_bias
-Xspc vin 0 vddl sp_inp sp_inn sp_gate sp_n1 sp_na sp_pb sp_nb sp_nt sp_c4 sp_high sp_high sp_high sp_high sp_eq hi 0 ldo_core
-Xspp vin sp_gate sp_vout sp_isns 0 ldo_pass
+Xspc vin 0 vddl sp_inp sp_inn sp_gate sp_n1 sp_na sp_pb sp_nb sp_nt sp_c4 sp_high sp_high sp_high sp_high sp_eq hi 0 sp_sx ldo_core
+Xspp vin sp_gate sp_vout sp_isns 0 sp_sx ldo_pass
 Cspn1 sp_n1 0 20f
 Cspna sp_na 0 20f
 
@@ -52,8 +52,8 @@ Rnsn vref sn_inn 10k
 Vsn4 sn_c4 0 pwl(0 0 0.5u 0 0.505u {vddl})
 Veqsn sn_eq 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.6u {vdd} 0.605u 0)
 Xsnb vin 0 sn_ibias sn_isns sn_pb sn_nb sn_nt ldo_bias
-Xsnc vin 0 vddl sn_inp sn_inn sn_gate sn_n1 sn_na sn_pb sn_nb sn_nt sn_c4 0 0 0 0 sn_eq hi 0 ldo_core
-Xsnp vin sn_gate sn_vout sn_isns 0 ldo_pass
+Xsnc vin 0 vddl sn_inp sn_inn sn_gate sn_n1 sn_na sn_pb sn_nb sn_nt sn_c4 0 0 0 0 sn_eq hi 0 sn_sx ldo_core
+Xsnp vin sn_gate sn_vout sn_isns 0 sn_sx ldo_pass
 Csnn1 sn_n1 0 20f
 Csnna sn_na 0 20f
 
@@ -68,8 +68,8 @@ Vr2 r_c2 0 0
 Vr1 r_c1 0 0
 Vr0 r_c0 0 0
 Xrb vin 0 r_ibias r_isns r_pb r_nb r_nt ldo_bias
-Xrc vin 0 vddl r_inp r_fb r_gate r_n1 r_na r_pb r_nb r_nt r_c4 r_c3 r_c2 r_c1 r_c0 0 0 hi ldo_core
-Xrp vin r_gate r_vout r_isns hi ldo_pass
+Xrc vin 0 vddl r_inp r_fb r_gate r_n1 r_na r_pb r_nb r_nt r_c4 r_c3 r_c2 r_c1 r_c0 0 0 hi r_sx ldo_core
+Xrp vin r_gate r_vout r_isns hi r_sx ldo_pass
 Xrd r_vout r_fb 0 ldo_divider
 Xro r_vout 0 ldo_cout
 Rlr r_vout 0 240
