@@ -27,6 +27,62 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **Start-up from VIN at 0 V.** The startup bench's operating point at t = 0 failed in gmin and source stepping and went through the transient fallback. With VREF present and VIN at 0 V, the soft-start chain and INP and INN hang between inmux switches that are all off. With VREF also at 0 V the operating point converges at once, and with only VDDL and IBIAS at 0 V it still fails. The ramps therefore start from uic, with every node discharged, as on a chip whose supply was off.
 - **Operating points that fail quietly.** Some exploration variants (an ideal resistor for Rz, seven tail units) stopped gmin and source stepping at 0.1 mA and ss_cold and left VOUT at 0.978 V, and ngspice printed that state without an error. The operating-point gate in tools/measure.py caught each of them. The built netlists converge at every corner and load.
 
+### Gate drive and compensation at five corners
+
+With Cm from the gate to VOUT the pass stage is a local Miller loop, and with the main loop open its supply gain stays near 0 dB up to fL = gmp a/(2 pi Cout), a = Cm/(Cg + Cm). We took the operating points of the built circuit (14 pF Cm on the gate, 30 pF Cc with 17.5 kOhm Rz, 30 pF Cff) from `.op` on the schematic with the current sink (`tools/ngrun` with a small deck that prints the PSP operating values of MP, MS2 and the input pair). Cout is 175 pF at tt and 192 pF at ss_hot (wcs), and Cm scales with it.
+
+| Corner, load | gmp | Cg (cgg of MP) | gm2 | fL | p2 = fL + gm2/(2 pi (Cg + Cm)) | gm2 + gmp Cm/Cout |
+|---|---|---|---|---|---|---|
+| tt, 5 mA | 31.5 mS | 2.69 pF | 0.51 mS | 24.0 MHz | 28.9 MHz | 3.0 mS |
+| tt, 0.1 mA | 2.24 mS | 1.67 pF | 0.43 mS | 1.8 MHz | 6.2 MHz | 0.60 mS |
+| ss_hot, 5 mA | 26.3 mS | 2.64 pF | 0.42 mS | 18.6 MHz | 22.3 MHz | 2.5 mS |
+| ss_hot, 0.1 mA | 1.78 mS | 1.59 pF | 0.35 mS | 1.3 MHz | 4.7 MHz | 0.49 mS |
+
+The 5 mA crossover of that circuit (5 to 7 MHz) sits inside the band up to fL, so the PSRR floor is the loop's own peaking. We looked at two ways out.
+
+1. A conductance from the gate to VIN that exceeds the last column above about a third of the crossover. Any device that does this carries its current from VIN into the gate, and the second stage must sink it. At gm/Id of 20 to 25, the best that weak inversion gives at 105 and 27 C, 3 mS costs 120 to 150 uA at 5 mA, and the 0.49 to 0.60 mS needed at 0.1 mA costs 20 to 30 uA at light load. The ground current at 0.1 mA was 98.8 uA at tt, so the iq row (120 uA) would be lost before any high-pass network or trim switch was added.
+2. Cm taken off the gate and returned into the source of an NMOS cascode (MC) between MS2 and the gate. The gate then sees only Cg, and nearly all of Cg goes to the source and the well of MP, both on VIN, so the gate follows VIN through the pass device's own capacitance. The only capacitance from the gate to VOUT is the Cgd of MP, a few tens of fF in the operating point, which puts fL below 0.5 MHz at every listed point. Below the crossover the pass stage becomes an integrator 1/(s Cm) driven by the second-stage current, which is held by the local loop through Cm and MC with the same gmp Cm/Cout as above but with no current of its own. Its poles are the local unity gain gmp Cm/(2 pi Cout Cg), 147 and 17 MHz at tt (5 and 0.1 mA), 125 and 14 MHz at ss_hot, and the cascode pole gmc/(2 pi Cm), 10.8 and 10.5 MHz at tt and 8.0 and 7.7 MHz at ss_hot with gmc of 0.94 to 0.73 mS at 44 uA. At ss_hot and 5 mA the gate sits at 0.695 V and SX at 0.38 V, with 0.31 V across MC against a saturation voltage of 0.15 V.
+
+We built the second, because it needs no current and removes Cm from the gate instead of fighting it. The same argument moves Cc. A Miller Cc from N1 to a gate that follows VIN injects the supply into N1, so Cc (with Rz) now also returns into SX, which is held to ground through MC and MS2. Its zero then comes from Rz less 1/gm2, because the current through Cc enters SX against that of MS2. Cff was there to cancel the supply on N1 through the mirror, and with nothing left to cancel it only injected, so Cff, Rff and MFF are gone.
+
+| Device | Size | Note |
+|---|---|---|
+| MC | 120u/0.5u, 12 fingers | cascode, gm/Id near 16 |
+| MCL, MCD | 16u/1u PB unit, 2u/4u diode | cascode bias, VC 1.08 V at tt |
+| MS2 | 48u/2u, 6 fingers | 2.4 mirror widths (was 63u) |
+| Cm (ldo_pass) | 96 um, 14 pF | VOUT to SX |
+| Cc | 230 um, 80 pF | CC to SX |
+| Rz | rsil 0.5u x 670u, 9 kOhm | CZ to CC |
+| MNSM (ldo_bias) | 1u/4u | 1/8 of the sense current into PB (was 1/2) |
+
+In trim mode MS2S turns the second stage off, the park device MK holds the gate at VIN, and MC carries no current. SX is held by MC one threshold below VC, so the plates of Cm and Cc there do not follow VOUT, and Cc is cut from N1 by the transmission gate as before. Nothing from VOUT or VIN reaches N1, NA or CZ in trim mode.
+
+The failures on the way, all from `signoff sim ... --samples 0 --schematic` at the corner named unless marked:
+
+- **Cascode in triode.** With MCD at 1u/4u, VC was 1.45 V and SX 0.56 V at ss_hot and 5 mA, which left 0.14 V across MC. MCD is 2u/4u.
+- **Smaller Cm raised the crossover.** With Cm returned into SX the 5 mA crossover goes as gm1 Rz gm2/Cm. Cm of 3, 5 and 7 pF (Cc still on the gate) gave 17.0, 13.3 and 10.0 MHz and -15.4, 14.4 and 36.1 degrees at ss_hot. At 14 pF the 5 mA margin was 59.4 degrees, but the 0.1 mA gain margin was 2.4 dB and the 0.1 mA floor -11.5 dB at ss_hot, a resonance near 10 MHz of the local loop through Cm, whose cascode pole gmc/Cm was close to its unity gain.
+- **Cc on the gate.** With Cm (7 pF) on SX and Cc still a Miller capacitor to the gate, the 1 MHz PSRR was 9.4 dB at ss_hot and 3.1 dB at ff_hot (Rz 8.75 kOhm). An Rff of 8 kOhm to match the Cc branch made it 6.8 and 1.8 dB.
+- **Cff without Cc on the gate.** With Cc into SX and the 30 pF Cff kept, the 10 kHz PSRR fell to 32.8 dB at ss_hot. With Cff at 0.15 pF the same circuit read 57.1, 40.2 and 28.6 dB at 10 kHz, 100 kHz and 1 MHz, so Cff was removed.
+- **The adaptive bias loop turned positive.** The sense copy feeds PB, which sets both the tail and the second-stage load ML. Behind the cascode the gate has about five times the resistance it had, and at ff_hot and 5 mA the loop gain's phase rose from 0 to +139 degrees at 10 kHz, a right-half-plane pole, which the loop-gain script turned into a margin above 400 degrees. With MNSM's gate tied to ground the same run was a normal loop. A smaller MS2 (48u) fixed ff_hot but not ss_hot, and 40u did not fix ss_hot and cut the loop gain to 56.8 dB. MNSM at 1/8 of the sense current fixed both (80.7 dB at ss_hot). The load-step rows hold with it (below).
+- **Rz close to 1/gm2.** With Cc into SX, Rz of 5.3 kOhm left only about 2 kOhm above 1/gm2, and the 0.1 mA margin at ff_hot was 30.5 degrees with 50 pF and 38.3 degrees with 70 pF. Rz of 9 kOhm with 80 pF and Cm at 14 pF gave 61.5 degrees.
+- **Cc to ground.** The same Cc and an Rz of 5.7 kOhm to VSS instead of SX held 67 to 86 degrees, but the 5 mA floor was -1.4 dB at ff_hot and -2.4 dB at ss_hot, so Cc stays on SX.
+
+The built circuit with the extracted ldo_core (`signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0`, worse of both loads):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| loop gain, 5 mA (dB) | 88.5 | 90.2 | 80.7 | 82.8 | 82.8 |
+| phase margin, 5 / 0.1 mA (deg) | 81.4 / 62.1 | 79.8 / 57.1 | 80.3 / 57.9 | 79.1 / 60.9 | 80.0 / 56.3 |
+| crossover, 5 / 0.1 mA (MHz) | 3.08 / 2.72 | 4.06 / 3.76 | 2.95 / 2.64 | 2.37 / 2.05 | 3.22 / 2.80 |
+| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 55.1 / 37.1 / 26.1 | 54.2 / 36.4 / 28.4 | 50.1 / 32.3 / 25.9 | 55.2 / 36.9 / 23.7 | 53.6 / 36.0 / 28.3 |
+| lowest PSRR, 5 / 0.1 mA (dB) | 2.2 / 11.1 | 1.3 / 9.2 | 2.1 / 10.1 | 3.3 / 12.5 | 2.0 / 10.5 |
+| line step (mV) | 32.9 | 32.9 | 35.0 | 33.9 | 32.8 |
+| load step undershoot (mV) | 7.6 | 5.7 | 9.5 | 11.2 | 9.0 |
+
+The ground current is 103.6 uA at 0.1 mA and 110.9 uA at 5 mA (iq bench, tt, extracted), against 98.8 and 129.5 uA before, because the cascode bias adds one PB unit and the smaller sense share lowers PB at 5 mA.
+
+- **The floor stays below its 6 dB aim.** The lowest PSRR at 5 mA sits near 25 MHz at every corner, where the local loop through Cm and MC peaks. It holds the 0 dB row at 1.3 dB (ss_cold) but not the 6 dB aim. The attempts at it are listed above: Cm of 3 to 14 pF, which trades this peak against the 5 mA crossover and the 0.1 mA resonance, and Cc to ground, which made it worse. A wider MC raises gmc only as far as weak inversion allows.
+
 ## Equalizer and comparator (trim_comp, level_up)
 
 - **The SR latch held the previous decision.** With unequal loads on the two StrongARM outputs, the NAND latch kept its state when both outputs returned high. Equal buffers on both outputs and a NOR latch on their complements fixed it (benches/blocks/comp_decide.sp).
@@ -89,12 +145,12 @@ ldo_core is drawn by layout/ldo_core.py, a KLayout script that reads every devic
 |---|---|
 | load | tail units MT1 to MT6 and second-stage loads ML1 to ML8, in one NWell on VIN |
 | pair (two rows) | MIP (A) and MIN (B) as ABBAABBA over BAABBAAB, one dummy at each end, NWell on TAIL |
-| pmos | MCP with MWN in an NWell on TGW, MWV and MFF on VIN, the equalizer PMOS in an NWell on NA, the five VDDL inverter PMOS |
+| pmos | MCP with MWN in an NWell on TGW, MWV and the cascode bias unit MCL on VIN, the equalizer PMOS in an NWell on NA, the five VDDL inverter PMOS |
 | mirror | MMA (A), MMB (B) and MS2 (S) interleaved as SABSSSSBAS with a dummy at each end |
-| switch | MS2S, MCN, the equalizer and the inverter NMOS |
+| switch | MS2S, the cascode MC and its diode MCD, MCN, the equalizer and the inverter NMOS |
 | dac (eight rows and a dummy row above and below) | each unit beside its own 2u switch finger, eight units a row, a dummy at each row end |
-| res | Rz as twenty 65 um rsil segments, Rff as two rppd segments |
-| caps, right of the rows | Cc and Cff, each a 2 x 2 array of 70.5 um cap_cmim units |
+| res | Rz as rsil segments of at most 66 um |
+| caps, right of the rows | Cc, a 4 x 4 array of 57.5 um cap_cmim units |
 
 Every source and drain strip runs up to Metal2 tracks above its row, and every gate runs down to tracks below it, one track a net. Nets that leave a row, and every port, go through Metal3 trunks left of the rows, and the ports are labelled on Metal3 at the top edge. Well and substrate ties are put at the start of each well and at most 14 um apart along a row. The capacitor plates come out on Metal4 lines below each capacitor.
 
