@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 
 CELLS := ldo_bias ldo_core ldo_pass ldo_inmux ldo_divider ldo_cout trim_lshift trim_comp level_up
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := trim stability psrr load_step startup startup_exit iq
+BENCHES := trim stability psrr load_step line_step startup startup_exit iq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set top_is_subckt 1'
 COSIM := build/cosim/trim_sar_cosim.so
