@@ -29,6 +29,7 @@ PLACEMENT = [
     ("MSW*", "dac", None),
     ("RZ", "res", None),
     ("CC", "cap", None),
+    ("CB", "cap", None),
 ]
 
 # rows from top to bottom, with their arrangement

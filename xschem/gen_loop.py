@@ -89,6 +89,8 @@ def ldo_core():
     s.pmos('MCL', 1300, -300, 'VC', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
     s.nmos('MCD', 1600, -300, 'VC', 'VC', 'VSS', 'VSS', '2u', '4u', 1,
            'cascode bias, SX about 0.43 V, 0.27 V across MC at ss_hot and 5 mA')
+    s.cmim('CB', 1900, -300, 'VC', 'VSS', '52u',
+           'VC bypass, 4 pF, so edges on the trim nets that cross VC do not swing the cascode')
     s.nmos('MS2S', 900, 400, 'S2', 'TRIMH_B', 'VSS', 'VSS', '40u', '0.5u', 4, 'off in trim mode')
     for i in range(8):
         s.pmos(f'ML{i + 1}', 900 + 200 * i, 0, 'OUT', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
