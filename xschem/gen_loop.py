@@ -85,10 +85,10 @@ def ldo_core():
     s.nmos('MS2', 900, 200, 'SX', 'N1', 'S2', 'VSS', '48u', '2u', 6,
            'second stage, 2.4 mirror widths against 8/6 of the tail in ML, so a tail that grows with load pulls the gate up')
     s.nmos('MC', 900, -300, 'OUT', 'VC', 'SX', 'VSS', '120u', '0.5u', 12,
-           'cascode, wide for gm/Id near 16, Cm and Cc return into its source')
+           'cascode, wide for gm/Id near 20, Cm and Cc return into its source')
     s.pmos('MCL', 1300, -300, 'VC', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
     s.nmos('MCD', 1600, -300, 'VC', 'VC', 'VSS', 'VSS', '2u', '4u', 1,
-           'cascode bias, SX about 0.43 V, 0.27 V across MC at ss_hot and 5 mA')
+           'cascode bias, SX about 0.38 V, 0.31 V across MC at ss_hot and 5 mA')
     s.cmim('CB', 1900, -300, 'VC', 'VSS', '52u',
            'VC bypass, 4 pF, so edges on the trim nets that cross VC do not swing the cascode')
     s.nmos('MS2S', 900, 400, 'S2', 'TRIMH_B', 'VSS', 'VSS', '40u', '0.5u', 4, 'off in trim mode')

@@ -47,7 +47,7 @@ We built the second, because it needs no current and removes Cm from the gate in
 
 | Device | Size | Note |
 |---|---|---|
-| MC | 120u/0.5u, 12 fingers | cascode, gm/Id near 16 |
+| MC | 120u/0.5u, 12 fingers | cascode, gm/Id near 20 |
 | MCL, MCD | 16u/1u PB unit, 2u/4u diode | cascode bias, VC 1.08 V at tt |
 | MS2 | 48u/2u, 6 fingers | 2.4 mirror widths (was 63u) |
 | Cm (ldo_pass) | 96 um, 14 pF | VOUT to SX |
@@ -67,21 +67,26 @@ The failures on the way, all from `signoff sim ... --samples 0 --schematic` at t
 - **Rz close to 1/gm2.** With Cc into SX, Rz of 5.3 kOhm left only about 2 kOhm above 1/gm2, and the 0.1 mA margin at ff_hot was 30.5 degrees with 50 pF and 38.3 degrees with 70 pF. Rz of 9 kOhm with 80 pF and Cm at 14 pF gave 61.5 degrees.
 - **Cc to ground.** The same Cc and an Rz of 5.7 kOhm to VSS instead of SX held 67 to 86 degrees, but the 5 mA floor was -1.4 dB at ff_hot and -2.4 dB at ss_hot, so Cc stays on SX.
 
+- **Clock edges on the cascode gate.** The first drawing read 4.68 mV peak-to-peak at VOUT in eq_ripple (tt, extracted, no mismatch) against 0.11 mV on the schematic, one spike at every rising TRIM_CLK edge. The extraction put 8.9 fF from TRIMH_B and 6.3 fF from VDDL onto VC, which is a diode node of about 25 kOhm, and a step on VC moves the cascode current and so the gate. CB, 4 pF from VC to VSS, brings it to 0.49 mV (0.487 to 0.493 mV over the row's three samples). VC had also been following VIN through MCL, and with CB the supply no longer reaches the gate through the cascode: the lowest PSRR at 5 mA rose from 1.3 to 12.6 dB (worst corners, extracted) and the line step fell from 35 to 10.6 mV.
+
+| Device | Size | Note |
+|---|---|---|
+| CB | 52 um, 4 pF | VC to VSS |
+
 The built circuit with the extracted ldo_core (`signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0`, worse of both loads):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
 |---|---|---|---|---|---|
 | loop gain, 5 mA (dB) | 88.5 | 90.2 | 80.7 | 82.8 | 82.8 |
-| phase margin, 5 / 0.1 mA (deg) | 81.4 / 62.1 | 79.8 / 57.1 | 80.3 / 57.9 | 79.1 / 60.9 | 80.0 / 56.3 |
-| crossover, 5 / 0.1 mA (MHz) | 3.08 / 2.72 | 4.06 / 3.76 | 2.95 / 2.64 | 2.37 / 2.05 | 3.22 / 2.80 |
-| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 55.1 / 37.1 / 26.1 | 54.2 / 36.4 / 28.4 | 50.1 / 32.3 / 25.9 | 55.2 / 36.9 / 23.7 | 53.6 / 36.0 / 28.3 |
-| lowest PSRR, 5 / 0.1 mA (dB) | 2.2 / 11.1 | 1.3 / 9.2 | 2.1 / 10.1 | 3.3 / 12.5 | 2.0 / 10.5 |
-| line step (mV) | 32.9 | 32.9 | 35.0 | 33.9 | 32.8 |
-| load step undershoot (mV) | 7.6 | 5.7 | 9.5 | 11.2 | 9.0 |
+| phase margin, 5 / 0.1 mA (deg) | 81.1 / 63.5 | 79.6 / 59.4 | 80.2 / 60.2 | 79.0 / 61.8 | 79.8 / 58.6 |
+| crossover, 5 / 0.1 mA (MHz) | 3.06 / 2.63 | 4.03 / 3.62 | 2.92 / 2.55 | 2.35 / 2.00 | 3.20 / 2.69 |
+| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 55.1 / 37.0 / 27.8 | 54.1 / 36.4 / 29.8 | 50.1 / 32.2 / 28.6 | 55.2 / 36.8 / 25.6 | 53.6 / 36.0 / 30.8 |
+| lowest PSRR, 5 / 0.1 mA (dB) | 14.1 / 26.1 | 13.8 / 24.5 | 12.6 / 25.4 | 13.8 / 24.9 | 14.3 / 25.3 |
+| line step (mV) | 8.9 | 8.6 | 10.6 | 9.9 | 8.9 |
+| load step undershoot / overshoot (mV) | 8.1 / 2.5 | 5.4 / 1.2 | 9.1 / 1.6 | 12.2 / 4.2 | 8.6 / 1.9 |
+| start-up peak (V) | 1.1974 | 1.1977 | 1.1963 | 1.1966 | 1.1964 |
 
-The ground current is 103.6 uA at 0.1 mA and 110.9 uA at 5 mA (iq bench, tt, extracted), against 98.8 and 129.5 uA before, because the cascode bias adds one PB unit and the smaller sense share lowers PB at 5 mA.
-
-- **The floor stays below its 6 dB aim.** The lowest PSRR at 5 mA sits near 25 MHz at every corner, where the local loop through Cm and MC peaks. It holds the 0 dB row at 1.3 dB (ss_cold) but not the 6 dB aim. The attempts at it are listed above: Cm of 3 to 14 pF, which trades this peak against the 5 mA crossover and the 0.1 mA resonance, and Cc to ground, which made it worse. A wider MC raises gmc only as far as weak inversion allows.
+At tt the ground current is 103.6 uA at 0.1 mA and 110.9 uA at 5 mA (iq bench), against 98.8 and 129.5 uA before, because the cascode bias adds one PB unit and the smaller sense share lowers PB at 5 mA. The exit from trim peaks at 1.1973 V and settles within 2.76 mV (startup_exit), and the trim without mismatch ends at code 15 with 0.45 mV of trimmed offset and 1.33 mV of output error (trim bench), both at tt. `signoff run signoff/ldo_core.toml` passes DRC, LVS and core_trim (0.68 mV at tt, 1.13 mV at the corners).
 
 ## Equalizer and comparator (trim_comp, level_up)
 
