@@ -66,8 +66,7 @@ The failures on the way, all from `signoff sim ... --samples 0 --schematic` at t
 - **The adaptive bias loop turned positive.** The sense copy feeds PB, which sets both the tail and the second-stage load ML. Behind the cascode the gate has about five times the resistance it had, and at ff_hot and 5 mA the loop gain's phase rose from 0 to +139 degrees at 10 kHz, a right-half-plane pole, which the loop-gain script turned into a margin above 400 degrees. With MNSM's gate tied to ground the same run was a normal loop. A smaller MS2 (48u) fixed ff_hot but not ss_hot, and 40u did not fix ss_hot and cut the loop gain to 56.8 dB. MNSM at 1/8 of the sense current fixed both (80.7 dB at ss_hot). The load-step rows hold with it (below).
 - **Rz close to 1/gm2.** With Cc into SX, Rz of 5.3 kOhm left only about 2 kOhm above 1/gm2, and the 0.1 mA margin at ff_hot was 30.5 degrees with 50 pF and 38.3 degrees with 70 pF. Rz of 9 kOhm with 80 pF and Cm at 14 pF gave 61.5 degrees.
 - **Cc to ground.** The same Cc and an Rz of 5.7 kOhm to VSS instead of SX held 67 to 86 degrees, but the 5 mA floor was -1.4 dB at ff_hot and -2.4 dB at ss_hot, so Cc stays on SX.
-
-- **Clock edges on the cascode gate.** The first drawing read 4.68 mV peak-to-peak at VOUT in eq_ripple (tt, extracted, no mismatch) against 0.11 mV on the schematic, one spike at every rising TRIM_CLK edge. The extraction put 8.9 fF from TRIMH_B and 6.3 fF from VDDL onto VC, which is a diode node of about 25 kOhm, and a step on VC moves the cascode current and so the gate. CB, 4 pF from VC to VSS, brings it to 0.49 mV (0.487 to 0.493 mV over the row's three samples). VC had also been following VIN through MCL, and with CB the supply no longer reaches the gate through the cascode: the lowest PSRR at 5 mA rose from 1.3 to 12.6 dB (worst corners, extracted) and the line step fell from 35 to 10.6 mV.
+- **Clock edges on the cascode gate.** The first drawing read 4.68 mV peak-to-peak at VOUT in eq_ripple (tt, extracted, no mismatch) against 0.11 mV on the schematic, one spike at every rising TRIM_CLK edge. The extraction put 8.9 fF from TRIMH_B and 6.3 fF from VDDL onto VC, which is a diode node of about 25 kOhm, and a step on VC moves the cascode current and so the gate. CB, 4 pF from VC to VSS, brings it to 0.49 mV (0.487 to 0.493 mV over the row's three samples). CB also holds VC against VIN, which it had followed through MCL, and the cascode no longer carries the supply to the gate: the lowest PSRR at 5 mA rose from 1.3 to 12.6 dB (worst corners, extracted) and the line step fell from 35 to 10.6 mV.
 
 | Device | Size | Note |
 |---|---|---|
