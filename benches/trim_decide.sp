@@ -38,8 +38,8 @@ Rc0 c0s code0 1k
 
 * amplifier with its bias, parked pass device and read-out
 Xbias vin 0 ibias isns pb nb nt ldo_bias
-Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 eq trimh trimh_b ldo_core
-Xpass vin gate vout isns trimh_b ldo_pass
+Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 eq trimh trimh_b sx ldo_core
+Xpass vin gate vout isns trimh_b sx ldo_pass
 Xdiv vout fb 0 ldo_divider
 Rload vout 0 12k
 Xshift vin 0 n1 na shp shn nb trimh trim_lshift
