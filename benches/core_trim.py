@@ -55,7 +55,7 @@ def fixture(header, netlist, includes="", rload="12k"):
     return f""".include {header}
 .include {netlist}
 {includes}
-* Cc and Cff float in trim mode; rshunt gives them a DC path for the operating points
+* Cc floats in trim mode; rshunt gives its plates a DC path for the operating points
 .options method=gear reltol=1e-4 rshunt=1e12
 
 Vsup vsup 0 {{vdd}}

@@ -1,5 +1,5 @@
 trim decisions after a search step, N1 starting from the previous trial's side, through the equalizer, shifter and comparator
-* Cc and Cff float in trim mode. rshunt gives them a DC path; without it the operating point can
+* Cc floats in trim mode. rshunt gives its plates a DC path; without it the operating point can
 * fall back to a transient one, from which one step was decided wrong.
 .options method=gear reltol=1e-4 rshunt=1e12
 .param p4=1 p3=0 p2=0 p1=0 p0=0 n4=1 n3=0 n2=0 n1=0 n0=0 vos=0

@@ -1,5 +1,5 @@
 regulation loop in trim mode: SAR search on a planted offset, DAC step, settling after EQ from the opposite side, trimmed offset in run mode, DAC off current
-* Cc and Cff float in trim mode; rshunt gives them a DC path for the operating points
+* Cc floats in trim mode; rshunt gives its plates a DC path for the operating points
 .options method=gear reltol=1e-4 rshunt=1e12
 .param vos=4.7m
 
