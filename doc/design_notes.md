@@ -140,7 +140,7 @@ The model (rtl/brace_rail_model.sv) takes its parameters from runs that the mode
 - **The trim-mode step is 9% smaller than the run-mode step.** With the pass gate parked the tail carries no load share, so the DAC step read through the N1-NA balance is 0.905 to 0.920 of the step in run mode at 5 mA (model bench at the three corners). The search therefore lands off by up to two codes at the ends of the span, and the records on the model show a residual of up to about 2.6 mV at 5 mA there. Within the offsets that the mismatch run gives (sigma 1.13 mV, schematic), the residual stays inside half a step. The model carries the ratio as TRIM_STEP_RATIO, and the shift of the trial levels (0.53 to 0.54 steps instead of 0.5) as HALF_STEPS.
 - **The model's load step is small-signal.** It gives 33 to 45 mV where the load_step bench on the transistors reads 57 to 89 mV, because the gate slews during the 1 us edge and the model has no slew limit. It is printed by the model bench and gates nothing.
 - **Cff at half size.** With Cff drawn 100 um square (about 15 pF), the gate stops following VIN and the PSRR at 100 kHz falls from 38 to 20 to 22 dB at the three corners, on the transistors and in the model alike (model bench on a patched copy). The model's first PSRR pole moves from 1.0 to 1.5 kHz down to 140 to 200 Hz. This slip is the planted fault cff_half, caught by the model's own PSRR row at 100 kHz.
-- **Cm on the gate.** With the cascode compensation Cff is gone, and with it the cff_half fault. The circuit slip that the model must show is now cm_on_gate: the Cm port of ldo_pass wired to GATE in the top level instead of SX. At tt with the extracted ldo_core the transistors then read 6.3 dB at 1 MHz and a PSRR floor of -0.7 dB, and the model reads 7.5 dB at 1 MHz against 28 dB without the slip, while the 100 kHz figure moves only from 36 to 32 dB (model and psrr benches, `signoff sim ... --corner tt` on a patched copy). The own row model_psrr_1m holds the model to the specification's 12 dB at 1 MHz, as model_psrr_100k holds it to 26 dB at 100 kHz, and catches the slip.
+- **Cm on the gate.** With the cascode compensation Cff is gone, and with it the cff_half fault. The circuit slip that the model must show is now cm_on_gate: the Cm port of ldo_pass wired to GATE in the top level instead of SX. At tt with the extracted ldo_core the transistors then read 6.3 dB at 1 MHz and a PSRR floor of -0.7 dB, and the model reads 7.5 dB at 1 MHz against 27.3 dB without the slip, while the 100 kHz figure moves only from 35.8 to 32.2 dB (model and psrr benches, `signoff sim ... --corner tt` on a patched copy). The own row model_psrr_1m holds the model to the specification's 12 dB at 1 MHz, as model_psrr_100k holds it to 26 dB at 100 kHz, and catches the slip.
 
 ## Layout (ldo_core)
 
