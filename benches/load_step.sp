@@ -1,25 +1,46 @@
-brace-rail load step from 0.5 to 5 mA with 1 us edges, on a resistor and on a current-sink base load
+brace-rail load steps with 1 us edges, up at 20 us and back down at 50 us, from 0.5 and from 0.1 mA, on a resistor and on a current-sink base load
 .include spice/brace_rail.spice
 .include benches/lib/regulator_bench.spice
 .include benches/lib/pins_idle.spice
-.param istep=4.5m tstep=20u
+.param itop=5m ibase=0.5m
 .options method=gear reltol=1e-4
 
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
+* step from the base load to 5 mA and back
+Irel VOUT 0 pwl(0 0 20u 0 21u {itop-ibase} 50u {itop-ibase} 51u 0)
+
 .control
+save v(vout)
+
 * 0.5 mA base on a resistor
+alterparam ibase=0.5m
 alterparam rload=2.4k
 alterparam isink=0
 reset
-tran 5n 40u 15u
-wrdata vout_step_res.dat v(vout)
+tran 5n 80u 15u
+wrdata vout_step_0p5ma_res.dat v(vout)
 
 * 0.5 mA base on a current sink
 alterparam rload=1G
 alterparam isink=0.5m
 reset
-tran 5n 40u 15u
-wrdata vout_step_sink.dat v(vout)
+tran 5n 80u 15u
+wrdata vout_step_0p5ma_sink.dat v(vout)
+
+* 0.1 mA base on a resistor
+alterparam ibase=0.1m
+alterparam rload=12k
+alterparam isink=0
+reset
+tran 5n 80u 15u
+wrdata vout_step_0p1ma_res.dat v(vout)
+
+* 0.1 mA base on a current sink
+alterparam rload=1G
+alterparam isink=0.1m
+reset
+tran 5n 80u 15u
+wrdata vout_step_0p1ma_sink.dat v(vout)
 .endc
 .end

@@ -1,8 +1,8 @@
-trim decisions after a search step, N1 starting from the previous trial's side, through the equalizer, shifter and comparator
+trim decisions after a search step, N1 starting from the previous trial's side, through the equalizer, shifter and comparator, with VOUT held at 0 V and falling from 1.2 V
 * Cc and Cff float in trim mode. rshunt gives them a DC path; without it the operating point can
 * fall back to a transient one, from which one step was decided wrong.
 .options method=gear reltol=1e-4 rshunt=1e12
-.param p4=1 p3=0 p2=0 p1=0 p0=0 n4=1 n3=0 n2=0 n1=0 n0=0 vos=0
+.param p4=1 p3=0 p2=0 p1=0 p0=0 n4=1 n3=0 n2=0 n1=0 n0=0 vos=0 rtrim=12k hold=0
 
 * supply, logic rail, reference and bias
 Vsup vsup 0 {vdd}
@@ -41,7 +41,12 @@ Xbias vin 0 ibias isns pb nb nt ldo_bias
 Xcore vin 0 vddl inp inn gate n1 na pb nb nt code4 code3 code2 code1 code0 eq trimh trimh_b ldo_core
 Xpass vin gate vout isns trimh_b ldo_pass
 Xdiv vout fb 0 ldo_divider
-Rload vout 0 12k
+Xcout vout 0 ldo_cout
+Rload vout 0 {rtrim}
+
+* With hold=1 VOUT is held at 1.2 V in the operating point and let go at the start of the
+* run, so it decays through the load as it does after the gate is parked.
+Bhold vout 0 i={hold}*(v(vout)-1.2)*(time<=0 ? 1 : 0)
 Xshift vin 0 n1 na shp shn nb trimh trim_lshift
 Xcomp vin vddl 0 shp shn clk eq dout trim_comp
 Cdout dout 0 5f
@@ -58,17 +63,26 @@ Cweq eq 0 15f
 
 .control
 set noaskquit
-save v(n1) v(na) v(dout) v(vddl)
+save v(n1) v(na) v(dout) v(vddl) v(vout)
 
-* steps: previous trial, next trial, residual above the balance
-compose previous values 16 16 16 16 18 18
-compose next values 8 24 8 24 17 19
-compose above values 1 0 0 1 1 0
+* steps: previous trial, next trial, residual above the balance, VOUT (0 held at 0 V,
+* 1 falling through the divider alone, 2 falling through the 12 kOhm load)
+compose previous values 16 16 16 16 18 18 18 18 18 18
+compose next values 8 24 8 24 17 19 17 19 17 19
+compose above values 1 0 0 1 1 0 1 0 1 0
+compose falling values 0 0 0 0 0 0 1 1 2 2
 set wrong = 0
 set opposite = 0
 set worst = 1
 set k = 0
 while $k lt length(next)
+
+  * VOUT held or falling
+  let decay = falling[$k]
+  let hold_on = decay gt 0
+  let load = 12e3 + (decay eq 1) * 1e12
+  alterparam hold = $&hold_on
+  alterparam rtrim = $&load
 
   * balance of the next trial at DC
   let code = next[$k]
@@ -120,6 +134,7 @@ while $k lt length(next)
   meas tran start find diff at=0.49u
   meas tran strobe find diff at=1.0u
   meas tran decision find v(dout) at=1.45u
+  meas tran vout_strobe find v(vout) at=1.0u
   let taken = 2 * (decision gt v(vddl)[0] / 2) - 1
   let count = $wrong + ((taken ne $right) or $dc_wrong)
   set wrong = "$&count"
@@ -135,7 +150,7 @@ while $k lt length(next)
   let to_code = next[$k]
   let start_mv = start * 1e3
   let strobe_mv = strobe * 1e3
-  echo "step $&from_code to $&to_code, right $right: N1-NA $&start_mv mV before, $&strobe_mv mV at the strobe, decision $&taken"
+  echo "step $&from_code to $&to_code, VOUT $&vout_strobe V at the strobe, right $right: N1-NA $&start_mv mV before, $&strobe_mv mV at the strobe, decision $&taken"
   let count = $k + 1
   set k = "$&count"
 end

@@ -394,3 +394,77 @@ def test_a_base_named_twice_fails(tmp_path):
     write_dip(tmp_path, "vout_step_res.dat", 0.06)
     result = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", "--base", "res", "--base", "res")
     assert result.returncode != 0
+
+
+# load steps both ways: up at 20 us, released at 50 us
+
+STEP_LOADS = ("--load", "0p5ma=5e-4", "--load", "0p1ma=1e-4")
+STEP_TIMES = ("--step-at", "20e-6", "--release-at", "50e-6")
+
+
+def write_step(folder, name, dip, bump, held=1.195):
+    """A dip of `dip` V after 20 us, VOUT moving to `held` from 35 to 40 us, a bump of `bump` V after 50 us."""
+    time = np.linspace(0, 80e-6, 8001)
+    after_step = np.clip(time - 20e-6, 0, None) / 1e-6
+    after_release = np.clip(time - 50e-6, 0, None) / 1e-6
+    vout = 1.2 - dip * after_step * np.exp(1 - after_step)
+    vout = vout - (1.2 - held) * np.clip((time - 35e-6) / 5e-6, 0, 1)
+    vout = vout + bump * after_release * np.exp(1 - after_release)
+    write_real(folder / name, time, vout)
+
+
+def test_release_of_a_known_bump(tmp_path):
+    for tag in ("0p5ma", "0p1ma"):
+        write_step(tmp_path, f"vout_step_{tag}.dat", 0.07, 0.09)
+    got = figures_of(run("undershoot", "--dir", str(tmp_path), *STEP_TIMES, *STEP_LOADS))
+    assert got["overshoot_mv"] == pytest.approx(90.0, abs=0.5)
+    assert got["vout_peak_v"] == pytest.approx(1.285, abs=0.0005)
+    assert got["undershoot_mv"] == pytest.approx(70.0, abs=0.5)
+    assert got["overshoot_0p1ma_mv"] == pytest.approx(90.0, abs=0.5)
+    # a release placed inside the dip finds VOUT off its level and refuses
+    early = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", "--release-at", "21e-6", *STEP_LOADS)
+    assert early.returncode != 0
+    # a release placed after the bump sees none of it
+    late = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", "--release-at", "60e-6", *STEP_LOADS)
+    assert figures_of(late)["overshoot_mv"] < 10
+
+
+@pytest.mark.parametrize("worst", [("0p5ma", "res"), ("0p1ma", "sink")])
+def test_release_prints_the_worse_base_in_either_order(tmp_path, worst):
+    for tag in ("0p5ma", "0p1ma"):
+        for base in ("res", "sink"):
+            bump = 0.12 if (tag, base) == worst else 0.05
+            write_step(tmp_path, f"vout_step_{tag}_{base}.dat", 0.06, bump)
+    got = figures_of(run("undershoot", "--dir", str(tmp_path), *STEP_TIMES, *STEP_LOADS, *BASES))
+    tag, base = worst
+    other = "sink" if base == "res" else "res"
+    name_tag = "" if tag == "0p5ma" else "_0p1ma"
+    assert got[f"overshoot{name_tag}_mv"] == pytest.approx(120.0, abs=0.5)
+    assert got[f"overshoot{name_tag}_{base}_mv"] == pytest.approx(120.0, abs=0.5)
+    assert got[f"overshoot{name_tag}_{other}_mv"] == pytest.approx(50.0, abs=0.5)
+    assert got[f"vout_peak{name_tag}_v"] == pytest.approx(1.315, abs=0.0005)
+
+
+def test_release_without_the_light_load_run_fails(tmp_path):
+    for base in ("res", "sink"):
+        write_step(tmp_path, f"vout_step_0p5ma_{base}.dat", 0.06, 0.05)
+    result = run("undershoot", "--dir", str(tmp_path), *STEP_TIMES, *STEP_LOADS, *BASES)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_release_of_a_garbled_file_fails(tmp_path):
+    for tag in ("0p5ma", "0p1ma"):
+        write_step(tmp_path, f"vout_step_{tag}.dat", 0.06, 0.05)
+    with open(tmp_path / "vout_step_0p1ma.dat", "a") as handle:
+        handle.write("5.0e-05 nan-ish\n")
+    result = run("undershoot", "--dir", str(tmp_path), *STEP_TIMES, *STEP_LOADS)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_release_before_the_step_fails(tmp_path):
+    for tag in ("0p5ma", "0p1ma"):
+        write_step(tmp_path, f"vout_step_{tag}.dat", 0.06, 0.05)
+    result = run("undershoot", "--dir", str(tmp_path), "--step-at", "50e-6", "--release-at", "20e-6", *STEP_LOADS)
+    assert result.returncode != 0

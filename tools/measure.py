@@ -241,9 +241,16 @@ def peak(folder, events, loads=(), bases=()):
     return over_bases(measure_one, bases)
 
 
-def undershoot(folder, step_at, bases=()):
-    def measure_one(suffix):
-        name = f"vout_step{suffix}.dat"
+def undershoot(folder, step_at, release_at=None, loads=(), bases=()):
+    """VOUT dip after the load step at step_at and, with release_at, the rise after the release.
+
+    With loads, each base load current runs in its own file (vout_step_TAG.dat); the 0.5 mA
+    figures keep the plain names and the others carry their tag.
+    """
+    if release_at is not None and release_at <= step_at:
+        raise MeasureError("the release must come after the step")
+
+    def one_run(name, tag):
         time, (vout,) = read_columns(folder / name, 1)
         before = time < step_at
         if not before.any() or before.all():
@@ -251,8 +258,28 @@ def undershoot(folder, step_at, bases=()):
         settled = float(vout[before][-1])
         if abs(settled - VOUT_NOMINAL) > VOUT_WINDOW:
             raise MeasureError(f"{name}: VOUT {settled:.4f} V before the step is not regulated")
-        return {"undershoot_mv": (settled - float(vout[~before].min())) * 1e3,
-                "overshoot_mv": (float(vout[~before].max()) - settled) * 1e3}
+        if release_at is None:
+            return {"undershoot_mv": (settled - float(vout[~before].min())) * 1e3,
+                    "overshoot_mv": (float(vout[~before].max()) - settled) * 1e3}
+        loaded = ~before & (time < release_at)
+        released = time >= release_at
+        if not released.any() or time[-1] - release_at < 0.25 * (release_at - step_at):
+            raise MeasureError(f"{name}: the run ends too soon after the release at {release_at:g} s")
+        held = float(vout[loaded][-1])
+        if abs(held - VOUT_NOMINAL) > VOUT_WINDOW:
+            raise MeasureError(f"{name}: VOUT {held:.4f} V before the release is not regulated")
+        name_tag = "" if tag in ("", "0p5ma") else f"_{tag}"
+        return {f"undershoot{name_tag}_mv": (settled - float(vout[loaded].min())) * 1e3,
+                f"overshoot{name_tag}_mv": (float(vout[released].max()) - held) * 1e3,
+                f"vout_peak{name_tag}_v": float(vout[released].max())}
+
+    def measure_one(suffix):
+        if not loads:
+            return one_run(f"vout_step{suffix}.dat", "")
+        figures = {}
+        for tag, _ in loads:
+            figures.update(one_run(f"vout_step_{tag}{suffix}.dat", tag))
+        return figures
 
     return over_bases(measure_one, bases)
 
@@ -286,6 +313,8 @@ def main(argv=None):
     parser.add_argument("--base", action="append", default=[], choices=["res", "sink"],
                         help="base load of a run; with two, the worse figure is printed")
     parser.add_argument("--step-at", type=float, default=0.0)
+    parser.add_argument("--release-at", type=float, default=None,
+                        help="time of the load release; the overshoot is then taken after it")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
@@ -305,7 +334,7 @@ def main(argv=None):
                 raise MeasureError("ripple takes one load")
             figures = ripple(folder, loads[0][1])
         else:
-            figures = undershoot(folder, args.step_at, args.base)
+            figures = undershoot(folder, args.step_at, args.release_at, parse_loads(args.load), args.base)
         if not figures:
             raise MeasureError("nothing to measure")
     except MeasureError as error:
