@@ -108,15 +108,15 @@ def ldo_core():
     s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '43u', 'Rff, 5.6 kOhm, 6 kOhm with MFF, keeps the mirror pole clear of Cff')
 
     # release boost
-    s.pmos('MXP', 2300, 200, 'BY', 'INP', 'TAIL', 'TAIL', '4u', '1u', 1)
-    s.pmos('MXN', 2500, 200, 'BD', 'INN', 'TAIL', 'TAIL', '4u', '1u', 1)
+    s.pmos('MXP', 2300, 200, 'BY', 'INP', 'TAIL', 'TAIL', '8u', '2u', 1)
+    s.pmos('MXN', 2500, 200, 'BD', 'INN', 'TAIL', 'TAIL', '8u', '2u', 1)
     s.text(2300, 260, 'sense pair, 1/40 of the input pair, so it takes 2.4% of the tail and no supply current')
-    s.nmos('MXD', 2300, 400, 'BD', 'BD', 'VSS', 'VSS', '5u', '1u', 5)
-    s.nmos('MXM', 2500, 400, 'BY', 'BD', 'VSS', 'VSS', '5.5u', '1u', 5,
+    s.nmos('MXD', 2300, 400, 'BD', 'BD', 'VSS', 'VSS', '5u', '4u', 1)
+    s.nmos('MXM', 2500, 400, 'BY', 'BD', 'VSS', 'VSS', '5.5u', '4u', 1,
            'mirror of 1.1, so BY sits near VSS at balance and rises once INN leads INP')
     s.nmos('MBD', 2700, 400, 'N1', 'BY', 'BR', 'VSS', '2u', '0.5u', 1,
            'sinks from N1 once INN is 10 to 15 mV above INP, so the gate can rise on a load release')
-    s.text(2700, 460, 'BY swings 0.5 V on a fraction of a microampere, so its devices are kept small')
+    s.text(2700, 460, 'BY swings 0.5 V on a fraction of a microampere, so the widths on it are small and the lengths carry the matching')
     s.rppd('RBD', 2900, 400, 'BR', 'BS', '1u', '76u', 'about 20 kOhm, holds the boost near 20 uA at every corner')
     s.nmos('MBS', 3100, 400, 'BS', 'TRIMH_B', 'VSS', 'VSS', '4u', '0.5u', 1, 'off in trim mode')
 
