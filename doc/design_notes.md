@@ -26,6 +26,12 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **Supply rejection near 10 MHz.** At 5 mA the PSRR dips between 9 and 13 MHz at every corner. At ss_cold on the current sink at 12.6 MHz the gate swings 1.5 times and N1 4 times the VIN ripple, which is the closed loop peaking near its crossover. Rff of 12 or 17.6 kOhm instead of 6 kOhm did not move the dip (-6.0 and -5.9 dB at ss_cold), and an ideal 12 kOhm Rz with 59.5 degrees at ss_cold still left -2.0 dB. With the built compensation the floor at 5 mA is -3.9, -3.6 and -3.1 dB (ss_cold, tt, ff_hot), so the own row psrr_floor is missed. At 0.1 mA the floor is at least 6.0 dB.
 - **Start-up from VIN at 0 V.** The startup bench's operating point at t = 0 failed in gmin and source stepping and went through the transient fallback. With VREF present and VIN at 0 V, the soft-start chain and INP and INN hang between inmux switches that are all off. With VREF also at 0 V the operating point converges at once, and with only VDDL and IBIAS at 0 V it still fails. The ramps therefore start from uic, with every node discharged, as on a chip whose supply was off.
 - **Operating points that fail quietly.** Some exploration variants (an ideal resistor for Rz, seven tail units) stopped gmin and source stepping at 0.1 mA and ss_cold and left VOUT at 0.978 V, and ngspice printed that state without an error. The operating-point gate in tools/measure.py caught each of them. The built netlists converge at every corner and load.
+- **Load release overshoot.** The load_step bench now steps from the base load to 5 mA at 20 us and back at 50 us, with 1 us edges, from 0.5 mA and from 0.1 mA, on both base loads. With the extracted ldo_core as it was (`signoff sim ... load_step --samples 0`), the release from 5 to 0.5 mA overshot by 104.4, 83.7, 133.4, 129.2 and 118.7 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, current sink worse everywhere), with VOUT up to 1.331 V at ss_hot. We probed the input pair on the schematic at tt with the 0.5 mA sink. The pair never slews: 16 mV of error at FB left MIP at 20.4 uA and MIN at 15.9 uA, and the error grew to 35 mV at the end of the edge. The gate has to rise by about 0.24 V within the edge, and the first stage gives it only gm1 times the error into Cc, so VOUT carries three times Cc r/gm1 plus the lag. At ss_hot on the schematic without a boost the gate reached 0.55 V/us near the end of the edge, so Cc r was 16.5 uA against 32.1 uA in the pair (0.51 of the tail), and the pair stood at 20.1 against 11.9 uA. The exploration runs below used a short deck with the release alone on the 0.5 mA sink (not kept), and the built boost was checked with the load_step bench.
+  1. A tail boost, a PMOS pair mirroring 1:4 into TAIL, turned on by a sense pair with a 1.5 mirror, read 108 mV on the schematic at tt. It turned on at about 22 mV of error, which is too late. Sized for 90 uA it read 115 mV. The step in tail current lifted TAIL and the common mode of the pair, N1 rose by 50 mV and MS2 drew 62 uA for a moment, so the gate first moved the wrong way, and VOUT then fell 60 mV below its level when the boost let go.
+  2. The same detector driving an NMOS sink on N1 instead, with a 1.1 mirror and 20 kOhm at its source, read 40.0, 33.6, 50.7, 50.6 and 47.4 mV on the schematic at the five corners. Without the resistor the boost ran from a few uA at ss_hot (90 mV) to a chattering 40 uA at tt.
+  3. Drawn as it was, the extraction read 106 mV at tt. BY carried 101 fF of wiring and rises on a fraction of a microampere, so it took 0.8 us to reach the threshold of MBD. With the boost devices at the start of their rows (shorter tracks to the trunks) BY fell to 61 fF, and with half-length devices the load_step bench read 56.5 mV at tt and 79.4 mV at ss_hot on the extraction. That core failed core_trim in `signoff run signoff/ldo_core.toml`, though: 6 of 30 mismatch samples read more than 1.5 mV of trimmed offset, worst 6.40 mV at ss_cold. The 4u/1u sense pair and 1u/1u mirror fingers had too much offset for a dead zone of about 10 mV, so in some samples MBD conducted at rest and pulled the run-mode balance away from the trimmed one.
+  4. The sense pair at 8u/2u and the mirror at 4 um length keep their W/L and BY's widths and reach the matching through area. Drawn with five mirror fingers, the switch row grew to 310 um and BY's track with it, and the extraction read 135 mV at ss_hot (load_step bench). With one finger each and a 1.15 mirror BY carries 38.5 fF and the short deck read 108 mV at ss_hot on the extraction, and with a 1.1 mirror 84.4 mV, which is what is built. core_trim then reads at most 0.96 mV over its 30 samples (ff_hot sample 4).
+- **Release boost.** MXP and MXN are a sense pair on INP and INN with 1/40 of the input pair's W/L, so they share TAIL and take 2.4% of it, about 0.37 uA each, and no supply current. MXN feeds the diode MXD, which MXM mirrors with a ratio of 1.1 into BY against MXP. At balance MXM wants more than MXP gives, so BY sits near 90 mV and MBD is off, leaking well under a picoampere into N1. When INN (FB) leads INP by about 10 mV, BY rises and MBD sinks a few microamperes from N1, which pulls MS2 down and lets the gate rise. RBD (20 kOhm of rppd) in MBD's source keeps that current from running away at the fast corners, and MBS opens the path in trim mode. The boost acts only on a release, where FB is above INP, so the load step itself is left to the linear loop. Nothing of it goes through PB or NT, and the quiescent current at tt does not move (iq bench, extracted). The price is the share of the tail, which lowers gm1 by 2.4%: the undershoot grows by about 2 mV, and the phase margins move by less than half a degree. The figures before and after are in the table below.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
@@ -37,7 +43,7 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 
 ## Trim search (ldo_core equalizer and Cff, trim benches)
 
-The trim rows are judged by benches/trim_decide.sp, which takes the real equalizer, shifter and StrongARM through six search steps (10000 to 01000 and 10000 to 11000 at 0.3 mV above and below the balance of the new code, and the last-bit steps 10010 to 10001 and 10010 to 10011). The previous trial is held at DC before the step, so in four of the six steps N1 starts at the rail on the wrong side, and the bench counts the decisions at DOUT that disagree with the sign of the residual. Figures in this section come from that bench on the schematic unless another run is named.
+The trim rows are judged by benches/trim_decide.sp, which takes the real equalizer, shifter and StrongARM through ten search steps (10000 to 01000 and 10000 to 11000 at 0.3 mV above and below the balance of the new code, and the last-bit steps 10010 to 10001 and 10010 to 10011, the last two once with VOUT held at 0 V and twice more with VOUT falling from 1.2 V). The previous trial is held at DC before the step, so in most steps N1 starts at the rail on the wrong side, and the bench counts the decisions at DOUT that disagree with the sign of the residual. Figures in this section come from that bench on the schematic unless another run is named.
 
 - **The equalizer was off at ss_cold.** MEQ1 and MEQ2 were NMOS only, and with NA near 0.85 V at ss_cold and 1.62 V on their gates neither turns on once N1 is above NA. From 10000 to 11000 at 0.3 mV below the balance, N1 - NA read +24.5 mV at the strobe (wrong) at ss_cold, against -38.4 mV at tt.
   We first added a series PMOS pair with its bulk at VIN beside the NMOS pair. trim_decide then made no wrong decision, but its least margin at ss_cold was only 16.8 mV, and with an ideal 95 ns EQ pulse N1 - NA was still +91 mV when EQ fell (from +336 mV, ss_cold). Near 0.85 V the NMOS sees about 0.8 V of gate drive and the PMOS about 0.9 V with 0.8 V of back bias, so both sit near threshold. Four times the width only brought the 91 mV down to 59 mV.
@@ -51,6 +57,8 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **A shifted input device.** trim_input_shift runs the co-simulated trim with the threshold of MIP moved by -8.8 mV. At tt the untrimmed offset is -9.59 mV, the search ends at 01001, and the trimmed offset is 0.43 mV with 1.29 mV of output error.
 - **The whole trim after these changes.** The trim bench over ten mismatch samples at each corner (`signoff sim ... trim --schematic`) gives at most 3.04 mV of output error and 0.92 mV of trimmed offset (both ff_hot sample 3), and 2.29, 1.96 and 2.77 mV of output error without mismatch at tt, ss_cold and ff_hot. The 0.8 mV stretch goal is missed at one sample of 30, against three before.
 - **The drawn core alone.** core_trim in signoff/ldo_core.toml searches on v(N1) - v(NA) in five operating points and reads |FB - VREF| in run mode with the schematic ldo_bias, ldo_inmux, ldo_pass and ldo_divider around the core. On the schematic at tt over ten mismatch samples, the worst trimmed offset is 0.77 mV (sample 8, untrimmed -1.90 mV, code 01110).
+- **VOUT falling during the search.** In trim mode the gate is parked and VOUT decays from where the regulator left it, through the divider alone (about 26 mV/us at first) or through the trim bench's 12 kOhm (2.4 us). trim_decide now has ldo_cout on VOUT and runs the two last-bit steps twice more, with VOUT held at 1.2 V in the operating point and let go at the start of the run. The falling VOUT moves N1 - NA at the strobe by at most 0.03 mV at tt, ss_cold, ss_hot and ff_hot (for example 33.156, 33.156 and 33.132 mV at tt for VOUT held at 0 V, falling through the divider and falling through 12 kOhm). Every decision is right at the five corners, and the least margin over the ten steps is 24.99, 32.42, 17.05, 13.70 and 17.29 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, extracted ldo_core with the release boost, `signoff sim ... trim_decide --samples 0`). VOUT reaches the first stage only through Cc, whose OTA side CZ is cut from N1 by MCN and MCP, and through Cm onto a gate that the park holds at VIN.
+- **Paths into N1 and NA in trim mode.** CZ, the OTA-side plate of Cc, and CFT, the VIN-side plate of Cff, both float in trim mode. Cff's OTA side stays on NA through Rff, so a supply ripple reaches NA only through the junction and overlap capacitance of MFF's drain, in series with Cff. The release boost adds no capacitor. MBS opens MBD's source in trim mode, and with INP and INN both on VREF BY stays near VSS, so MBD adds only its drain junction and its gate overlap to N1.
 
 ## Input mux and level shifter (ldo_inmux, trim_lshift)
 
@@ -89,23 +97,23 @@ ldo_core is drawn by layout/ldo_core.py, a KLayout script that reads every devic
 |---|---|
 | load | tail units MT1 to MT6 and second-stage loads ML1 to ML8, in one NWell on VIN |
 | pair (two rows) | MIP (A) and MIN (B) as ABBAABBA over BAABBAAB, one dummy at each end, NWell on TAIL |
-| pmos | MCP with MWN in an NWell on TGW, MWV and MFF on VIN, the equalizer PMOS in an NWell on NA, the five VDDL inverter PMOS |
+| pmos | the boost's sense pair MXP and MXN in an NWell on TAIL, MCP with MWN in an NWell on TGW, MWV and MFF on VIN, the equalizer PMOS in an NWell on NA, the five VDDL inverter PMOS |
 | mirror | MMA (A), MMB (B) and MS2 (S) interleaved as SABSSSSBAS with a dummy at each end |
-| switch | MS2S, MCN, the equalizer and the inverter NMOS |
+| switch | the boost's MXD, MXM, MBD and MBS, then MS2S, MCN, the equalizer and the inverter NMOS |
 | dac (eight rows and a dummy row above and below) | each unit beside its own 2u switch finger, eight units a row, a dummy at each row end |
-| res | Rz as twenty 65 um rsil segments, Rff as two rppd segments |
+| res | Rz as twenty 65 um rsil segments, Rff as two rppd segments, RBD as four rppd segments |
 | caps, right of the rows | Cc and Cff, each a 2 x 2 array of 70.5 um cap_cmim units |
 
 Every source and drain strip runs up to Metal2 tracks above its row, and every gate runs down to tracks below it, one track a net. Nets that leave a row, and every port, go through Metal3 trunks left of the rows, and the ports are labelled on Metal3 at the top edge. Well and substrate ties are put at the start of each well and at most 14 um apart along a row. The capacitor plates come out on Metal4 lines below each capacitor.
 
-The figures below are from `signoff run signoff/ldo_core.toml` on the drawn block as it now stands, with the compensation and trim changes, and from `make rulecheck`.
+The figures below are from `signoff run signoff/ldo_core.toml` on the drawn block as it now stands, with the compensation, trim and release-boost changes, and from `make rulecheck`.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
-| LVS | 121 devices and 19 ports match |
-| area | 93,729 um2 (263 x 356 um) |
-| extracted wiring | 2266 fF in all, of which N1 148 fF, NA 164 fF, OUT 228 fF, TAIL 126 fF |
+| LVS | 128 devices and 19 ports match |
+| area | 97,425 um2 (266 x 366 um) |
+| extracted wiring | 2998 fF in all, of which N1 155 fF, NA 175 fF, OUT 258 fF, TAIL 143 fF, BY 39 fF |
 | LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
 
 The first cut of the layout (112 devices, 77,136 um2) gave the wire loads in the table, and the first stability runs below were taken on it. The wire loads on N1 and NA were seven to eight times the 20 fF that the schematic assumed, mostly to VSS from the DAC tracks and the port trunks. We ran the stability bench with the extracted ldo_core in place of its schematic (`signoff sim` on a copy of the regulator's configuration with ldo_core's layout key set, the other blocks as schematics) and against the schematic without wire estimates (`--schematic`).
