@@ -107,19 +107,6 @@ def ldo_core():
     s.cmim('CFF', 1900, 500, 'CFT', 'CF', '141u', 'Cff, 30 pF, equal to Cc so the gate follows VIN')
     s.rppd('RFF', 2100, 500, 'CF', 'NA', '2u', '43u', 'Rff, 5.6 kOhm, 6 kOhm with MFF, keeps the mirror pole clear of Cff')
 
-    # release boost
-    s.pmos('MXP', 2300, 200, 'BY', 'INP', 'TAIL', 'TAIL', '8u', '2u', 1)
-    s.pmos('MXN', 2500, 200, 'BD', 'INN', 'TAIL', 'TAIL', '8u', '2u', 1)
-    s.text(2300, 260, 'sense pair, 1/40 of the input pair, so it takes 2.4% of the tail and no supply current')
-    s.nmos('MXD', 2300, 400, 'BD', 'BD', 'VSS', 'VSS', '5u', '4u', 1)
-    s.nmos('MXM', 2500, 400, 'BY', 'BD', 'VSS', 'VSS', '5.5u', '4u', 1,
-           'mirror of 1.1, so BY sits near VSS at balance and rises once INN leads INP')
-    s.nmos('MBD', 2700, 400, 'N1', 'BY', 'BR', 'VSS', '2u', '0.5u', 1,
-           'sinks from N1 once INN is 10 to 15 mV above INP, so the gate can rise on a load release')
-    s.text(2700, 460, 'BY swings 0.5 V on a fraction of a microampere, so the widths on it are small and the lengths carry the matching')
-    s.rppd('RBD', 2900, 400, 'BR', 'BS', '1u', '76u', 'about 20 kOhm, holds the boost near 20 uA at every corner')
-    s.nmos('MBS', 3100, 400, 'BS', 'TRIMH_B', 'VSS', 'VSS', '4u', '0.5u', 1, 'off in trim mode')
-
     # equalizer
     s.nmos('MEQ1', 900, 700, 'N1', 'EQON', 'NA', 'VSS', '4u', '0.5u', 1)
     s.pmos('MEQ2', 1200, 700, 'N1', 'EQON_B', 'NA', 'NA', '4u', '0.5u', 1,
@@ -133,6 +120,19 @@ def ldo_core():
     s.pmos('MEQG5', 1900, 700, 'EQON', 'EQON_B', 'VIN', 'VIN', '1u', '0.45u', 1)
     s.nmos('MEQG6', 1900, 900, 'EQON', 'EQON_B', 'VSS', 'VSS', '0.5u', '0.45u', 1)
     s.text(1500, 960, 'EQ and TRIMH, NAND and inverter on VIN')
+
+    # release boost
+    s.pmos('MXP', 2300, 200, 'BY', 'INP', 'TAIL', 'TAIL', '8u', '2u', 1)
+    s.pmos('MXN', 2500, 200, 'BD', 'INN', 'TAIL', 'TAIL', '8u', '2u', 1)
+    s.text(2300, 260, 'sense pair, 1/40 of the input pair, so it takes 2.4% of the tail and no supply current')
+    s.nmos('MXD', 2300, 400, 'BD', 'BD', 'VSS', 'VSS', '5u', '4u', 1)
+    s.nmos('MXM', 2500, 400, 'BY', 'BD', 'VSS', 'VSS', '5.5u', '4u', 1,
+           'mirror of 1.1, so BY sits near VSS at balance and rises once INN leads INP')
+    s.nmos('MBD', 2700, 400, 'N1', 'BY', 'BR', 'VSS', '2u', '0.5u', 1,
+           'sinks from N1 once INN is about 10 mV above INP, so the gate can rise on a load release')
+    s.text(2700, 460, 'BY swings 0.5 V on a fraction of a microampere, so the widths on it are small and the lengths carry the matching')
+    s.rppd('RBD', 2900, 400, 'BR', 'BS', '1u', '76u', 'about 20 kOhm, holds the boost back at the fast corners, where it chattered without')
+    s.nmos('MBS', 3100, 400, 'BS', 'TRIMH_B', 'VSS', 'VSS', '4u', '0.5u', 1, 'off in trim mode')
 
     # trim DAC
     y0 = 1200

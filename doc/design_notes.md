@@ -31,7 +31,19 @@ Each design failure met while building brace-rail, with its cause and the fix, a
   2. The same detector driving an NMOS sink on N1 instead, with a 1.1 mirror and 20 kOhm at its source, read 40.0, 33.6, 50.7, 50.6 and 47.4 mV on the schematic at the five corners. Without the resistor the boost ran from a few uA at ss_hot (90 mV) to a chattering 40 uA at tt.
   3. Drawn as it was, the extraction read 106 mV at tt. BY carried 101 fF of wiring and rises on a fraction of a microampere, so it took 0.8 us to reach the threshold of MBD. With the boost devices at the start of their rows (shorter tracks to the trunks) BY fell to 61 fF, and with half-length devices the load_step bench read 56.5 mV at tt and 79.4 mV at ss_hot on the extraction. That core failed core_trim in `signoff run signoff/ldo_core.toml`, though: 6 of 30 mismatch samples read more than 1.5 mV of trimmed offset, worst 6.40 mV at ss_cold. The 4u/1u sense pair and 1u/1u mirror fingers had too much offset for a dead zone of about 10 mV, so in some samples MBD conducted at rest and pulled the run-mode balance away from the trimmed one.
   4. The sense pair at 8u/2u and the mirror at 4 um length keep their W/L and BY's widths and reach the matching through area. Drawn with five mirror fingers, the switch row grew to 310 um and BY's track with it, and the extraction read 135 mV at ss_hot (load_step bench). With one finger each and a 1.15 mirror BY carries 38.5 fF and the short deck read 108 mV at ss_hot on the extraction, and with a 1.1 mirror 84.4 mV, which is what is built. core_trim then reads at most 0.96 mV over its 30 samples (ff_hot sample 4).
-- **Release boost.** MXP and MXN are a sense pair on INP and INN with 1/40 of the input pair's W/L, so they share TAIL and take 2.4% of it, about 0.37 uA each, and no supply current. MXN feeds the diode MXD, which MXM mirrors with a ratio of 1.1 into BY against MXP. At balance MXM wants more than MXP gives, so BY sits near 90 mV and MBD is off, leaking well under a picoampere into N1. When INN (FB) leads INP by about 10 mV, BY rises and MBD sinks a few microamperes from N1, which pulls MS2 down and lets the gate rise. RBD (20 kOhm of rppd) in MBD's source keeps that current from running away at the fast corners, and MBS opens the path in trim mode. The boost acts only on a release, where FB is above INP, so the load step itself is left to the linear loop. Nothing of it goes through PB or NT, and the quiescent current at tt does not move (iq bench, extracted). The price is the share of the tail, which lowers gm1 by 2.4%: the undershoot grows by about 2 mV, and the phase margins move by less than half a degree. The figures before and after are in the table below.
+- **Release boost.** MXP and MXN are a sense pair on INP and INN with 1/40 of the input pair's W/L, so they share TAIL and take 2.4% of it, about 0.37 uA each, and no supply current. MXN feeds the diode MXD, which MXM mirrors with a ratio of 1.1 into BY against MXP. At balance MXM wants more than MXP gives, so BY sits near 90 mV and MBD is off, leaking well under a picoampere into N1. When INN (FB) leads INP by about 10 mV, BY rises and MBD sinks a few microamperes from N1, which pulls MS2 down and lets the gate rise. RBD (20 kOhm of rppd) in MBD's source keeps that current from running away at the fast corners, and MBS opens the path in trim mode. The boost acts only on a release, where FB is above INP, so the load step itself is left to the linear loop. Nothing of it goes through PB or NT, and the quiescent current at tt does not move (iq bench, extracted). The price is the share of the tail, which lowers gm1 by 2.4%. The undershoot grows by 1.1 to 2.3 mV, the 0.1 mA phase margin falls by up to 0.8 degrees (tt and ff_hot), the 5 mA margin rises by up to 0.5 degrees, and the 10 kHz PSRR falls by 0.3 to 0.5 dB. The table compares the extracted ldo_core before and after the boost, with the worse of both base loads and no mismatch (load_step, stability and iq benches, `signoff sim ... --samples 0`).
+
+  | Corner | Release overshoot, mV | VOUT peak, V | 0.1 mA step: undershoot / overshoot, mV | 0.1 mA peak, V | Undershoot, mV | Phase margin 5 / 0.1 mA, deg |
+  |---|---|---|---|---|---|---|
+  | tt | 104.4 to 63.9 | 1.302 to 1.262 | 111.6 / 160.1 to 114.4 / 71.7 | 1.358 to 1.269 | 69.1 to 70.7 | 50.2 / 59.0 to 50.4 / 58.2 |
+  | ss_cold | 83.7 to 59.0 | 1.282 to 1.257 | 85.8 / 124.4 to 87.7 / 63.5 | 1.323 to 1.262 | 56.7 to 57.8 | 45.8 / 61.5 to 46.3 / 61.0 |
+  | ss_hot | 133.4 to 84.3 | 1.331 to 1.281 | 133.3 / 199.6 to 137.0 / 106.8 | 1.397 to 1.304 | 85.8 to 87.8 | 46.9 / 61.0 to 47.2 / 60.4 |
+  | ff_hot | 129.2 to 66.1 | 1.327 to 1.263 | 152.4 / 201.6 to 157.1 / 95.4 | 1.399 to 1.293 | 88.4 to 90.7 | 54.9 / 53.1 to 54.5 / 52.3 |
+  | ff_hot_wcs | 118.7 to 68.9 | 1.316 to 1.266 | 120.0 / 180.0 to 123.2 / 95.2 | 1.377 to 1.292 | 75.9 to 77.7 | 42.6 / 61.2 to 43.0 / 60.6 |
+
+  At the 0.5 mA end of the edge the gate now rises at 0.60 V/us at ss_hot and 0.57 V/us at ff_hot_wcs, so Cc r is 18.0 and 17.0 uA against a tail of about 31 uA, and MBD adds 5.5 and 5.4 uA at its peak (short deck on the extraction). With MBD's gate tied off the same deck reads 0.55 V/us and 136.6 mV at ss_hot. The budget is therefore not met by a larger share of the tail but by the boost coming in about 10 mV after the error starts, where the linear loop alone would wait for 35 mV.
+
+  The quiescent current at tt reads 98.784 uA before and 98.785 uA after. The release rows are met at every corner. From 0.1 mA the peak stays above 1.30 V at ss_hot (1.304 V), and the undershoot of 157 mV at ff_hot is the linear loop's, since the boost does not act on a step up. Those figures are reported rows. Leaving trim (startup_exit at tt) still peaks at 1.198 V and settles within 2.42 mV.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
@@ -58,7 +70,7 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **The whole trim after these changes.** The trim bench over ten mismatch samples at each corner (`signoff sim ... trim --schematic`) gives at most 3.04 mV of output error and 0.92 mV of trimmed offset (both ff_hot sample 3), and 2.29, 1.96 and 2.77 mV of output error without mismatch at tt, ss_cold and ff_hot. The 0.8 mV stretch goal is missed at one sample of 30, against three before.
 - **The drawn core alone.** core_trim in signoff/ldo_core.toml searches on v(N1) - v(NA) in five operating points and reads |FB - VREF| in run mode with the schematic ldo_bias, ldo_inmux, ldo_pass and ldo_divider around the core. On the schematic at tt over ten mismatch samples, the worst trimmed offset is 0.77 mV (sample 8, untrimmed -1.90 mV, code 01110).
 - **VOUT falling during the search.** In trim mode the gate is parked and VOUT decays from where the regulator left it, through the divider alone (about 26 mV/us at first) or through the trim bench's 12 kOhm (2.4 us). trim_decide now has ldo_cout on VOUT and runs the two last-bit steps twice more, with VOUT held at 1.2 V in the operating point and let go at the start of the run. The falling VOUT moves N1 - NA at the strobe by at most 0.03 mV at tt, ss_cold, ss_hot and ff_hot (for example 33.156, 33.156 and 33.132 mV at tt for VOUT held at 0 V, falling through the divider and falling through 12 kOhm). Every decision is right at the five corners, and the least margin over the ten steps is 24.99, 32.42, 17.05, 13.70 and 17.29 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, extracted ldo_core with the release boost, `signoff sim ... trim_decide --samples 0`). VOUT reaches the first stage only through Cc, whose OTA side CZ is cut from N1 by MCN and MCP, and through Cm onto a gate that the park holds at VIN.
-- **Paths into N1 and NA in trim mode.** CZ, the OTA-side plate of Cc, and CFT, the VIN-side plate of Cff, both float in trim mode. Cff's OTA side stays on NA through Rff, so a supply ripple reaches NA only through the junction and overlap capacitance of MFF's drain, in series with Cff. The release boost adds no capacitor. MBS opens MBD's source in trim mode, and with INP and INN both on VREF BY stays near VSS, so MBD adds only its drain junction and its gate overlap to N1.
+- **Paths into N1 and NA in trim mode.** CZ, the OTA-side plate of Cc, and CFT, the VIN-side plate of Cff, both float in trim mode. Cff's OTA side stays on NA through Rff, so a supply ripple reaches NA only through the junction and overlap capacitance of MFF's drain, in series with Cff. We ran the last-bit steps at tt with a 10 mV, 1 MHz sine on VIN, steepest at the strobe (a copy of trim_decide on the extracted ldo_core, not kept): N1 - NA at the strobe moved from 33.16 to 33.01 mV and from -37.43 to -37.53 mV, against about 110 mV per millivolt of residual, so the floating plate is enough at that ripple. Against the old core the same bench read 25.83 mV of least margin at tt, against 24.99 mV with the boost, all decisions right. The release boost adds no capacitor. MBS opens MBD's source in trim mode, and with INP and INN both on VREF BY stays near VSS, so MBD adds only its drain junction and its gate overlap to N1.
 
 ## Input mux and level shifter (ldo_inmux, trim_lshift)
 
