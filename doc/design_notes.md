@@ -41,7 +41,7 @@ Each design failure met while building brace-rail, with its cause and the fix, a
   | ff_hot | 129.2 to 66.1 | 1.327 to 1.263 | 152.4 / 201.6 to 157.1 / 95.4 | 1.399 to 1.293 | 88.4 to 90.7 | 54.9 / 53.1 to 54.5 / 52.3 |
   | ff_hot_wcs | 118.7 to 68.9 | 1.316 to 1.266 | 120.0 / 180.0 to 123.2 / 95.2 | 1.377 to 1.292 | 75.9 to 77.7 | 42.6 / 61.2 to 43.0 / 60.6 |
 
-  At the 0.5 mA end of the edge the gate now rises at 0.60 V/us at ss_hot and 0.57 V/us at ff_hot_wcs, so Cc r is 18.0 and 17.0 uA against a tail of about 31 uA, and MBD adds 5.5 and 5.4 uA at its peak (short deck on the extraction). With MBD's gate tied off the same deck reads 0.55 V/us and 136.6 mV at ss_hot. The budget is therefore not met by a larger share of the tail but by the boost coming in about 10 mV after the error starts, where the linear loop alone would wait for 35 mV.
+  At the 0.5 mA end of the edge the gate now rises at 0.60 V/us at ss_hot and 0.57 V/us at ff_hot_wcs, so Cc r is 18.0 and 17.0 uA against a tail of about 31 uA, and MBD adds 5.5 and 5.4 uA at its peak (short deck on the extraction). With MBD's gate tied off the same deck reads 0.55 V/us and 136.6 mV at ss_hot. So the boost hardly changes Cc r/I_tail at the 0.5 mA end. It helps because it comes in once the error reaches about 10 mV, where the linear loop alone lets the error grow to 35 mV before the gate catches up.
 
   The quiescent current at tt reads 98.784 uA before and 98.785 uA after. The release rows are met at every corner. From 0.1 mA the peak stays above 1.30 V at ss_hot (1.304 V), and the undershoot of 157 mV at ff_hot is the linear loop's, since the boost does not act on a step up. Those figures are reported rows. Leaving trim (startup_exit at tt) still peaks at 1.198 V and settles within 2.42 mV.
 
