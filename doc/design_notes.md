@@ -26,12 +26,12 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 - **Supply rejection near 10 MHz.** At 5 mA the PSRR dips between 9 and 13 MHz at every corner. At ss_cold on the current sink at 12.6 MHz the gate swings 1.5 times and N1 4 times the VIN ripple, which is the closed loop peaking near its crossover. Rff of 12 or 17.6 kOhm instead of 6 kOhm did not move the dip (-6.0 and -5.9 dB at ss_cold), and an ideal 12 kOhm Rz with 59.5 degrees at ss_cold still left -2.0 dB. With the built compensation the floor at 5 mA is -3.9, -3.6 and -3.1 dB (ss_cold, tt, ff_hot), so the own row psrr_floor is missed. At 0.1 mA the floor is at least 6.0 dB.
 - **Start-up from VIN at 0 V.** The startup bench's operating point at t = 0 failed in gmin and source stepping and went through the transient fallback. With VREF present and VIN at 0 V, the soft-start chain and INP and INN hang between inmux switches that are all off. With VREF also at 0 V the operating point converges at once, and with only VDDL and IBIAS at 0 V it still fails. The ramps therefore start from uic, with every node discharged, as on a chip whose supply was off.
 - **Operating points that fail quietly.** Some exploration variants (an ideal resistor for Rz, seven tail units) stopped gmin and source stepping at 0.1 mA and ss_cold and left VOUT at 0.978 V, and ngspice printed that state without an error. The operating-point gate in tools/measure.py caught each of them. The built netlists converge at every corner and load.
-- **Load release overshoot.** The load_step bench now steps from the base load to 5 mA at 20 us and back at 50 us, with 1 us edges, from 0.5 mA and from 0.1 mA, on both base loads. With the extracted ldo_core as it was (`signoff sim ... load_step --samples 0`), the release from 5 to 0.5 mA overshot by 104.4, 83.7, 133.4, 129.2 and 118.7 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, current sink worse everywhere), with VOUT up to 1.331 V at ss_hot. We probed the input pair on the schematic at tt with the 0.5 mA sink. The pair never slews: 16 mV of error at FB left MIP at 20.4 uA and MIN at 15.9 uA, and the error grew to 35 mV at the end of the edge. The gate has to rise by about 0.24 V within the edge, and the first stage gives it only gm1 times the error into Cc, so VOUT carries three times Cc r/gm1 plus the lag. At ss_hot on the schematic without a boost the gate reached 0.55 V/us near the end of the edge, so Cc r was 16.5 uA against 32.1 uA in the pair (0.51 of the tail), and the pair stood at 20.1 against 11.9 uA. The exploration runs below used a short deck with the release alone on the 0.5 mA sink (not kept), and the built boost was checked with the load_step bench.
+- **Load release overshoot.** The load_step bench now steps from the base load to 5 mA at 20 us and back at 50 us, with 1 us edges, from 0.5 mA and from 0.1 mA, on both base loads. With the extracted ldo_core of the earlier compensation (Cm and Cc on the gate, Cff, `signoff sim ... load_step --samples 0`), the release from 5 to 0.5 mA overshot by 104.4, 83.7, 133.4, 129.2 and 118.7 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, current sink worse everywhere), with VOUT up to 1.331 V at ss_hot. We probed the input pair on the schematic at tt with the 0.5 mA sink. The pair never slews: 16 mV of error at FB left MIP at 20.4 uA and MIN at 15.9 uA, and the error grew to 35 mV at the end of the edge. The gate has to rise by about 0.24 V within the edge, and the first stage gives it only gm1 times the error into Cc, so VOUT carries three times Cc r/gm1 plus the lag. At ss_hot on the schematic without a boost the gate reached 0.55 V/us near the end of the edge, so Cc r was 16.5 uA against 32.1 uA in the pair (0.51 of the tail), and the pair stood at 20.1 against 11.9 uA. The exploration runs below used a short deck with the release alone on the 0.5 mA sink (not kept), and the boost was checked with the load_step bench.
   1. A tail boost, a PMOS pair mirroring 1:4 into TAIL, turned on by a sense pair with a 1.5 mirror, read 108 mV on the schematic at tt. It turned on at about 22 mV of error, which is too late. Sized for 90 uA it read 115 mV. The step in tail current lifted TAIL and the common mode of the pair, N1 rose by 50 mV and MS2 drew 62 uA for a moment, so the gate first moved the wrong way, and VOUT then fell 60 mV below its level when the boost let go.
   2. The same detector driving an NMOS sink on N1 instead, with a 1.1 mirror and 20 kOhm at its source, read 40.0, 33.6, 50.7, 50.6 and 47.4 mV on the schematic at the five corners. Without the resistor the boost ran from a few uA at ss_hot (90 mV) to a chattering 40 uA at tt.
   3. Drawn as it was, the extraction read 106 mV at tt. BY carried 101 fF of wiring and rises on a fraction of a microampere, so it took 0.8 us to reach the threshold of MBD. With the boost devices at the start of their rows (shorter tracks to the trunks) BY fell to 61 fF, and with half-length devices the load_step bench read 56.5 mV at tt and 79.4 mV at ss_hot on the extraction. That core failed core_trim in `signoff run signoff/ldo_core.toml`, though: 6 of 30 mismatch samples read more than 1.5 mV of trimmed offset, worst 6.40 mV at ss_cold. The 4u/1u sense pair and 1u/1u mirror fingers had too much offset for a dead zone of about 10 mV, so in some samples MBD conducted at rest and pulled the run-mode balance away from the trimmed one.
-  4. The sense pair at 8u/2u and the mirror at 4 um length keep their W/L and BY's widths and reach the matching through area. Drawn with five mirror fingers, the switch row grew to 310 um and BY's track with it, and the extraction read 135 mV at ss_hot (load_step bench). With one finger each and a 1.15 mirror BY carries 38.5 fF and the short deck read 108 mV at ss_hot on the extraction, and with a 1.1 mirror 84.4 mV, which is what is built. core_trim then reads at most 0.96 mV over its 30 samples (ff_hot sample 4).
-- **Release boost.** MXP and MXN are a sense pair on INP and INN with 1/40 of the input pair's W/L, so they share TAIL and take 2.4% of it, about 0.37 uA each, and no supply current. MXN feeds the diode MXD, which MXM mirrors with a ratio of 1.1 into BY against MXP. At balance MXM wants more than MXP gives, so BY sits near 90 mV and MBD is off, leaking well under a picoampere into N1. When INN (FB) leads INP by about 10 mV, BY rises and MBD sinks a few microamperes from N1, which pulls MS2 down and lets the gate rise. RBD (20 kOhm of rppd) in MBD's source keeps that current from running away at the fast corners, and MBS opens the path in trim mode. The boost acts only on a release, where FB is above INP, so the load step itself is left to the linear loop. Nothing of it goes through PB or NT, and the quiescent current at tt does not move (iq bench, extracted). The price is the share of the tail, which lowers gm1 by 2.4%. The undershoot grows by 1.1 to 2.3 mV, the 0.1 mA phase margin falls by up to 0.8 degrees (tt and ff_hot), the 5 mA margin rises by up to 0.5 degrees, and the 10 kHz PSRR falls by 0.3 to 0.5 dB. The table compares the extracted ldo_core before and after the boost, with the worse of both base loads and no mismatch (load_step, stability and iq benches, `signoff sim ... --samples 0`).
+  4. The sense pair at 8u/2u and the mirror at 4 um length keep their W/L and BY's widths and reach the matching through area. Drawn with five mirror fingers, the switch row grew to 310 um and BY's track with it, and the extraction read 135 mV at ss_hot (load_step bench). With one finger each and a 1.15 mirror BY carries 38.5 fF and the short deck read 108 mV at ss_hot on the extraction, and with a 1.1 mirror 84.4 mV. core_trim then read at most 0.96 mV over its 30 samples (ff_hot sample 4).
+- **The release boost on the earlier compensation.** MXP and MXN were a sense pair on INP and INN with 1/40 of the input pair's W/L, so they share TAIL and take 2.4% of it, about 0.37 uA each, and no supply current. MXN feeds the diode MXD, which MXM mirrors with a ratio of 1.1 into BY against MXP. At balance MXM wants more than MXP gives, so BY sits near 90 mV and MBD is off, leaking well under a picoampere into N1. When INN (FB) leads INP by about 10 mV, BY rises and MBD sinks a few microamperes from N1, which pulls MS2 down and lets the gate rise. RBD (20 kOhm of rppd) in MBD's source keeps that current from running away at the fast corners, and MBS opens the path in trim mode. The boost acts only on a release, where FB is above INP, so the load step itself is left to the linear loop. Nothing of it goes through PB or NT, and the quiescent current at tt does not move (iq bench, extracted). The price is the share of the tail, which lowers gm1 by 2.4%. The undershoot grows by 1.1 to 2.3 mV, the 0.1 mA phase margin falls by up to 0.8 degrees (tt and ff_hot), the 5 mA margin rises by up to 0.5 degrees, and the 10 kHz PSRR falls by 0.3 to 0.5 dB. The table compares the extracted ldo_core before and after the boost, with the worse of both base loads and no mismatch (load_step, stability and iq benches, `signoff sim ... --samples 0`).
 
   | Corner | Release overshoot, mV | VOUT peak, V | 0.1 mA step: undershoot / overshoot, mV | 0.1 mA peak, V | Undershoot, mV | Phase margin 5 / 0.1 mA, deg |
   |---|---|---|---|---|---|---|
@@ -44,6 +44,7 @@ Each design failure met while building brace-rail, with its cause and the fix, a
   At the 0.5 mA end of the edge the gate now rises at 0.60 V/us at ss_hot and 0.57 V/us at ff_hot_wcs, so Cc r is 18.0 and 17.0 uA against a tail of about 31 uA, and MBD adds 5.5 and 5.4 uA at its peak (short deck on the extraction). With MBD's gate tied off the same deck reads 0.55 V/us and 136.6 mV at ss_hot. So the boost hardly changes Cc r/I_tail at the 0.5 mA end. It helps because it comes in once the error reaches about 10 mV, where the linear loop alone lets the error grow to 35 mV before the gate catches up.
 
   The quiescent current at tt reads 98.784 uA before and 98.785 uA after. The release rows are met at every corner. From 0.1 mA the peak stays above 1.30 V at ss_hot (1.304 V), and the undershoot of 157 mV at ff_hot is the linear loop's, since the boost does not act on a step up. Those figures are reported rows. Leaving trim (startup_exit at tt) still peaks at 1.198 V and settles within 2.42 mV.
+- **The release without a boost.** The cascode compensation below returns Cc into SX, which the cascode holds still, so the first stage no longer has to carry Cc r while the gate rises, and the pass device turns off at the speed of the second stage into Cg. On the merged circuit without the boost the release from 5 to 0.5 mA overshoots by 11.5 to 12.8 mV and VOUT peaks at 1.209 V, and the release to 0.1 mA by at most 25.7 mV (load_step bench at ss_hot, ff_hot and ff_hot_wcs, extracted ldo_core, `signoff sim ... --samples 0`, worse of both loads). The boost would add a sense pair on the inputs, a tail share and a dead zone whose offset the trim does not see, for a row that is met eight times over, so it is not built. The four attempts above stay as the record for the transient-boost mode, where load edges of 100 ns need more than the linear loop.
 
 ### Gate drive and compensation at five corners
 
@@ -130,7 +131,7 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **The whole trim after these changes.** The trim bench over ten mismatch samples at each corner (`signoff sim ... trim --schematic`) gives at most 3.04 mV of output error and 0.92 mV of trimmed offset (both ff_hot sample 3), and 2.29, 1.96 and 2.77 mV of output error without mismatch at tt, ss_cold and ff_hot. The 0.8 mV stretch goal is missed at one sample of 30, against three before.
 - **The drawn core alone.** core_trim in signoff/ldo_core.toml searches on v(N1) - v(NA) in five operating points and reads |FB - VREF| in run mode with the schematic ldo_bias, ldo_inmux, ldo_pass and ldo_divider around the core. On the schematic at tt over ten mismatch samples, the worst trimmed offset is 0.77 mV (sample 8, untrimmed -1.90 mV, code 01110).
 - **VOUT falling during the search.** In trim mode the gate is parked and VOUT decays from where the regulator left it, through the divider alone (about 26 mV/us at first) or through the trim bench's 12 kOhm (2.4 us). trim_decide now has ldo_cout on VOUT and runs the two last-bit steps twice more, with VOUT held at 1.2 V in the operating point and let go at the start of the run. The falling VOUT moves N1 - NA at the strobe by at most 0.03 mV at tt, ss_cold, ss_hot and ff_hot (for example 33.156, 33.156 and 33.132 mV at tt for VOUT held at 0 V, falling through the divider and falling through 12 kOhm). Every decision is right at the five corners, and the least margin over the ten steps is 24.99, 32.42, 17.05, 13.70 and 17.29 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, extracted ldo_core with the release boost, `signoff sim ... trim_decide --samples 0`). VOUT reaches the first stage only through Cc, whose OTA side CZ is cut from N1 by MCN and MCP, and through Cm onto a gate that the park holds at VIN.
-- **Paths into N1 and NA in trim mode.** CZ, the OTA-side plate of Cc, and CFT, the VIN-side plate of Cff, both float in trim mode. Cff's OTA side stays on NA through Rff, so a supply ripple reaches NA only through the junction and overlap capacitance of MFF's drain, in series with Cff. We ran the last-bit steps at tt with a 10 mV, 1 MHz sine on VIN, steepest at the strobe (a copy of trim_decide on the extracted ldo_core, not kept): N1 - NA at the strobe moved from 33.16 to 33.01 mV and from -37.43 to -37.53 mV, against about 110 mV per millivolt of residual, so the floating plate is enough at that ripple. Against the old core the same bench read 25.83 mV of least margin at tt, against 24.99 mV with the boost, all decisions right. The release boost adds no capacitor. MBS opens MBD's source in trim mode, and with INP and INN both on VREF BY stays near VSS, so MBD adds only its drain junction and its gate overlap to N1.
+- **Paths into N1 and NA in trim mode.** Cff, Rff and MFF are gone with the cascode compensation, so no capacitor reaches NA from VIN. CZ, the OTA-side plate of Cc, is cut from N1 by MCN and MCP in trim mode, and both Cc and Cm return into SX, which MC holds one threshold below VC while the second stage is off. On the earlier core, with Cff's top plate floated by MFF, a 10 mV, 1 MHz sine on VIN moved N1 - NA at the strobe by 0.15 mV at most in the last-bit steps at tt, against about 110 mV per millivolt of residual (a copy of trim_decide on the extracted ldo_core, not kept).
 
 ## Input mux and level shifter (ldo_inmux, trim_lshift)
 
