@@ -18,6 +18,7 @@ from core_trim import CoreTrimError, fixture, need, parse_marks  # noqa: E402
 
 LOAD_A = 5e-3
 FIT_FROM, FIT_TO = 10.0, 100e6
+FIT_POINTS = 10              # per decade, so the pairs near 40 MHz have points on their flanks
 PSRR_POINTS = (1e4, 1e5, 1e6)
 TRIM_CODES = (0, 15, 16, 31)
 UNIT_PER_NT = 1 / 8          # a DAC unit is 1 um of the 8 um NT diode, both at 4 um length
@@ -59,21 +60,21 @@ echo "@m iload $&i(vmeas)"
 * loop gain, FBI driven
 alterparam vt_ac=1
 reset
-ac dec 5 {FIT_FROM} {FIT_TO}
+ac dec {FIT_POINTS} {FIT_FROM} {FIT_TO}
 wrdata loop.dat v(fbd) v(fbi)
 
 * supply gain with the loop open
 alterparam vt_ac=0
 alterparam vin_ac=1
 reset
-ac dec 5 {FIT_FROM} {FIT_TO}
+ac dec {FIT_POINTS} {FIT_FROM} {FIT_TO}
 wrdata supply.dat v(vout) v(vin)
 
 * output impedance with the loop open
 alterparam vin_ac=0
 alterparam iz_ac=1
 reset
-ac dec 5 {FIT_FROM} {FIT_TO}
+ac dec {FIT_POINTS} {FIT_FROM} {FIT_TO}
 wrdata impedance.dat v(vout)
 
 * the loop closed: transistor PSRR

@@ -13,35 +13,43 @@ module brace_rail_model #(
     parameter real HALF_STEPS  = 0.5,    // shift of the trial levels by the extra unit, in trim steps
     parameter real UNIT_A      = 0.0,    // DAC unit current
 
-    // loop gain: T0 (1 + s/z1)(1 - s/z2) / ((1 + s/p1)(1 + s/p2)(1 + s/(q3 w3) + s^2/w3^2)(1 + s/p4))
+    // loop gain: T0 (1 + s/z1)(1 + s/z2)(1 - s/z3) / (F1(s) (1 + s/p2) FL(s) (1 + s/p3)),
+    // with F(s) = 1 + s/(q w0) + s^2/w0^2 for each pair
     parameter real T0_DB       = 80.0,
-    parameter real T_P1_HZ     = 1e3,
-    parameter real T_P2_HZ     = 4e4,
-    parameter real T_Z1_HZ     = 4e5,
-    parameter real T_Z2_HZ     = 1e8,
-    parameter real T_F3_HZ     = 2e7,
-    parameter real T_Q3        = 0.7,
-    parameter real T_P4_HZ     = 1e8,
+    parameter real T_F1_HZ     = 1.5e3,  // N1 and the pass stage
+    parameter real T_F1_Q      = 0.5,
+    parameter real T_Z1_HZ     = 2.5e5,  // Rz less 1/gm2 with Cc
+    parameter real T_Z2_HZ     = 3e6,
+    parameter real T_P2_HZ     = 5e6,
+    parameter real T_FL_HZ     = 3.5e7,  // local loop through Cm and MC
+    parameter real T_FL_Q      = 2.0,
+    parameter real T_P3_HZ     = 1.7e7,
+    parameter real T_Z3_HZ     = 6.5e7,  // right half plane
 
-    // supply gain with the loop open: H0 (1 + s/z1)(1 - s/z2)(1 - s/z3) / prod (1 + s/pk)
+    // supply gain with the loop open: H0 (1 + s/z1) W2(s) / (F1(s) FL(s))
     parameter real H0_DB       = 20.0,
-    parameter real HS_P1_HZ    = 1e3,
-    parameter real HS_P2_HZ    = 3e4,
-    parameter real HS_P3_HZ    = 5e5,
-    parameter real HS_P4_HZ    = 2e7,
-    parameter real HS_Z1_HZ    = 2e3,
-    parameter real HS_Z2_HZ    = 2e5,
-    parameter real HS_Z3_HZ    = 5e5,
+    parameter real HS_Z1_HZ    = 200.0,
+    parameter real HS_F1_HZ    = 1.5e3,
+    parameter real HS_F1_Q     = 0.5,
+    parameter real HS_W2_HZ    = 6e6,    // zero pair: the gate follows VIN through Cg
+    parameter real HS_W2_Q     = 0.5,
+    parameter real HS_FL_HZ    = 3.7e7,
+    parameter real HS_FL_Q     = 1.5,
 
-    // output impedance with the loop open: R0 (1 + s/z1)(1 + s/z2)(1 + s/z3) / prod (1 + s/pk)
-    parameter real ZO_R0       = 4e3,
-    parameter real ZO_P1_HZ    = 4e4,
-    parameter real ZO_P2_HZ    = 3e6,
-    parameter real ZO_P3_HZ    = 1.5e7,
-    parameter real ZO_P4_HZ    = 3e7,
-    parameter real ZO_Z1_HZ    = 3e6,
-    parameter real ZO_Z2_HZ    = 5e6,
-    parameter real ZO_Z3_HZ    = 1.5e7
+    // output impedance with the loop open:
+    // R0 W1(s) (1 + s/z2)(1 + s/z3)(1 + s/z4) / (F1(s) (1 + s/p2)(1 + s/p3) FL(s))
+    parameter real ZO_R0       = 3e3,
+    parameter real ZO_F1_HZ    = 1.5e3,
+    parameter real ZO_F1_Q     = 0.5,
+    parameter real ZO_W1_HZ    = 1.1e4,  // zero pair: the local loop takes over the output
+    parameter real ZO_W1_Q     = 1.5,
+    parameter real ZO_P2_HZ    = 3e4,
+    parameter real ZO_Z2_HZ    = 9e4,
+    parameter real ZO_P3_HZ    = 8e5,
+    parameter real ZO_Z3_HZ    = 1.5e6,
+    parameter real ZO_Z4_HZ    = 1.6e7,
+    parameter real ZO_FL_HZ    = 3.6e7,
+    parameter real ZO_FL_Q     = 1.8
 ) (
     input  real        vos_mv,        // untrimmed input offset, VREF - FB in run mode
     input  real        temp_c,
@@ -110,35 +118,34 @@ module brace_rail_model #(
         re = 10.0 ** (T0_DB / 20.0);
         im = 0.0;
         first_order(re, im, f, T_Z1_HZ, 0, 0);
-        first_order(re, im, f, T_Z2_HZ, 1, 0);
-        first_order(re, im, f, T_P1_HZ, 0, 1);
+        first_order(re, im, f, T_Z2_HZ, 0, 0);
+        first_order(re, im, f, T_Z3_HZ, 1, 0);
+        second_order(re, im, f, T_F1_HZ, T_F1_Q, 1);
         first_order(re, im, f, T_P2_HZ, 0, 1);
-        second_order(re, im, f, T_F3_HZ, T_Q3, 1);
-        first_order(re, im, f, T_P4_HZ, 0, 1);
+        second_order(re, im, f, T_FL_HZ, T_FL_Q, 1);
+        first_order(re, im, f, T_P3_HZ, 0, 1);
     endtask
 
     task automatic supply_gain(input real f, output real re, output real im);
         re = 10.0 ** (H0_DB / 20.0);
         im = 0.0;
         first_order(re, im, f, HS_Z1_HZ, 0, 0);
-        first_order(re, im, f, HS_Z2_HZ, 1, 0);
-        first_order(re, im, f, HS_Z3_HZ, 1, 0);
-        first_order(re, im, f, HS_P1_HZ, 0, 1);
-        first_order(re, im, f, HS_P2_HZ, 0, 1);
-        first_order(re, im, f, HS_P3_HZ, 0, 1);
-        first_order(re, im, f, HS_P4_HZ, 0, 1);
+        second_order(re, im, f, HS_W2_HZ, HS_W2_Q, 0);
+        second_order(re, im, f, HS_F1_HZ, HS_F1_Q, 1);
+        second_order(re, im, f, HS_FL_HZ, HS_FL_Q, 1);
     endtask
 
     task automatic output_impedance(input real f, output real re, output real im);
         re = ZO_R0;
         im = 0.0;
-        first_order(re, im, f, ZO_Z1_HZ, 0, 0);
+        second_order(re, im, f, ZO_W1_HZ, ZO_W1_Q, 0);
         first_order(re, im, f, ZO_Z2_HZ, 0, 0);
         first_order(re, im, f, ZO_Z3_HZ, 0, 0);
-        first_order(re, im, f, ZO_P1_HZ, 0, 1);
+        first_order(re, im, f, ZO_Z4_HZ, 0, 0);
+        second_order(re, im, f, ZO_F1_HZ, ZO_F1_Q, 1);
         first_order(re, im, f, ZO_P2_HZ, 0, 1);
         first_order(re, im, f, ZO_P3_HZ, 0, 1);
-        first_order(re, im, f, ZO_P4_HZ, 0, 1);
+        second_order(re, im, f, ZO_FL_HZ, ZO_FL_Q, 1);
     endtask
 
     // closed loop
@@ -168,7 +175,7 @@ module brace_rail_model #(
     // its modes, r / (s - p). Every mode is integrated exactly over a step with its input held;
     // the loop takes VOUT one step late, which adds 0.15 degrees at 4 MHz with 0.1 ns steps.
 
-    localparam int MODES = 5;
+    localparam int MODES = 6;
     localparam int LOOP = 0;
     localparam int IMPEDANCE = 1;
 
@@ -223,46 +230,47 @@ module brace_rail_model #(
         end
     endtask
 
-    // the pair 1 + s/(q w0) + s^2/w0^2 as two roots, conjugate or real
-    task automatic pair_roots(input int h, input int k, input real f0, input real q);
+    // the pair 1 + s/(q w0) + s^2/w0^2 as two roots, conjugate or real. A q of exactly 0.5
+    // would give a double root, which the residues cannot take, so the roots are kept apart.
+    task automatic pair_roots(input int h, input bit pole, input int k, input real f0, input real q);
         real w0, centre, spread;
         w0 = 2.0 * PI * f0;
         centre = -w0 / (2.0 * q);
         spread = 1.0 - 1.0 / (4.0 * q * q);
-        if (spread > 0.0) begin
-            set_root(h, 1, k, centre, w0 * $sqrt(spread));
-            set_root(h, 1, k + 1, centre, -w0 * $sqrt(spread));
+        if (spread >= 0.0) begin
+            spread = $sqrt(spread > 1e-6 ? spread : 1e-6) * w0;
+            set_root(h, pole, k, centre, spread);
+            set_root(h, pole, k + 1, centre, -spread);
         end else begin
-            set_root(h, 1, k, centre + w0 * $sqrt(-spread), 0.0);
-            set_root(h, 1, k + 1, centre - w0 * $sqrt(-spread), 0.0);
+            spread = $sqrt(-spread > 1e-6 ? -spread : 1e-6) * w0;
+            set_root(h, pole, k, centre + spread, 0.0);
+            set_root(h, pole, k + 1, centre - spread, 0.0);
         end
     endtask
 
     task automatic set_modes();
         gain[LOOP] = 10.0 ** (T0_DB / 20.0);
-        zeros[LOOP] = 2;
+        zeros[LOOP] = 3;
         set_root(LOOP, 0, 0, lhp(T_Z1_HZ), 0.0);
-        set_root(LOOP, 0, 1, -lhp(T_Z2_HZ), 0.0);
-        set_root(LOOP, 1, 0, lhp(T_P1_HZ), 0.0);
-        set_root(LOOP, 1, 1, lhp(T_P2_HZ), 0.0);
-        pair_roots(LOOP, 2, T_F3_HZ, T_Q3);
-        set_root(LOOP, 1, 4, lhp(T_P4_HZ), 0.0);
+        set_root(LOOP, 0, 1, lhp(T_Z2_HZ), 0.0);
+        set_root(LOOP, 0, 2, -lhp(T_Z3_HZ), 0.0);
+        pair_roots(LOOP, 1, 0, T_F1_HZ, T_F1_Q);
+        set_root(LOOP, 1, 2, lhp(T_P2_HZ), 0.0);
+        pair_roots(LOOP, 1, 3, T_FL_HZ, T_FL_Q);
+        set_root(LOOP, 1, 5, lhp(T_P3_HZ), 0.0);
         residues(LOOP);
 
         gain[IMPEDANCE] = ZO_R0;
-        zeros[IMPEDANCE] = 3;
-        set_root(IMPEDANCE, 0, 0, lhp(ZO_Z1_HZ), 0.0);
-        set_root(IMPEDANCE, 0, 1, lhp(ZO_Z2_HZ), 0.0);
-        set_root(IMPEDANCE, 0, 2, lhp(ZO_Z3_HZ), 0.0);
-        set_root(IMPEDANCE, 1, 0, lhp(ZO_P1_HZ), 0.0);
-        set_root(IMPEDANCE, 1, 1, lhp(ZO_P2_HZ), 0.0);
-        set_root(IMPEDANCE, 1, 2, lhp(ZO_P3_HZ), 0.0);
-        set_root(IMPEDANCE, 1, 3, lhp(ZO_P4_HZ), 0.0);
-        // Zo has four poles: its fifth mode sits far above the band and carries no weight
-        set_root(IMPEDANCE, 1, 4, lhp(1e12), 0.0);
+        zeros[IMPEDANCE] = 5;
+        pair_roots(IMPEDANCE, 0, 0, ZO_W1_HZ, ZO_W1_Q);
+        set_root(IMPEDANCE, 0, 2, lhp(ZO_Z2_HZ), 0.0);
+        set_root(IMPEDANCE, 0, 3, lhp(ZO_Z3_HZ), 0.0);
+        set_root(IMPEDANCE, 0, 4, lhp(ZO_Z4_HZ), 0.0);
+        pair_roots(IMPEDANCE, 1, 0, ZO_F1_HZ, ZO_F1_Q);
+        set_root(IMPEDANCE, 1, 2, lhp(ZO_P2_HZ), 0.0);
+        set_root(IMPEDANCE, 1, 3, lhp(ZO_P3_HZ), 0.0);
+        pair_roots(IMPEDANCE, 1, 4, ZO_FL_HZ, ZO_FL_Q);
         residues(IMPEDANCE);
-        res_re[IMPEDANCE][4] = 0.0;
-        res_im[IMPEDANCE][4] = 0.0;
     endtask
 
     // one mode x' = p x + u over dt with u held: x <- e^{p dt} x + (e^{p dt} - 1)/p u

@@ -12,31 +12,32 @@ class FitError(Exception):
 
 
 # Each transfer is a gain times first-order factors (1 + s/w) for left-half-plane roots,
-# (1 - s/w) for right-half-plane zeros, and pairs 1 + s/(q w0) + s^2/w0^2. The names are
-# the model's parameters without their transfer's prefix.
+# (1 - s/w) for right-half-plane zeros, and pairs 1 + s/(q w0) + s^2/w0^2 of poles or zeros.
+# A pair with q below 0.5 is two real roots. The names are the model's parameters without
+# their transfer's prefix. F1 is the low pole pair (N1 and the pass stage) and FL the local
+# loop through Cm and MC in every transfer.
 STRUCTURES = {
     "loop": {
         "gain": "T0_DB",
-        "factors": [("P1_HZ", "pole"), ("P2_HZ", "pole"), ("Z1_HZ", "zero"), ("Z2_HZ", "rhp_zero"),
-                    ("F3_HZ", "pair"), ("P4_HZ", "pole")],
-        "start": {"P1_HZ": 700, "P2_HZ": 4e4, "Z1_HZ": 4e5, "Z2_HZ": 1.4e8, "F3_HZ": 1.9e7, "Q3": 0.67,
-                  "P4_HZ": 1.5e8},
+        "factors": [("F1_HZ", "pole_pair"), ("Z1_HZ", "zero"), ("Z2_HZ", "zero"), ("P2_HZ", "pole"),
+                    ("FL_HZ", "pole_pair"), ("P3_HZ", "pole"), ("Z3_HZ", "rhp_zero")],
+        "start": {"F1_HZ": 1.5e3, "F1_Q": 0.5, "Z1_HZ": 2.5e5, "Z2_HZ": 3e6, "P2_HZ": 5e6, "FL_HZ": 3.5e7,
+                  "FL_Q": 2.0, "P3_HZ": 1.7e7, "Z3_HZ": 6.5e7},
         "prefix": "T_",
     },
     "supply": {
         "gain": "H0_DB",
-        "factors": [("P1_HZ", "pole"), ("P2_HZ", "pole"), ("P3_HZ", "pole"), ("P4_HZ", "pole"),
-                    ("Z1_HZ", "zero"), ("Z2_HZ", "rhp_zero"), ("Z3_HZ", "rhp_zero")],
-        "start": {"P1_HZ": 700, "P2_HZ": 3e4, "P3_HZ": 5e5, "P4_HZ": 1.7e7, "Z1_HZ": 1.7e3,
-                  "Z2_HZ": 1.8e5, "Z3_HZ": 5.5e5},
+        "factors": [("Z1_HZ", "zero"), ("F1_HZ", "pole_pair"), ("W2_HZ", "zero_pair"), ("FL_HZ", "pole_pair")],
+        "start": {"Z1_HZ": 200, "F1_HZ": 1.5e3, "F1_Q": 0.5, "W2_HZ": 6e6, "W2_Q": 0.5, "FL_HZ": 3.7e7,
+                  "FL_Q": 1.5},
         "prefix": "HS_",
     },
     "impedance": {
         "gain": "ZO_R0",
-        "factors": [("P1_HZ", "pole"), ("P2_HZ", "pole"), ("P3_HZ", "pole"), ("P4_HZ", "pole"),
-                    ("Z1_HZ", "zero"), ("Z2_HZ", "zero"), ("Z3_HZ", "zero")],
-        "start": {"P1_HZ": 4e4, "P2_HZ": 3e6, "P3_HZ": 1.5e7, "P4_HZ": 3e7, "Z1_HZ": 3e6, "Z2_HZ": 5e6,
-                  "Z3_HZ": 1.5e7},
+        "factors": [("F1_HZ", "pole_pair"), ("W1_HZ", "zero_pair"), ("P2_HZ", "pole"), ("Z2_HZ", "zero"),
+                    ("P3_HZ", "pole"), ("Z3_HZ", "zero"), ("Z4_HZ", "zero"), ("FL_HZ", "pole_pair")],
+        "start": {"F1_HZ": 1.5e3, "F1_Q": 0.5, "W1_HZ": 1.1e4, "W1_Q": 1.5, "P2_HZ": 3e4, "Z2_HZ": 9e4,
+                  "P3_HZ": 8e5, "Z3_HZ": 1.5e6, "Z4_HZ": 1.6e7, "FL_HZ": 3.6e7, "FL_Q": 1.8},
         "prefix": "ZO_",
     },
 }
@@ -54,18 +55,24 @@ def response(structure, gain, corners, freq):
             h *= 1 + s / w
         elif kind == "rhp_zero":
             h *= 1 - s / w
+        elif kind == "pole_pair":
+            h /= 1 + s / (corners[quality(name)] * w) + (s / w) ** 2
         else:
-            q = corners["Q" + name[1:-3]]
-            h /= 1 + s / (q * w) + (s / w) ** 2
+            h *= 1 + s / (corners[quality(name)] * w) + (s / w) ** 2
     return h
+
+
+def quality(name):
+    """The Q that goes with the pair whose frequency is name, F3_HZ -> F3_Q."""
+    return name[:-3] + "_Q"
 
 
 def _names(structure):
     names = []
     for name, kind in structure["factors"]:
         names.append(name)
-        if kind == "pair":
-            names.append("Q" + name[1:-3])
+        if kind.endswith("pair"):
+            names.append(quality(name))
     return names
 
 
@@ -92,7 +99,7 @@ def fit(kind, freq, h, iterations=300):
 
     best = None
     for scale in (1.0, 0.5, 2.0):
-        x = np.log10([abs(h[0])] + [structure["start"][n] * (scale if n[0] != "Q" else 1.0) for n in names])
+        x = np.log10([abs(h[0])] + [structure["start"][n] * (scale if not n.endswith("_Q") else 1.0) for n in names])
         damping = 1e-2
         cost = np.sum(residual(x) ** 2)
         for _ in range(iterations):
