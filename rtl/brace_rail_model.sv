@@ -16,7 +16,7 @@ module brace_rail_model #(
     // loop gain: T0 (1 + s/z1)(1 + s/z2)(1 - s/z3) / (F1(s) (1 + s/p2) FL(s) (1 + s/p3)),
     // with F(s) = 1 + s/(q w0) + s^2/w0^2 for each pair
     parameter real T0_DB       = 80.0,
-    parameter real T_F1_HZ     = 1.5e3,  // N1 and the pass stage
+    parameter real T_F1_HZ     = 1.5e3,  // N1 with Cc, the pass stage with Cm
     parameter real T_F1_Q      = 0.5,
     parameter real T_Z1_HZ     = 2.5e5,  // Rz less 1/gm2 with Cc
     parameter real T_Z2_HZ     = 3e6,
@@ -31,7 +31,7 @@ module brace_rail_model #(
     parameter real HS_Z1_HZ    = 200.0,
     parameter real HS_F1_HZ    = 1.5e3,
     parameter real HS_F1_Q     = 0.5,
-    parameter real HS_W2_HZ    = 6e6,    // zero pair: the gate follows VIN through Cg
+    parameter real HS_W2_HZ    = 6e6,
     parameter real HS_W2_Q     = 0.5,
     parameter real HS_FL_HZ    = 3.7e7,
     parameter real HS_FL_Q     = 1.5,
@@ -41,7 +41,7 @@ module brace_rail_model #(
     parameter real ZO_R0       = 3e3,
     parameter real ZO_F1_HZ    = 1.5e3,
     parameter real ZO_F1_Q     = 0.5,
-    parameter real ZO_W1_HZ    = 1.1e4,  // zero pair: the local loop takes over the output
+    parameter real ZO_W1_HZ    = 1.1e4,
     parameter real ZO_W1_Q     = 1.5,
     parameter real ZO_P2_HZ    = 3e4,
     parameter real ZO_Z2_HZ    = 9e4,
