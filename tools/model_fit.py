@@ -97,30 +97,37 @@ def fit(kind, freq, h, iterations=300):
         r = np.log(response(structure, gain, corners, freq) / h)
         return np.concatenate([r.real, r.imag])
 
+    # A trial step can throw a corner far out and overflow. Such a step costs nan, is refused
+    # like any step that does not lower the cost, so the warnings are kept out of the log.
     best = None
-    for scale in (1.0, 0.5, 2.0):
-        x = np.log10([abs(h[0])] + [structure["start"][n] * (scale if not n.endswith("_Q") else 1.0) for n in names])
-        damping = 1e-2
-        cost = np.sum(residual(x) ** 2)
-        for _ in range(iterations):
-            r = residual(x)
-            jac = np.empty((len(r), len(x)))
-            for j in range(len(x)):
-                dx = np.zeros_like(x)
-                dx[j] = 1e-6
-                jac[:, j] = (residual(x + dx) - r) / 1e-6
-            normal = jac.T @ jac
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -jac.T @ r)
-            trial = np.sum(residual(x + step) ** 2)
-            if trial < cost:
-                x, cost = x + step, trial
-                damping *= 0.3
-            else:
-                damping *= 10
-            if damping > 1e8:
-                break
-        if best is None or cost < best[1]:
-            best = (x, cost)
+    with np.errstate(all="ignore"):
+        for scale in (1.0, 0.5, 2.0):
+            x = np.log10([abs(h[0])] + [structure["start"][n] * (1.0 if n.endswith("_Q") else scale) for n in names])
+            damping = 1e-2
+            cost = np.sum(residual(x) ** 2)
+            for _ in range(iterations):
+                r = residual(x)
+                jac = np.empty((len(r), len(x)))
+                for j in range(len(x)):
+                    dx = np.zeros_like(x)
+                    dx[j] = 1e-6
+                    jac[:, j] = (residual(x + dx) - r) / 1e-6
+                if not np.all(np.isfinite(jac)):
+                    break
+                normal = jac.T @ jac
+                step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -jac.T @ r)
+                trial = np.sum(residual(x + step) ** 2)
+                if trial < cost:
+                    x, cost = x + step, trial
+                    damping *= 0.3
+                else:
+                    damping *= 10
+                if damping > 1e8:
+                    break
+            if np.isfinite(cost) and (best is None or cost < best[1]):
+                best = (x, cost)
+    if best is None:
+        raise FitError(f"{kind}: the fit did not converge from any start")
     gain, corners = unpack(best[0])
     error_db = 20 * np.log10(np.abs(response(structure, gain, corners, freq) / h))
     return gain, corners, float(np.max(np.abs(error_db)))
