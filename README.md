@@ -7,10 +7,10 @@ The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is 
 ```
               VIN 1.8 V
                 |
-   IBIAS --> ldo_bias --PB NB NT--> ldo_core ------ GATE ----> ldo_pass ----+---- VOUT 1.2 V
+   IBIAS --> ldo_bias --PB NB NT--> ldo_core --- GATE, SX --> ldo_pass ----+---- VOUT 1.2 V
                 |  ^ ISNS            OTA, trim DAC,                         |
                 |  +------------------------------------- sense copy --+    +-- ldo_divider -- FB
-   VREF --> ldo_inmux --INP INN-->   Cc Rz Cff,                             +-- ldo_cout 200 pF
+   VREF --> ldo_inmux --INP INN-->   cascode, Cc Rz                         +-- ldo_cout 175 pF
             soft start   ^ FB        equalizer
                               N1 NA |        ^ CODE[4:0]
                           trim_lshift        |
@@ -22,7 +22,7 @@ The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is 
 
 ## Normal operation
 
-In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, so the loop crossover moves from about 1.4 MHz at 0.1 mA to about 6 MHz at 5 mA at tt. A 30 pF Cff from VIN into the mirror makes the gate follow VIN above the loop bandwidth, and it is opened in trim mode. The DAC code comes from PCODE[4:0].
+In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The second stage drives the gate through an NMOS cascode, and both compensation capacitors return into the cascode's source SX: Cm (14 pF) from VOUT and Cc (80 pF with Rz) from the first stage. Nothing but the pass device's own capacitance then ties the gate, and most of that goes to VIN, so the gate follows VIN and a supply step reaches VOUT only weakly, while SX, held low by the cascode, splits the poles. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, and the loop crosses over at about 2.7 MHz at 0.1 mA and 3.1 MHz at 5 mA at tt. The DAC code comes from PCODE[4:0].
 
 ## Trim
 
