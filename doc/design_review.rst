@@ -23,8 +23,8 @@ First review
    * - R2
      - gm1 does not reach 300 uS in a 20 uA tail at 105 C, so the 1 MHz PSRR falls to 8 or 9 dB.
      - breaks psrr_1m at ff_hot
-     - Adaptive tail (R1), and Cff (25 pF cap_cmim with 6 kOhm rppd in series) from VIN into NA, so the gate follows VIN.
-     - psrr bench at every corner (schematic). The PSRR dips below 0 dB near 10 MHz (down to -4.3 dB at ss_cold), so the aim of staying above 0 dB to 100 MHz is not met yet and is listed in signoff/pending. gm1 is not printed by the bench.
+     - Adaptive tail (R1), and Cff (25 pF cap_cmim with 6 kOhm rppd in series) from VIN into NA, so the gate follows VIN. Cff was removed with the cascode compensation (W2), which makes the gate follow VIN through the pass device's own capacitance.
+     - psrr bench at every corner, extracted (rows psrr_1m and psrr_floor). gm1 is not printed by the bench.
    * - R3
      - Five sign decisions truncate, so the residual offset can reach a whole step at 105 C.
      - breaks vos_trimmed
@@ -136,7 +136,7 @@ The first cut (every block on the schematic, three corners, ten mismatch samples
    * - V3
      - Cff stayed on NA in trim mode, and the charge stored on it during EQ relaxed through the mirror against the residual: from 10000 to 01000 at +0.3 mV, N1 - NA was -9.5 mV (wrong) at the strobe at tt.
      - wrong trim decisions near a step
-     - MFF, a PMOS driven by TRIMH, opens the top plate of Cff in trim mode. Its on-resistance is part of Rff in run mode.
+     - MFF, a PMOS driven by TRIMH, opens the top plate of Cff in trim mode. Its on-resistance is part of Rff in run mode. Cff and MFF were later removed (W2).
      - own row trim_wrong_decisions at every corner, and the PSRR rows, which show that MFF is fully on in run mode.
    * - V4
      - The block bench's settling cases did not start from the opposite side of the balance, and the ten-sample trim run rarely makes a large code change next to a small residual, so neither could show V2 or V3.
@@ -146,13 +146,13 @@ The first cut (every block on the schematic, three corners, ten mismatch samples
    * - V5
      - The load-step undershoot was 94.5 mV at ff_hot against 100 mV, before any wiring was extracted.
      - thin margin
-     - Cc of 30 pF with Rz of rsil. The 80 mV aim is missed at ff_hot, because a faster tail drove the bias loop towards positive feedback (design notes, "Regulation loop").
-     - load_step bench with both base loads at every corner on the extracted core (row load_step_undershoot), and the aim in signoff/pending.
+     - Cc of 30 pF with Rz of rsil at first, which missed the 80 mV aim at ff_hot. With the cascode compensation (W2) the gate no longer slews Cc, and the undershoot is far inside the aim.
+     - load_step bench with both base loads at every corner on the extracted core (row load_step_undershoot).
    * - V6
      - The PSRR at 5 mA dipped to -4.3 dB near 10 MHz at ss_cold, so supply ripple there would reach the PLL amplified.
      - harms the PLL supply
-     - Not mended. The dip is the closed loop peaking near its 5 mA crossover. The attempts are in the design notes.
-     - own rows psrr_floor and psrr_floor_0p1ma, 10 Hz to 100 MHz with both loads. psrr_floor is missed and listed in signoff/pending.
+     - The dip was the pass stage's local Miller loop through Cm on the gate (P1), which three attempts on Rff and Rz did not touch. The cascode compensation (W2) lifts it above 0 dB at every corner.
+     - own rows psrr_floor and psrr_floor_0p1ma, 10 Hz to 100 MHz with both loads, at every corner.
    * - V7
      - The startup bench's operating point converged only through the transient fallback, and both start-up events ran at 0.1 mA only.
      - start-up not shown at load
@@ -163,3 +163,86 @@ The first cut (every block on the schematic, three corners, ten mismatch samples
      - lesser
      - With its well on VIN, MCP is off at ss_cold, where N1 sits at 0.84 to 0.87 V, so its well (TGW) is switched: on VIN in trim mode, when CZ floats, and on N1 in run mode. The leakage figure was in nA of a value near 1e-6, about 1 fA, and loop_trim.sp now prints it in fA. The iq bench reports the ground current at 5 mA (iq_5ma_ua).
      - iq bench, loop_trim.sp, and the datasheet.
+
+Review of the extracted core
+----------------------------
+
+The design with ldo_core drawn and extracted was reviewed by running its own benches at points inside the specification's ranges that the three locked corners did not reach, by decks of the same form for events that no bench covered, and by reading its netlists, benches and scripts. A second reading of the revised plan followed (P1 to P5 below). The fixes changed the compensation, so every figure in the last column comes from the circuit as it is built now: the cascode second stage, with ldo_core, ldo_divider and ldo_cout extracted (full run, `signoff run signoff/brace_rail.toml`, five corners, worse of both base loads).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - W1
+     - With wcs resistors and capacitors at 105 C, which the three first corners never combined, the 1 MHz PSRR fell to 8.8 dB (ff, 1.98 V) and 9.1 dB (ss, 1.62 V), and the 5 mA phase margin to 41.9 degrees. rsil Rz rose to about 26 kOhm there.
+     - breaks psrr_1m and phase_margin_5ma inside the ranges
+     - The lock names five corners (ss_hot and ff_hot_wcs added). The compensation changed (W2), and with Cc returning into the cascode's source the zero is set by Rz less 1/gm2 of a 9 kOhm rsil Rz, so its sheet spread moves the margin by a few degrees only.
+     - every row at five corners. Worst figures: @PM5@ and @PSRR1M@.
+   * - W2
+     - A 100 mV VIN step in 10 ns moved VOUT by 77 to 83 mV at 5 mA, and the PSRR turned into gain near 10 MHz (down to -6.5 dB), because Cm and Cc held the gate to VOUT and to N1 above the crossover.
+     - harms the PLL supply
+     - The gate drive of P1, candidate (b): an NMOS cascode MC between MS2 and the gate, with Cm (from VOUT) and Cc (from N1, through Rz) both returned into its source SX, so only the pass device's own capacitance ties the gate, mostly to VIN. Cff is removed, and a 4 pF bypass holds the cascode bias VC. The analysis of both candidates is in the design notes.
+     - own rows line_step (at most 50 mV, both ways, 0.1 and 5 mA, both loads) and psrr_floor, psrr_floor_0p1ma at every corner. Worst figures: @LINE@, @FLOOR@.
+   * - W3
+     - The load step was benched rising only. A release from 5 to 0.5 mA overshot by up to 133 mV, with VOUT up to 1.33 V.
+     - exceeds the output ceiling
+     - The load_step bench steps up and back down, from 0.5 and from 0.1 mA. With Cc no longer on the gate the first stage does not slew Cc on a release (P3), and the rows are met without a boost. The four attempts at an error-driven boost on the earlier compensation are recorded in the design notes.
+     - own rows load_release_overshoot (at most 100 mV) and load_release_peak (at most 1.30 V) at every corner, and the reported rows of the 0.1 mA steps. Worst figures: @REL@.
+   * - W4
+     - The record of the crossings said that every locked row held at every crossing, but the passives crossing had run block benches only, with a resistor load and no PSRR.
+     - a claim not backed by its run
+     - `make crossings` runs the stability, psrr, load_step and line_step benches on the extracted core with both loads at ss 1.98 V -40 C, ff 1.62 V 105 C and ss -40 C with bcs passives (tools/crossings.toml), beside the block benches. The design notes say what ran and replace the old sentence.
+     - make crossings, recorded in the design notes.
+   * - W5
+     - No bench reported output noise, about 133 nV/rtHz at 100 kHz and 5 mA, most of it from the divider.
+     - risk to the PLL's phase noise, unreported
+     - A noise bench at 0.1 and 5 mA on the current sink, with the divider's share. The divider's share at 100 kHz agrees with 4kTR of its 53 kOhm at FB within 0.2% at tt, so the poly resistors make noise in the models.
+     - reported rows at every corner (noise_1k, noise_100k, noise_1m, noise_rms_100k, noise_rms_1m, their 0.1 mA rows and noise_divider_100k), and the datasheet.
+   * - W6
+     - `make` on a fresh clone stopped after the psrr bench, because `signoff sim` exits non-zero on a missed own row.
+     - the README's main command fails
+     - `make` runs every bench of the regulator's configuration at tt through tools/typical.py, prints every figure, lists each missed row, and fails only on a bench that cannot run or a miss that signoff/pending does not list.
+     - tests/test_typical.py, and `make` on a fresh clone.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - P1
+     - With Cm on the gate the pass stage passes supply ripple at 0 dB up to fL, about 22 MHz at 5 mA, above the crossover, so no tie to VIN that keeps Cm on the gate could lift the floor.
+     - floor and line step out of reach
+     - Cm taken off the gate (W2). From the operating point at tt and ss_hot, a conductance to VIN large enough (2.5 to 3 mS at 5 mA) costs 120 to 150 uA at 5 mA and 20 to 30 uA at 0.1 mA, which breaks the Iq row, while the cascode needs no current and puts fL below 0.5 MHz. p2 and the local loop through Cm and MC are given for both candidates in the design notes.
+     - psrr_floor, line_step and stability at five corners.
+   * - P2
+     - A passive gate-to-VIN capacitor is more gate capacitance and moves p2 below the crossover.
+     - breaks the phase margin rows
+     - Not built.
+     - stability at five corners.
+   * - P3
+     - The release overshoot is set by the first stage's slew into Cc at the light-load end.
+     - release budget out of reach by linear means
+     - Cc returns into SX, which the cascode holds, so Cc r no longer loads the first stage when the gate rises. The boost of the plan was built and drawn on the earlier compensation (84 mV at ss_hot, extracted), and it is left out of the built core because the rows are met by a wide margin without it.
+     - release rows at five corners, iq, trim rows.
+   * - P4
+     - A capacitor into a first-stage node carries C dVOUT/dt in trim mode, when VOUT decays, against a quarter-step residual of 78 nA.
+     - breaks vos_trimmed
+     - Cff is gone, and Cc and Cm both end on SX, in the second stage, which is off in trim mode. CZ, Cc's plate on the OTA side, floats in trim mode behind the Miller transmission gate, as before, rather than being held. trim_decide takes the two last-bit steps again with VOUT falling through the divider alone and through 12 kOhm, which moves N1 - NA at the strobe by at most 0.03 mV.
+     - trim_wrong_decisions at every corner (ten steps), trim, startup_exit.
+   * - P5
+     - An MOS Rz has no headroom, and rsil already tracks 1/gm2 over temperature.
+     - sends the design to a dead end
+     - MOS Rz dropped. The rsil Rz stays, with its spread reached by the bcs and wcs corners at 105 C, and the zero now comes from Rz less 1/gm2 (W1).
+     - stability at five corners.

@@ -22,6 +22,8 @@ PLACEMENT = [
     ("MS2S", "switch", None),
     ("MC", "switch", None),
     ("MCD", "switch", None),
+    ("MXH", "switch", None),
+    ("MXT", "switch", None),
     ("MCL", "pmos", None),
     ("MCN", "switch", None),
     ("MEQ*", "switch", None),

@@ -82,8 +82,8 @@ def ldo_core():
     s.text(0, 460, 'mirror at moderate inversion, NA about 0.72 V at light load')
 
     # second stage
-    s.nmos('MS2', 900, 200, 'SX', 'N1', 'S2', 'VSS', '48u', '2u', 6,
-           'second stage, 2.4 mirror widths against 8/6 of the tail in ML, so a tail that grows with load pulls the gate up')
+    s.nmos('MS2', 900, 200, 'SX', 'N1', 'S2', 'VSS', '63u', '2u', 6,
+           'second stage, 3.15 mirror widths at the mirror density, so N1 sits at NA in run mode and the trim carries over')
     s.nmos('MC', 900, -300, 'OUT', 'VC', 'SX', 'VSS', '120u', '0.5u', 12,
            'cascode, wide for gm/Id near 20, Cm and Cc return into its source')
     s.pmos('MCL', 1300, -300, 'VC', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
@@ -92,6 +92,9 @@ def ldo_core():
     s.cmim('CB', 1900, -300, 'VC', 'VSS', '52u',
            'VC bypass, 4 pF, so edges on the trim nets that cross VC do not swing the cascode')
     s.nmos('MS2S', 900, 400, 'S2', 'TRIMH_B', 'VSS', 'VSS', '40u', '0.5u', 4, 'off in trim mode')
+    s.nmos('MXH', 1300, 400, 'SX', 'NB', 'SXT', 'VSS', '4u', '2u', 1,
+           'holds SX in trim mode, 5 uA from NB through MC, so Cm does not drag SX and MS2 into N1 as VOUT decays')
+    s.nmos('MXT', 1600, 400, 'SXT', 'TRIMH', 'VSS', 'VSS', '2u', '0.5u', 1, 'on in trim mode only')
     for i in range(8):
         s.pmos(f'ML{i + 1}', 900 + 200 * i, 0, 'OUT', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
     s.text(900, -80, 'second-stage load, eight PB units')
