@@ -208,21 +208,21 @@ ldo_core is drawn by layout/ldo_core.py, a KLayout script that reads every devic
 | pair (two rows) | MIP (A) and MIN (B) as ABBAABBA over BAABBAAB, one dummy at each end, NWell on TAIL |
 | pmos | MCP with MWN in an NWell on TGW, MWV and the cascode bias unit MCL on VIN, the equalizer PMOS in an NWell on NA, the five VDDL inverter PMOS |
 | mirror | MMA (A), MMB (B) and MS2 (S) interleaved as SABSSSSBAS with a dummy at each end |
-| switch | MS2S, the cascode MC and its diode MCD, MCN, the equalizer and the inverter NMOS |
+| switch | MS2S, the cascode MC and its diode MCD, the SX hold MXH with its switch MXT, MCN, the equalizer and the inverter NMOS |
 | dac (eight rows and a dummy row above and below) | each unit beside its own 2u switch finger, eight units a row, a dummy at each row end |
 | res | Rz as rsil segments of at most 66 um |
-| caps, right of the rows | Cc, a 4 x 4 array of 57.5 um cap_cmim units |
+| caps, right of the rows | Cc, a 4 x 4 array of 57.5 um cap_cmim units, and the 52 um VC bypass CB below it |
 
 Every source and drain strip runs up to Metal2 tracks above its row, and every gate runs down to tracks below it, one track a net. Nets that leave a row, and every port, go through Metal3 trunks left of the rows, and the ports are labelled on Metal3 at the top edge. Well and substrate ties are put at the start of each well and at most 14 um apart along a row. The capacitor plates come out on Metal4 lines below each capacitor.
 
-The figures below are from `signoff run signoff/ldo_core.toml` on the drawn block as it now stands, with the compensation, trim and release-boost changes, and from `make rulecheck`.
+The figures below are from `signoff run signoff/ldo_core.toml` on the drawn block as it now stands, with the cascode compensation and the SX hold, and from `make rulecheck`.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
-| LVS | 128 devices and 19 ports match |
-| area | 97,425 um2 (266 x 366 um) |
-| extracted wiring | 2998 fF in all, of which N1 155 fF, NA 175 fF, OUT 258 fF, TAIL 143 fF, BY 39 fF |
+| LVS | 124 devices and 20 ports match |
+| area | 125,426 um2 (370 x 339 um) |
+| extracted wiring | 2969 fF in all |
 | LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
 
 The first cut of the layout (112 devices, 77,136 um2) gave the wire loads in the table, and the first stability runs below were taken on it. The wire loads on N1 and NA were seven to eight times the 20 fF that the schematic assumed, mostly to VSS from the DAC tracks and the port trunks. We ran the stability bench with the extracted ldo_core in place of its schematic (`signoff sim` on a copy of the regulator's configuration with ldo_core's layout key set, the other blocks as schematics) and against the schematic without wire estimates (`--schematic`).
