@@ -182,17 +182,17 @@ The design with ldo_core drawn and extracted was reviewed by running its own ben
      - With wcs resistors and capacitors at 105 C, which the three first corners never combined, the 1 MHz PSRR fell to 8.8 dB (ff, 1.98 V) and 9.1 dB (ss, 1.62 V), and the 5 mA phase margin to 41.9 degrees. rsil Rz rose to about 26 kOhm there.
      - breaks psrr_1m and phase_margin_5ma inside the ranges
      - The lock names five corners (ss_hot and ff_hot_wcs added). The compensation changed (W2), and with Cc returning into the cascode's source the zero is set by Rz less 1/gm2 of a 9 kOhm rsil Rz, so its sheet spread moves the margin by a few degrees only.
-     - every row at five corners. Worst figures: @PM5@ and @PSRR1M@.
+     - every row at five corners. Worst figures: 75.1 degrees at 5 mA (ff_hot), 53.3 degrees at 0.1 mA (ss_cold) and 24.4 dB at 1 MHz (ff_hot).
    * - W2
      - A 100 mV VIN step in 10 ns moved VOUT by 77 to 83 mV at 5 mA, and the PSRR turned into gain near 10 MHz (down to -6.5 dB), because Cm and Cc held the gate to VOUT and to N1 above the crossover.
      - harms the PLL supply
      - The gate drive of P1, candidate (b): an NMOS cascode MC between MS2 and the gate, with Cm (from VOUT) and Cc (from N1, through Rz) both returned into its source SX, so only the pass device's own capacitance ties the gate, mostly to VIN. Cff is removed, and a 4 pF bypass holds the cascode bias VC. The analysis of both candidates is in the design notes.
-     - own rows line_step (at most 50 mV, both ways, 0.1 and 5 mA, both loads) and psrr_floor, psrr_floor_0p1ma at every corner. Worst figures: @LINE@, @FLOOR@.
+     - own rows line_step (at most 50 mV, both ways, 0.1 and 5 mA, both loads) and psrr_floor, psrr_floor_0p1ma at every corner. Worst figures: 9.9 mV of line step (ss_hot), and a PSRR floor of 12.3 dB at 5 mA (ss_hot) and 23.3 dB at 0.1 mA (ss_cold).
    * - W3
      - The load step was benched rising only. A release from 5 to 0.5 mA overshot by up to 133 mV, with VOUT up to 1.33 V.
      - exceeds the output ceiling
      - The load_step bench steps up and back down, from 0.5 and from 0.1 mA. With Cc no longer on the gate the first stage does not slew Cc on a release (P3), and the rows are met without a boost. The four attempts at an error-driven boost on the earlier compensation are recorded in the design notes.
-     - own rows load_release_overshoot (at most 100 mV) and load_release_peak (at most 1.30 V) at every corner, and the reported rows of the 0.1 mA steps. Worst figures: @REL@.
+     - own rows load_release_overshoot (at most 100 mV) and load_release_peak (at most 1.30 V) at every corner, and the reported rows of the 0.1 mA steps. Worst figures: 11.6 mV of overshoot and a peak of 1.209 V (ss_hot), and 24.0 mV after the release to 0.1 mA (ff_hot).
    * - W4
      - The record of the crossings said that every locked row held at every crossing, but the passives crossing had run block benches only, with a resistor load and no PSRR.
      - a claim not backed by its run
@@ -239,8 +239,8 @@ Review of the revision
    * - P4
      - A capacitor into a first-stage node carries C dVOUT/dt in trim mode, when VOUT decays, against a quarter-step residual of 78 nA.
      - breaks vos_trimmed
-     - Cff is gone, and Cc and Cm both end on SX, in the second stage, which is off in trim mode. CZ, Cc's plate on the OTA side, floats in trim mode behind the Miller transmission gate, as before, rather than being held. trim_decide takes the two last-bit steps again with VOUT falling through the divider alone and through 12 kOhm, which moves N1 - NA at the strobe by at most 0.03 mV.
-     - trim_wrong_decisions at every corner (ten steps), trim, startup_exit.
+     - Cff is gone, and Cc and Cm both end on SX, in the second stage, which is off in trim mode. SX is held in trim mode through the cascode by a 5 uA sink (MXH, switched by MXT), near its run-mode level, because the first full run showed a decaying VOUT dragging SX through Cm and reaching N1 through MS2 (one wrong decision at tt). CZ, Cc's plate on the OTA side, floats in trim mode behind the Miller transmission gate, as before, rather than being held. trim_decide takes the two last-bit steps again with VOUT falling through the divider alone and through 12 kOhm.
+     - trim_wrong_decisions at every corner (ten steps, no wrong decision, least margin 13.7 mV at ff_hot), trim, startup_exit.
    * - P5
      - An MOS Rz has no headroom, and rsil already tracks 1/gm2 over temperature.
      - sends the design to a dead end
