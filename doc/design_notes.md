@@ -181,19 +181,19 @@ The fit errors are the largest |model/transistors| in dB over the 71 points (mod
 
 | Corner | T | Hs | Zo | PSRR at 100 kHz, model / transistors | PSRR at 1 MHz, model / transistors | Load step, model / load_step bench |
 |---|---|---|---|---|---|---|
-| tt | 0.56 dB | 0.78 dB | 0.15 dB | 35.6 / 37.0 dB | 26.7 / 27.6 dB | 3.7 / 8.5 mV |
-| ss_cold | 0.69 dB | 0.90 dB | 0.14 dB | 35.1 / 36.4 dB | 27.8 / 29.6 dB | 2.8 / 5.7 mV |
-| ss_hot | 1.33 dB | 0.72 dB | 0.16 dB | 31.6 / 32.2 dB | 26.8 / 28.3 dB | 5.1 / 9.4 mV |
-| ff_hot | 0.95 dB | 1.11 dB | 0.16 dB | 35.4 / 36.8 dB | 25.4 / 25.4 dB | 5.2 / 12.7 mV |
-| ff_hot_wcs | 0.92 dB | 1.03 dB | 0.19 dB | 34.7 / 36.0 dB | 29.3 / 30.6 dB | 4.2 / 8.9 mV |
+| tt | 0.58 dB | 1.82 dB | 3.66 dB | 35.2 / 36.8 dB | 26.7 / 26.4 dB | 3.4 / 7.8 mV |
+| ss_cold | 0.71 dB | 1.91 dB | 0.19 dB | 34.9 / 36.2 dB | 28.3 / 28.8 dB | 2.5 / 5.2 mV |
+| ss_hot | 1.29 dB | 1.36 dB | 0.20 dB | 31.3 / 32.1 dB | 27.1 / 27.3 dB | 4.6 / 8.7 mV |
+| ff_hot | 0.91 dB | 2.08 dB | 9.07 dB | 34.9 / 36.6 dB | 25.5 / 24.4 dB | 4.9 / 11.8 mV |
+| ff_hot_wcs | 0.88 dB | 1.60 dB | 8.25 dB | 34.3 / 35.8 dB | 29.4 / 29.1 dB | 4.0 / 8.3 mV |
 
-The PSRR rows model_psrr (at most 3 dB apart at 100 kHz), model_psrr_100k and model_psrr_1m are met at every corner, with 0.70 to 1.46 dB between the model and the transistors.
+The table is from the full run (`signoff run signoff/brace_rail.toml`) with the SX hold and MS2 at 63u. The fitting runs before those two changes read at most 1.33, 1.11 and 0.19 dB for T, Hs and Zo at every corner. With MS2 wider the output impedance at ff_hot and ff_hot_wcs fits within 8 to 9 dB only, at a point of its notch near 10 kHz, which the load step of the model reads but no row does. The PSRR rows model_psrr (at most 3 dB apart at 100 kHz), model_psrr_100k and model_psrr_1m are met at every corner, with 0.81 to 1.74 dB between the model and the transistors at 100 kHz.
 
 - **A general rational fit did not converge on the loop gain.** A Sanathanan-Koerner fit found the supply gain and the output impedance within 0.25 and 1.6 dB, but on the loop gain, with 98 dB at DC and a phase that falls past -300 degrees by 100 MHz, it gave a negative DC gain and poles in the right half plane at every order tried. The fit is a damped least-squares fit in the logarithms of a fixed set of corners, started from three scalings of one set of starting corners.
 - **The structures of the Miller compensation missed the cascode.** The first structures (for T two poles, a zero, a right-half-plane zero, a pole pair and a far pole, and real poles and zeros only for Hs and Zo) were chosen with Cm on the gate. With Cm and Cc returned into SX they missed Hs by 7.4 to 9.0 dB and Zo by 4.4 to 14.4 dB at the five corners, and T by up to 2.2 dB (the first structures on the model bench's ac runs at the five corners, 36 points). Hs and Zo peak near 30 to 40 MHz, where the local loop through Cm and MC rings, and Zo has a notch near 10 kHz, and neither shape can be made of real roots. The two low poles also ran together in every fit, because they are a pair. The structures above fit within 1.33 dB at every corner from the same starting values. The ac runs now take ten points a decade instead of five, so that the pairs near 40 MHz have points on both flanks.
 - **Opening the loop at FBI reproduces the closed loop.** With the Miller compensation the PSRR from the open-loop runs, before any fit, was within 0.3 dB of the psrr bench at 100 kHz at ff_hot, so the break point loads nothing that matters, and the fitted model was within 0.56, 1.12 and 0.50 dB at tt, ss_cold and ff_hot (model bench, `signoff sim ... model` at each corner). With the cascode compensation the open-loop PSRR reads 0.46 to 0.76 dB below the closed loop at 100 kHz at the five corners, about half of the model's error in the table above.
 - **Icarus limits shaped the model.** It has no unpacked structs, no unpacked array parameters, and functions may not take output arguments, and local unpacked arrays in an automatic task crashed vvp. The complex arithmetic is written as tasks on real pairs, the mode states are module arrays, and the parameters are scalars that the bench passes with `-P`. `inside` and `within` are keywords, which cost two compile errors in the records bench.
-- **The trim-mode step is 9% smaller than the run-mode step.** With the pass gate parked the tail carries no load share, so the DAC step read through the N1-NA balance is 0.905 to 0.920 of the step in run mode at 5 mA (model bench at the three corners). The search therefore lands off by up to two codes at the ends of the span, and the records on the model show a residual of up to about 2.6 mV at 5 mA there. Within the offsets that the mismatch run gives (sigma 1.13 mV, schematic), the residual stays inside half a step. The model carries the ratio as TRIM_STEP_RATIO, and the shift of the trial levels (0.53 to 0.54 steps instead of 0.5) as HALF_STEPS. With the cascode compensation the ratio is 0.978 to 0.980 and the shift 0.66 to 0.76 steps (model bench at the five corners).
+- **The trim-mode step is 9% smaller than the run-mode step.** With the pass gate parked the tail carries no load share, so the DAC step read through the N1-NA balance is 0.905 to 0.920 of the step in run mode at 5 mA (model bench at the three corners). The search therefore lands off by up to two codes at the ends of the span, and the records on the model show a residual of up to about 2.6 mV at 5 mA there. Within the offsets that the mismatch run gives (sigma 1.13 mV, schematic), the residual stays inside half a step. The model carries the ratio as TRIM_STEP_RATIO, and the shift of the trial levels (0.53 to 0.54 steps instead of 0.5) as HALF_STEPS. With the cascode compensation the ratio is 0.978 to 0.980 and the shift 0.66 to 0.76 steps (model bench at the five corners). With the cascode compensation and the 1/8 sense share the ratio is 0.980 to 0.981, and the shift of the trial levels is 0.54 to 0.56 steps (model bench, full run).
 - **The model's load step is small-signal.** It takes T and Zo at 5 mA for a step from 0.5 to 5 mA in 1 us, and it has no slew limit. With the Miller compensation it gave 33 to 45 mV against 57 to 89 mV on the transistors. With the cascode compensation it gives 2.8 to 5.2 mV against 5.7 to 12.7 mV on the load_step bench (table above), because below 1 MHz the closed-loop output impedance is inductive (0.32 ohm at 100 kHz at tt) and the step starts at 0.5 mA, where gmp is lower than at the 5 mA of the fit. It is printed by the model bench and gates nothing.
 - **Cff at half size.** With Cff drawn 100 um square (about 15 pF), the gate stops following VIN and the PSRR at 100 kHz falls from 38 to 20 to 22 dB at the three corners, on the transistors and in the model alike (model bench on a patched copy). The model's first PSRR pole moves from 1.0 to 1.5 kHz down to 140 to 200 Hz. This slip is the planted fault cff_half, caught by the model's own PSRR row at 100 kHz.
 - **Cm on the gate.** With the cascode compensation Cff is gone, and with it the cff_half fault. The circuit slip that the model must show is now cm_on_gate: the Cm port of ldo_pass wired to GATE in the top level instead of SX. At tt with the extracted ldo_core the transistors then read 6.3 dB at 1 MHz and a PSRR floor of -0.7 dB, and the model reads 6.7 dB at 1 MHz against 26.7 dB without the slip, while the 100 kHz figure moves only from 35.6 to 32.2 dB (model and psrr benches, `signoff sim ... --corner tt` on a patched copy, with the pair structures above, which fit the patched circuit within 0.25, 0.79 and 0.01 dB). With the first structures the model read 7.5 dB. The own row model_psrr_1m holds the model to the specification's 12 dB at 1 MHz, as model_psrr_100k holds it to 26 dB at 100 kHz, and catches the slip.
