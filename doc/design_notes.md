@@ -91,18 +91,18 @@ The failures on the way, all from `signoff sim ... --samples 0 --schematic` at t
 |---|---|---|
 | CB | 52 um, 4 pF | VC to VSS |
 
-The built circuit with the extracted ldo_core (`signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0`, worse of both loads):
+The built circuit, after the two trim fixes below (full run, `signoff run signoff/brace_rail.toml`, extracted ldo_core, ldo_divider and ldo_cout, worse of both loads, no mismatch on these rows):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
 |---|---|---|---|---|---|
-| loop gain, 5 mA (dB) | 88.5 | 90.2 | 80.7 | 82.8 | 82.8 |
-| phase margin, 5 / 0.1 mA (deg) | 81.1 / 63.5 | 79.6 / 59.4 | 80.2 / 60.2 | 79.0 / 61.8 | 79.8 / 58.6 |
-| crossover, 5 / 0.1 mA (MHz) | 3.06 / 2.63 | 4.03 / 3.62 | 2.92 / 2.55 | 2.35 / 2.00 | 3.20 / 2.69 |
-| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 55.1 / 37.0 / 27.8 | 54.1 / 36.4 / 29.8 | 50.1 / 32.2 / 28.6 | 55.2 / 36.8 / 25.6 | 53.6 / 36.0 / 30.8 |
-| lowest PSRR, 5 / 0.1 mA (dB) | 14.1 / 26.1 | 13.8 / 24.5 | 12.6 / 25.4 | 13.8 / 24.9 | 14.3 / 25.3 |
-| line step (mV) | 8.9 | 8.6 | 10.6 | 9.9 | 8.9 |
-| load step undershoot / overshoot (mV) | 8.1 / 2.5 | 5.4 / 1.2 | 9.1 / 1.6 | 12.2 / 4.2 | 8.6 / 1.9 |
-| start-up peak (V) | 1.1974 | 1.1977 | 1.1963 | 1.1966 | 1.1964 |
+| loop gain, 5 mA (dB) | 91.7 | 92.5 | 86.7 | 89.0 | 89.0 |
+| phase margin, 5 / 0.1 mA (deg) | 77.4 / 58.6 | 75.5 / 53.3 | 76.0 / 54.7 | 75.1 / 56.6 | 75.8 / 53.5 |
+| crossover, 5 / 0.1 mA (MHz) | 3.23 / 2.78 | 4.40 / 3.94 | 3.09 / 2.68 | 2.57 / 2.17 | 3.36 / 2.82 |
+| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 54.9 / 36.8 / 26.4 | 54.0 / 36.2 / 28.8 | 50.0 / 32.1 / 27.3 | 55.1 / 36.6 / 24.4 | 53.5 / 35.8 / 29.1 |
+| lowest PSRR, 5 / 0.1 mA (dB) | 13.8 / 25.9 | 13.5 / 23.3 | 12.3 / 25.1 | 13.4 / 23.5 | 13.8 / 25.1 |
+| line step (mV) | 8.1 | 7.8 | 9.9 | 9.2 | 8.2 |
+| load step undershoot / release overshoot (mV) | 7.8 / 8.3 | 5.2 / 6.1 | 8.7 / 11.6 | 11.8 / 11.4 | 8.3 / 10.4 |
+| start-up peak (V) | 1.198 | 1.198 | 1.197 | 1.197 | 1.197 |
 
 At tt the ground current is 103.6 uA at 0.1 mA and 110.9 uA at 5 mA (iq bench), against 98.8 and 129.5 uA before, because the cascode bias adds one PB unit and the smaller sense share lowers PB at 5 mA. The exit from trim peaks at 1.1973 V and settles within 2.76 mV (startup_exit), and the trim without mismatch ends at code 15 with 0.45 mV of trimmed offset and 1.33 mV of output error (trim bench), both at tt. `signoff run signoff/ldo_core.toml` passes DRC, LVS and core_trim (0.68 mV at tt, 1.13 mV at the corners).
 
@@ -135,7 +135,7 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **A shifted input device.** trim_input_shift runs the co-simulated trim with the threshold of MIP moved by -8.8 mV. At tt the untrimmed offset is -9.59 mV, the search ends at 01001, and the trimmed offset is 0.43 mV with 1.29 mV of output error.
 - **The whole trim after these changes.** The trim bench over ten mismatch samples at each corner (`signoff sim ... trim --schematic`) gives at most 3.04 mV of output error and 0.92 mV of trimmed offset (both ff_hot sample 3), and 2.29, 1.96 and 2.77 mV of output error without mismatch at tt, ss_cold and ff_hot. The 0.8 mV stretch goal is missed at one sample of 30, against three before.
 - **The drawn core alone.** core_trim in signoff/ldo_core.toml searches on v(N1) - v(NA) in five operating points and reads |FB - VREF| in run mode with the schematic ldo_bias, ldo_inmux, ldo_pass and ldo_divider around the core. On the schematic at tt over ten mismatch samples, the worst trimmed offset is 0.77 mV (sample 8, untrimmed -1.90 mV, code 01110).
-- **VOUT falling during the search.** In trim mode the gate is parked and VOUT decays from where the regulator left it, through the divider alone (about 26 mV/us at first) or through the trim bench's 12 kOhm (2.4 us). trim_decide now has ldo_cout on VOUT and runs the two last-bit steps twice more, with VOUT held at 1.2 V in the operating point and let go at the start of the run. The falling VOUT moves N1 - NA at the strobe by at most 0.03 mV at tt, ss_cold, ss_hot and ff_hot (for example 33.156, 33.156 and 33.132 mV at tt for VOUT held at 0 V, falling through the divider and falling through 12 kOhm). Every decision is right at the five corners, and the least margin over the ten steps is 24.99, 32.42, 17.05, 13.70 and 17.29 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, extracted ldo_core with the release boost, `signoff sim ... trim_decide --samples 0`). VOUT reaches the first stage only through Cc, whose OTA side CZ is cut from N1 by MCN and MCP, and through Cm onto a gate that the park holds at VIN.
+- **VOUT falling during the search.** In trim mode the gate is parked and VOUT decays from where the regulator left it, through the divider alone (about 26 mV/us at first) or through the trim bench's 12 kOhm (2.4 us). trim_decide now has ldo_cout on VOUT and runs the two last-bit steps twice more, with VOUT held at 1.2 V in the operating point and let go at the start of the run. On the earlier core the falling VOUT moved N1 - NA at the strobe by at most 0.03 mV. On the cascode core it first made one wrong decision, until SX was held in trim mode (Gate drive, above). Now every decision is right at the five corners, and the least margin over the ten steps is 24.98, 26.73, 15.05, 13.74 and 19.21 mV at tt, ss_cold, ss_hot, ff_hot and ff_hot_wcs (full run, extracted ldo_core, ldo_divider and ldo_cout).
 - **Paths into N1 and NA in trim mode.** Cff, Rff and MFF are gone with the cascode compensation, so no capacitor reaches NA from VIN. CZ, the OTA-side plate of Cc, is cut from N1 by MCN and MCP in trim mode, and both Cc and Cm return into SX, which MC holds one threshold below VC while the second stage is off. On the earlier core, with Cff's top plate floated by MFF, a 10 mV, 1 MHz sine on VIN moved N1 - NA at the strobe by 0.15 mV at most in the last-bit steps at tt, against about 110 mV per millivolt of residual (a copy of trim_decide on the extracted ldo_core, not kept).
 
 ## Input mux and level shifter (ldo_inmux, trim_lshift)
