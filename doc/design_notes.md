@@ -68,7 +68,8 @@ We built the second, because it needs no current and removes Cm from the gate in
 |---|---|---|
 | MC | 120u/0.5u, 12 fingers | cascode, gm/Id near 20 |
 | MCL, MCD | 16u/1u PB unit, 2u/4u diode | cascode bias, VC 1.08 V at tt |
-| MS2 | 48u/2u, 6 fingers | 2.4 mirror widths (was 63u) |
+| MS2 | 63u/2u, 6 fingers | at the mirror density (48u while the bias loop was mended, see below) |
+| MXH, MXT | 4u/2u on NB, 2u/0.5u switch on TRIMH | 5 uA through MC in trim mode, so SX stays near its run-mode level (added after the first full run, below) |
 | Cm (ldo_pass) | 96 um, 14 pF | VOUT to SX |
 | Cc | 230 um, 80 pF | CC to SX |
 | Rz | rsil 0.5u x 670u, 9 kOhm | CZ to CC |
