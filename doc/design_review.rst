@@ -239,7 +239,7 @@ Review of the revision
    * - P4
      - A capacitor into a first-stage node carries C dVOUT/dt in trim mode, when VOUT decays, against a quarter-step residual of 78 nA.
      - breaks vos_trimmed
-     - Cff is gone, and Cc and Cm both end on SX, in the second stage, which is off in trim mode. SX is held in trim mode through the cascode by a 5 uA sink (MXH, switched by MXT), near its run-mode level, because the first full run showed a decaying VOUT dragging SX through Cm and reaching N1 through MS2 (one wrong decision at tt). CZ, Cc's plate on the OTA side, floats in trim mode behind the Miller transmission gate, as before, rather than being held. trim_decide takes the two last-bit steps again with VOUT falling through the divider alone and through 12 kOhm.
+     - Cff is gone, and Cc and Cm both end on SX, in the second stage, which is off in trim mode. SX is held in trim mode through the cascode by a 4.7 uA sink (MXH, switched by MXT), near its run-mode level, because the first full run showed a decaying VOUT dragging SX through Cm and reaching N1 through MS2 (one wrong decision at tt). CZ, Cc's plate on the OTA side, floats in trim mode behind the Miller transmission gate, as before, rather than being held. trim_decide takes the two last-bit steps again with VOUT falling through the divider alone and through 12 kOhm.
      - trim_wrong_decisions at every corner (ten steps, no wrong decision, least margin 13.7 mV at ff_hot), trim, startup_exit.
    * - P5
      - An MOS Rz has no headroom, and rsil already tracks 1/gm2 over temperature.

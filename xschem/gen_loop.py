@@ -93,7 +93,7 @@ def ldo_core():
            'VC bypass, 4 pF, so edges on the trim nets that cross VC do not swing the cascode')
     s.nmos('MS2S', 900, 400, 'S2', 'TRIMH_B', 'VSS', 'VSS', '40u', '0.5u', 4, 'off in trim mode')
     s.nmos('MXH', 1300, 400, 'SX', 'NB', 'SXT', 'VSS', '4u', '2u', 1,
-           'holds SX in trim mode, 5 uA from NB through MC, so Cm does not drag SX and MS2 into N1 as VOUT decays')
+           'holds SX in trim mode, about 5 uA from NB through MC, so Cm does not drag SX and MS2 into N1 as VOUT decays')
     s.nmos('MXT', 1600, 400, 'SXT', 'TRIMH', 'VSS', 'VSS', '2u', '0.5u', 1, 'on in trim mode only')
     for i in range(8):
         s.pmos(f'ML{i + 1}', 900 + 200 * i, 0, 'OUT', 'PB', 'VIN', 'VIN', '16u', '1u', 1)

@@ -69,7 +69,7 @@ We built the second, because it needs no current and removes Cm from the gate in
 | MC | 120u/0.5u, 12 fingers | cascode, gm/Id near 20 |
 | MCL, MCD | 16u/1u PB unit, 2u/4u diode | cascode bias, VC 1.08 V at tt |
 | MS2 | 63u/2u, 6 fingers | at the mirror density (48u while the bias loop was mended, see below) |
-| MXH, MXT | 4u/2u on NB, 2u/0.5u switch on TRIMH | 5 uA through MC in trim mode, so SX stays near its run-mode level (added after the first full run, below) |
+| MXH, MXT | 4u/2u on NB, 2u/0.5u switch on TRIMH | 4.7 uA through MC in trim mode at tt, so SX stays near its run-mode level (0.43 V) (added after the first full run, below) |
 | Cm (ldo_pass) | 96 um, 14 pF | VOUT to SX |
 | Cc | 230 um, 80 pF | CC to SX |
 | Rz | rsil 0.5u x 670u, 9 kOhm | CZ to CC |
@@ -109,7 +109,7 @@ At tt the ground current is 103.6 uA at 0.1 mA and 110.9 uA at 5 mA (iq bench), 
 
 The first full run of the merged circuit (`signoff run signoff/brace_rail.toml`, five corners, the release boost left out) missed two trim rows, which the gate-drive runs at one corner had not reached.
 
-- **A decaying VOUT reached N1 through SX.** trim_decide read one wrong decision at tt, in the last-bit step from 10010 to 10001 with VOUT falling through 12 kOhm: N1 - NA was -41.4 mV at the strobe where +34.7 mV is right. In trim mode the second stage is off, so MC carries no current and SX floats. VOUT fell 0.46 V in the first microsecond and dragged SX with it through Cm, from 0.82 V down to 0.43 V (a copy of the deck with SX, GATE, PB and NT probed), and SX reached N1 through the gate capacitance of MS2, whose channel follows SX while MS2S leaves its source open. We now hold SX in trim mode: MXH sinks 5 uA from SX on NB through MXT, a switch on TRIMH, so MC conducts and holds SX one VGS below VC, near its run-mode level, and Cm draws its current from the parked gate through MC. The same step then reads +35 mV and trim_decide makes no wrong decision at tt (`signoff sim ... trim_decide --corner tt`, 26.8 mV least margin). In run mode MXT is off and the two devices add only their junctions to SX.
+- **A decaying VOUT reached N1 through SX.** trim_decide read one wrong decision at tt, in the last-bit step from 10010 to 10001 with VOUT falling through 12 kOhm: N1 - NA was -41.4 mV at the strobe where +34.7 mV is right. In trim mode the second stage is off, so MC carries no current and SX floats. VOUT fell 0.46 V in the first microsecond and dragged SX with it through Cm, from 0.82 V down to 0.43 V (a copy of the deck with SX, GATE, PB and NT probed), and SX reached N1 through the gate capacitance of MS2, whose channel follows SX while MS2S leaves its source open. We now hold SX in trim mode: MXH sinks 4.7 uA from SX on NB through MXT, a switch on TRIMH (tt, one operating point on the schematic), so MC conducts and holds SX one VGS below VC, near its run-mode level, and Cm draws its current from the parked gate through MC. The same step then reads +35 mV and trim_decide makes no wrong decision at tt (`signoff sim ... trim_decide --corner tt`, 26.8 mV least margin). In run mode MXT is off and the two devices add only their junctions to SX.
 - **MS2 off the mirror density.** trim_step_rounding read 0.752 of a step at ff_hot against 0.6. The search switched from code 15 to 16 about 0.45 mV away from where the run-mode offset crosses zero, because MS2 had been narrowed to 48u while the bias loop was mended, so in run mode N1 sat away from NA and the trim no longer carried over. The 1/8 sense share had already mended the bias loop, so MS2 is back at 63u, the mirror's density, and the sweep reads 0.549 of a step (trim_step_sweep at ff_hot, extracted). With 63u the phase margins are 75.1 / 56.6, 76.0 / 54.7 and 75.5 / 53.3 degrees at 5 / 0.1 mA (ff_hot, ss_hot, ss_cold, stability bench, extracted), against about 80 / 60 with 48u, and the loop gain at 5 mA rises to 86.7 to 92.5 dB. A 56u width that we tried first is off the 5 nm grid in six fingers, and the layout script refused it.
 
 ## Equalizer and comparator (trim_comp, level_up)
