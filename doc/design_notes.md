@@ -324,7 +324,7 @@ One failure was met while drawing. The first TopMetal1 sheet kept 0.18 um inside
 
 The noise bench (benches/noise.sp) runs `.noise` at VOUT with the current-sink load at 0.1 and 5 mA. The reference is the bench's ideal 0.4 V source behind its 10 kOhm, so the noise of VREF itself is left out, and the soft-start RC filters the resistor's share. ngspice writes every device's share with one summary point a sweep, and tools/measure.py adds up the shares of the divider's devices.
 
-The poly resistors do make noise in the kit's models. At tt and 5 mA with the schematic divider (`signoff sim signoff/brace_rail.toml noise --corner tt`, extracted ldo_core, the bench before the gate-drive change) the output read 132.9 nV/rtHz at 100 kHz, of which the divider gave 89.3 nV/rtHz. By hand, the divider's 160 kOhm and 80 kOhm give 53.3 kOhm at FB, and 4kTR at 300 K is 29.7 nV/rtHz there, or 89.2 nV/rtHz at VOUT through 1/F = 3 inside the loop's bandwidth. The two agree within 0.2%, so the rppd devices carry their thermal noise into `.noise`. At ss_hot (105 C, wcs resistors) the divider's share rises to 105.9 nV/rtHz. At 1 kHz the output is 405 nV/rtHz at tt, and there the flicker noise of the OTA's input pair and mirror dominates.
+The poly resistors do make noise in the kit's models. At tt and 5 mA (full run, extracted ldo_core, ldo_divider and ldo_cout) the output reads 138.9 nV/rtHz at 100 kHz, of which the divider gives 90.0 nV/rtHz. By hand, the divider's 160 kOhm and 80 kOhm give 53.3 kOhm at FB, and 4kTR at 300 K is 29.7 nV/rtHz there, or 89.2 nV/rtHz at VOUT through 1/F = 3 inside the loop's bandwidth. The two agree within 1%, so the rppd devices carry their thermal noise into `.noise`. At ss_hot and ff_hot_wcs (105 C, wcs resistors) the divider's share rises to 107.4 and 107.2 nV/rtHz. At 1 kHz the output is 406 nV/rtHz at tt, and there the flicker noise of the OTA's input pair and mirror dominates. From 10 Hz to 1 MHz the output carries 141 uV rms at tt and up to 169 uV at ff_hot.
 
 Since the divider sets most of the noise above 10 kHz, a lower-resistance divider would lower it at the cost of quiescent current (5 uA at 240 kOhm). The speed-up capacitor across the upper part brings the noise gain from 3 down to 1 above its corner, about 2 MHz with today's 0.5 pF, and a corner near 100 kHz would need about 10 pF, which moves a zero and a pole of the loop. Neither is done, and the figures are reported as measured.
 
