@@ -51,38 +51,51 @@ One code step is about 1.25 mV at the OTA input at 27 C, and the span is about +
 
 ## Results
 
-ldo_core is drawn, and every regulator bench simulates its extraction (C only) with the other blocks as xschem schematics with estimated wire loads, in ngspice 45 with the IHP SG13G2 models. The figures below come from the clean-clone CI run at commit c9a2d66 (`signoff run signoff/brace_rail.toml` at three corners, with ten fixed-seed mismatch samples at each corner on the trim rows), except where a run is named. Each cell gives the worst corner, and the worse of the resistor and current-sink loads. The datasheet in doc gives every corner, the trim as tester steps, the model and the curves.
+ldo_core, ldo_divider and ldo_cout are drawn, and every regulator bench simulates their extractions (C only, with the wire resistance of ldo_cout's plates), with the other blocks as xschem schematics with estimated wire loads, in ngspice 45 with the IHP SG13G2 models. The figures below come from a full `signoff run signoff/brace_rail.toml` at the five corners of the lock (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs), with ten fixed-seed mismatch samples at each corner on the trim rows, run here at commit ba0d544, before the documents were brought up to date. Each cell gives the worst corner, and the worse of the resistor and current-sink loads. The datasheet in doc gives every corner, the trim as tester steps, the model, the noise and the curves.
 
-| Figure | Limit | Extracted ldo_core | Run |
+| Figure | Limit | Extracted | Run |
 |---|---|---|---|
-| output error after trim, over 0.1/5 mA and 1.62/1.98 V | at most 10 mV | 2.94 mV (ff_hot sample 8) | trim |
-| input offset after trim | at most 1.5 mV | 1.00 mV (ff_hot sample 8) | trim |
-| input offset before trim (code 10000), sigma | reported | 0.84 mV (ff_hot) | trim |
-| DC loop gain at 5 mA | at least 60 dB | 72.8 dB (ff_hot) | stability |
-| phase margin at 5 mA / 0.1 mA | at least 45 deg | 45.2 deg (ss_cold) / 52.1 deg (ff_hot) | stability |
-| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | 46 / 26 / 12 dB | 57.8 (ss_cold) / 38.4 (ff_hot) / 12.1 dB (ff_hot) | psrr |
-| lowest PSRR, 10 Hz to 100 MHz, 5 mA | at least 0 dB (own row) | -5.1 dB (ss_cold), missed | psrr |
-| load step 0.5 to 5 mA, undershoot | at most 100 mV | 88.8 mV (ff_hot) | load_step |
-| start-up peak, VIN ramp, exit from trim, VDDL late or absent | at most 1.30 V | 1.198 V, 1.198 V, 1.201 V | startup, startup_exit, startup_vddl |
-| quiescent current at 0.1 mA | at most 120 uA at tt | 98.8 uA | iq |
-| ground current at 5 mA | reported | 129.5 uA (tt), 131.6 uA (ff_hot) | iq, `signoff sim` at b2f5465 |
-| model PSRR against the transistors, 100 kHz, 5 mA | at most 3 dB | 1.12 dB (ss_cold) | model |
+| output error after trim, over 0.1/5 mA and 1.62/1.98 V | at most 10 mV | 1.94 mV (ss_hot sample 8) | trim |
+| input offset after trim | at most 1.5 mV (0.8 mV stretch) | 0.73 mV (ss_hot sample 8) | trim |
+| input offset before trim (code 10000), sigma | reported | 0.66 mV (ff_hot) | trim |
+| DC loop gain at 5 mA | at least 60 dB | 86.7 dB (ss_hot) | stability |
+| phase margin at 5 mA / 0.1 mA | at least 45 deg | 75.1 deg (ff_hot) / 53.3 deg (ss_cold) | stability |
+| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | 46 / 26 / 12 dB | 50.0 (ss_hot) / 32.1 (ss_hot) / 24.4 dB (ff_hot) | psrr |
+| lowest PSRR, 10 Hz to 100 MHz, 5 mA / 0.1 mA | at least 0 dB (own rows) | 12.3 dB (ss_hot) / 23.3 dB (ss_cold) | psrr |
+| VOUT excursion, 100 mV VIN step in 10 ns, both ways | at most 50 mV (own row) | 9.9 mV (ss_hot) | line_step |
+| load step 0.5 to 5 mA, undershoot | at most 100 mV | 11.8 mV (ff_hot) | load_step |
+| load release 5 to 0.5 mA, overshoot / peak | at most 100 mV / 1.30 V (own rows) | 11.6 mV / 1.209 V (ss_hot) | load_step |
+| start-up peak, VIN ramp, exit from trim, VDDL late or absent | at most 1.30 V | 1.198 V, 1.198 V, 1.200 V | startup, startup_exit, startup_vddl |
+| quiescent current at 0.1 mA | at most 120 uA at tt | 103.6 uA | iq |
+| ground current at 5 mA | reported | 110.9 uA (tt) | iq |
+| output noise at 100 kHz, 5 mA / 10 Hz to 1 MHz | reported | 139 nV/rtHz / 141 uV rms (tt) | noise |
+| model PSRR against the transistors, 100 kHz, 5 mA | at most 3 dB | 1.74 dB (ff_hot) | model |
 | sar_bench failures of checks, sar_reset unknown outputs | 0, 0 | 0 of 1031, 0 of 12 | sar_bench, sar_reset |
 | trim_sar flow: DRC, antenna, worst setup and hold slack | 0, 0, at least 0 | 0, 0, 98.4 ns and 0.153 ns | sar_flow |
 
-Every locked row is met, and the four planted faults are caught (strobe_from_x, cff_half, sar_falling_edge in the regulator's run, live_pair_dummies in the run of ldo_core). The margins at ss_cold and 5 mA (45.2 degrees) and at ff_hot for the 1 MHz PSRR (12.1 dB) are thin. What is missed (the lowest PSRR at 5 mA, which is an own row, and the plan's aims for phase margin, undershoot and the trimmed-offset stretch goal) is listed in signoff/pending, which CI prints. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+Every locked row and every own row is met at the five corners, and `signoff run` ends with SIGNOFF PASS for the regulator and for each drawn block. The four planted faults are caught (strobe_from_x, cm_on_gate, sar_falling_edge in the regulator's run, live_pair_dummies in the run of ldo_core). signoff/pending, which CI prints, lists what is not built yet: the layout of ldo_pass and of the smaller blocks, the assembled macro and the transient-boost mode. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Layout
 
-ldo_core, the error amplifier with its trim DAC, is the one drawn block. `make gds` draws it from its netlist into build/gds/ldo_core.gds with the kit's KLayout PCells, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on it, and `signoff run signoff/ldo_core.toml` runs DRC, LVS and the extraction. It measures 263 x 356 um (93,729 um2, from the LVS check of `signoff run signoff/ldo_core.toml`). The design notes explain the placement and how to add a device.
+Three blocks are drawn, each by its own KLayout script that places the kit's PCells one at a time, with the PCell and via helpers in layout/kit.py. `make gds` draws them from their netlists into build/gds, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on them, and `signoff run signoff/CELL.toml` runs DRC, LVS, the extraction and the block's own row. The areas come from those runs.
+
+| Block | Script | Size | Area | Own row, worst corner |
+|---|---|---|---|---|
+| ldo_core | layout/ldo_core.py | 370 x 339 um | 125,426 um2 | trimmed offset of the core alone, 10 samples a corner: 1.14 mV (at most 1.5) |
+| ldo_divider | layout/ldo_divider.py | 72 x 221 um | 15,964 um2 | 3 FB - VOUT, mean and 3 sigma of 10 samples a corner: -0.93 to +0.75 mV (within +/-1.4) |
+| ldo_cout | layout/ldo_cout.py | 460 x 269 um | 123,621 um2 | capacitance at 1 MHz: 192.8 pF at the wcs corners (at most 200), 175.3 pF at tt |
+
+The macro holds 188,900 um2 of cap_cmim in all (ldo_cout 116,500, Cc and the VC bypass in ldo_core 55,600, Cm in ldo_pass 9,200, the soft-start capacitor in ldo_inmux 6,700, and about 800 in small capacitors), which is 8% more than the 174,800 um2 per chip that the kit recommends (rule MIM.gR). An integrator must count it before placing a PLL loop filter of MIM beside it.
 
 ![ldo_core layout, drawn by layout/ldo_core.py](doc/img/ldo_core_layout.png)
+
+![ldo_divider layout](doc/img/ldo_divider_layout.png) ![ldo_cout layout](doc/img/ldo_cout_layout.png)
 
 ## Setting up
 
 The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its XSPICE code models and vlnggen, xschem, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module, KLayout 0.30, and `signoff`, the project's sign-off command. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
-Run the whole circuit at the typical corner and print its figures:
+Run every bench of the whole circuit at the typical corner and print its figures (about 15 minutes on 8 cores). It lists each missed row, and it fails only when a bench cannot run or a missed row is not in signoff/pending:
 
     make
 
@@ -90,7 +103,7 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 
     make test
 
-`.ci/run` installs what CI needs and then calls `make test`.
+`.ci/run` installs what CI needs and then calls `make test`. @CITIME@
 
 Other targets, outside CI:
 
@@ -100,20 +113,20 @@ Other targets, outside CI:
 | `make sar-flow` | trim_sar through the OpenROAD flow at the slow and fast corners |
 | `make records` | the trim residual over the +/-20 mV span at three corners and the trim yield over 1000 offsets, on the model (about 5 minutes) |
 | `make plots` | installs matplotlib and draws the datasheet curves from a full run and the records |
-| `make crossings` | the block benches at the crossings of the ranges |
-| `make layout-image` | the picture of the ldo_core layout |
+| `make crossings` | the regulator benches (stability, psrr, load_step, line_step) on the extracted blocks at three crossings of the ranges that the lock does not name (tools/crossings.toml), and the block benches at four crossings |
+| `make layout-image` | the pictures of the three layouts |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| layout | ldo_core.py, which draws ldo_core, and snapshot.py, which renders the layout image |
+| layout | ldo_core.py, ldo_divider.py and ldo_cout.py, which draw the three blocks, kit.py with the PCell and via helpers that they share, and snapshot.py, which renders the layout images |
 | xschem | leaf cells as xschem schematics. gen_loop.py types out ldo_core and gen_regular.py types out ldo_divider and ldo_cout, the cells with long regular rows, and their outputs say so. ldo_bias, ldo_pass and the other cells are hand-drawn |
 | spice | brace_rail.spice, the hand-written top level |
 | rtl | trim_sar.sv, the controller, and brace_rail_model.sv, the real-number model |
 | flow | sar_flow.py and its configuration, which run trim_sar through OpenROAD-flow-scripts |
-| benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the d_cosim wrapper in benches/cosim, the controller's Icarus benches in benches/sar (sar_bench against the real-number model, sar_reset), which `make sar` runs, and the model bench (model.py with benches/model) |
-| tools | measure.py (loop gain, PSRR, Iq, peaks, ripple from the benches' data), model_fit.py (the model's poles and zeros), model_records.py (the trim records on the model), plots.py (the datasheet curves), ngrun (one block bench at one corner), crossings (the block benches at the crossings of the ranges) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
+| benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, line_step.sp, noise.sp, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the decks of the drawn blocks' own rows (ldo_divider_ratio.sp, ldo_cout_ac.sp), the d_cosim wrapper in benches/cosim, the controller's Icarus benches in benches/sar (sar_bench against the real-number model, sar_reset), which `make sar` runs, and the model bench (model.py with benches/model) |
+| tools | measure.py (loop gain, PSRR, Iq, peaks, load steps, ripple and noise from the benches' data), typical.py (every bench at tt, for `make`), model_fit.py (the model's poles and zeros), model_records.py (the trim records on the model), plots.py (the datasheet curves), ngrun (one block bench at one corner), crossings with crossings.toml (the regulator and block benches at the crossings of the ranges) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
 | tests | tests of the measurement scripts, the rule check and the controller, with their inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | the sign-off configurations (brace_rail.toml for the regulator, ldo_core.toml for the drawn core alone), the copies of the locked limits, and the pending list |
+| signoff | the sign-off configurations (brace_rail.toml for the regulator, ldo_core.toml, ldo_divider.toml and ldo_cout.toml for the drawn blocks alone), the copies of the locked limits, and the pending list |
 | doc | the datasheet, the design notes and the review table |
