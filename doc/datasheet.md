@@ -2,7 +2,7 @@
 
 brace-rail is a 1.2 V, 5 mA low-dropout regulator hard macro for IHP SG13G2. It needs no off-chip capacitor, and it is meant to supply a PLL and CDR from the 1.8 V rail that they share with SerDes logic. Its main figure is supply rejection. The input offset of its error amplifier is trimmed once at the tester by a 5-bit current DAC that balances the first-stage mirror, under the control of a successive-approximation controller (trim_sar) on the 1.2 V logic rail.
 
-Every figure on this page says which view it comes from and which run made it. "Extracted" means the drawn ldo_core as extracted (C only) inside the whole regulator, with the other blocks as xschem schematics with estimated wire loads, in ngspice 45. "Full run" is the clean-clone CI run of `signoff run signoff/brace_rail.toml` at commit c9a2d66, with ten fixed-seed mismatch samples at each corner on the trim rows. Each small-signal and transient figure is the worse of a resistor load and a current-sink load of the same current, and the current sink is how the PLL and CDR load the regulator.
+Every figure on this page says which view it comes from and which run made it. "Extracted" means the drawn ldo_core, ldo_divider and ldo_cout as extracted (C only, and R as well on ldo_cout's plates) inside the whole regulator, with the other blocks as xschem schematics with estimated wire loads, in ngspice 45. "Full run" is `signoff run signoff/brace_rail.toml` at commit ba0d544, at the five corners of the lock, with ten fixed-seed mismatch samples at each corner on the trim rows. Each small-signal and transient figure is the worse of a resistor load and a current-sink load of the same current, and the current sink is how the PLL and CDR load the regulator.
 
 ## Pins
 
@@ -49,62 +49,76 @@ The trim is run once, at the temperature of use, with the load at 0.1 mA or less
 2. Run TRIM_CLK at 1 MHz with a 50% duty cycle. Change START, PCODE and RST_N at most 100 ns after a falling clock edge, which is how the controller's flow constrains them.
 3. Raise START. The next rising edge takes it and TRIM rises, one set-up cycle follows, and five decision cycles set the code MSB first. DONE rises on the sixth rising edge after the one that took START, so 7.5 us after the start of a trim bench run whose START rises at 1.2 us (trim, full run).
 4. When DONE is high, read RESULT[4:0] after the next falling edge and drive it on PCODE[4:0]. Lower START. TRIM_CLK may then stop.
-5. Leaving trim mode restarts the regulator through its soft start. VOUT rises to 1.200 V without overshoot (peak 1.198 V) and is within 2.7 mV of it at the end of the 56 us run (startup_exit, full run).
+5. Leaving trim mode restarts the regulator through its soft start. VOUT rises to 1.200 V without overshoot (peak 1.198 V) and is within 3.2 mV of it at the end of the 56 us run (startup_exit, full run).
 
 A second search needs START to fall and rise again. Holding START high past DONE starts nothing.
 
 ## Electrical characteristics
 
-Corners: tt (typical, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, worst-case passives) and ff_hot (ff, 1.98 V, 105 C, best-case passives). Offsets are input-referred, and each is marked before trim (code 10000 on PCODE) or after trim (RESULT on PCODE).
+Corners: tt (typical, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, worst-case passives), ss_hot (ss, 1.62 V, 105 C, worst-case passives), ff_hot (ff, 1.98 V, 105 C, best-case passives) and ff_hot_wcs (ff, 1.98 V, 105 C, worst-case passives). Offsets are input-referred, and each is marked before trim (code 10000 on PCODE) or after trim (RESULT on PCODE). Every figure is extracted and from the full run unless the last column says otherwise.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit | View, run |
-|---|---|---|---|---|---|---|
-| output error, after trim | 0.1 and 5 mA, 1.62 and 1.98 V, 10 samples | 2.48 mV | 2.05 mV | 2.94 mV | at most 10 mV | extracted, trim, full run |
-| input offset, after trim | 10 samples | 0.85 mV | 0.71 mV | 1.00 mV | at most 1.5 mV | extracted, trim, full run |
-| input offset, before trim, sigma | 10 samples | 0.81 mV | 0.77 mV | 0.84 mV | reported | extracted, trim, full run |
-| input offset, before trim, sigma | 30 samples, ldo_core alone in DC | 1.13 mV | | | reported | schematic, core_trim, `make records` |
-| input offset, after trim, ldo_core alone | 10 samples a corner | 0.81 mV worst of all corners | | | at most 1.5 mV | extracted, core_trim, `signoff run signoff/ldo_core.toml` in the full run |
-| DC loop gain | 5 mA | 74.4 dB | 74.1 dB | 72.8 dB | at least 60 dB | extracted, stability, full run |
-| phase margin | 5 mA | 49.8 deg | 45.2 deg | 54.4 deg | at least 45 deg | extracted, stability, full run |
-| phase margin | 0.1 mA | 58.4 deg | 62.1 deg | 52.1 deg | at least 45 deg | extracted, stability, full run |
-| loop crossover | 5 mA / 0.1 mA | 6.1 / 1.3 MHz | 7.2 / 1.7 MHz | 4.9 / 1.1 MHz | | extracted, stability, full run |
-| PSRR | 5 mA, 10 kHz | 59.3 dB | 57.8 dB | 58.4 dB | at least 46 dB | extracted, psrr, full run |
-| PSRR | 5 mA, 100 kHz | 39.4 dB | 39.6 dB | 38.4 dB | at least 26 dB | extracted, psrr, full run |
-| PSRR | 5 mA, 1 MHz | 13.9 dB | 16.2 dB | 12.1 dB | at least 12 dB | extracted, psrr, full run |
-| PSRR, lowest from 10 Hz to 100 MHz | 5 mA | -4.6 dB | -5.1 dB | -4.1 dB | at least 0 dB, missed | extracted, psrr, full run |
-| PSRR | 0.1 mA, 10 kHz / 100 kHz / 1 MHz | 60.3 / 45.2 / 10.4 dB | 60.1 / 44.6 / 12.3 dB | 59.1 / 42.9 / 8.7 dB | reported | extracted, psrr, full run |
-| PSRR, lowest from 10 Hz to 100 MHz | 0.1 mA | 6.2 dB | 5.3 dB | 6.7 dB | at least 0 dB | extracted, psrr, full run |
-| load step undershoot | 0.5 to 5 mA, 1 us edges | 69.3 mV | 56.8 mV | 88.8 mV | at most 100 mV | extracted, load_step, full run |
-| start-up peak | 10 us VIN ramp | 1.198 V | 1.198 V | 1.198 V | at most 1.30 V | extracted, startup, full run |
-| start-up peak, VDDL 20 us late or absent | 0.1 and 5 mA | 1.200 V | 1.200 V | 1.201 V | at most 1.30 V | extracted, startup_vddl, full run |
-| quiescent current | 0.1 mA, run mode | 98.8 uA | 96.6 uA | 100.5 uA | at most 120 uA at tt | extracted, iq, full run (tt) and `signoff sim ... iq` at b2f5465 |
-| ground current | 5 mA, run mode | 129.5 uA | 127.1 uA | 131.6 uA | reported | extracted, iq, `signoff sim ... iq` at b2f5465 |
-| VOUT ripple, TRIM_CLK running | 5 mA, 3 samples | 0.23 mV | | | at most 2 mV | extracted, eq_ripple, full run |
+| Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Limit | Run |
+|---|---|---|---|---|---|---|---|---|
+| output error, after trim | 0.1 and 5 mA, 1.62 and 1.98 V, 10 samples | 1.86 mV | 1.45 mV | 1.94 mV | 1.93 mV | 1.91 mV | at most 10 mV | trim |
+| input offset, after trim | 10 samples | 0.62 mV | 0.63 mV | 0.73 mV | 0.72 mV | 0.72 mV | at most 1.5 mV | trim |
+| input offset, before trim, sigma | 10 samples | 0.64 mV | 0.63 mV | 0.66 mV | 0.66 mV | 0.66 mV | reported | trim |
+| input offset, after trim, ldo_core alone | 10 samples a corner | 1.14 mV worst of tt, ss_cold, ff_hot | | | | | at most 1.5 mV | core_trim, `signoff run signoff/ldo_core.toml` at ba0d544 |
+| DC loop gain | 5 mA | 91.7 dB | 92.5 dB | 86.7 dB | 89.0 dB | 89.0 dB | at least 60 dB | stability |
+| phase margin | 5 mA | 77.4 deg | 75.5 deg | 76.0 deg | 75.1 deg | 75.8 deg | at least 45 deg | stability |
+| phase margin | 0.1 mA | 58.6 deg | 53.3 deg | 54.7 deg | 56.6 deg | 53.5 deg | at least 45 deg | stability |
+| loop crossover | 5 mA / 0.1 mA | 3.2 / 2.8 MHz | 4.4 / 3.9 MHz | 3.1 / 2.7 MHz | 2.6 / 2.2 MHz | 3.4 / 2.8 MHz | | stability |
+| PSRR | 5 mA, 10 kHz | 54.9 dB | 54.0 dB | 50.0 dB | 55.1 dB | 53.5 dB | at least 46 dB | psrr |
+| PSRR | 5 mA, 100 kHz | 36.8 dB | 36.2 dB | 32.1 dB | 36.6 dB | 35.8 dB | at least 26 dB (30 dB stretch) | psrr |
+| PSRR | 5 mA, 1 MHz | 26.4 dB | 28.8 dB | 27.3 dB | 24.4 dB | 29.1 dB | at least 12 dB | psrr |
+| PSRR, lowest from 10 Hz to 100 MHz | 5 mA | 13.8 dB | 13.5 dB | 12.3 dB | 13.4 dB | 13.8 dB | at least 0 dB | psrr |
+| PSRR | 0.1 mA, 10 kHz / 100 kHz / 1 MHz | 55.0 / 36.9 / 26.0 dB | 54.4 / 36.8 / 29.0 dB | 50.8 / 33.0 / 27.5 dB | 55.0 / 36.5 / 23.6 dB | 53.4 / 35.7 / 28.5 dB | reported | psrr |
+| PSRR, lowest from 10 Hz to 100 MHz | 0.1 mA | 25.9 dB | 23.3 dB | 25.1 dB | 23.5 dB | 25.1 dB | at least 0 dB | psrr |
+| VOUT excursion, VIN step of 100 mV in 10 ns and back | 0.1 and 5 mA | 8.1 mV | 7.8 mV | 9.9 mV | 9.2 mV | 8.2 mV | at most 50 mV | line_step |
+| load step undershoot | 0.5 to 5 mA, 1 us edges | 7.8 mV | 5.2 mV | 8.7 mV | 11.8 mV | 8.3 mV | at most 100 mV | load_step |
+| load release overshoot / peak | 5 to 0.5 mA, 1 us edges | 8.3 mV / 1.206 V | 6.1 mV / 1.204 V | 11.6 mV / 1.209 V | 11.4 mV / 1.209 V | 10.4 mV / 1.208 V | at most 100 mV / 1.30 V | load_step |
+| load step from 0.1 mA, undershoot / overshoot | 0.1 to 5 mA and back | 16.8 / 17.1 mV | 12.0 / 12.2 mV | 20.5 / 22.1 mV | 24.3 / 24.0 mV | 19.9 / 20.6 mV | reported | load_step |
+| start-up peak | 10 us VIN ramp | 1.198 V | 1.198 V | 1.197 V | 1.197 V | 1.197 V | at most 1.30 V | startup |
+| start-up peak, VDDL 20 us late or absent | 0.1 and 5 mA | 1.200 V | 1.200 V | 1.200 V | 1.200 V | 1.200 V | at most 1.30 V | startup_vddl |
+| quiescent current | 0.1 mA, run mode | 103.6 uA | | | | | at most 120 uA at tt | iq |
+| ground current | 5 mA, run mode | 110.9 uA | | | | | reported | iq |
+| VOUT ripple, TRIM_CLK running | 5 mA, 3 samples | 0.26 mV | | | | | at most 2 mV | eq_ripple |
 
-The ground current at 5 mA is the quiescent current plus the load-proportional part of the amplifier bias: 10.7 uA more in the tail, 14.6 uA more in the second stage, 2.3 uA more in the bias lines and 3.1 uA in the sense copy of the pass device (ground_trace at tt, schematic). The iq bench of the full run read 152.8 uA at tt, because its operating point had left the comparator at its balanced, unstable state. The bench now starts the comparator latch resolved, as the design notes explain.
+The ground current at 5 mA is 7.3 uA above the quiescent current at tt. The load-proportional part of the bias is small, because only 1/8 of the sense copy's current reaches the bias line PB.
 
-The supply rejection turns into a gain of up to 5 dB near 10 MHz at 5 mA, where the closed loop peaks near its crossover. This misses the project's own row that ripple is never amplified, and the three attempts to lift it are recorded in the design notes.
+## Output noise
+
+The noise bench runs `.noise` at VOUT on the current-sink load, with the bench's reference ideal behind its 10 kOhm, so the noise of the reference itself is not included. The divider sets most of the noise above 10 kHz, and the flicker noise of the amplifier's input pair and mirror most of it below.
+
+| Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Run |
+|---|---|---|---|---|---|---|---|
+| noise density | 5 mA, 1 kHz / 100 kHz / 1 MHz | 406 / 139 / 126 nV/rtHz | 361 / 119 / 100 nV/rtHz | 492 / 164 / 138 nV/rtHz | 450 / 164 / 158 nV/rtHz | 472 / 158 / 134 nV/rtHz | noise |
+| noise density | 0.1 mA, 1 kHz / 100 kHz / 1 MHz | 406 / 140 / 135 nV/rtHz | 361 / 119 / 104 nV/rtHz | 493 / 165 / 148 nV/rtHz | 450 / 165 / 175 nV/rtHz | 473 / 159 / 143 nV/rtHz | noise |
+| integrated noise | 5 mA, 10 Hz to 100 kHz / to 1 MHz | 69 / 141 uV | 60 / 118 uV | 80 / 163 uV | 79 / 169 uV | 78 / 157 uV | noise |
+| integrated noise | 0.1 mA, 10 Hz to 100 kHz / to 1 MHz | 70 / 146 uV | 60 / 119 uV | 81 / 168 uV | 79 / 177 uV | 78 / 162 uV | noise |
+| divider's share of the density | 5 mA, 100 kHz | 90 nV/rtHz | 83 nV/rtHz | 107 nV/rtHz | 97 nV/rtHz | 107 nV/rtHz | noise |
+
+![Output noise density at the five corners, extracted](img/noise.png)
 
 ## Trim DAC and residual
 
-| Parameter | tt | ss_cold | ff_hot | View, run |
-|---|---|---|---|---|
-| code step in run mode, 5 mA | 1.43 mV | 1.22 mV | 1.71 mV | extracted, model bench, full run |
-| code step in trim mode, over the step in run mode | 0.914 | 0.905 | 0.920 | extracted, model bench, full run |
-| shift of the trial levels by the extra unit | 0.530 step | 0.542 step | 0.527 step | extracted, model bench, full run |
-| temperature drift of the step | +2530 ppm/K | +2750 ppm/K | +2260 ppm/K | extracted, model bench, full run |
-| DAC unit current | 232 nA | 227 nA | 236 nA | extracted, model bench, full run |
-| worst offset after trim over one step, planted | | | 0.89 mV (0.567 step) | extracted, trim_step_sweep, full run |
+| Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | View, run |
+|---|---|---|---|---|---|---|
+| code step in run mode, 5 mA | 1.34 mV | 1.12 mV | 1.62 mV | 1.60 mV | 1.60 mV | extracted, model bench, full run |
+| code step in trim mode, over the step in run mode | 0.981 | 0.981 | 0.981 | 0.980 | 0.980 | extracted, model bench, full run |
+| shift of the trial levels by the extra unit | 0.540 step | 0.547 step | 0.559 step | 0.542 step | 0.542 step | extracted, model bench, full run |
+| temperature drift of the step | +2530 ppm/K | +2750 ppm/K | +2290 ppm/K | +2260 ppm/K | +2260 ppm/K | extracted, model bench, full run |
+| DAC unit current | 178 nA | 172 nA | 173 nA | 182 nA | 182 nA | extracted, model bench, full run |
+| worst offset after trim over one step, planted | | | | 0.86 mV (0.549 step) | | extracted, trim_step_sweep, full run |
 
-The search rounds, so an offset is left with at most about half a step, which is 0.85 mV at 105 C. The records below were made on the real-number model with trim_sar, with the model's parameters from the model bench at each corner (`make records` at commit 4ec7289, on the extracted ldo_core).
+The search rounds, so an offset is left with at most about half a step, which is 0.81 mV at 105 C. The records below were made on the real-number model with trim_sar, with the model's parameters from the model bench at each corner (`make records` at commit ba0d544, on the extracted blocks).
 
 | Record | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest offset after trim, planted offsets from -20 to +20 mV in 0.05 mV steps | 2.60 mV | 2.38 mV | 2.53 mV |
-| planted offsets whose residual stays within 1.5 mV | +/-9.1 mV | +/-8.8 mV | +/-7.8 mV |
-| yield within 1.5 mV, 1000 offsets drawn with the 1.13 mV sigma | 1000 of 1000, worst 0.95 mV | | |
+| largest offset after trim, planted offsets from -20 to +20 mV in 0.05 mV steps | 1.10 mV | 2.62 mV | 1.25 mV |
+| planted offsets whose residual stays within 1.5 mV | the whole span | +/-18.9 mV | the whole span |
+| yield within 1.5 mV, 1000 offsets drawn with the 1.10 mV sigma | 1000 of 1000, worst 0.76 mV | | |
 
-The residual grows toward the ends of the span because the step in trim mode is about 9% smaller than in run mode at 5 mA. With the pass gate parked the amplifier tail carries no load share, so each code moves the balance less during the search than it moves the offset when the regulator runs at 5 mA. Up to about +/-8 mV of untrimmed offset, which is seven sigma of the mismatch run, the trimmed offset stays inside the 1.5 mV limit at every corner.
+With the cascode compensation the step in trim mode is within 2% of the step in run mode, so the search lands on the nearest code over the whole span at tt and ff_hot. At -40 C the step is 1.12 mV, and the DAC spans only about +/-17.5 mV, so planted offsets beyond about +/-19 mV are left outside its reach. That is more than fifteen sigma of the mismatch run.
 
 ![Offset after trim over the planted offset at the three corners, model](img/trim_residual.png)
 
@@ -114,17 +128,16 @@ The residual grows toward the ends of the span because the step in trim mode is 
 
 rtl/brace_rail_model.sv carries the input offset and the trim DAC, the DC loop gain, the supply rejection as the poles and zeros of the loop gain and of the supply gain with the loop open, and the output impedance for the load step. The model bench makes its parameters at each corner from the regulator with the loop opened at the amplifier input and from ldo_core in DC, and compares its PSRR with the transistors at 100 kHz and 5 mA.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
-|---|---|---|---|---|---|
-| model PSRR at 100 kHz, 5 mA | 38.9 dB | 38.5 dB | 37.9 dB | at least 26 dB | model bench, full run |
-| transistor PSRR at 100 kHz, 5 mA, same run | 39.4 dB | 39.6 dB | 38.4 dB | | model bench, full run, extracted |
-| model against transistors at 100 kHz | 0.56 dB | 1.12 dB | 0.50 dB | at most 3 dB | model bench, full run |
-| model PSRR at 1 MHz against transistors | 15.6 / 13.9 dB | 18.0 / 16.2 dB | 13.6 / 12.1 dB | | model bench, full run |
-| first PSRR pole | 1.09 kHz | 0.99 kHz | 1.51 kHz | | model bench, full run |
-| model DC loop gain, current-sink load | 96.7 dB | 91.1 dB | 98.0 dB | | model bench, full run |
-| model load step, small-signal | 37.6 mV | 32.7 mV | 45.4 mV | | model bench, full run |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| model PSRR at 100 kHz, 5 mA | 35.2 dB | 34.9 dB | 31.3 dB | 34.9 dB | 34.3 dB | at least 26 dB | model bench, full run |
+| transistor PSRR at 100 kHz, 5 mA, same run | 36.8 dB | 36.2 dB | 32.1 dB | 36.6 dB | 35.8 dB | | model bench, full run, extracted |
+| model against transistors at 100 kHz | 1.64 dB | 1.31 dB | 0.81 dB | 1.74 dB | 1.55 dB | at most 3 dB | model bench, full run |
+| model PSRR at 1 MHz against transistors | 26.7 / 26.4 dB | 28.3 / 28.8 dB | 27.1 / 27.3 dB | 25.5 / 24.4 dB | 29.4 / 29.1 dB | model at least 12 dB | model bench, full run |
+| model DC loop gain, current-sink load | 114.0 dB | 109.5 dB | 101.2 dB | 114.3 dB | 114.3 dB | | model bench, full run |
+| model load step, small-signal | 3.4 mV | 2.5 mV | 4.6 mV | 4.9 mV | 4.0 mV | | model bench, full run |
 
-The model's load step has no slew limit, so it reads about half the transistor figure. The DC loop gain of the model is taken with the current-sink load, which gives no conductance at the output, and it is higher than the loop gain in the table above, which is the worse of both loads.
+The loop gain, the supply gain and the output impedance are fitted with fixed sets of poles, zeros and pairs that follow the cascode compensation: a slow pole pair near 2 kHz for N1 with Cc and the pass stage with Cm, and a pair near 30 to 40 MHz for the local loop through Cm and the cascode, which shows in all three. The design notes list each factor. The model's load step has no slew limit and is taken at 5 mA, so it reads about half the transistor figure. The DC loop gain of the model is taken with the current-sink load, which gives no conductance at the output, and it is higher than the loop gain in the table above, which is the worse of both loads.
 
 ## Controller
 
@@ -138,18 +151,28 @@ The model's load step has no slew limit, so it reads about half the transistor f
 
 ## Area
 
-ldo_core is 263 x 356 um (93,729 um2), from the LVS check of `signoff run signoff/ldo_core.toml`. The other blocks are not drawn. Their device area is 158,400 um2, of which 149,900 um2 is cap_cmim (the 200 pF output capacitor alone is 133,100 um2). With cap_cmim packed at 1.15 times its area and the other devices at 2.2 times, which is the ratio of drawn area to device area in ldo_core, the rest of the macro is an estimated 191,000 um2, so the whole macro is an estimated 0.28 mm2. The total cap_cmim area of the macro is 189,700 um2, of which ldo_core holds 39,800 um2 (Cc and Cff). The device areas were summed from the netlists of this commit.
+| Block | Size | Area | Run |
+|---|---|---|---|
+| ldo_core | 370 x 339 um | 125,426 um2 | `signoff run signoff/ldo_core.toml` at ba0d544 |
+| ldo_divider | 72 x 221 um | 15,964 um2 | `signoff run signoff/ldo_divider.toml` |
+| ldo_cout | 460 x 269 um | 123,621 um2 | `signoff run signoff/ldo_cout.toml` |
+
+ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up are not drawn yet, and the macro is not assembled, so no total is given.
+
+The macro holds 188,900 um2 of cap_cmim, summed from the netlists at ba0d544: ldo_cout 116,500, Cc and the VC bypass in ldo_core 55,600, Cm in ldo_pass 9,200, the soft-start capacitor in ldo_inmux 6,700, and about 800 in the divider's speed-up capacitor, trim_comp and level_up. The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), so the macro alone is 8% over it. An integrator must plan the chip's other MIM, such as a PLL loop filter, with that in mind, and it may need a waiver of the recommended rule.
 
 ![ldo_core layout](img/ldo_core_layout.png)
+
+![ldo_divider layout](img/ldo_divider_layout.png) ![ldo_cout layout](img/ldo_cout_layout.png)
 
 ## Curves
 
 The curves come from the full run with the current-sink load, and the trim curves above come from the records on the model.
 
-![Supply rejection at 5 mA at the three corners, extracted](img/psrr.png)
+![Supply rejection at 5 mA at the five corners, extracted](img/psrr.png)
 
 ![Loop gain at FB by Tian's method, 5 and 0.1 mA, extracted](img/loop_gain.png)
 
-![VOUT during the 0.5 to 5 mA load step, extracted](img/load_step.png)
+![VOUT during the 0.5 to 5 mA load step and the release, extracted](img/load_step.png)
 
 ![VOUT for the VIN ramp and for the exit from trim, extracted](img/startup.png)
