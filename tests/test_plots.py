@@ -45,7 +45,8 @@ def fake_spec(spec):
             for event in ("ramp", "exit"):
                 write_rows(spec / "startup" / corner / f"vout_{event}_{tag}_sink.dat", time,
                            np.full_like(time, 1.2), np.full_like(time, amps))
-        write_rows(spec / "load_step" / corner / "vout_step_sink.dat", time, np.full_like(time, 1.2))
+        for tag, _, _ in plots.STEP_BASES:
+            write_rows(spec / "load_step" / corner / f"vout_step_{tag}_sink.dat", time, np.full_like(time, 1.2))
         noise = spec / "noise" / corner
         noise.mkdir(parents=True)
         shutil.copy(CASES / "extracted" / "cells.spice", noise)
@@ -152,10 +153,10 @@ def test_exit_runs_from_either_bench(tmp_path):
 def test_missing_load_step_run_fails(tmp_path, capsys):
     fake_spec(tmp_path / "spec")
     fake_records(tmp_path / "records")
-    (tmp_path / "spec" / "load_step" / "tt" / "vout_step_sink.dat").unlink()
+    (tmp_path / "spec" / "load_step" / "tt" / "vout_step_0p5ma_sink.dat").unlink()
     assert plots.main(["--spec", str(tmp_path / "spec"), "--records", str(tmp_path / "records"),
                        "--out", str(tmp_path / "img")]) == 1
-    assert "vout_step_sink.dat: missing" in capsys.readouterr().err
+    assert "vout_step_0p5ma_sink.dat: missing" in capsys.readouterr().err
     assert not (tmp_path / "img").exists()
 
 

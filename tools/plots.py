@@ -29,6 +29,8 @@ BASE = "sink"
 
 PSRR_LIMITS = ((1e4, 46.0), (1e5, 26.0), (1e6, 12.0))
 STEP_AT = 20e-6
+RELEASE_AT = 50e-6
+STEP_BASES = (("0p5ma", "from 0.5 mA", "-"), ("0p1ma", "from 0.1 mA", "--"))
 PEAK_LIMIT = 1.3
 RESIDUAL_LIMIT = 1.5
 
@@ -105,11 +107,13 @@ def load_step_curves(spec):
     curves = {}
     for corner in CORNERS:
         folder = spec / "load_step" / corner
-        with reading(folder):
-            time, (vout,) = measure.read_columns(folder / f"vout_step_{BASE}.dat", 1)
-        if not time[0] < STEP_AT < time[-1]:
-            raise PlotError(f"{folder}: the step at {STEP_AT * 1e6:g} us is not inside the run")
-        curves[corner] = (time, vout)
+        for tag, _, _ in STEP_BASES:
+            with reading(folder):
+                time, (vout,) = measure.read_columns(folder / f"vout_step_{tag}_{BASE}.dat", 1)
+            if not time[0] < STEP_AT < RELEASE_AT < time[-1]:
+                raise PlotError(f"{folder}: the step at {STEP_AT * 1e6:g} us and the release at "
+                                f"{RELEASE_AT * 1e6:g} us are not inside the run")
+            curves[corner, tag] = (time, vout)
     return curves
 
 
@@ -280,15 +284,19 @@ def draw_loop_gain(curves, subtitle, path):
 
 
 def draw_load_step(curves, subtitle, path):
-    fig, axes = figure(f"VOUT for a 0.5 to 5 mA load step at {STEP_AT * 1e6:g} us, 1 us edge\n{subtitle}")
-    axis = axes[0, 0]
-    for corner, (time, vout) in curves.items():
-        axis.plot(time * 1e6, vout, color=COLOURS[corner], label=corner)
-    axis.axvline(STEP_AT * 1e6, color="grey", linewidth=0.8, linestyle=":")
-    axis.set_xlim(STEP_AT * 1e6 - 2, STEP_AT * 1e6 + 12)
-    axis.set_xlabel("time (us)", fontsize=8)
-    axis.set_ylabel("VOUT (V)", fontsize=8)
-    axis.legend(fontsize=7, loc="lower right")
+    fig, axes = figure(f"VOUT for a load step to 5 mA and back, 1 us edges\n{subtitle}", 1, 2, sharey=True)
+    styles = {tag: style for tag, _, style in STEP_BASES}
+    for axis, at, heading in ((axes[0, 0], STEP_AT, "step up"), (axes[0, 1], RELEASE_AT, "release")):
+        for (corner, tag), (time, vout) in curves.items():
+            axis.plot(time * 1e6, vout, color=COLOURS[corner], linestyle=styles[tag])
+        axis.axvline(at * 1e6, color="grey", linewidth=0.8, linestyle=":")
+        axis.set_xlim(at * 1e6 - 2, at * 1e6 + 10)
+        axis.set_title(heading, fontsize=8)
+        axis.set_xlabel("time (us)", fontsize=8)
+    from matplotlib.lines import Line2D
+    bases = [Line2D([], [], color="grey", linestyle=style, label=label) for _, label, style in STEP_BASES]
+    axes[0, 0].set_ylabel("VOUT (V)", fontsize=8)
+    axes[0, 1].legend(handles=corner_handles() + bases, fontsize=7, loc="lower right")
     fig.tight_layout()
     save(fig, path)
 
