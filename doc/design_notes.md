@@ -334,32 +334,29 @@ Since the divider sets most of the noise above 10 kHz, a lower-resistance divide
 
 ## Crossings of the ranges
 
-The block benches ran once at four crossings that the specification's ranges allow, outside CI, with `tools/crossings` (ngrun corners ss_cold_1v98: ss, -40 C, 1.98 V; ff_hot_1v62: ff, 105 C, 1.62 V; ff_wcs_hot: ff devices with wcs passives at 105 C and 1.8 V; ss_bcs_cold: ss devices with bcs passives at -40 C and 1.8 V). The block runs were on the schematics of trim_comp, ldo_divider, ldo_inmux, level_up and trim_lshift, which the compensation and trim changes of ldo_core left as they were. loop_run (the regulation loop in run mode on a resistor load) and the regulator benches ran on the built circuit, all on schematics.
+`make crossings` (tools/crossings) runs the regulator benches and the block benches once, outside CI, at crossings that the specification's ranges allow and the lock does not name. The regulator benches (stability, psrr, load_step both ways and line_step) run through tools/crossings.toml, which adds three corners to the regulator's configuration: ss_cold_1v98 (ss, -40 C, 1.98 V, wcs passives), ff_hot_1v62 (ff, 105 C, 1.62 V, bcs passives) and ss_bcs_cold_1v62 (ss devices with bcs passives at -40 C and 1.62 V). They simulate the extracted ldo_core, ldo_divider and ldo_cout with both base loads, with the worse printed, and no mismatch. The block benches run with `tools/ngrun` on the schematics at four crossings (the first two above, ff_wcs_hot: ff devices with wcs passives at 105 C and 1.8 V, and ss_bcs_cold: ss devices with bcs passives at -40 C and 1.8 V). The figures below come from one run of `make crossings` on the circuit of commit ba0d544.
 
-| Bench | Figure | Worst crossing | Value | At the three corners |
+| Figure | ss_cold_1v98 | ff_hot_1v62 | ss_bcs_cold_1v62 | Limit |
 |---|---|---|---|---|
-| comp_decide | correct decisions at +/-1 mV, of 10 | every crossing | 10 | 10 |
-| comp_decide | decision delay to DOUT | ss_bcs_cold | 7.95 ns | 11.5 ns (ss_cold) |
-| comp_decide | EQ pulse width | ff_wcs_hot / ss_bcs_cold | 132.6 / 90.6 ns | 91.3 to 137.3 ns |
-| divider_op | divider current | ss_bcs_cold | 5.63 uA | 4.60 to 5.49 uA |
-| inmux_modes | soft-start time constant | ff_wcs_hot | 6.2 us | 4.2 to 6.0 us |
-| inmux_leak | FB switch resistance | ff_hot_1v62 | 2.80 kOhm | 1.84 to 2.07 kOhm |
-| levelup_switch | slowest edge | ff_hot_1v62 | 10.6 ns | 12.9 ns (ss_cold) |
-| levelup_ramp | OUT with VDDL absent or late | every crossing | below 4 mV | below 4 mV |
-| lshift_dc | gain at 1 mV, tail drain-source voltage | ff_hot_1v62 | 4.36, 184 mV | 4.43 to 7.61, 162 to 208 mV |
-| lshift_settle | settling after a rail-to-rail input | ff_wcs_hot | 55 ns | 45 to 48 ns |
+| loop gain at 5 mA | 93.8 dB | 87.1 dB | 92.5 dB | at least 60 dB |
+| phase margin, 5 / 0.1 mA | 79.0 / 60.3 deg | 74.7 / 56.4 deg | 75.3 / 57.2 deg | at least 45 deg |
+| PSRR at 5 mA, 10 kHz / 100 kHz / 1 MHz | 56.0 / 38.3 / 28.3 dB | 53.4 / 34.8 / 23.4 dB | 55.6 / 37.3 / 25.1 dB | 46 / 26 / 12 dB |
+| lowest PSRR, 5 / 0.1 mA | 14.5 / 25.8 dB | 12.0 / 23.1 dB | 13.1 / 24.8 dB | at least 0 dB |
+| line step | 6.9 mV | 11.0 mV | 8.7 mV | at most 50 mV |
+| load step undershoot, release overshoot | 5.7, 6.3 mV | 12.1, 12.0 mV | 6.9, 6.4 mV | at most 100 mV |
+| release peak | 1.204 V | 1.209 V | 1.205 V | at most 1.30 V |
 
-The regulation loop and the regulator benches at the crossings:
+Every row that these four benches print holds at the three crossings. The trim, start-up, iq and model benches were not run there.
 
-| Run | Phase margin 5 / 0.1 mA | Loop gain 5 mA | PSRR 10k / 100k / 1M, 5 mA | Lowest PSRR, 5 mA | Undershoot |
+| Block bench | Figure | ss_cold_1v98 | ff_hot_1v62 | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|
-| regulator benches, ss_cold at 1.98 V | 52.8 / 62.0 deg | 75.6 dB | 60.3 / 43.7 / 17.0 dB | -3.5 dB | 58.9 mV |
-| regulator benches, ff_hot at 1.62 V | 60.0 / 51.1 deg | 70.2 dB | 54.8 / 36.0 / 13.4 dB | -3.0 dB | 93.4 mV |
-| loop_run, ss_cold_1v98 | 57.8 / 63.2 deg | | | | 57.9 mV |
-| loop_run, ff_hot_1v62 | 70.2 / 54.4 deg | | | | 90.7 mV |
-| loop_run, ff_wcs_hot | 56.5 / 63.2 deg | | | | 77.8 mV |
-| loop_run, ss_bcs_cold | 68.4 / 53.9 deg | | | | 62.9 mV |
+| comp_decide | correct decisions at +/-1 mV, of 10 | 10 | 10 | 10 | 10 |
+| comp_decide | decision delay to DOUT | 6.2 ns | 7.2 ns | 6.0 ns | 8.0 ns |
+| comp_decide | EQ pulse width | 124.0 ns | 95.8 ns | 132.6 ns | 90.6 ns |
+| lshift_dc | gain at 1 mV, tail drain-source voltage | 7.72, 169 mV | 4.36, 184 mV | 5.25, 186 mV | 6.48, 166 mV |
+| loop_run (resistor load) | phase margin, 5 / 0.1 mA | 81.0 / 63.2 deg | 77.0 / 58.8 deg | 79.7 / 58.3 deg | 76.8 / 60.7 deg |
+| loop_run (resistor load) | undershoot | 5.9 mV | 12.3 mV | 8.7 mV | 7.6 mV |
 
-The regulator rows are the worse of both loads (`signoff sim ... --corner C --at vdd=V --schematic`), and loop_run has a resistor load only. Every locked row holds at every crossing. The lowest PSRR at 5 mA is below 0 dB there as at the three corners, and the undershoot at ff_hot with 1.62 V (93.4 mV) is the largest seen, inside the 100 mV row but over the 80 mV aim.
+The other block benches (divider_op, inmux_modes, levelup_switch, levelup_ramp, lshift_settle) ran too, and none of them stopped working. The earlier record of the crossings said that every locked row held at every crossing, but at the passives crossing only block benches had run, with a resistor load and no PSRR. That sentence was wrong for what had been run, and it is replaced by the tables above.
 
-No block stopped working at a crossing. One bench failure was found. lshift_dc and lshift_settle chose the shifter's input common mode from the supply, as a stand-in for the corner, so at ss_cold_1v98 they fed 0.7 V where NA sits near 0.9 V at -40 C, and the tail read 35 mV with a gain of 3.8. The common mode now follows the temperature that ngrun passes (temp_c), and the same crossing reads a gain of 7.7 with 169 mV across the tail.
+One bench failure was found in the first crossings run, before the cascode compensation. lshift_dc and lshift_settle chose the shifter's input common mode from the supply, as a stand-in for the corner, so at ss_cold_1v98 they fed 0.7 V where NA sits near 0.9 V at -40 C, and the tail read 35 mV with a gain of 3.8. The common mode now follows the temperature that ngrun passes (temp_c). A second run of `make crossings` read its own summary file as an input, and the script now writes the summary after the runs are read.
