@@ -318,7 +318,7 @@ One failure was met while drawing. The first TopMetal1 sheet kept 0.18 um inside
 
 - **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
 - **The trim exit made the start-up bench the slowest run.** On the extraction one start-up run with all eight transients took more than 20 minutes at ss_cold, of which the four exits from trim took 16, and it finished last in a 40 minute sign-off. The exit from trim is now its own bench (startup_exit, rows startup_exit_peak and startup_exit_settles), so it runs on its own core beside the VIN ramps.
-- **Phase margin on the extraction.** The built compensation gave 45.2 degrees at ss_cold and 5 mA and 52.1 degrees at ff_hot and 0.1 mA with the extracted ldo_core and the worse of both loads (full run), against 51.4 and 51.2 on the schematic. The rows are met, but the 55 degrees that the plan keeps are not, and signoff/pending says so.
+- **Phase margin on the extraction.** The Miller compensation gave 45.2 degrees at ss_cold and 5 mA and 52.1 degrees at ff_hot and 0.1 mA with the extracted ldo_core and the worse of both loads, against 51.4 and 51.2 on the schematic. The cascode compensation gives at least 75.1 and 53.3 degrees at the five corners (full run), above the 50 degrees of the revised plan.
 
 ## Output noise
 
