@@ -21,6 +21,7 @@ Inputs typed out for the measurement tests, in the form that the benches write w
 | sar_flow/fast_unconstrained.log | a fast-corner log in which OpenSTA timed no path (slack INF) |
 | model/rc_impedance.dat | a parallel RC of 1 kOhm with its corner at 1 kHz, as wrdata prints an impedance; typed out by model/make_cases.py |
 | model/garbled.dat | the same with a row cut short and a non-number in it |
+| model/resonance.dat | a supply gain with a pole pair at 1.5 kHz (q 0.6), a zero pair at 6 MHz (q 0.5) and a resonance at 37 MHz (q 2), as wrdata prints a transfer, which the pair factors of the fit must recover; typed out by model/make_cases.py |
 | records/tt_sample_N | ten mismatch-sample logs of core_trim whose untrimmed offsets alternate between -1 and +1 mV, so their sigma is sqrt(10/9) mV |
 | records/parameters_garbled.txt | a model parameter file with a name and no value |
 | plots/trim_span_tt.csv | a model record of five trim searches with known offsets, codes and residuals |
