@@ -4,6 +4,8 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 
 ## Regulation loop (ldo_bias, ldo_core, ldo_pass)
 
+The first entries record the Miller compensation (Cm from the gate to VOUT, Cc with Rz across the second stage, and Cff from VIN into NA), which held the three first corners. The cascode compensation in "Gate drive and compensation at five corners" below replaced it, and its figures are the ones that hold now.
+
 - **The adaptive tail cut the loop gain.** The first sense copy fed a large share of the pass current into the tail, and the local loop through the sense copy, the tail and the gate pulled the gain of the first stage down. The sense copy is now 1/1800 of the pass device, so the load-proportional part adds only about 28% to the 30 uA tail at 5 mA (benches/blocks/loop_run.sp at tt).
 - **Phase margin at 0.1 mA with Cff alone.** Cff from VIN into NA added a zero-pole pair close to crossover. A 6 kOhm resistor in series with the 25 pF Cff moved the pair above crossover, and the margin at 0.1 mA rose to 54.5 degrees at tt (stability bench, tt).
 - **Load step undershoot.** With a 20 uA fixed tail the gate slewed too slowly for a 1 us edge. The fixed tail is 30 uA, which gave 71 mV at tt in benches/blocks/loop_run.sp.
