@@ -29,7 +29,7 @@ First review
      - Five sign decisions truncate, so the residual offset can reach a whole step at 105 C.
      - breaks vos_trimmed
      - One extra DAC unit is switched in during the search only, which shifts every trial level by half a step, so the search rounds.
-     - trim bench, vos_trimmed over ten mismatch samples at every corner (schematic), and trim_step_sweep at ff_hot, where 11 offsets planted across one step leave at most 0.566 of a step (own row trim_step_rounding, at most 0.6), and the records on the model over the whole span at three corners (`make records`), which hold the residual to half a step up to about +/-8 mV of offset and show up to 2.6 mV at the ends of the span, where the trim-mode step is 9% smaller than the run-mode step at 5 mA.
+     - trim bench, vos_trimmed over ten mismatch samples at every corner (extracted), trim_step_sweep at the three hot corners, where 11 offsets planted across one step leave at most 0.566 of a step (ss_hot, own row trim_step_rounding, at most 0.6), and the records on the model over the whole span at three corners (`make records`), which leave at most 1.25 mV at tt and ff_hot, and up to 2.6 mV at ss_cold, where planted offsets beyond about +/-19 mV lie outside the DAC's span.
    * - R4
      - After the MSB trial drives N1 to a rail, a small residual cannot pull N1 back inside the 450 ns window.
      - breaks vos_trimmed at tt
@@ -142,7 +142,7 @@ The first cut (every block on the schematic, three corners, ten mismatch samples
      - The block bench's settling cases did not start from the opposite side of the balance, and the ten-sample trim run rarely makes a large code change next to a small residual, so neither could show V2 or V3.
      - hides V2 and V3
      - benches/trim_decide.sp counts wrong comparator decisions over six real search steps (10000 to 01000 and to 11000 at +/-0.3 mV, and a last-bit step), with the previous trial held first, through the real equalizer, shifter and StrongARM. trim_input_shift and trim_step_sweep are built.
-     - own rows trim_wrong_decisions (every corner), trim_input_shift_vos (tt) and trim_step_rounding (ff_hot), and the planted fault strobe_from_x, which trim_wrong_decisions must catch.
+     - own rows trim_wrong_decisions (every corner), trim_input_shift_vos (tt) and trim_step_rounding (ss_hot, ff_hot, ff_hot_wcs), and the planted fault strobe_from_x, which trim_wrong_decisions must catch.
    * - V5
      - The load-step undershoot was 94.5 mV at ff_hot against 100 mV, before any wiring was extracted.
      - thin margin

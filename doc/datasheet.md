@@ -108,7 +108,7 @@ The noise bench runs `.noise` at VOUT on the current-sink load, with the bench's
 | shift of the trial levels by the extra unit | 0.540 step | 0.547 step | 0.559 step | 0.542 step | 0.542 step | extracted, model bench, full run |
 | temperature drift of the step | +2530 ppm/K | +2750 ppm/K | +2290 ppm/K | +2260 ppm/K | +2260 ppm/K | extracted, model bench, full run |
 | DAC unit current | 178 nA | 172 nA | 173 nA | 182 nA | 182 nA | extracted, model bench, full run |
-| worst offset after trim over one step, planted | | | | 0.86 mV (0.549 step) | | extracted, trim_step_sweep, full run |
+| worst offset after trim over one step, planted | | | 0.90 mV (0.566 step) | 0.86 mV (0.549 step) | 0.86 mV (0.549 step) | extracted, trim_step_sweep, full run (ff_hot) and `signoff sim` at ss_hot and ff_hot_wcs |
 
 The search rounds, so an offset is left with at most about half a step, which is 0.81 mV at 105 C. The records below were made on the real-number model with trim_sar, with the model's parameters from the model bench at each corner (`make records` at commit ba0d544, on the extracted blocks).
 
