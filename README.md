@@ -1,6 +1,6 @@
 # brace-rail
 
-brace-rail is a capacitor-less, trimmed 1.2 V LDO hard macro for IHP SG13G2. It feeds the PLL and CDR of an optical-link transceiver from the 1.8 V rail (1.62 to 1.98 V) at 0.1 to 5 mA, and its main figure is supply rejection. All compensation and the 200 pF output capacitor are on chip.
+brace-rail is a capacitor-less, trimmed 1.2 V LDO hard macro for IHP SG13G2. It feeds the PLL and CDR of an optical-link transceiver from the 1.8 V rail (1.62 to 1.98 V) at 0.1 to 5 mA, and its main figure is supply rejection. All compensation and the output capacitor (175 pF at tt, at most 200 pF at every corner) are on chip.
 
 The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is removed at the tester by load-balance trim: a 5-bit current DAC sinks current from one side or the other of the first-stage mirror until the two branch currents balance. During the search the pass gate is parked and both OTA inputs sit on VREF, the first stage acts as the preamplifier, a level shifter and a StrongARM comparator read the sign, and a successive-approximation controller in SystemVerilog sets the code MSB first. The tester reads the result and applies it on the production code pins.
 
