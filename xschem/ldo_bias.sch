@@ -12,18 +12,16 @@ T {NB diode, one
 2u/2u unit at 2.5 uA} 110 215 0 1 0.2 0.2 {}
 T {MNF1 and MNF2, two NB units,
 a fixed 5 uA into PB} 600 70 0 0 0.2 0.2 {}
-T {diode for the sense
-current, twice MNSM} 945 215 0 1 0.2 0.2 {}
-T {1/8 of the sense current
-into PB, 0.35 uA at 5 mA} 1310 215 0 0 0.2 0.2 {}
+T {diode for the sense current,
+twelve 1u/1u fingers, 0.8 V at 28 uA} 945 215 0 1 0.2 0.2 {}
+T {1/150 of the sense current into PB at tt, 0.19 uA
+at 5 mA, the share that keeps the bias loop negative} 1310 215 0 0 0.2 0.2 {}
 T {PB diode, the size of
 one tail unit in ldo_core} 1345 -170 0 1 0.2 0.2 {}
 T {1/4 of MPB for
 the NT current} 1710 -170 0 0 0.2 0.2 {}
 T {NT diode of eight DAC units, so one
 unit is 1/32 of PB and a step 1.25 mV} 1690 215 0 0 0.2 0.2 {}
-T {wire estimate, PB} 870 100 0 0 0.2 0.2 {}
-T {wire estimate, NT} 1970 100 0 0 0.2 0.2 {}
 N -20 -140 -20 -170 {lab=VIN}
 N 180 -140 180 -170 {lab=VIN}
 N 180 240 180 270 {lab=VSS}
@@ -46,8 +44,6 @@ N 560 320 560 270 {lab=VSS}
 N 1020 320 1020 270 {lab=VSS}
 N 1220 320 1220 270 {lab=VSS}
 N 1620 320 1620 270 {lab=VSS}
-N 820 320 820 140 {lab=VSS}
-N 1920 320 1920 140 {lab=VSS}
 N -400 -40 80 -40 {lab=IBIAS}
 N -20 -110 -20 -40 {lab=IBIAS}
 N 20 -140 140 -140 {lab=IBIAS}
@@ -68,7 +64,6 @@ N 1420 -110 1420 40 {lab=PB}
 N 1460 -140 1580 -140 {lab=PB}
 N 1520 -140 1520 -40 {lab=PB}
 N 1520 -40 1420 -40 {lab=PB}
-N 820 40 820 80 {lab=PB}
 N 940 180 1020 180 {lab=ISNS}
 N 1020 160 1020 210 {lab=ISNS}
 N 1060 240 1180 240 {lab=ISNS}
@@ -76,7 +71,6 @@ N 1120 240 1120 160 {lab=ISNS}
 N 1120 160 1020 160 {lab=ISNS}
 N 1620 -110 1620 210 {lab=NT}
 N 1620 40 2000 40 {lab=NT}
-N 1920 40 1920 80 {lab=NT}
 N 1580 240 1540 240 {lab=NT}
 N 1540 240 1540 160 {lab=NT}
 N 1540 160 1620 160 {lab=NT}
@@ -129,14 +123,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 1 {name=MNS
 l=1u
-w=4u
-ng=1
+w=12u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=MNSM
-l=4u
+l=10u
 w=1u
 ng=1
 m=1
@@ -167,13 +161,3 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {capa.sym} 820 110 0 0 {name=CW1
-m=1
-value=30f
-footprint=1206
-device="wire estimate"}
-C {capa.sym} 1920 110 0 0 {name=CW2
-m=1
-value=20f
-footprint=1206
-device="wire estimate"}

@@ -6,13 +6,12 @@ S {}
 E {}
 T {180 fingers of 10 um, gm/Id about 6 at 5 mA
 and 0.42 V of dropout at ss_cold} 320 -180 0 0 0.2 0.2 {}
-T {sense copy,
-1/1800 of MP} -95 -170 0 1 0.2 0.2 {}
+T {sense copy, one finger of MP's
+own geometry inside its array, 1/180} -95 -170 0 1 0.2 0.2 {}
 T {park pull-up, holds GATE
 at VIN in trim mode} -310 -170 0 0 0.2 0.2 {}
 T {Cm, 14 pF, from VOUT into the cascode
 source SX, so the gate keeps following VIN} 260 10 0 0 0.2 0.2 {}
-T {wire estimate, GATE} -190 10 0 0 0.2 0.2 {}
 N 220 -140 220 -170 {lab=VIN}
 N -20 -140 -20 -170 {lab=VIN}
 N -380 -140 -380 -170 {lab=VIN}
@@ -20,13 +19,11 @@ N -560 -220 220 -220 {lab=VIN}
 N -380 -220 -380 -170 {lab=VIN}
 N -20 -220 -20 -170 {lab=VIN}
 N 220 -220 220 -170 {lab=VIN}
-N -260 -220 -260 -10 {lab=VIN}
 N -560 100 60 100 {lab=GATE}
 N 20 -140 60 -140 {lab=GATE}
 N 60 -140 180 -140 {lab=GATE}
 N 60 -140 60 100 {lab=GATE}
 N -380 -110 -380 100 {lab=GATE}
-N -260 50 -260 100 {lab=GATE}
 N 220 -110 220 -40 {lab=VOUT}
 N 160 -40 500 -40 {lab=VOUT}
 N 160 -40 160 0 {lab=VOUT}
@@ -50,7 +47,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 1 {name=MS
 l=0.5u
-w=1u
+w=10u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -71,8 +68,3 @@ l=96u
 m=1
 spiceprefix=X
 }
-C {capa.sym} -260 20 2 1 {name=CW1
-m=1
-value=100f
-footprint=1206
-device="wire estimate"}
