@@ -1,0 +1,235 @@
+# Draws ldo_pass from its netlist: run with klayout -zz -r layout/ldo_pass.py -rd netlist=... -rd gds=...
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import fail, new_layout, on_grid, read_netlist, size  # noqa: E402
+
+PORTS = ["VIN", "GATE", "VOUT", "ISNS", "TRIMH_B", "SX"]
+ROWS = 5
+PITCH = 1.78
+ROW_PITCH = 15.0
+# local heights in a row: the drain band over the lower half of the fingers, the source band
+# over the upper half and the well tie strip above them
+GATE_TRACK = -1.4
+LOW_TRACK = -2.0
+VOUT_BAND = (0.2, 4.7)
+VIN_BAND = (5.3, 12.1)
+TIE = (11.0, 12.0)
+# x of each finger's source strip, drain strip and gate contact, from the PCell
+SOURCE_X, DRAIN_X = 0.15, 1.03
+GATE_TRUNK = (-2.5, -1.7)
+VIN_BUS = (-12.0, -4.0)
+SHEET_LEFT = -1.5
+MIM_MAX_AREA = 5625.0
+MIM_GAP = 1.2
+TOP_METAL_GAP = 3.0
+SPINE = 8.0
+
+
+def devices_by_role(devices):
+    roles = {}
+    for device in devices.values():
+        if device["type"] == "cap":
+            roles.setdefault("cm", []).append(device)
+            continue
+        if device["type"] != "pmos":
+            fail(f"{device['name']}: no place for a {device['model']} in ldo_pass")
+        drain, gate, source, bulk = device["nets"]
+        if source != "VIN" or bulk != "VIN":
+            fail(f"{device['name']}: expected its source and well on VIN")
+        role = {("VOUT", "GATE"): "pass", ("ISNS", "GATE"): "sense", ("GATE", "TRIMH_B"): "park"}.get((drain, gate))
+        if role is None or role in roles:
+            fail(f"{device['name']}: drain {drain} and gate {gate} fit no single role")
+        roles[role] = device
+    for role in ("pass", "sense", "park", "cm"):
+        if role not in roles:
+            fail(f"no {role} device in the netlist")
+    for device in roles["cm"]:
+        if device["nets"] != ["SX", "VOUT"]:
+            fail(f"{device['name']}: expected a cap_cmim from SX (top plate) to VOUT")
+    return roles
+
+
+class Array:
+    """The pass fingers in ROWS rows, the sense finger in the middle of the middle row and the park
+    device at the end of the bottom row, all one finger each at the same pitch."""
+
+    def __init__(self, drawing, roles):
+        self.drawing = drawing
+        passing, sense, park = roles["pass"], roles["sense"], roles["park"]
+        finger = passing["w"] / passing["ng"]
+        if sense["ng"] != 1 or sense["w"] != finger or sense["l"] != passing["l"]:
+            fail(f"the sense copy {sense['w']:g}u/{sense['l']:g}u is not one finger of the pass device")
+        if passing["ng"] % ROWS or (passing["ng"] // ROWS) % 2:
+            fail(f"{passing['ng']} fingers do not fill {ROWS} rows with the sense finger in the middle")
+        if park["ng"] != 1 or park["w"] > finger:
+            fail("the park device must be one finger no wider than the pass fingers")
+        self.finger, self.length = finger, passing["l"]
+        per_row = passing["ng"] // ROWS
+        self.rows = []
+        for row in range(ROWS):
+            slots = ["pass"] * per_row
+            if row == ROWS // 2:
+                slots.insert(per_row // 2, "sense")
+            if row == 0:
+                slots.append("park")
+            self.rows.append(slots)
+        self.park_w = park["w"]
+        self.columns = max(len(slots) for slots in self.rows)
+        self.right = (self.columns - 1) * PITCH + self.length + 0.68
+
+    def y0(self, row):
+        return row * ROW_PITCH
+
+    def draw(self):
+        d = self.drawing
+        gate_x = 0.34 + self.length / 2
+        self.low_pins = {}
+        for row, slots in enumerate(self.rows):
+            y0 = self.y0(row)
+            for column, role in enumerate(slots):
+                x = column * PITCH
+                width = self.park_w if role == "park" else self.finger
+                d.pcell("pmosHV", {"w": size(width), "l": size(self.length), "ng": "1"}, x, y0)
+
+                # gate down to its track: GATE for pass and sense, TRIMH_B for the park device
+                gate_track = LOW_TRACK if role == "park" else GATE_TRACK
+                d.box("GatPoly", x + 0.34, y0 - 0.75, x + 0.34 + self.length, y0 - 0.18)
+                d.box("Cont", x + gate_x - 0.08, y0 - 0.61, x + gate_x + 0.08, y0 - 0.45)
+                d.box("Metal1", x + gate_x - 0.13, y0 - 0.66, x + gate_x + 0.13, y0 - 0.4)
+                d.box("Metal1", x + gate_x - 0.08, y0 + gate_track, x + gate_x + 0.08, y0 - 0.5)
+                d.via1(x + gate_x, y0 + gate_track)
+
+                # source up into the VIN band
+                top = width
+                if role == "park":
+                    top = VIN_BAND[0] + 2.5
+                    d.box("Metal1", x + SOURCE_X - 0.08, y0, x + SOURCE_X + 0.08, y0 + top)
+                for y in frange(VIN_BAND[0] + 0.4, min(top, VIN_BAND[1]) - 0.3, 1.0):
+                    d.via1(x + SOURCE_X, y0 + y)
+
+                # drain into the VOUT band, or past the gate track to its own track below the row
+                if role == "pass":
+                    for y in frange(VOUT_BAND[0] + 0.4, VOUT_BAND[1] - 0.3, 1.0):
+                        d.via1(x + DRAIN_X, y0 + y)
+                else:
+                    track = GATE_TRACK if role == "park" else LOW_TRACK
+                    d.box("Metal1", x + DRAIN_X - 0.08, y0 + track, x + DRAIN_X + 0.08, y0)
+                    d.via1(x + DRAIN_X, y0 + track)
+                if role == "sense":
+                    self.low_pins["ISNS"] = (row, x + DRAIN_X)
+                if role == "park":
+                    self.low_pins["TRIMH_B"] = (row, x + gate_x)
+
+            # one pSD, one thick-oxide region and one well tie strip along the row
+            last = (len(slots) - 1) * PITCH + self.length + 0.68
+            d.box("pSD", -0.18, y0 - 0.4, last + 0.18, y0 + self.finger + 0.4)
+            d.box("ThickGateOx", -0.62, y0 - 1.0, last + 0.62, y0 + self.finger + 0.62)
+            d.pcell("ntap1", {"w": size(round(last, 2)), "l": "1u"}, 0.0, y0 + TIE[0])
+            for x in frange(0.5, last - 0.5, 0.8):
+                d.via1(x, y0 + (TIE[0] + TIE[1]) / 2)
+
+            # gate track out to the GATE trunk on the left
+            d.box("Metal2", GATE_TRUNK[0], y0 + GATE_TRACK - 0.15, last, y0 + GATE_TRACK + 0.15)
+
+            # bands: VIN on Metal2 to Metal4 out to the VIN bus, VOUT on Metal2 to Metal5 up to the stripes
+            low, high = y0 + VIN_BAND[0], y0 + VIN_BAND[1]
+            d.via_array("Via2", "Metal2", None, GATE_TRUNK[1] + 0.7, low, self.right + 0.3, high, 0.19, 0.3, 0.1)
+            d.via_array("Via3", None, None, GATE_TRUNK[1] + 0.7, low, self.right + 0.3, high, 0.19, 0.3, 0.1)
+            for metal in ("Metal3", "Metal4"):
+                d.box(metal, VIN_BUS[0], low, self.right + 0.3, high)
+            d.via_stack("Metal2", "Metal5", -0.5, y0 + VOUT_BAND[0], self.right + 0.3, y0 + VOUT_BAND[1])
+
+        # NWell over every row on VIN
+        top_row = self.y0(ROWS - 1)
+        d.box("NWell", -0.62, -0.62, self.right + 0.62, top_row + TIE[1] + 0.24)
+        d.box("Metal2", GATE_TRUNK[0], GATE_TRACK - 0.15, GATE_TRUNK[1], self.top_edge())
+
+    def top_edge(self):
+        return self.y0(ROWS - 1) + VIN_BAND[1] + 2.0
+
+
+def frange(start, stop, step):
+    values, value = [], start
+    while value <= stop + 1e-9:
+        values.append(round(value, 3))
+        value += step
+    return values
+
+
+def draw_cm(drawing, caps, x0, y_bottom):
+    """Each capacitor as an n x n array of equal units within MIM.g, the top plates (SX) joined on
+    TopMetal1 and the bottom plates (VOUT) on one Metal5 sheet."""
+    y, right, units = y_bottom, x0, []
+    for device in caps:
+        n = math.ceil(math.sqrt(device["w"] * device["l"] / MIM_MAX_AREA))
+        while not (on_grid(device["w"] / n) and on_grid(device["l"] / n)):
+            n += 1
+        unit_w, unit_l = device["w"] / n, device["l"] / n
+        for i in range(n):
+            for j in range(n):
+                unit = drawing.pcell("cmim", {"w": size(unit_w), "l": size(unit_l)},
+                                     x0 + i * (unit_w + MIM_GAP), y + j * (unit_l + MIM_GAP))
+        inset = unit.dbbox_per_layer(drawing.index["TopMetal1"]).left
+        width = n * unit_w + (n - 1) * MIM_GAP
+        height = n * unit_l + (n - 1) * MIM_GAP
+        drawing.box("TopMetal1", x0 + inset, y + inset, x0 + width - inset, y + height - inset)
+        drawing.box("Metal5", x0 - 0.6, y - 0.6, x0 + width + 0.6, y + height + 0.6)
+        units.append(f"{n * n} x {unit_w:g} um")
+        right = max(right, x0 + width)
+        y += height + TOP_METAL_GAP
+    return units, right, y - TOP_METAL_GAP
+
+
+def main():
+    ports, devices = read_netlist(netlist)
+    if ports != PORTS:
+        fail(f"ports {ports}, expected {' '.join(PORTS)}")
+    roles = devices_by_role(devices)
+    layout, top, drawing = new_layout("ldo_pass")
+
+    array = Array(drawing, roles)
+    array.draw()
+    bottom, top_edge = LOW_TRACK - 1.0, array.top_edge()
+
+    # VIN bus on the left, Metal3 to TopMetal1
+    drawing.via_stack("Metal3", "TopMetal1", VIN_BUS[0], bottom, VIN_BUS[1], top_edge)
+    drawing.pin("TopMetal1", "VIN", VIN_BUS[0], bottom, VIN_BUS[1], top_edge)
+
+    # VOUT on Metal5 and TopMetal1: one stripe over each row and a spine at the right edge, since
+    # a sheet wider than 30 um would need slits (Slt.c)
+    sheet_right = array.right + 12.0
+    spine = sheet_right - SPINE
+    for row in range(ROWS):
+        y0 = array.y0(row)
+        drawing.via_stack("Metal5", "TopMetal1", SHEET_LEFT, y0 + VOUT_BAND[0], spine, y0 + VIN_BAND[1])
+    drawing.via_stack("Metal5", "TopMetal1", spine, bottom, sheet_right, top_edge)
+    drawing.pin("TopMetal1", "VOUT", spine, bottom, sheet_right, top_edge)
+
+    # GATE at the top of its trunk
+    drawing.pin("Metal2", "GATE", GATE_TRUNK[0], top_edge - 1.0, GATE_TRUNK[1], top_edge)
+
+    # ISNS and TRIMH_B from their tracks to the bottom edge on Metal3, right of the array
+    for net, x in (("ISNS", array.right + 1.0), ("TRIMH_B", array.right + 2.5)):
+        row, start = array.low_pins[net]
+        y = array.y0(row) + LOW_TRACK
+        drawing.box("Metal2", start - 0.15, y - 0.15, x + 0.3, y + 0.15)
+        drawing.via_array("Via2", "Metal2", "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.19, 0.3, 0.1)
+        drawing.box("Metal3", x - 0.2, bottom, x + 0.2, y + 0.3)
+        drawing.pin("Metal3", net, x - 0.2, bottom, x + 0.2, bottom + 1.0)
+
+    # Cm right of the sheet, its bottom plates joined to the sheet on Metal5
+    cm_left = sheet_right + TOP_METAL_GAP
+    units, cm_right, cm_top = draw_cm(drawing, roles["cm"], cm_left, bottom + 0.6)
+    drawing.box("Metal5", sheet_right - 1.0, bottom, cm_left, min(top_edge, cm_top))
+    drawing.pin("TopMetal1", "SX", cm_right - 4.0, bottom + 2.0, cm_right - 1.0, bottom + 6.0)
+
+    layout.write(gds)
+    box = top.dbbox()
+    print(f"ldo_pass: {roles['pass']['ng']} pass fingers in {ROWS} rows with the sense finger, park device, "
+          f"Cm as {', '.join(units)}, box {box.width():.1f} x {box.height():.1f} um")
+
+
+main()
