@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {diode for the 10 uA of IBIAS,
-four units of MPNB} -95 -170 0 1 0.2 0.2 {}
+four fingers of MPNB's size} -95 -170 0 1 0.2 0.2 {}
 T {1/4 of MPI,
 so 2.5 uA into NB} 270 -170 0 0 0.2 0.2 {}
 T {NB diode, one
@@ -84,7 +84,7 @@ C {iopin.sym} 2000 40 0 0 {name=pNT lab=NT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 1 {name=MPI
 l=2u
 w=8u
-ng=1
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
