@@ -163,9 +163,8 @@ def test_tian_reads_the_true_margin_with_the_fb_pole(tmp_path):
     expected = exact_margin(freq, true_loop)
     assert got["pm_5ma_deg"] == pytest.approx(expected, abs=0.5)
     assert got["loop_gain_5ma_db"] == pytest.approx(20 * math.log10(1000), abs=0.1)
-    # voltage injection alone hides the FB pole and reads a margin that is too high
-    hidden = measure.loop_figures(freq, voltage_loop)["pm_deg"]
-    assert hidden - expected > 5
+    # voltage injection alone sees z_return/z_forward rise past 0 dB again, at its second crossing
+    assert measure.loop_figures(freq, voltage_loop)["pm_deg"] < expected - 5
 
 
 def test_tian_refuses_a_swapped_sign(tmp_path):
@@ -186,6 +185,48 @@ def test_two_pole_margin_against_hand_value():
     got = measure.loop_figures(freq, loop)
     assert got["pm_deg"] == pytest.approx(51.8, abs=0.5)
     assert got["fc_hz"] == pytest.approx(7.86e5, rel=0.02)
+
+
+def test_right_half_plane_pole_is_refused():
+    # 187.4 degrees read at its crossover, though a closed-loop pole sits at +2.3e8 rad/s
+    freq = np.logspace(1, 9, 161)
+    s = 2j * np.pi * freq
+    loop = 3e4 / ((1 - s / (2 * np.pi * 10e3)) * (1 + s / (2 * np.pi * 5e6)))
+    with pytest.raises(measure.MeasureError, match="rises"):
+        measure.loop_figures(freq, loop)
+
+
+def test_margin_above_180_degrees_is_refused():
+    freq = np.logspace(1, 9, 161)
+    loop = 100 * np.exp(1j * np.radians(5.0)) / (1 + (freq / 1e4) ** 2)
+    with pytest.raises(measure.MeasureError, match="above 180"):
+        measure.loop_figures(freq, loop)
+
+
+def three_crossing_loop(freq):
+    """60 dB with a 1 kHz pole and a resonant bump at 3 MHz that lifts the gain above 0 dB again."""
+    s = 2j * np.pi * freq
+    wn = 2 * np.pi * 3e6
+    bump = (s ** 2 + 2 * 0.5 * wn * s + wn ** 2) / (s ** 2 + 2 * 0.05 * wn * s + wn ** 2)
+    return 1e3 / (1 + s / (2 * np.pi * 1e3)) * bump
+
+
+def test_every_crossing_counts():
+    dense = np.logspace(1, 9, 400001)
+    loop = three_crossing_loop(dense)
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossings = np.nonzero(np.diff(np.sign(gain_db)) != 0)[0]
+    assert len(crossings) == 3
+    exact = min(180 + phase[k] for k in crossings)
+    first = 180 + phase[crossings[0]]
+    assert first - exact > 30
+
+    freq = np.logspace(1, 9, 641)
+    got = measure.loop_figures(freq, three_crossing_loop(freq))
+    assert got["crossings"] == 3
+    assert got["pm_deg"] == pytest.approx(exact, abs=1.0)
+    assert got["fc_hz"] == pytest.approx(dense[crossings[-1]], rel=0.02)
 
 
 # transients
@@ -494,9 +535,9 @@ def test_release_of_a_known_bump(tmp_path):
     # a release placed inside the dip finds VOUT off its level and refuses
     early = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", "--release-at", "21e-6", *STEP_LOADS)
     assert early.returncode != 0
-    # a release placed after the bump sees none of it
+    # a release placed after the bump reads it as a rebound of the step, from 1.200 V
     late = run("undershoot", "--dir", str(tmp_path), "--step-at", "20e-6", "--release-at", "60e-6", *STEP_LOADS)
-    assert figures_of(late)["overshoot_mv"] < 10
+    assert figures_of(late)["overshoot_mv"] == pytest.approx(85.0, abs=0.5)
 
 
 @pytest.mark.parametrize("worst", [("0p5ma", "res"), ("0p1ma", "sink")])
@@ -538,3 +579,28 @@ def test_release_before_the_step_fails(tmp_path):
         write_step(tmp_path, f"vout_step_{tag}.dat", 0.06, 0.05)
     result = run("undershoot", "--dir", str(tmp_path), "--step-at", "50e-6", "--release-at", "20e-6", *STEP_LOADS)
     assert result.returncode != 0
+
+
+def write_step_ringing(folder, name, step_rebound, release_dip):
+    """The known step of write_step (60 mV dip, 90 mV bump), with a rebound of `step_rebound` V
+    10 us after the step and a dip of `release_dip` V 10 us after the release."""
+    write_step(folder, name, 0.06, 0.09)
+    time, (vout,) = measure.read_columns(folder / name, 1)
+    vout = vout + step_rebound * np.exp(-((time - 30e-6) / 0.5e-6) ** 2)
+    vout = vout - release_dip * np.exp(-((time - 60e-6) / 0.5e-6) ** 2)
+    write_real(folder / name, time, vout)
+
+
+@pytest.mark.parametrize("step_rebound, release_dip", [(0.11, 0.03), (0.03, 0.11)])
+def test_each_window_is_read_both_ways(tmp_path, step_rebound, release_dip):
+    for tag in ("0p5ma", "0p1ma"):
+        write_step_ringing(tmp_path, f"vout_step_{tag}.dat", step_rebound, release_dip)
+    got = figures_of(run("undershoot", "--dir", str(tmp_path), *STEP_TIMES, *STEP_LOADS))
+    # the rebound is measured from the level before the step, the dip from the level before the release
+    if step_rebound > release_dip:
+        assert got["overshoot_mv"] == pytest.approx(110.0, abs=1.0)
+        assert got["undershoot_mv"] == pytest.approx(60.0, abs=1.0)
+    else:
+        assert got["overshoot_mv"] == pytest.approx(90.0, abs=1.0)
+        # 1.195 V held before the release, so a 110 mV dip below it
+        assert got["undershoot_mv"] == pytest.approx(110.0, abs=1.0)

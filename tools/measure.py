@@ -115,23 +115,42 @@ def tian_loop_gain(v_return, v_forward, i_return):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
+RISING_PHASE_LIMIT = 10.0
+
+
 def loop_figures(freq, loop):
-    """DC gain, phase margin, crossover and gain margin of a negative-feedback loop gain T."""
+    """DC gain, phase margin, crossover and gain margin of a negative-feedback loop gain T.
+
+    Every 0 dB crossing counts: the margin is the least over all of them, and the crossover
+    is the last one, where the loop finally runs out of gain.
+    """
     gain_db = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if abs(phase[0]) > 45:
         raise MeasureError(f"loop gain phase {phase[0]:.0f} deg at {freq[0]:g} Hz: not negative feedback")
     if gain_db[0] <= 0:
         raise MeasureError("loop gain below 0 dB at the lowest frequency")
-    below = np.nonzero(gain_db < 0)[0]
-    if below.size == 0:
+    sign_change = np.nonzero(np.diff(np.sign(gain_db)) != 0)[0]
+    if sign_change.size == 0:
         raise MeasureError("loop gain never crosses 0 dB in the sweep")
-    k = below[0]
-    share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
-    log_crossover = math.log10(freq[k - 1]) + share * (math.log10(freq[k]) - math.log10(freq[k - 1]))
-    crossover = 10 ** log_crossover
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    margin = 180.0 + phase_at
+
+    # a phase that rises above 0 before the loop loses its gain is a right-half-plane pole
+    rising = np.nonzero(phase[:sign_change[-1] + 1] > RISING_PHASE_LIMIT)[0]
+    if rising.size:
+        k = rising[0]
+        raise MeasureError(f"loop gain phase rises to {phase[k]:+.0f} deg at {freq[k]:g} Hz "
+                           "before the crossover: not a stable negative-feedback loop")
+
+    margins = []
+    for k in sign_change:
+        share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+        log_at = math.log10(freq[k]) + share * (math.log10(freq[k + 1]) - math.log10(freq[k]))
+        margins.append((180.0 + phase[k] + share * (phase[k + 1] - phase[k]), 10 ** log_at))
+    margin = min(value for value, _ in margins)
+    if margin > 180.0:
+        raise MeasureError(f"phase margin {margin:.1f} deg is above 180 deg: not a negative-feedback loop")
+    crossover = margins[-1][1]
+
     gain_margin = math.inf
     lag = np.nonzero(phase <= -180.0)[0]
     if lag.size:
@@ -139,7 +158,7 @@ def loop_figures(freq, loop):
         part = (phase[j - 1] + 180.0) / (phase[j - 1] - phase[j])
         gain_margin = -(gain_db[j - 1] + part * (gain_db[j] - gain_db[j - 1]))
     return {"dc_db": float(gain_db[0]), "pm_deg": float(margin), "fc_hz": float(crossover),
-            "gm_db": float(gain_margin)}
+            "gm_db": float(gain_margin), "crossings": len(margins)}
 
 
 def loopgain(folder, loads, bases=()):
@@ -242,9 +261,10 @@ def peak(folder, events, loads=(), bases=()):
 
 
 def undershoot(folder, step_at, release_at=None, loads=(), bases=()):
-    """VOUT dip after the load step at step_at and, with release_at, the rise after the release.
+    """VOUT dip and rise after the load step at step_at and, with release_at, after the release.
 
-    With loads, each base load current runs in its own file (vout_step_TAG.dat); the 0.5 mA
+    Each window is read both ways, so the undershoot is the deeper of the dip after the step
+    and the dip that follows the release, and the overshoot the higher of the two rises. With loads, each base load current runs in its own file (vout_step_TAG.dat); the 0.5 mA
     figures keep the plain names and the others carry their tag.
     """
     if release_at is not None and release_at <= step_at:
@@ -269,9 +289,13 @@ def undershoot(folder, step_at, release_at=None, loads=(), bases=()):
         if abs(held - VOUT_NOMINAL) > VOUT_WINDOW:
             raise MeasureError(f"{name}: VOUT {held:.4f} V before the release is not regulated")
         name_tag = "" if tag in ("", "0p5ma") else f"_{tag}"
-        return {f"undershoot{name_tag}_mv": (settled - float(vout[loaded].min())) * 1e3,
-                f"overshoot{name_tag}_mv": (float(vout[released].max()) - held) * 1e3,
-                f"vout_peak{name_tag}_v": float(vout[released].max())}
+
+        # each window both ways: a rebound after the step and a dip after the release count too
+        dip = max(settled - float(vout[loaded].min()), held - float(vout[released].min()))
+        rise = max(float(vout[loaded].max()) - settled, float(vout[released].max()) - held)
+        return {f"undershoot{name_tag}_mv": dip * 1e3,
+                f"overshoot{name_tag}_mv": rise * 1e3,
+                f"vout_peak{name_tag}_v": float(vout[~before].max())}
 
     def measure_one(suffix):
         if not loads:
