@@ -62,9 +62,11 @@ $(COSIM): benches/cosim/trim_sar_cosim.v rtl/trim_sar.sv
 	  $(CURDIR)/benches/cosim/trim_sar_cosim.v $(CURDIR)/rtl/trim_sar.sv > vlnggen.log 2>&1
 	@test -s $@ || { tail -n 20 build/cosim/vlnggen.log >&2; exit 1; }
 
-# every bench at tt; a missed row fails only when signoff/pending does not list it
+# every bench of the regulator at tt, side by side in one signoff call, with its exit status
+BENCHES = $(shell python3 -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/brace_rail.toml", "rb"))["bench"]))')
+
 typical: build gds
-	python3 tools/typical.py
+	signoff sim signoff/brace_rail.toml $(BENCHES) --corner tt
 
 # controller benches in Icarus
 sar:

@@ -95,7 +95,7 @@ The macro holds 188,900 um2 of cap_cmim in all (ldo_cout 116,500, Cc and the VC 
 
 The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its XSPICE code models and vlnggen, xschem, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module, KLayout 0.30, and `signoff`, the project's sign-off command. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
-Run every bench of the whole circuit at the typical corner and print its figures (28 minutes on 8 cores on a fresh clone with an empty HOME, building included, at commit 65ce1aa). It lists each missed row, and it fails only when a bench cannot run or a missed row is not in signoff/pending:
+Run every bench of the whole circuit at the typical corner, side by side in one `signoff sim` call that prints every figure and row and exits with the command's own status (a missed row fails it, listed in signoff/pending or not):
 
     make
 
@@ -126,7 +126,7 @@ Other targets, outside CI:
 | rtl | trim_sar.sv, the controller, and brace_rail_model.sv, the real-number model |
 | flow | sar_flow.py and its configuration, which run trim_sar through OpenROAD-flow-scripts |
 | benches | regulator benches (ngspice decks, trim.py for the co-simulated trim, trim_decide.sp for the search steps, line_step.sp, noise.sp, core_trim.py for the DC search on the core alone and the step sweep), block benches in benches/blocks, the decks of the drawn blocks' own rows (ldo_divider_ratio.sp, ldo_cout_ac.sp), the d_cosim wrapper in benches/cosim, the controller's Icarus benches in benches/sar (sar_bench against the real-number model, sar_reset), which `make sar` runs, and the model bench (model.py with benches/model) |
-| tools | measure.py (loop gain, PSRR, Iq, peaks, load steps, ripple and noise from the benches' data), typical.py (every bench at tt, for `make`), model_fit.py (the model's poles and zeros), model_records.py (the trim records on the model), plots.py (the datasheet curves), ngrun (one block bench at one corner), crossings with crossings.toml (the regulator and block benches at the crossings of the ranges) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
+| tools | measure.py (loop gain, PSRR, Iq, peaks, load steps, ripple and noise from the benches' data), model_fit.py (the model's poles and zeros), model_records.py (the trim records on the model), plots.py (the datasheet curves), ngrun (one block bench at one corner), crossings with crossings.toml (the regulator and block benches at the crossings of the ranges) and rulecheck.py (LU.b and wide-metal spacing on a GDS) |
 | tests | tests of the measurement scripts, the rule check and the controller, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configurations (brace_rail.toml for the regulator, ldo_core.toml, ldo_divider.toml and ldo_cout.toml for the drawn blocks alone), the copies of the locked limits, and the pending list |
 | doc | the datasheet, the design notes and the review table |

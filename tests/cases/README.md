@@ -27,4 +27,3 @@ Inputs typed out for the measurement tests, in the form that the benches write w
 | plots/trim_span_tt.csv | a model record of five trim searches with known offsets, codes and residuals |
 | plots/garbled.csv, plots/cut.csv, plots/swapped.csv, plots/code_32.csv, plots/header_only.csv | model records with a code that is not a number, a row cut off, the code and residual columns swapped, a code outside the 5-bit range, and no rows, all of which must stop the plots |
 | plots/extracted, plots/schematic | the start of a bench's cells.spice with ldo_core extracted by Magic and with every cell from the schematic, from which the plot titles name the netlist |
-| typical/psrr.log, typical/no_figure.log, typical/pending | the output of one bench at the typical corner with a met, a missed and a reported row, the same bench with a missed row that has no figure, and a pending list with one row of the regulator and one project aim |
