@@ -43,7 +43,11 @@ build/gds/%.gds: layout/%.py layout/kit.py build/netlist/%.spice
 rulecheck: $(GDS)
 	@for gds in $(GDS); do python3 tools/rulecheck.py $$gds || exit 1; done
 
-layout-image: $(DRAWN:%=doc/img/%_layout.png)
+layout-image: $(DRAWN:%=doc/img/%_layout.png) doc/img/leaves_layout.png
+
+doc/img/leaves_layout.png: $(GDS) layout/leaves_image.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/leaves_image.py -rd gds="$(GDS)" \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=$@
 
 doc/img/%_layout.png: build/gds/%.gds layout/snapshot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< \
