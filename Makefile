@@ -43,7 +43,11 @@ build/gds/%.gds: layout/%.py layout/kit.py build/netlist/%.spice
 rulecheck: $(GDS)
 	@for gds in $(GDS); do python3 tools/rulecheck.py $$gds || exit 1; done
 
-layout-image: $(DRAWN:%=doc/img/%_layout.png)
+layout-image: $(DRAWN:%=doc/img/%_layout.png) doc/img/leaves_layout.png
+
+doc/img/leaves_layout.png: $(GDS) layout/leaves_image.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/leaves_image.py -rd gds="$(GDS)" \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=$@
 
 doc/img/%_layout.png: build/gds/%.gds layout/snapshot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< \
@@ -62,9 +66,11 @@ $(COSIM): benches/cosim/trim_sar_cosim.v rtl/trim_sar.sv
 	  $(CURDIR)/benches/cosim/trim_sar_cosim.v $(CURDIR)/rtl/trim_sar.sv > vlnggen.log 2>&1
 	@test -s $@ || { tail -n 20 build/cosim/vlnggen.log >&2; exit 1; }
 
-# every bench at tt; a missed row fails only when signoff/pending does not list it
+# every bench of the regulator at tt, side by side in one signoff call, with its exit status
+BENCHES = $(shell python3 -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/brace_rail.toml", "rb"))["bench"]))')
+
 typical: build gds
-	python3 tools/typical.py
+	signoff sim signoff/brace_rail.toml $(BENCHES) --corner tt
 
 # controller benches in Icarus
 sar:
