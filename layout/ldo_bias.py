@@ -1,4 +1,5 @@
 # Draws ldo_bias from its netlist: run with klayout -zz -r layout/ldo_bias.py -rd netlist=... -rd gds=...
+import math
 import os
 import sys
 
@@ -61,18 +62,22 @@ def fingers(pattern, devices):
     return slots
 
 
-# a tie at each end of the row and at most TIE_REACH apart between them
+# a tie at each end of the row, and ties between them at even spacing where the row is longer
+# than twice TIE_REACH, so a short mirror row keeps its pattern whole
 def with_ties(slots):
     kind, bulk = slots[0]["kind"], slots[0]["bulk"]
     if any(s["bulk"] != bulk for s in slots):
         fail("a row must share one bulk")
-    out, run = [tie_slot(kind, bulk)], 0.0
+    total = sum(s["span"] + GAP for s in slots)
+    count = max(0, math.ceil(total / (2 * TIE_REACH)) - 1)
+    marks = [total * (i + 1) / (count + 1) for i in range(count)]
+    out, x = [tie_slot(kind, bulk)], 0.0
     for slot in slots:
-        if run > TIE_REACH:
+        if marks and x + (slot["span"] + GAP) / 2 > marks[0]:
             out.append(tie_slot(kind, bulk))
-            run = 0.0
+            marks.pop(0)
         out.append(slot)
-        run += slot["span"] + GAP
+        x += slot["span"] + GAP
     out.append(tie_slot(kind, bulk))
     return out
 

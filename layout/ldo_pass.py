@@ -10,12 +10,13 @@ PORTS = ["VIN", "GATE", "VOUT", "ISNS", "TRIMH_B", "SX"]
 ROWS = 5
 PITCH = 1.78
 ROW_PITCH = 15.0
-# local heights in a row: the drain band over the lower half of the fingers, the source band
-# over the upper half and the well tie strip above them
+# local heights in a row. The source band lies over the lower half of the fingers and the well
+# tie strip above them, so the gate tracks run between VIN bands and see little of VOUT.
 GATE_TRACK = -1.4
 LOW_TRACK = -2.0
-VOUT_BAND = (0.2, 4.7)
-VIN_BAND = (5.3, 12.1)
+VIN_BAND = (0.2, 4.7)
+VOUT_BAND = (5.3, 9.8)
+TIE_BAND = (10.4, 12.1)
 TIE = (11.0, 12.0)
 # x of each finger's source strip, drain strip and gate contact, from the PCell
 SOURCE_X, DRAIN_X = 0.15, 1.03
@@ -102,12 +103,8 @@ class Array:
                 d.box("Metal1", x + gate_x - 0.08, y0 + gate_track, x + gate_x + 0.08, y0 - 0.5)
                 d.via1(x + gate_x, y0 + gate_track)
 
-                # source up into the VIN band
-                top = width
-                if role == "park":
-                    top = VIN_BAND[0] + 2.5
-                    d.box("Metal1", x + SOURCE_X - 0.08, y0, x + SOURCE_X + 0.08, y0 + top)
-                for y in frange(VIN_BAND[0] + 0.4, min(top, VIN_BAND[1]) - 0.3, 1.0):
+                # source into the VIN band
+                for y in frange(VIN_BAND[0] + 0.4, min(width, VIN_BAND[1]) - 0.3, 1.0):
                     d.via1(x + SOURCE_X, y0 + y)
 
                 # drain into the VOUT band, or past the gate track to its own track below the row
@@ -135,11 +132,12 @@ class Array:
             d.box("Metal2", GATE_TRUNK[0], y0 + GATE_TRACK - 0.15, last, y0 + GATE_TRACK + 0.15)
 
             # bands: VIN on Metal2 to Metal4 out to the VIN bus, VOUT on Metal2 to Metal5 up to the stripes
-            low, high = y0 + VIN_BAND[0], y0 + VIN_BAND[1]
-            d.via_array("Via2", "Metal2", None, GATE_TRUNK[1] + 0.7, low, self.right + 0.3, high, 0.19, 0.3, 0.1)
-            d.via_array("Via3", None, None, GATE_TRUNK[1] + 0.7, low, self.right + 0.3, high, 0.19, 0.3, 0.1)
-            for metal in ("Metal3", "Metal4"):
-                d.box(metal, VIN_BUS[0], low, self.right + 0.3, high)
+            for low, high in (VIN_BAND, TIE_BAND):
+                low, high = y0 + low, y0 + high
+                d.via_array("Via2", "Metal2", None, GATE_TRUNK[1] + 0.7, low, self.right + 0.3, high, 0.19, 0.3, 0.1)
+                d.via_array("Via3", None, None, GATE_TRUNK[1] + 0.7, low, self.right + 0.3, high, 0.19, 0.3, 0.1)
+                for metal in ("Metal3", "Metal4"):
+                    d.box(metal, VIN_BUS[0], low, self.right + 0.3, high)
             d.via_stack("Metal2", "Metal5", -0.5, y0 + VOUT_BAND[0], self.right + 0.3, y0 + VOUT_BAND[1])
 
         # NWell over every row on VIN
@@ -148,7 +146,7 @@ class Array:
         d.box("Metal2", GATE_TRUNK[0], GATE_TRACK - 0.15, GATE_TRUNK[1], self.top_edge())
 
     def top_edge(self):
-        return self.y0(ROWS - 1) + VIN_BAND[1] + 2.0
+        return self.y0(ROWS - 1) + TIE_BAND[1] + 2.0
 
 
 def frange(start, stop, step):
@@ -204,7 +202,7 @@ def main():
     spine = sheet_right - SPINE
     for row in range(ROWS):
         y0 = array.y0(row)
-        drawing.via_stack("Metal5", "TopMetal1", SHEET_LEFT, y0 + VOUT_BAND[0], spine, y0 + VIN_BAND[1])
+        drawing.via_stack("Metal5", "TopMetal1", SHEET_LEFT, y0 + VIN_BAND[0], spine, y0 + TIE_BAND[1])
     drawing.via_stack("Metal5", "TopMetal1", spine, bottom, sheet_right, top_edge)
     drawing.pin("TopMetal1", "VOUT", spine, bottom, sheet_right, top_edge)
 

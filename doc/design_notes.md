@@ -75,7 +75,8 @@ We built the second, because it needs no current and removes Cm from the gate in
 | Cm (ldo_pass) | 96 um, 14 pF | VOUT to SX |
 | Cc | 230 um, 80 pF | CC to SX |
 | Rz | rsil 0.5u x 670u, 9 kOhm | CZ to CC |
-| MNSM (ldo_bias) | 1u/4u | 1/8 of the sense current into PB (was 1/2) |
+| MS (ldo_pass) | 10u/0.5u, one finger | 1/180 of MP, one finger of the array (was 1u/0.5u) |
+| MNS, MNSM (ldo_bias) | 12u/1u in 12 fingers, 1u/10u | 1/150 of the sense current into PB at tt (was 4u/1u and 1u/4u, about 1/16 of a 1/1604 copy) |
 
 In trim mode MS2S turns the second stage off, the park device MK holds the gate at VIN, and MC carries no current. SX is held by MC one threshold below VC, so the plates of Cm and Cc there do not follow VOUT, and Cc is cut from N1 by the transmission gate as before. Nothing from VOUT or VIN reaches N1, NA or CZ in trim mode.
 
@@ -113,6 +114,7 @@ The first full run of the merged circuit (`signoff run signoff/brace_rail.toml`,
 
 - **A decaying VOUT reached N1 through SX.** trim_decide read one wrong decision at tt, in the last-bit step from 10010 to 10001 with VOUT falling through 12 kOhm: N1 - NA was -41.4 mV at the strobe where +34.7 mV is right. In trim mode the second stage is off, so MC carries no current and SX floats. VOUT fell 0.46 V in the first microsecond and dragged SX with it through Cm, from 0.82 V down to 0.43 V (a copy of the deck with SX, GATE, PB and NT probed), and SX reached N1 through the gate capacitance of MS2, whose channel follows SX while MS2S leaves its source open. We now hold SX in trim mode: MXH sinks 4.7 uA from SX on NB through MXT, a switch on TRIMH (tt, one operating point on the schematic), so MC conducts and holds SX one VGS below VC, near its run-mode level, and Cm draws its current from the parked gate through MC. The same step then reads +35 mV and trim_decide makes no wrong decision at tt (`signoff sim ... trim_decide --corner tt`, 26.8 mV least margin). In run mode MXT is off and the two devices add only their junctions to SX.
 - **MS2 off the mirror density.** trim_step_rounding read 0.752 of a step at ff_hot against 0.6. The search switched from code 15 to 16 about 0.45 mV away from where the run-mode offset crosses zero, because MS2 had been narrowed to 48u while the bias loop was mended, so in run mode N1 sat away from NA and the trim no longer carried over. The 1/8 sense share had already mended the bias loop, so MS2 is back at 63u, the mirror's density, and the sweep reads 0.549 of a step (trim_step_sweep at ff_hot, extracted). With 63u the phase margins are 75.1 / 56.6, 76.0 / 54.7 and 75.5 / 53.3 degrees at 5 / 0.1 mA (ff_hot, ss_hot, ss_cold, stability bench, extracted), against about 80 / 60 with 48u, and the loop gain at 5 mA rises to 86.7 to 92.5 dB. A 56u width that we tried first is off the 5 nm grid in six fingers, and the layout script refused it.
+- **The sense copy and the load-proportional tail.** The sense copy MS was one 1 um finger against the pass device's 10 um fingers. The narrow-width difference and its drain at 0.81 V against the pass device's 0.42 V made it 1/1604 of MP rather than 1/1800, and MNSM (1u/4u against MNS at 4u/1u) passed 1/16 of the sense current into PB, not the 1/8 that the device table gave. MS is now one finger of MP's own geometry (10u/0.5u) inside the array, so it is 1/180 of MP, and the layout puts it between the array's own fingers (layout section below). With the drain held at 1.2 V the ratio is exactly 180 at both loads on the schematic. Loaded by the MNS diode it reads 170.6 to 171.3 at 0.1 mA and 174.0 to 176.9 at 5 mA (benches/ldo_pass_ratio.sp, `tools/ngrun` at tt, ss_cold, ss_hot and ff_hot), because the sense drain sits at 0.43 to 0.66 V at 0.1 mA and 0.71 to 0.84 V at 5 mA. We first sized MNS at 8u/1u in eight fingers and MNSM at 1u/8u, which passes 1/83 of the sense current into PB at tt, the 1/8 share of a 1/1800 copy that the table meant. The 5 mA loop gain with the resistor load then rose from 0 to +175 degrees of phase by 16 kHz at tt (stability bench, schematic), the positive-feedback bias loop of the entry "The adaptive bias loop turned positive" below, so the share that the built circuit had is kept: MNS is 12u/1u in twelve fingers and MNSM 1u/10u, which passes 1/150 of the sense current at tt (1/213 at ss_cold, 1/121 at ss_hot, 1/119 at ff_hot, ldo_bias alone with 27.8 uA into ISNS). That is 3.8e-5 of the load at tt, the same as before. The load-proportional part of the tail therefore stays small. At tt the tail is 30.6 uA at 0.1 mA and 31.6 uA at 5 mA (benches/blocks/ground_trace.sp, `tools/ngrun tt`, schematic), against 30.9 and 32.2 uA before, and PB carries 0.18 to 0.19 uA more at 5 mA than with no load at tt and 0.13 to 0.24 uA over the five corners (benches/ldo_bias_mirror.sp with 27.8 uA into ISNS, extracted ldo_bias, ten samples a corner). The tail is essentially the fixed 30 uA, and the part that grows with the load adds 3%. The sense current itself now flows to ground through MNS, 0.6 uA at 0.1 mA and 28 uA at 5 mA, so the ground current at 5 mA rises from 110.9 to 131.7 uA, while the quiescent current at 0.1 mA falls from 103.6 to 101.0 uA, because MPI is now drawn in four fingers of MPNB's size and NB and PB came down by about 3% (iq bench at tt, ldo_pass and ldo_bias extracted). With both cells extracted the margins are 78.5 / 63.6, 77.3 / 60.0 and 75.8 / 61.1 degrees at 5 / 0.1 mA at tt, ss_hot and ff_hot (stability bench, `signoff sim ... --samples 0`), and the phase at 5 mA falls from 0 degrees at every corner.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
@@ -315,6 +317,77 @@ Of the 59.7 mOhm, 2 mOhm is the kit model's 55 mOhm a unit, 28 in parallel, and 
 The macro's MIM, drawn or in the schematics, is 173,013 um2: ldo_cout 116,487, Cc and Cff in ldo_core 39,762, Cm in ldo_pass 9,216, the soft-start capacitor in ldo_inmux 6,724, trim_comp and level_up 500, and the divider's speed-up capacitor 324. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR), so the macro alone takes 99% of it, and a larger capacitor anywhere in the macro would pass it.
 
 One failure was met while drawing. The first TopMetal1 sheet kept 0.18 um inside the outer MIM edges, as the 18 um PCell does, but the 64.5 um PCell keeps 0.12 um, so every gap between units left a 0.06 um notch at the sheet's edge (18 TM1.b violations). The script now reads the inset from the placed PCell.
+
+## Layout (ldo_pass)
+
+ldo_pass is drawn by layout/ldo_pass.py from build/netlist/ldo_pass.spice. The script finds the pass device, the sense copy and the park device by their nets, checks that the sense copy is exactly one finger of the pass device, and splits the pass device's fingers over five rows. Every finger is its own one-finger pmosHV PCell at a pitch of 1.78 um, with the source strip on the left and the drain strip on the right, and LVS merges the 180 fingers back into MP. The sense finger stands in the middle of the middle row, with 18 pass fingers on each side and pass fingers above and below it, so it sees the same neighbours, orientation and wiring as the fingers that it copies. Cm is drawn last, from the same netlist, so a change of its size follows at the next `make gds`.
+
+| Part | Drawing |
+|---|---|
+| MP | 180 fingers of 10u/0.5u in five rows of 36 |
+| MS | one 10u/0.5u finger in the middle of the middle row, its drain on its own Metal1 strip down to the ISNS track below the row |
+| MK | one 4u/0.5u finger at the end of the bottom row, drain to the GATE track, gate to the TRIMH_B track |
+| gate | a Metal2 track below each row, joined by a Metal2 trunk at the left edge, GATE pin at its top |
+| VIN (sources) | a band on Metal2 to Metal4 over the lower half of each row and one over the well tie strip, four Via1 a finger, out to an 8 um bus on Metal3 to TopMetal1 at the left edge, which carries the VIN pin |
+| VOUT (drains) | a band on Metal2 to Metal4 over the upper half of each row, four Via1 a finger, stacked up to a stripe of Metal5 and TopMetal1 over each row; the stripes join an 8 um spine at the right, which carries the VOUT pin on TopMetal1 |
+| well | one NWell on VIN over the rows, an ntap1 strip along each row |
+| Cm | a 2 x 2 array of 48 um cap_cmim units (2304 um2 each) right of the spine, top plates (SX) joined on TopMetal1 with the SX pin at the far right, bottom plates on the spine's Metal5 |
+| ISNS, TRIMH_B | Metal2 tracks to Metal3 risers right of the array, pins at the bottom edge |
+
+The VIN band lies next to every gate track and the VOUT band away from it, so the wiring adds 200 fF from GATE to VIN and 51.5 fF from GATE to VOUT (extraction of `signoff run signoff/ldo_pass.toml`). With the bands the other way round it was 186 and 64.5 fF. SX carries 34.5 fF of wiring, 23.3 fF of it to VOUT at the capacitor's edge, and it leaves the block at the far right, away from VIN and from the clock.
+
+| Check | Result (`signoff run signoff/ldo_pass.toml`, extracted with parasitics = "rc") |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | circuits match uniquely, 6 nets |
+| area | 18,702 um2 (190 x 98 um) |
+| extracted wiring | 1,040 fF in all |
+| LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
+| pass_sense_ratio_5ma, ten samples a corner | 169.5 to 178.5, worst at ss_hot (at least 162, at most 198) |
+| pass_sense_ratio_0p1ma, ten samples a corner | 156.4 to 177.7, worst at ss_cold, missed (below) |
+
+The ratio bench (benches/ldo_pass_ratio.sp) holds the pass drain at 1.2 V, sweeps the gate, and reads the sense current through a diode of MNS's size where the pass device carries 0.1 and 5 mA. At 5 mA the mean over the ten samples is 173.1 to 175.8 at the five corners. At 0.1 mA the row is missed at every corner. Two things add up there. The sense drain sits on the MNS diode at 0.43 to 0.66 V, while the pass drain is at 1.2 V, so in weak inversion the sense finger's larger drain voltage lowers its threshold and the ratio falls to 171 on the schematic (180 exactly with the sense drain also held at 1.2 V, `tools/ngrun` at tt and ss_cold), and to a mean of 167.6 to 169.3 on the extraction. And one finger of 5 um2 matches poorly in weak inversion, with a sigma of 2.6 to 3.9% over the ten samples. No size of the diode helps, because any diode that lifts the drain towards 1.2 V at 0.6 uA pushes MS out of saturation at 28 uA. The row stands in signoff/pending. The ratio matters to the tail's share of the load, and at 0.1 mA that share is 0.004 uA of PB, so the regulator does not feel it.
+
+**Strap resistance.** The straps must carry 5 mA from the array to the VOUT pin with at most 0.2 Ohm. With the kit's sheet resistances (0.103 Ohm/sq for Metal2 to Metal5, 0.021 Ohm/sq for TopMetal1, upper values) the VOUT band and its stripe give a sheet of 0.0174 Ohm/sq over 11.9 um and 0.034 Ohm/sq over 4.5 um along each row, so a 70 um row is 0.08 Ohm end to end. Each row carries 1 mA spread evenly along it, so its far finger sits 0.04 mV above the spine, which is 0.008 Ohm referred to the full 5 mA. The spine carries the VOUT pin over its whole height. The four Via1 of a finger (20 Ohm each at the kit's upper value) and its 29 contacts add 6 Ohm a finger, or 0.03 Ohm for 180 fingers in parallel, so the drain side is about 0.04 Ohm by hand. The VIN side is Metal2 to Metal4 only, 0.034 Ohm/sq over 6.2 um, about 0.4 Ohm along a row, which gives about 0.04 Ohm referred to 5 mA, plus 0.03 Ohm of vias. On the extraction with resistance (the netlist of `signoff run signoff/ldo_pass.toml`, an operating point with the gate set for 5 mA at tt and at ss_hot), the worst drain node is 0.216 mV above the VOUT pin at 4.98 mA, or 0.043 Ohm, and the worst source node 0.683 mV below the VIN pin, or 0.137 Ohm. Both are below 0.2 Ohm, and their sum is 0.18 Ohm.
+
+Failures met while drawing, with their fixes:
+
+- **Slt.c on Metal5 and TopMetal1.** The first drawing strapped VOUT with one Metal5 and TopMetal1 sheet over the whole array. The kit asks for slits in any metal wider than 30 um outside a MIM, so VOUT is now a stripe over each row (11.9 um) and a spine of 8 um.
+- **M1.b at the park device.** The park device's gate runs to the track below the GATE track, and its 0.26 um Metal1 strap passed 0.16 um from the drain's Via1 pad on the GATE track. Below the contact every gate strap is now 0.16 um wide.
+- **The gate next to VOUT.** With the VOUT band over the lower half of the fingers, next to the gate tracks, the wiring put 64.5 fF between GATE and VOUT, a fifth of the pass device's own gate-to-drain overlap. The bands were swapped, which left 51.5 fF, most of it the gate poly under the VOUT band.
+
+## Layout (ldo_bias)
+
+ldo_bias is drawn by layout/ldo_bias.py from build/netlist/ldo_bias.spice, in five rows with Metal2 tracks and Metal3 trunks as in ldo_core. The placement table at the top of the script gives each row as a pattern of fingers, and a device's width is shared evenly among its fingers in the pattern. Each mirror is centred on its reference and closed by dummies of its neighbour's size, tied to VIN or VSS.
+
+| Row | Pattern | Purpose |
+|---|---|---|
+| 1 | D MPI MPI MPNB MPI MPI D, 2u/2u fingers | 10 uA IBIAS diode and its 1/4 copy into NB |
+| 2 | D MPB MPT D | PB diode, one 16u/1u finger like the tail units of ldo_core that mirror it, and its 1/4 copy into NT |
+| 3 | D MNF1 MNB MNF2 D, 2u/2u | NB diode and the fixed 5 uA into PB |
+| 4 | D MNS x 6 MNSM MNS x 6 D, 1u/1u fingers and MNSM 1u/10u | sense diode and its 1/150 copy into PB |
+| 5 | D MNT x 8 D, 1u/4u fingers | NT diode, eight units of the DAC's size |
+
+Ties stand at both ends of each row, and in the middle of the rows longer than 28 um, so the MPI pattern stays whole. The row bench (benches/ldo_bias_mirror.sp) sinks 10 uA from IBIAS and reads one tail unit of ldo_core (16u/1u) on PB with its drain at the tail's 1.2 V, and one DAC unit (1u/4u) on NT with its drain at 0.8 V.
+
+| Check | Result (`signoff run signoff/ldo_bias.toml`, extracted) |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | circuits match uniquely, 7 nets |
+| area | 3,482 um2 (65 x 54 um) |
+| extracted wiring | 132 fF in all, 35.5 fF on PB and 40.7 fF on NT (the schematic assumed 30 and 20 fF) |
+| LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
+| bias_pb_unit: tail unit against 5 uA, ten samples a corner | -10.7 to +10.2% (limit +/-15%), worst at ss_cold |
+| bias_nt_unit: DAC unit against 5/32 uA, ten samples a corner | -6.1 to +14.4% (limit +/-25%), worst at ff_hot |
+
+The spread comes from the single 16u/1u PB diode against a single tail unit (sigma 4.1 to 5.3% over a corner's ten samples), which the layout cannot improve. The tail itself is six units, so its own spread is smaller. At 5 mA, with 27.8 uA into ISNS, PB carries 0.13 to 0.24 uA more than with no load over the five corners.
+
+Failures met while drawing, with their fixes:
+
+- **Wire estimates.** CW1 and CW2 on PB and NT are removed from the schematic, since the extraction now gives those loads.
+- **MPI against MPNB.** MPI (8u/2u) was one finger in the schematic, and the layout draws it as four fingers of MPNB's 2u/2u so that the two interleave. The narrow-width difference changed NB by about 3% between the two, so the schematic now gives MPI four fingers too. The quiescent current at tt went from 104.0 to 101.0 uA (iq bench).
+- **PB in four fingers.** A first pattern split MPB into four 4u fingers around MPT. That put a narrow-width difference between PB and the 16 um tail units in ldo_core, which matter far more than NT, so MPB stays one 16 um finger.
+- **A tie inside the MPI pattern.** A tie every 14 um put one between the third and fourth fingers of the 23 um MPI row. Ties now go in the middle only where a row is longer than 28 um.
 
 ## Regulator benches on the extracted ldo_core
 
