@@ -27,29 +27,43 @@ MIM_MAX_AREA = 5625.0
 MIM_GAP = 1.2
 TOP_METAL_GAP = 3.0
 SPINE = 8.0
+CAP_FINGER = 10.0
 
 
-def devices_by_role(devices):
-    roles = {}
+def devices_by_role(devices, ports):
+    """Sorts the devices by their nets: the pass device, its sense copy, the park device, gate
+    dampers (GATE to VIN into an inner net), MOS capacitors on an inner net and Cm."""
+    roles = {"damper": [], "moscap": [], "cm": []}
     for device in devices.values():
         if device["type"] == "cap":
-            roles.setdefault("cm", []).append(device)
+            if device["nets"] != ["SX", "VOUT"]:
+                fail(f"{device['name']}: expected a cap_cmim from SX (top plate) to VOUT")
+            roles["cm"].append(device)
             continue
         if device["type"] != "pmos":
             fail(f"{device['name']}: no place for a {device['model']} in ldo_pass")
         drain, gate, source, bulk = device["nets"]
+        inner = drain not in ports
+        if gate == "GATE" and inner and drain == source == bulk:
+            roles["moscap"].append(device)
+            continue
         if source != "VIN" or bulk != "VIN":
             fail(f"{device['name']}: expected its source and well on VIN")
+        if gate == "GATE" and inner:
+            roles["damper"].append(device)
+            continue
         role = {("VOUT", "GATE"): "pass", ("ISNS", "GATE"): "sense", ("GATE", "TRIMH_B"): "park"}.get((drain, gate))
         if role is None or role in roles:
             fail(f"{device['name']}: drain {drain} and gate {gate} fit no single role")
         roles[role] = device
-    for role in ("pass", "sense", "park", "cm"):
+    for role in ("pass", "sense", "park"):
         if role not in roles:
             fail(f"no {role} device in the netlist")
-    for device in roles["cm"]:
-        if device["nets"] != ["SX", "VOUT"]:
-            fail(f"{device['name']}: expected a cap_cmim from SX (top plate) to VOUT")
+    if not roles["cm"]:
+        fail("no Cm in the netlist")
+    inner = {d["nets"][0] for d in roles["damper"] + roles["moscap"]}
+    if len(inner) > 1:
+        fail(f"more than one damper net: {' '.join(sorted(inner))}")
     return roles
 
 
@@ -77,6 +91,13 @@ class Array:
             if row == 0:
                 slots.append("park")
             self.rows.append(slots)
+        self.dampers = []
+        for device in roles["damper"]:
+            if device["w"] / device["ng"] != finger or device["l"] != passing["l"]:
+                fail(f"{device['name']}: a damper must be fingers of the pass device's geometry")
+            self.rows[-1] += ["damper"] * device["ng"]
+            self.dampers.append(device)
+        self.damper_net = self.dampers[0]["nets"][0] if self.dampers else None
         self.park_w = park["w"]
         self.columns = max(len(slots) for slots in self.rows)
         self.right = (self.columns - 1) * PITCH + self.length + 0.68
@@ -108,6 +129,8 @@ class Array:
                     d.via1(x + SOURCE_X, y0 + y)
 
                 # drain into the VOUT band, or past the gate track to its own track below the row
+                if role == "damper":
+                    self.low_pins.setdefault(self.damper_net, (row, x + DRAIN_X))
                 if role == "pass":
                     for y in frange(VOUT_BAND[0] + 0.4, VOUT_BAND[1] - 0.3, 1.0):
                         d.via1(x + DRAIN_X, y0 + y)
@@ -149,6 +172,68 @@ class Array:
         return self.y0(ROWS - 1) + TIE_BAND[1] + 2.0
 
 
+class CapRows:
+    """MOS capacitors above the array in their own NWell on the damper net: the gate on a track
+    below each row, source, drain and well on a band over the fingers and the tie strip."""
+
+    def __init__(self, drawing, devices, y_base, width):
+        self.drawing = drawing
+        self.fingers = []
+        for device in devices:
+            # no finger taller than the array's, so every part of it stays within LU.a of its tie
+            parts = math.ceil(device["w"] / device["ng"] / CAP_FINGER - 1e-9)
+            part = device["w"] / device["ng"] / parts
+            if not on_grid(part):
+                fail(f"{device['name']}: its fingers cannot be split on the grid")
+            self.fingers += [(part, device["l"])] * (device["ng"] * parts)
+        self.net = devices[0]["nets"][0] if devices else None
+        self.y_base = y_base
+        if not self.fingers:
+            self.rows, self.top = [], y_base
+            return
+        pitch = max(l for _, l in self.fingers) + 0.68 + 0.6
+        per_row = max(1, int((width + 0.6) / pitch))
+        count = math.ceil(len(self.fingers) / per_row)
+        per_row = math.ceil(len(self.fingers) / count)
+        self.pitch = pitch
+        self.rows = [self.fingers[i:i + per_row] for i in range(0, len(self.fingers), per_row)]
+        self.height = max(w for w, _ in self.fingers)
+        self.row_pitch = self.height + 5.0
+        self.top = y_base + len(self.rows) * self.row_pitch
+
+    def draw(self, band_right):
+        d = self.drawing
+        for index, fingers in enumerate(self.rows):
+            y0 = self.y_base + 2.0 + index * self.row_pitch
+            for column, (width, length) in enumerate(fingers):
+                x = column * self.pitch
+                d.pcell("pmosHV", {"w": size(width), "l": size(length), "ng": "1"}, x, y0)
+                gate_x = 0.34 + length / 2
+                d.box("GatPoly", x + 0.34, y0 - 0.75, x + 0.34 + length, y0 - 0.18)
+                d.box("Cont", x + gate_x - 0.08, y0 - 0.61, x + gate_x + 0.08, y0 - 0.45)
+                d.box("Metal1", x + gate_x - 0.13, y0 - 0.66, x + gate_x + 0.13, y0 - 0.4)
+                d.box("Metal1", x + gate_x - 0.08, y0 + GATE_TRACK, x + gate_x + 0.08, y0 - 0.5)
+                d.via1(x + gate_x, y0 + GATE_TRACK)
+                for strip in (SOURCE_X, length + 0.53):
+                    for y in frange(0.6, width - 0.4, 1.0):
+                        d.via1(x + strip, y0 + y)
+            last = (len(fingers) - 1) * self.pitch + max(l for _, l in fingers) + 0.68
+            tie = self.height + 1.0
+            d.box("pSD", -0.18, y0 - 0.4, last + 0.18, y0 + self.height + 0.4)
+            d.box("ThickGateOx", -0.62, y0 - 1.0, last + 0.62, y0 + self.height + 0.62)
+            d.box("NWell", -0.62, y0 - 0.62, last + 0.62, y0 + tie + 1.24)
+            d.pcell("ntap1", {"w": size(round(last, 2)), "l": "1u"}, 0.0, y0 + tie)
+            for x in frange(0.5, last - 0.5, 0.8):
+                d.via1(x, y0 + tie + 0.5)
+            d.box("Metal2", GATE_TRUNK[0], y0 + GATE_TRACK - 0.15, last, y0 + GATE_TRACK + 0.15)
+            d.box("Metal2", GATE_TRUNK[1] + 0.7, y0 + 0.2, last + 0.3, y0 + tie + 1.1)
+            d.via_array("Via2", None, "Metal3", GATE_TRUNK[1] + 0.7, y0 + 0.2, last + 0.3, y0 + tie + 1.1,
+                        0.19, 0.3, 0.1)
+            d.box("Metal3", GATE_TRUNK[1] + 0.7, y0 + 0.2, band_right, y0 + tie + 1.1)
+        # bottom of the last band, where the riser ends
+        return self.y_base + 2.0 + (len(self.rows) - 1) * self.row_pitch + 0.2
+
+
 def frange(start, stop, step):
     values, value = [], start
     while value <= stop + 1e-9:
@@ -157,40 +242,46 @@ def frange(start, stop, step):
     return values
 
 
-def draw_cm(drawing, caps, x0, y_bottom):
-    """Each capacitor as an n x n array of equal units within MIM.g, the top plates (SX) joined on
-    TopMetal1 and the bottom plates (VOUT) on one Metal5 sheet."""
-    y, right, units = y_bottom, x0, []
+def draw_cm(drawing, caps, x0, y0):
+    """Cm as equal cap_cmim units within MIM.g in the squarest grid, the top plates (SX) joined on
+    one TopMetal1 sheet and the bottom plates (VOUT) on one Metal5 sheet."""
+    units = []
     for device in caps:
         n = math.ceil(math.sqrt(device["w"] * device["l"] / MIM_MAX_AREA))
         while not (on_grid(device["w"] / n) and on_grid(device["l"] / n)):
             n += 1
-        unit_w, unit_l = device["w"] / n, device["l"] / n
-        for i in range(n):
-            for j in range(n):
-                unit = drawing.pcell("cmim", {"w": size(unit_w), "l": size(unit_l)},
-                                     x0 + i * (unit_w + MIM_GAP), y + j * (unit_l + MIM_GAP))
-        inset = unit.dbbox_per_layer(drawing.index["TopMetal1"]).left
-        width = n * unit_w + (n - 1) * MIM_GAP
-        height = n * unit_l + (n - 1) * MIM_GAP
-        drawing.box("TopMetal1", x0 + inset, y + inset, x0 + width - inset, y + height - inset)
-        drawing.box("Metal5", x0 - 0.6, y - 0.6, x0 + width + 0.6, y + height + 0.6)
-        units.append(f"{n * n} x {unit_w:g} um")
-        right = max(right, x0 + width)
-        y += height + TOP_METAL_GAP
-    return units, right, y - TOP_METAL_GAP
+        units += [(device["w"] / n, device["l"] / n)] * (n * n)
+    if len(set(units)) != 1:
+        fail(f"the Cm units differ: {sorted(set(units))}")
+    width, length = units[0]
+    count = len(units)
+    rows = next(r for r in range(int(math.sqrt(count)), 0, -1) if count % r == 0)
+    columns = count // rows
+    for i in range(columns):
+        for j in range(rows):
+            unit = drawing.pcell("cmim", {"w": size(width), "l": size(length)},
+                                 x0 + i * (width + MIM_GAP), y0 + j * (length + MIM_GAP))
+    inset = unit.dbbox_per_layer(drawing.index["TopMetal1"]).left
+    right = x0 + columns * width + (columns - 1) * MIM_GAP
+    top = y0 + rows * length + (rows - 1) * MIM_GAP
+    drawing.box("TopMetal1", x0 + inset, y0 + inset, right - inset, top - inset)
+    drawing.box("Metal5", x0 - 0.6, y0 - 0.6, right + 0.6, top + 0.6)
+    return f"{count} units of {width:g} um in {columns} x {rows}", right, top
 
 
 def main():
     ports, devices = read_netlist(netlist)
     if ports != PORTS:
         fail(f"ports {ports}, expected {' '.join(PORTS)}")
-    roles = devices_by_role(devices)
+    roles = devices_by_role(devices, ports)
     layout, top, drawing = new_layout("ldo_pass")
 
     array = Array(drawing, roles)
     array.draw()
-    bottom, top_edge = LOW_TRACK - 1.0, array.top_edge()
+    caps = CapRows(drawing, roles["moscap"], array.top_edge() + 1.0, array.right)
+    if bool(roles["moscap"]) != bool(roles["damper"]):
+        fail("a gate damper needs both its resistor and its MOS capacitor")
+    bottom, top_edge = LOW_TRACK - 1.0, max(array.top_edge(), caps.top)
 
     # VIN bus on the left, Metal3 to TopMetal1
     drawing.via_stack("Metal3", "TopMetal1", VIN_BUS[0], bottom, VIN_BUS[1], top_edge)
@@ -207,7 +298,18 @@ def main():
     drawing.pin("TopMetal1", "VOUT", spine, bottom, sheet_right, top_edge)
 
     # GATE at the top of its trunk
+    drawing.box("Metal2", GATE_TRUNK[0], array.top_edge() - 1.0, GATE_TRUNK[1], top_edge)
     drawing.pin("Metal2", "GATE", GATE_TRUNK[0], top_edge - 1.0, GATE_TRUNK[1], top_edge)
+
+    # the damper net from the damper drains up a Metal3 riser to the capacitor bands
+    if caps.rows:
+        x = array.right + 1.0
+        row, start = array.low_pins[array.damper_net]
+        y = array.y0(row) + LOW_TRACK
+        last_band = caps.draw(x + 0.2)
+        drawing.box("Metal2", start - 0.15, y - 0.15, x + 0.3, y + 0.15)
+        drawing.via_array("Via2", "Metal2", "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.19, 0.3, 0.1)
+        drawing.box("Metal3", x - 0.2, y - 0.3, x + 0.2, last_band + 1.0)
 
     # ISNS and TRIMH_B from their tracks to the bottom edge on Metal3, right of the array
     for net, x in (("ISNS", array.right + 1.0), ("TRIMH_B", array.right + 2.5)):
@@ -218,7 +320,7 @@ def main():
         drawing.box("Metal3", x - 0.2, bottom, x + 0.2, y + 0.3)
         drawing.pin("Metal3", net, x - 0.2, bottom, x + 0.2, bottom + 1.0)
 
-    # Cm right of the sheet, its bottom plates joined to the sheet on Metal5
+    # Cm right of the spine, its bottom plates joined to the spine on Metal5
     cm_left = sheet_right + TOP_METAL_GAP
     units, cm_right, cm_top = draw_cm(drawing, roles["cm"], cm_left, bottom + 0.6)
     drawing.box("Metal5", sheet_right - 1.0, bottom, cm_left, min(top_edge, cm_top))
@@ -226,8 +328,9 @@ def main():
 
     layout.write(gds)
     box = top.dbbox()
+    damper = f"{len(caps.fingers)} MOS capacitor fingers in {len(caps.rows)} rows, " if caps.rows else ""
     print(f"ldo_pass: {roles['pass']['ng']} pass fingers in {ROWS} rows with the sense finger, park device, "
-          f"Cm as {', '.join(units)}, box {box.width():.1f} x {box.height():.1f} um")
+          f"{damper}Cm as {units}, box {box.width():.1f} x {box.height():.1f} um")
 
 
 main()

@@ -331,7 +331,8 @@ ldo_pass is drawn by layout/ldo_pass.py from build/netlist/ldo_pass.spice. The s
 | VIN (sources) | a band on Metal2 to Metal4 over the lower half of each row and one over the well tie strip, four Via1 a finger, out to an 8 um bus on Metal3 to TopMetal1 at the left edge, which carries the VIN pin |
 | VOUT (drains) | a band on Metal2 to Metal4 over the upper half of each row, four Via1 a finger, stacked up to a stripe of Metal5 and TopMetal1 over each row; the stripes join an 8 um spine at the right, which carries the VOUT pin on TopMetal1 |
 | well | one NWell on VIN over the rows, an ntap1 strip along each row |
-| Cm | a 2 x 2 array of 48 um cap_cmim units (2304 um2 each) right of the spine, top plates (SX) joined on TopMetal1 with the SX pin at the far right, bottom plates on the spine's Metal5 |
+| Cm | equal cap_cmim units within MIM.g in the squarest grid right of the spine, today 2 x 2 units of 48 um (2304 um2 each), top plates (SX) joined on TopMetal1 with the SX pin at the far right, bottom plates on the spine's Metal5 |
+| gate damper, when the netlist has one | the triode PMOS from VIN into the inner damper net as further fingers of the pass geometry at the end of the top row, its drains on their own track; the MOS capacitor on that net in rows above the array in an NWell of its own, its fingers no taller than 10 um, joined to the damper drains by a Metal3 riser |
 | ISNS, TRIMH_B | Metal2 tracks to Metal3 risers right of the array, pins at the bottom edge |
 
 The VIN band lies next to every gate track and the VOUT band away from it, so the wiring adds 200 fF from GATE to VIN and 51.5 fF from GATE to VOUT (extraction of `signoff run signoff/ldo_pass.toml`). With the bands the other way round it was 186 and 64.5 fF. SX carries 34.5 fF of wiring, 23.3 fF of it to VOUT at the capacitor's edge, and it leaves the block at the far right, away from VIN and from the clock.
@@ -350,8 +351,11 @@ The ratio bench (benches/ldo_pass_ratio.sp) holds the pass drain at 1.2 V, sweep
 
 **Strap resistance.** The straps must carry 5 mA from the array to the VOUT pin with at most 0.2 Ohm. With the kit's sheet resistances (0.103 Ohm/sq for Metal2 to Metal5, 0.021 Ohm/sq for TopMetal1, upper values) the VOUT band and its stripe give a sheet of 0.0174 Ohm/sq over 11.9 um and 0.034 Ohm/sq over 4.5 um along each row, so a 70 um row is 0.08 Ohm end to end. Each row carries 1 mA spread evenly along it, so its far finger sits 0.04 mV above the spine, which is 0.008 Ohm referred to the full 5 mA. The spine carries the VOUT pin over its whole height. The four Via1 of a finger (20 Ohm each at the kit's upper value) and its 29 contacts add 6 Ohm a finger, or 0.03 Ohm for 180 fingers in parallel, so the drain side is about 0.04 Ohm by hand. The VIN side is Metal2 to Metal4 only, 0.034 Ohm/sq over 6.2 um, about 0.4 Ohm along a row, which gives about 0.04 Ohm referred to 5 mA, plus 0.03 Ohm of vias. On the extraction with resistance (the netlist of `signoff run signoff/ldo_pass.toml`, an operating point with the gate set for 5 mA at tt and at ss_hot), the worst drain node is 0.216 mV above the VOUT pin at 4.98 mA, or 0.043 Ohm, and the worst source node 0.683 mV below the VIN pin, or 0.137 Ohm. Both are below 0.2 Ohm, and their sum is 0.18 Ohm.
 
+The script also draws the gate damper and a Cm of several units that the loop work proposes: a triode PMOS MDR (30u/0.5u in three fingers) from VIN into an inner net GD, a MOS capacitor MDC (600u/2u in 30 fingers, gate on GATE, the rest on GD) and Cm as two 68 um units. We netlisted that schematic apart from this tree and drew it, and `signoff run --only drc,lvs` on it found no DRC violation and matching circuits, with an area of 28,759 um2 (234 x 123 um). Its rows and the regulator benches were not run on it.
+
 Failures met while drawing, with their fixes:
 
+- **LU.a in the MOS capacitor.** Drawn as its 20 um fingers with a tie strip above each row, the lower part of every finger lay more than 20 um from a tie (30 violations). Each finger is now drawn as two of 10 um, which LVS merges.
 - **Slt.c on Metal5 and TopMetal1.** The first drawing strapped VOUT with one Metal5 and TopMetal1 sheet over the whole array. The kit asks for slits in any metal wider than 30 um outside a MIM, so VOUT is now a stripe over each row (11.9 um) and a spine of 8 um.
 - **M1.b at the park device.** The park device's gate runs to the track below the GATE track, and its 0.26 um Metal1 strap passed 0.16 um from the drain's Via1 pad on the GATE track. Below the contact every gate strap is now 0.16 um wide.
 - **The gate next to VOUT.** With the VOUT band over the lower half of the fingers, next to the gate tracks, the wiring put 64.5 fF between GATE and VOUT, a fifth of the pass device's own gate-to-drain overlap. The bands were swapped, which left 51.5 fF, most of it the gate poly under the VOUT band.
