@@ -351,7 +351,7 @@ The ratio bench (benches/ldo_pass_ratio.sp) holds the pass drain at 1.2 V, sweep
 
 **Strap resistance.** The straps must carry 5 mA from the array to the VOUT pin with at most 0.2 Ohm. With the kit's sheet resistances (0.103 Ohm/sq for Metal2 to Metal5, 0.021 Ohm/sq for TopMetal1, upper values) the VOUT band and its stripe give a sheet of 0.0174 Ohm/sq over 11.9 um and 0.034 Ohm/sq over 4.5 um along each row, so a 70 um row is 0.08 Ohm end to end. Each row carries 1 mA spread evenly along it, so its far finger sits 0.04 mV above the spine, which is 0.008 Ohm referred to the full 5 mA. The spine carries the VOUT pin over its whole height. The four Via1 of a finger (20 Ohm each at the kit's upper value) and its 29 contacts add 6 Ohm a finger, or 0.03 Ohm for 180 fingers in parallel, so the drain side is about 0.04 Ohm by hand. The VIN side is Metal2 to Metal4 only, 0.034 Ohm/sq over 6.2 um, about 0.4 Ohm along a row, which gives about 0.04 Ohm referred to 5 mA, plus 0.03 Ohm of vias. On the extraction with resistance (the netlist of `signoff run signoff/ldo_pass.toml`, an operating point with the gate set for 5 mA at tt and at ss_hot), the worst drain node is 0.216 mV above the VOUT pin at 4.98 mA, or 0.043 Ohm, and the worst source node 0.683 mV below the VIN pin, or 0.137 Ohm. Both are below 0.2 Ohm, and their sum is 0.18 Ohm.
 
-The script also draws the gate damper and a Cm of several units that the loop work proposes: a triode PMOS MDR (30u/0.5u in three fingers) from VIN into an inner net GD, a MOS capacitor MDC (600u/2u in 30 fingers, gate on GATE, the rest on GD) and Cm as two 68 um units. We netlisted that schematic apart from this tree and drew it, and `signoff run --only drc,lvs` on it found no DRC violation and matching circuits, with an area of 28,759 um2 (234 x 123 um). Its rows and the regulator benches were not run on it.
+The script also draws the gate damper and the Cm of several units that are planned to damp the local loop through Cm: a triode PMOS MDR (30u/0.5u in three fingers) from VIN into an inner net GD, a MOS capacitor MDC (600u/2u in 30 fingers, gate on GATE, the rest on GD) and Cm as two 68 um units. We netlisted that schematic apart from this tree and drew it, and `signoff run --only drc,lvs` on it found no DRC violation and matching circuits, with an area of 28,759 um2 (234 x 123 um). Its rows and the regulator benches were not run on it.
 
 Failures met while drawing, with their fixes:
 
