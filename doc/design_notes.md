@@ -347,7 +347,7 @@ The VIN band lies next to every gate track and the VOUT band away from it, so th
 | pass_sense_ratio_5ma, ten samples a corner | 169.5 to 178.5, worst at ss_hot (at least 162, at most 198) |
 | pass_sense_ratio_0p1ma, ten samples a corner | 156.4 to 177.7, worst at ss_cold, missed (below) |
 
-The ratio bench (benches/ldo_pass_ratio.sp) holds the pass drain at 1.2 V, sweeps the gate, and reads the sense current through a diode of MNS's size where the pass device carries 0.1 and 5 mA. At 5 mA the mean over the ten samples is 173.1 to 175.8 at the five corners. At 0.1 mA the row is missed at every corner. Two things add up there. The sense drain sits on the MNS diode at 0.43 to 0.66 V, while the pass drain is at 1.2 V, so in weak inversion the sense finger's larger drain voltage lowers its threshold and the ratio falls to 171 on the schematic (180 exactly with the sense drain also held at 1.2 V, `tools/ngrun` at tt and ss_cold), and to a mean of 167.6 to 169.3 on the extraction. And one finger of 5 um2 matches poorly in weak inversion, with a sigma of 2.6 to 3.9% over the ten samples. No size of the diode helps, because any diode that lifts the drain towards 1.2 V at 0.6 uA pushes MS out of saturation at 28 uA. The row stands in signoff/pending. The ratio matters to the tail's share of the load, and at 0.1 mA that share is 0.004 uA of PB, so the regulator does not feel it.
+The ratio bench (benches/ldo_pass_ratio.sp) holds the pass drain at 1.2 V, sweeps the gate, and reads the sense current through a diode of MNS's size where the pass device carries 0.1 and 5 mA. At 5 mA the mean over the ten samples is 173.1 to 175.8 at the five corners. At 0.1 mA the row is missed at every corner. Two things add up there. The sense drain sits on the MNS diode at 0.43 to 0.66 V, while the pass drain is at 1.2 V, so in weak inversion the sense finger's larger drain voltage lowers its threshold and the ratio falls to 171 on the schematic (180 exactly with the sense drain also held at 1.2 V, `tools/ngrun` at tt and ss_cold), and to a mean of 167.6 to 169.3 on the extraction. And one finger of 5 um2 matches poorly in weak inversion, with a sigma of 2.6 to 3.9% over the ten samples. No size of the diode helps, because any diode that lifts the drain towards 1.2 V at 0.6 uA pushes MS out of saturation at 28 uA. The row stands in signoff/pending. The ratio matters to the tail's share of the load, and at 0.1 mA that share is about 0.01 uA of PB, so the regulator does not feel it.
 
 **Strap resistance.** The straps must carry 5 mA from the array to the VOUT pin with at most 0.2 Ohm. With the kit's sheet resistances (0.103 Ohm/sq for Metal2 to Metal5, 0.021 Ohm/sq for TopMetal1, upper values) the VOUT band and its stripe give a sheet of 0.0174 Ohm/sq over 11.9 um and 0.034 Ohm/sq over 4.5 um along each row, so a 70 um row is 0.08 Ohm end to end. Each row carries 1 mA spread evenly along it, so its far finger sits 0.04 mV above the spine, which is 0.008 Ohm referred to the full 5 mA. The spine carries the VOUT pin over its whole height. The four Via1 of a finger (20 Ohm each at the kit's upper value) and its 29 contacts add 6 Ohm a finger, or 0.03 Ohm for 180 fingers in parallel, so the drain side is about 0.04 Ohm by hand. The VIN side is Metal2 to Metal4 only, 0.034 Ohm/sq over 6.2 um, about 0.4 Ohm along a row, which gives about 0.04 Ohm referred to 5 mA, plus 0.03 Ohm of vias. On the extraction with resistance (the netlist of `signoff run signoff/ldo_pass.toml`, an operating point with the gate set for 5 mA at tt and at ss_hot), the worst drain node is 0.216 mV above the VOUT pin at 4.98 mA, or 0.043 Ohm, and the worst source node 0.683 mV below the VIN pin, or 0.137 Ohm. Both are below 0.2 Ohm, and their sum is 0.18 Ohm.
 
@@ -358,7 +358,7 @@ Failures met while drawing, with their fixes:
 - **LU.a in the MOS capacitor.** Drawn as its 20 um fingers with a tie strip above each row, the lower part of every finger lay more than 20 um from a tie (30 violations). Each finger is now drawn as two of 10 um, which LVS merges.
 - **Slt.c on Metal5 and TopMetal1.** The first drawing strapped VOUT with one Metal5 and TopMetal1 sheet over the whole array. The kit asks for slits in any metal wider than 30 um outside a MIM, so VOUT is now a stripe over each row (11.9 um) and a spine of 8 um.
 - **M1.b at the park device.** The park device's gate runs to the track below the GATE track, and its 0.26 um Metal1 strap passed 0.16 um from the drain's Via1 pad on the GATE track. Below the contact every gate strap is now 0.16 um wide.
-- **The gate next to VOUT.** With the VOUT band over the lower half of the fingers, next to the gate tracks, the wiring put 64.5 fF between GATE and VOUT, a fifth of the pass device's own gate-to-drain overlap. The bands were swapped, which left 51.5 fF, most of it the gate poly under the VOUT band.
+- **The gate next to VOUT.** With the VOUT band over the lower half of the fingers, next to the gate tracks, the wiring put 64.5 fF between GATE and VOUT, a fifth of the pass device's own gate-to-drain overlap. The bands were swapped, which left 51.5 fF.
 
 ## Layout (ldo_bias)
 
@@ -389,7 +389,7 @@ The spread comes from the single 16u/1u PB diode against a single tail unit (sig
 Failures met while drawing, with their fixes:
 
 - **Wire estimates.** CW1 and CW2 on PB and NT are removed from the schematic, since the extraction now gives those loads.
-- **MPI against MPNB.** MPI (8u/2u) was one finger in the schematic, and the layout draws it as four fingers of MPNB's 2u/2u so that the two interleave. The narrow-width difference changed NB by about 3% between the two, so the schematic now gives MPI four fingers too. The quiescent current at tt went from 104.0 to 101.0 uA (iq bench).
+- **MPI against MPNB.** MPI (8u/2u) was one finger in the schematic, and the layout draws it as four fingers of MPNB's 2u/2u so that the two interleave. The narrow-width difference moved the tail by about 3% between the two (31.7 and 30.6 uA at 0.1 mA, benches/blocks/ground_trace.sp at tt), so the schematic now gives MPI four fingers too. The quiescent current at tt went from 104.0 to 101.0 uA (iq bench).
 - **PB in four fingers.** A first pattern split MPB into four 4u fingers around MPT. That put a narrow-width difference between PB and the 16 um tail units in ldo_core, which matter far more than NT, so MPB stays one 16 um finger.
 - **A tie inside the MPI pattern.** A tie every 14 um put one between the third and fourth fingers of the 23 um MPI row. Ties now go in the middle only where a row is longer than 28 um.
 
