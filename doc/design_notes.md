@@ -114,7 +114,7 @@ The first full run of the merged circuit (`signoff run signoff/brace_rail.toml`,
 
 - **A decaying VOUT reached N1 through SX.** trim_decide read one wrong decision at tt, in the last-bit step from 10010 to 10001 with VOUT falling through 12 kOhm: N1 - NA was -41.4 mV at the strobe where +34.7 mV is right. In trim mode the second stage is off, so MC carries no current and SX floats. VOUT fell 0.46 V in the first microsecond and dragged SX with it through Cm, from 0.82 V down to 0.43 V (a copy of the deck with SX, GATE, PB and NT probed), and SX reached N1 through the gate capacitance of MS2, whose channel follows SX while MS2S leaves its source open. We now hold SX in trim mode: MXH sinks 4.7 uA from SX on NB through MXT, a switch on TRIMH (tt, one operating point on the schematic), so MC conducts and holds SX one VGS below VC, near its run-mode level, and Cm draws its current from the parked gate through MC. The same step then reads +35 mV and trim_decide makes no wrong decision at tt (`signoff sim ... trim_decide --corner tt`, 26.8 mV least margin). In run mode MXT is off and the two devices add only their junctions to SX.
 - **MS2 off the mirror density.** trim_step_rounding read 0.752 of a step at ff_hot against 0.6. The search switched from code 15 to 16 about 0.45 mV away from where the run-mode offset crosses zero, because MS2 had been narrowed to 48u while the bias loop was mended, so in run mode N1 sat away from NA and the trim no longer carried over. The 1/8 sense share had already mended the bias loop, so MS2 is back at 63u, the mirror's density, and the sweep reads 0.549 of a step (trim_step_sweep at ff_hot, extracted). With 63u the phase margins are 75.1 / 56.6, 76.0 / 54.7 and 75.5 / 53.3 degrees at 5 / 0.1 mA (ff_hot, ss_hot, ss_cold, stability bench, extracted), against about 80 / 60 with 48u, and the loop gain at 5 mA rises to 86.7 to 92.5 dB. A 56u width that we tried first is off the 5 nm grid in six fingers, and the layout script refused it.
-- **The sense copy and the load-proportional tail.** The sense copy MS was one 1 um finger against the pass device's 10 um fingers. The narrow-width difference and its drain at 0.81 V against the pass device's 0.42 V made it 1/1604 of MP rather than 1/1800, and MNSM (1u/4u against MNS at 4u/1u) passed 1/16 of the sense current into PB, not the 1/8 that the device table gave. MS is now one finger of MP's own geometry (10u/0.5u) inside the array, so it is 1/180 of MP, and the layout puts it between the array's own fingers (layout section below). With the drain held at 1.2 V the ratio is exactly 180 at both loads on the schematic. Loaded by the MNS diode it reads 170.6 to 171.3 at 0.1 mA and 174.0 to 176.9 at 5 mA (benches/ldo_pass_ratio.sp, `tools/ngrun` at tt, ss_cold, ss_hot and ff_hot), because the sense drain sits at 0.43 to 0.66 V at 0.1 mA and 0.71 to 0.84 V at 5 mA. We first sized MNS at 8u/1u in eight fingers and MNSM at 1u/8u, which passes 1/83 of the sense current into PB at tt, the 1/8 share of a 1/1800 copy that the table meant. The 5 mA loop gain with the resistor load then rose from 0 to +175 degrees of phase by 16 kHz at tt (stability bench, schematic), the positive-feedback bias loop of the entry "The adaptive bias loop turned positive" below, so the share that the built circuit had is kept: MNS is 12u/1u in twelve fingers and MNSM 1u/10u, which passes 1/150 of the sense current at tt (1/213 at ss_cold, 1/121 at ss_hot, 1/119 at ff_hot, ldo_bias alone with 27.8 uA into ISNS). That is 3.8e-5 of the load at tt, the same as before. The load-proportional part of the tail therefore stays small. At tt the tail is 30.6 uA at 0.1 mA and 31.6 uA at 5 mA (benches/blocks/ground_trace.sp, `tools/ngrun tt`, schematic), against 30.9 and 32.2 uA before, and PB carries 0.18 to 0.19 uA more at 5 mA than with no load at tt and 0.13 to 0.24 uA over the five corners (benches/ldo_bias_mirror.sp with 27.8 uA into ISNS, extracted ldo_bias, ten samples a corner). The tail is essentially the fixed 30 uA, and the part that grows with the load adds 3%. The sense current itself now flows to ground through MNS, 0.6 uA at 0.1 mA and 28 uA at 5 mA, so the ground current at 5 mA rises from 110.9 to 131.7 uA, while the quiescent current at 0.1 mA falls from 103.6 to 101.0 uA, because MPI is now drawn in four fingers of MPNB's size and NB and PB came down by about 3% (iq bench at tt, ldo_pass and ldo_bias extracted). With both cells extracted the margins are 78.5 / 63.6, 77.3 / 60.0 and 75.8 / 61.1 degrees at 5 / 0.1 mA at tt, ss_hot and ff_hot (stability bench, `signoff sim ... --samples 0`), and the phase at 5 mA falls from 0 degrees at every corner. The PSRR at tt reads 54.8, 36.6 and 25.4 dB at 10 kHz, 100 kHz and 1 MHz and 5 mA, with floors of 13.0 and 23.7 dB at 5 and 0.1 mA (psrr bench, same cells extracted), against 54.9, 36.8, 26.4, 13.8 and 25.9 dB in the full run with both cells as schematics.
+- **The sense copy and the load-proportional tail.** The sense copy MS was one 1 um finger against the pass device's 10 um fingers. The narrow-width difference and its drain at 0.81 V against the pass device's 0.42 V made it 1/1604 of MP rather than 1/1800, and MNSM (1u/4u against MNS at 4u/1u) passed 1/16 of the sense current into PB, not the 1/8 that the device table gave. MS is now one finger of MP's own geometry (10u/0.5u) inside the array, so it is 1/180 of MP, and the layout puts it between the array's own fingers (layout section below). With the drain held at 1.2 V the ratio is exactly 180 at both loads on the schematic. Loaded by the MNS diode it reads 170.6 to 171.3 at 0.1 mA and 174.0 to 176.9 at 5 mA (benches/ldo_pass_ratio.sp, `tools/ngrun` at tt, ss_cold, ss_hot and ff_hot), because the sense drain sits at 0.43 to 0.66 V at 0.1 mA and 0.71 to 0.84 V at 5 mA. We first sized MNS at 8u/1u in eight fingers and MNSM at 1u/8u, which passes 1/83 of the sense current into PB at tt, the 1/8 share of a 1/1800 copy that the table meant. The 5 mA loop gain with the resistor load then rose from 0 to +175 degrees of phase by 16 kHz at tt (stability bench, schematic), the positive-feedback bias loop of the entry "The adaptive bias loop turned positive" below, so the share that the built circuit had is kept: MNS is 12u/1u in twelve fingers and MNSM 1u/10u, which passes 1/150 of the sense current at tt (1/213 at ss_cold, 1/121 at ss_hot, 1/119 at ff_hot, ldo_bias alone with 27.8 uA into ISNS). That is 3.8e-5 of the load at tt, the same as before. The load-proportional part of the tail therefore stays small. At tt the tail is 30.6 uA at 0.1 mA and 31.6 uA at 5 mA (benches/blocks/ground_trace.sp, `tools/ngrun tt`, schematic), against 30.9 and 32.2 uA before, and PB carries 0.18 to 0.19 uA more at 5 mA than with no load at tt and 0.13 to 0.24 uA over the five corners (benches/ldo_bias_mirror.sp with 27.8 uA into ISNS, extracted ldo_bias, ten samples a corner). The tail is essentially the fixed 30 uA, and the part that grows with the load adds 3%. The sense current itself now flows to ground through MNS, 0.6 uA at 0.1 mA and 28 uA at 5 mA, so the ground current at 5 mA rises from 110.9 to 131.7 uA, while the quiescent current at 0.1 mA falls from 103.6 to 101.0 uA, because MPI is now drawn in four fingers of MPNB's size and NB and PB came down by about 3% (iq bench at tt, ldo_pass and ldo_bias extracted). With both cells extracted the margins are 78.5 / 63.6, 77.3 / 60.0 and 75.8 / 61.1 degrees at 5 / 0.1 mA at tt, ss_hot and ff_hot (stability bench, `signoff sim ... --samples 0`), and the phase at 5 mA falls from 0 degrees at every corner. The PSRR at tt reads 54.8, 36.6 and 25.4 dB at 10 kHz, 100 kHz and 1 MHz and 5 mA, with floors of 13.0 and 23.7 dB at 5 and 0.1 mA (psrr bench, same cells extracted), against 54.9, 36.8, 26.4, 13.8 and 25.9 dB in the full run with both cells as schematics. At tt the load step reads 6.6 mV of undershoot and 7.6 mV of release overshoot, and the line step 6.1 mV (load_step and line_step benches, same cells extracted), against 7.8, 8.3 and 8.1 mV in the full run.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
