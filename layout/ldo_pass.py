@@ -31,10 +31,19 @@ CAP_FINGER = 10.0
 
 
 def devices_by_role(devices, ports):
-    """Sorts the devices by their nets: the pass device, its sense copy, the park device, gate
-    dampers (GATE to VIN into an inner net), MOS capacitors on an inner net and Cm."""
+    """Sorts the devices by their nets: the pass device, its sense copy and the sense cascode, the
+    park device, gate dampers (GATE to VIN into an inner net), MOS capacitors on an inner net and Cm."""
     roles = {"damper": [], "moscap": [], "cm": []}
+    cascodes = [d for d in devices.values() if d["type"] == "pmos" and d["nets"][:2] == ["ISNS", "SX"]]
+    if len(cascodes) != 1:
+        fail("expected one sense cascode from ISNS with its gate on SX")
+    roles["cascode"] = cascodes[0]
+    sense_net = cascodes[0]["nets"][2]
     for device in devices.values():
+        if device is roles["cascode"]:
+            if device["nets"][3] != "VIN":
+                fail(f"{device['name']}: expected its well on VIN")
+            continue
         if device["type"] == "cap":
             if device["nets"] != ["SX", "VOUT"]:
                 fail(f"{device['name']}: expected a cap_cmim from SX (top plate) to VOUT")
@@ -44,6 +53,11 @@ def devices_by_role(devices, ports):
             fail(f"{device['name']}: no place for a {device['model']} in ldo_pass")
         drain, gate, source, bulk = device["nets"]
         inner = drain not in ports
+        if gate == "GATE" and drain == sense_net and source == bulk == "VIN":
+            if "sense" in roles:
+                fail(f"{device['name']}: a second sense device")
+            roles["sense"] = device
+            continue
         if gate == "GATE" and inner and drain == source == bulk:
             roles["moscap"].append(device)
             continue
@@ -52,7 +66,7 @@ def devices_by_role(devices, ports):
         if gate == "GATE" and inner:
             roles["damper"].append(device)
             continue
-        role = {("VOUT", "GATE"): "pass", ("ISNS", "GATE"): "sense", ("GATE", "TRIMH_B"): "park"}.get((drain, gate))
+        role = {("VOUT", "GATE"): "pass", ("GATE", "TRIMH_B"): "park"}.get((drain, gate))
         if role is None or role in roles:
             fail(f"{device['name']}: drain {drain} and gate {gate} fit no single role")
         roles[role] = device
@@ -139,7 +153,7 @@ class Array:
                     d.box("Metal1", x + DRAIN_X - 0.08, y0 + track, x + DRAIN_X + 0.08, y0)
                     d.via1(x + DRAIN_X, y0 + track)
                 if role == "sense":
-                    self.low_pins["ISNS"] = (row, x + DRAIN_X)
+                    self.low_pins["SD"] = (row, x + DRAIN_X)
                 if role == "park":
                     self.low_pins["TRIMH_B"] = (row, x + gate_x)
 
@@ -234,6 +248,42 @@ class CapRows:
         return self.y_base + 2.0 + (len(self.rows) - 1) * self.row_pitch + 0.2
 
 
+def draw_cascode(drawing, device, array, y0):
+    """The sense cascode as a row of the array's fingers below it: sources on a band in the VIN
+    band's place (the sense drain net), drains on a band in the VOUT band's place (ISNS), gates on
+    a track that runs right to SX, and its own well tie on VIN."""
+    d = drawing
+    if device["w"] / device["ng"] != array.finger or device["l"] != array.length:
+        fail(f"{device['name']}: the sense cascode must be fingers of the pass device's geometry")
+    gate_x = 0.34 + array.length / 2
+    for column in range(device["ng"]):
+        x = column * PITCH
+        d.pcell("pmosHV", {"w": size(array.finger), "l": size(array.length), "ng": "1"}, x, y0)
+        d.box("GatPoly", x + 0.34, y0 - 0.75, x + 0.34 + array.length, y0 - 0.18)
+        d.box("Cont", x + gate_x - 0.08, y0 - 0.61, x + gate_x + 0.08, y0 - 0.45)
+        d.box("Metal1", x + gate_x - 0.13, y0 - 0.66, x + gate_x + 0.13, y0 - 0.4)
+        d.box("Metal1", x + gate_x - 0.08, y0 + GATE_TRACK, x + gate_x + 0.08, y0 - 0.5)
+        d.via1(x + gate_x, y0 + GATE_TRACK)
+        for y in frange(VIN_BAND[0] + 0.4, VIN_BAND[1] - 0.3, 1.0):
+            d.via1(x + SOURCE_X, y0 + y)
+        for y in frange(VOUT_BAND[0] + 0.4, VOUT_BAND[1] - 0.3, 1.0):
+            d.via1(x + DRAIN_X, y0 + y)
+    last = (device["ng"] - 1) * PITCH + array.length + 0.68
+    d.box("pSD", -0.18, y0 - 0.4, last + 0.18, y0 + array.finger + 0.4)
+    d.box("ThickGateOx", -0.62, y0 - 1.0, last + 0.62, y0 + array.finger + 0.62)
+    d.pcell("ntap1", {"w": size(round(last, 2)), "l": "1u"}, 0.0, y0 + TIE[0])
+    for x in frange(0.5, last - 0.5, 0.8):
+        d.via1(x, y0 + (TIE[0] + TIE[1]) / 2)
+    low, high = y0 + TIE_BAND[0], y0 + TIE_BAND[1]
+    d.via_array("Via2", "Metal2", None, GATE_TRUNK[1] + 0.7, low, last + 0.3, high, 0.19, 0.3, 0.1)
+    d.via_array("Via3", None, None, GATE_TRUNK[1] + 0.7, low, last + 0.3, high, 0.19, 0.3, 0.1)
+    for metal in ("Metal3", "Metal4"):
+        d.box(metal, VIN_BUS[0], low, last + 0.3, high)
+    # one well with the array's above it, both on VIN
+    d.box("NWell", -0.62, y0 - 0.62, array.right + 0.62, 0.0)
+    return last
+
+
 def frange(start, stop, step):
     values, value = [], start
     while value <= stop + 1e-9:
@@ -283,9 +333,14 @@ def main():
         fail("a gate damper needs both its resistor and its MOS capacitor")
     bottom, top_edge = LOW_TRACK - 1.0, max(array.top_edge(), caps.top)
 
+    # sense cascode in its own row below the array
+    cascode_y = bottom - 1.0 - TIE[1] - 0.24
+    draw_cascode(drawing, roles["cascode"], array, cascode_y)
+    cell_bottom = cascode_y + LOW_TRACK - 1.0
+
     # VIN bus on the left, Metal3 to TopMetal1
-    drawing.via_stack("Metal3", "TopMetal1", VIN_BUS[0], bottom, VIN_BUS[1], top_edge)
-    drawing.pin("TopMetal1", "VIN", VIN_BUS[0], bottom, VIN_BUS[1], top_edge)
+    drawing.via_stack("Metal3", "TopMetal1", VIN_BUS[0], cell_bottom, VIN_BUS[1], top_edge)
+    drawing.pin("TopMetal1", "VIN", VIN_BUS[0], cell_bottom, VIN_BUS[1], top_edge)
 
     # VOUT on Metal5 and TopMetal1: one stripe over each row and a spine at the right edge, since
     # a sheet wider than 30 um would need slits (Slt.c)
@@ -311,25 +366,50 @@ def main():
         drawing.via_array("Via2", "Metal2", "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.19, 0.3, 0.1)
         drawing.box("Metal3", x - 0.2, y - 0.3, x + 0.2, last_band + 1.0)
 
-    # ISNS and TRIMH_B from their tracks to the bottom edge on Metal3, right of the array
-    for net, x in (("ISNS", array.right + 1.0), ("TRIMH_B", array.right + 2.5)):
-        row, start = array.low_pins[net]
-        y = array.y0(row) + LOW_TRACK
-        drawing.box("Metal2", start - 0.15, y - 0.15, x + 0.3, y + 0.15)
-        drawing.via_array("Via2", "Metal2", "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.19, 0.3, 0.1)
-        drawing.box("Metal3", x - 0.2, bottom, x + 0.2, y + 0.3)
-        drawing.pin("Metal3", net, x - 0.2, bottom, x + 0.2, bottom + 1.0)
+    # the sense drain down a Metal3 riser to the cascode's source band
+    x = array.right + 1.0
+    row, start = array.low_pins["SD"]
+    y = array.y0(row) + LOW_TRACK
+    drawing.box("Metal2", start - 0.15, y - 0.15, x + 0.3, y + 0.15)
+    drawing.via_array("Via2", "Metal2", "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.19, 0.3, 0.1)
+    band = (cascode_y + VIN_BAND[0], cascode_y + VIN_BAND[1])
+    drawing.box("Metal2", -0.5, band[0], x + 0.3, band[1])
+    drawing.via_array("Via2", None, "Metal3", x - 0.3, band[0], x + 0.3, band[1], 0.19, 0.3, 0.1)
+    drawing.box("Metal3", x - 0.2, band[0], x + 0.2, y + 0.3)
+
+    # ISNS from the cascode's drain band, TRIMH_B from its track, both to the bottom edge on Metal3
+    x = array.right + 4.0
+    band = (cascode_y + VOUT_BAND[0], cascode_y + VOUT_BAND[1])
+    drawing.box("Metal2", -0.5, band[0], x + 0.3, band[1])
+    drawing.via_array("Via2", None, "Metal3", x - 0.3, band[0], x + 0.3, band[1], 0.19, 0.3, 0.1)
+    drawing.box("Metal3", x - 0.2, cell_bottom, x + 0.2, band[1])
+    drawing.pin("Metal3", "ISNS", x - 0.2, cell_bottom, x + 0.2, cell_bottom + 1.0)
+    x = array.right + 2.5
+    row, start = array.low_pins["TRIMH_B"]
+    y = array.y0(row) + LOW_TRACK
+    drawing.box("Metal2", start - 0.15, y - 0.15, x + 0.3, y + 0.15)
+    drawing.via_array("Via2", "Metal2", "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.19, 0.3, 0.1)
+    drawing.box("Metal3", x - 0.2, cell_bottom, x + 0.2, y + 0.3)
+    drawing.pin("Metal3", "TRIMH_B", x - 0.2, cell_bottom, x + 0.2, cell_bottom + 1.0)
 
     # Cm right of the spine, its bottom plates joined to the spine on Metal5
     cm_left = sheet_right + TOP_METAL_GAP
     units, cm_right, cm_top = draw_cm(drawing, roles["cm"], cm_left, bottom + 0.6)
     drawing.box("Metal5", sheet_right - 1.0, bottom, cm_left, min(top_edge, cm_top))
-    drawing.pin("TopMetal1", "SX", cm_right - 4.0, bottom + 2.0, cm_right - 1.0, bottom + 6.0)
+    # SX: a TopMetal1 tab from the top plates past the bottom plates' sheet, down a stack to Metal2,
+    # and along to the cascode's gate track
+    tab_left = cm_left + 6.0
+    drop = (cascode_y + GATE_TRACK - 3.0, cascode_y + GATE_TRACK + 3.0)
+    drawing.box("TopMetal1", tab_left, drop[0], tab_left + 6.0, bottom + 3.0)
+    drawing.via_stack("Metal2", "TopMetal1", tab_left, drop[0], tab_left + 6.0, drop[1])
+    drawing.box("Metal2", 0.0, cascode_y + GATE_TRACK - 0.15, tab_left + 1.0, cascode_y + GATE_TRACK + 0.15)
+    drawing.pin("TopMetal1", "SX", tab_left, drop[0], tab_left + 6.0, drop[0] + 3.0)
 
     layout.write(gds)
     box = top.dbbox()
     damper = f"{len(caps.fingers)} MOS capacitor fingers in {len(caps.rows)} rows, " if caps.rows else ""
-    print(f"ldo_pass: {roles['pass']['ng']} pass fingers in {ROWS} rows with the sense finger, park device, "
+    print(f"ldo_pass: {roles['pass']['ng']} pass fingers in {ROWS} rows with the sense finger, "
+          f"{roles['cascode']['ng']} sense cascode fingers, park device, "
           f"{damper}Cm as {units}, box {box.width():.1f} x {box.height():.1f} um")
 
 

@@ -32,8 +32,7 @@ N -380 -110 -380 100 {lab=GATE}
 N 220 -110 220 -40 {lab=VOUT}
 N 160 -40 500 -40 {lab=VOUT}
 N 160 -40 160 0 {lab=VOUT}
-N -20 -110 -20 -40 {lab=ISNS}
-N -20 -40 -120 -40 {lab=ISNS}
+N -20 -110 -20 -40 {lab=SD}
 N -560 -140 -420 -140 {lab=TRIMH_B}
 C {iopin.sym} -560 -220 0 1 {name=pVIN lab=VIN}
 C {iopin.sym} -560 100 0 1 {name=pGATE lab=GATE}
@@ -106,3 +105,19 @@ C {lab_pin.sym} 80 300 0 0 {name=l7 lab=GATE}
 C {lab_pin.sym} 120 270 0 0 {name=l8 lab=GD}
 C {lab_pin.sym} 120 300 0 0 {name=l9 lab=GD}
 C {lab_pin.sym} 120 330 0 0 {name=l10 lab=GD}
+T {sense cascode, four fingers of the array's geometry,
+gate on SX, so the sense drain sits near VOUT
+as the pass drain does (1/180 at 0.1 mA too)} -620 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 300 0 0 {name=MSC
+l=0.5u
+w=40u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -520 300 0 0 {name=l11 lab=SX}
+C {lab_pin.sym} -480 270 0 1 {name=l12 lab=SD}
+C {lab_pin.sym} -480 300 0 1 {name=l13 lab=VIN}
+C {lab_pin.sym} -480 330 0 1 {name=l14 lab=ISNS}
+C {lab_pin.sym} -20 -40 0 1 {name=l15 lab=SD}

@@ -333,21 +333,25 @@ ldo_pass is drawn by layout/ldo_pass.py from build/netlist/ldo_pass.spice. The s
 | well | one NWell on VIN over the rows, an ntap1 strip along each row |
 | Cm | equal cap_cmim units within MIM.g in the squarest grid right of the spine, today 2 x 2 units of 48 um (2304 um2 each), top plates (SX) joined on TopMetal1 with the SX pin at the far right, bottom plates on the spine's Metal5 |
 | gate damper, when the netlist has one | the triode PMOS from VIN into the inner damper net as further fingers of the pass geometry at the end of the top row, its drains on their own track; the MOS capacitor on that net in rows above the array in an NWell of its own, its fingers no taller than 10 um, joined to the damper drains by a Metal3 riser |
-| ISNS, TRIMH_B | Metal2 tracks to Metal3 risers right of the array, pins at the bottom edge |
+| MSC | four 10u/0.5u fingers in a row of their own below the array, in the array's well, sources on a Metal2 band that the sense drain reaches by a Metal3 riser, drains on a band to the ISNS riser, gates on a Metal2 track that runs right to SX |
+| ISNS, TRIMH_B | Metal3 risers right of the array, pins at the bottom edge |
+| SX | a TopMetal1 tab from Cm's top plates down past the bottom plates' Metal5 sheet, a stack to Metal2 and the track to MSC's gates, with the SX pin on the tab below Cm |
 
-The VIN band lies next to every gate track and the VOUT band away from it, so the wiring adds 200 fF from GATE to VIN and 51.5 fF from GATE to VOUT (extraction of `signoff run signoff/ldo_pass.toml`). With the bands the other way round it was 186 and 64.5 fF. SX carries 34.5 fF of wiring, 23.3 fF of it to VOUT at the capacitor's edge, and it leaves the block at the far right, away from VIN and from the clock.
+The VIN band lies next to every gate track and the VOUT band away from it, so the wiring adds 200 fF from GATE to VIN and 51.5 fF from GATE to VOUT (extraction of `signoff run signoff/ldo_pass.toml`). With the bands the other way round it was 186 and 64.5 fF. SX carries 47.0 fF of wiring with MSC's track, 17.5 fF of it to VOUT at the capacitor's edge and 2.7 fF to VIN, and it leaves the block below Cm, away from VIN and from the clock (extraction with the damper and MSC).
 
 | Check | Result (`signoff run signoff/ldo_pass.toml`, extracted with parasitics = "rc") |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | circuits match uniquely, 6 nets |
-| area | 18,702 um2 (190 x 98 um) |
-| extracted wiring | 1,040 fF in all |
+| area | 32,880 um2 (234 x 141 um) with the gate damper and MSC (18,702 um2 before either) |
+| extracted wiring | 1,376 fF in all (1,040 fF before the damper and MSC) |
 | LU.b and wide-metal spacing, tools/rulecheck.py | no violation |
-| pass_sense_ratio_5ma, ten samples a corner | 169.5 to 178.5, worst at ss_hot (at least 162, at most 198) |
-| pass_sense_ratio_0p1ma, ten samples a corner | 156.4 to 177.7, worst at ss_cold, missed (below) |
+| pass_sense_ratio_5ma, ten samples a corner | 177.2 to 190.0, worst at ss_cold (at least 162, at most 198), with MSC |
+| pass_sense_ratio_0p1ma, ten samples a corner | 167.0 to 186.7, worst at ss_cold (at least 162, at most 198), with MSC (below) |
 
-The ratio bench (benches/ldo_pass_ratio.sp) holds the pass drain at 1.2 V, sweeps the gate, and reads the sense current through a diode of MNS's size where the pass device carries 0.1 and 5 mA. At 5 mA the mean over the ten samples is 173.1 to 175.8 at the five corners. At 0.1 mA the row is missed at every corner. Two things add up there. The sense drain sits on the MNS diode at 0.43 to 0.66 V, while the pass drain is at 1.2 V, so in weak inversion the sense finger's larger drain voltage lowers its threshold and the ratio falls to 171 on the schematic (180 exactly with the sense drain also held at 1.2 V, `tools/ngrun` at tt and ss_cold), and to a mean of 167.6 to 169.3 on the extraction. And one finger of 5 um2 matches poorly in weak inversion, with a sigma of 2.6 to 3.9% over the ten samples. No size of the diode helps, because any diode that lifts the drain towards 1.2 V at 0.6 uA pushes MS out of saturation at 28 uA. The row stands in signoff/pending. The ratio matters to the tail's share of the load, and at 0.1 mA that share is about 0.01 uA of PB, so the regulator does not feel it.
+The ratio bench (benches/ldo_pass_ratio.sp) holds the pass drain at 1.2 V, sweeps the gate from off to on in 20 mV steps, and reads the sense current through a diode of MNS's size where the pass device carries 0.1 and 5 mA. It interpolates on the logarithm of both currents, which gives the same ratio as a 0.5 mV sweep within 0.05 (`tools/ngrun` at ss_cold and ff_hot) and cut a run on the rc extraction from 187 s to 29 s.
+
+- **The sense drain sat far below the pass drain.** With MS's drain straight on ISNS, the 0.1 mA row read 156.4 to 177.7 over ten samples a corner (extracted, worst at ss_cold) and was missed at every corner. The sense drain sat on the MNS diode at 0.43 to 0.66 V, while the pass drain is at 1.2 V, so in weak inversion the sense finger's larger drain voltage lowered its threshold and the ratio fell to 171 on the schematic (180 exactly with the sense drain also held at 1.2 V, `tools/ngrun` at tt and ss_cold), and to a mean of 167.6 to 169.3 on the extraction. No size of the diode helps, because any diode that lifts the drain towards 1.2 V at 0.6 uA pushes MS out of saturation at 28 uA. MSC, a PMOS cascode between MS and ISNS with its gate on SX, now holds the sense drain one source-gate voltage above SX, which stays near 0.4 V in run mode. The sense drain then sits at 1.10 to 1.23 V at 0.1 mA and 1.28 to 1.36 V at 5 mA over tt, ss_cold, ss_hot and ff_hot, close to the pass drain (schematic, a scratch deck of the ratio bench with MSC's width swept, `tools/ngrun`). One 10 um finger for MSC needs so much source-gate voltage at 28 uA that the sense drain reached 1.46 V at ss_cold, where VIN is 1.62 V, and MS left saturation (ratio 209 at 5 mA). Four fingers of the array's geometry put it at 1.36 V and the ratio at 188 there. MSC adds about 60 fF of gate capacitance to SX, against the 14 pF of Cm. With MSC the rows read 167.0 to 186.7 at 0.1 mA and 177.2 to 190.0 at 5 mA over ten samples at each of the five corners, both worst at ss_cold (`signoff run signoff/ldo_pass.toml`, extracted).
 
 **Strap resistance.** The straps must carry 5 mA from the array to the VOUT pin with at most 0.2 Ohm. With the kit's sheet resistances (0.103 Ohm/sq for Metal2 to Metal5, 0.021 Ohm/sq for TopMetal1, upper values) the VOUT band and its stripe give a sheet of 0.0174 Ohm/sq over 11.9 um and 0.034 Ohm/sq over 4.5 um along each row, so a 70 um row is 0.08 Ohm end to end. Each row carries 1 mA spread evenly along it, so its far finger sits 0.04 mV above the spine, which is 0.008 Ohm referred to the full 5 mA. The spine carries the VOUT pin over its whole height. The four Via1 of a finger (20 Ohm each at the kit's upper value) and its 29 contacts add 6 Ohm a finger, or 0.03 Ohm for 180 fingers in parallel, so the drain side is about 0.04 Ohm by hand. The VIN side is Metal2 to Metal4 only, 0.034 Ohm/sq over 6.2 um, about 0.4 Ohm along a row, which gives about 0.04 Ohm referred to 5 mA, plus 0.03 Ohm of vias. On the extraction with resistance (the netlist of `signoff run signoff/ldo_pass.toml`, an operating point with the gate set for 5 mA at tt and at ss_hot), the worst drain node is 0.216 mV above the VOUT pin at 4.98 mA, or 0.043 Ohm, and the worst source node 0.683 mV below the VIN pin, or 0.137 Ohm. Both are below 0.2 Ohm, and their sum is 0.18 Ohm.
 
