@@ -43,12 +43,6 @@ C {lab_pin.sym} 20 170 0 0 {name=l6 lab=VREF}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=INN}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
 T {trim: VREF to INN} 60 160 0 0 0.2 0.2 {}
-C {capa.sym} 200 200 0 0 {name=C2
-m=1
-value=10f}
-C {lab_pin.sym} 200 170 0 0 {name=l9 lab=INN}
-C {lab_pin.sym} 200 230 0 0 {name=l10 lab=VSS}
-T {wire estimate, INN route to the OTA} 230 220 0 0 0.2 0.2 {}
 
 T {non-inverting input} 600 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3
@@ -79,12 +73,6 @@ C {lab_pin.sym} 620 230 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 620 200 0 0 {name=l18 lab=VSS}
 T {run: soft-start node to INP. Off in trim,
 so INP settles on VREF without the capacitor} 660 140 0 0 0.2 0.2 {}
-C {capa.sym} 800 200 0 0 {name=C3
-m=1
-value=10f}
-C {lab_pin.sym} 800 170 0 0 {name=l19 lab=INP}
-C {lab_pin.sym} 800 230 0 0 {name=l20 lab=VSS}
-T {wire estimate, INP route to the OTA} 830 220 0 0 0.2 0.2 {}
 
 T {soft start} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M5
@@ -191,16 +179,23 @@ C {lab_pin.sym} 900 570 0 0 {name=l39 lab=r7}
 C {lab_pin.sym} 900 630 0 0 {name=l40 lab=SOFT}
 T {8 x 60 kOhm, with 10 pF and the 10 kOhm
 of VREF a time constant of 5 us} 200 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=C1
-model=cap_cmim
-w=82e-6
-l=82e-6
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 600 0 0 {name=MC1
+l=10u
+w=480u
+ng=24
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 570 0 0 {name=l41 lab=SOFT}
-C {lab_pin.sym} 1100 630 0 0 {name=l42 lab=VSS}
-T {10 pF} 1140 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 600 0 0 {name=lc1g lab=SOFT}
+C {lab_pin.sym} 1120 570 0 1 {name=lc1t lab=VSS}
+C {lab_pin.sym} 1120 630 0 1 {name=lc1b lab=VSS}
+C {lab_pin.sym} 1120 600 0 1 {name=lc1m lab=VSS}
+T {10.3 pF at 0.4 V. A PMOS with its well on VSS
+is depleted there at 2.1 fF/um2 (1.8 at 0 V), flat over
+the corners and free of gate leakage, where an NMOS
+sits below threshold and a thin-oxide device leaks
+1.6 nA (tt) into the 0.5 MOhm} 1140 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=M6
 l=1u
 w=1u

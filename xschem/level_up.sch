@@ -87,25 +87,33 @@ C {lab_pin.sym} 580 -100 0 0 {name=l21 lab=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l22 lab=VIN}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=Y}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MC1
+l=5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 -100 0 0 {name=lc1g lab=X}
+C {lab_pin.sym} 920 -130 0 1 {name=lc1t lab=VIN}
+C {lab_pin.sym} 920 -70 0 1 {name=lc1b lab=VIN}
+C {lab_pin.sym} 920 -100 0 1 {name=lc1m lab=VIN}
 T {default state} 900 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C1
-model=cap_cmim
-w=5e-6
-l=5e-6
+T {MOS capacitors, no MIM. About 37 fF each
+at power-up, where X sits at VIN and Y at VSS} 900 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MC2
+l=5u
+w=5u
+ng=1
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 900 -130 0 1 {name=l25 lab=VIN}
-C {lab_pin.sym} 900 -70 0 1 {name=l26 lab=X}
-C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=C2
-model=cap_cmim
-w=5e-6
-l=5e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1100 -130 0 1 {name=l27 lab=Y}
-C {lab_pin.sym} 1100 -70 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 1080 -100 0 0 {name=lc2g lab=Y}
+C {lab_pin.sym} 1120 -130 0 1 {name=lc2t lab=VSS}
+C {lab_pin.sym} 1120 -70 0 1 {name=lc2b lab=VSS}
+C {lab_pin.sym} 1120 -100 0 1 {name=lc2m lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M7
 l=2u
 w=0.3u
@@ -118,8 +126,8 @@ C {lab_pin.sym} 880 100 0 0 {name=l29 lab=X}
 C {lab_pin.sym} 920 70 0 1 {name=l30 lab=Y}
 C {lab_pin.sym} 920 130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 100 0 1 {name=l32 lab=VSS}
-T {Without VDDL both pull-downs are off. C1 lifts X with VIN
-and C2 holds Y down, so the latch wakes in run mode,
+T {Without VDDL both pull-downs are off. MC1 lifts X with VIN
+and MC2 holds Y down, so the latch wakes in run mode,
 and the weak keeper M7 holds Y low afterwards.} 900 180 0 0 0.2 0.2 {}
 T {output drivers, 200 fF loads} 1400 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=M8
@@ -171,14 +179,3 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l46 lab=OUT_B}
 C {lab_pin.sym} 1720 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1720 0 0 1 {name=l48 lab=VSS}
 T {about 2 ns into 200 fF} 1400 60 0 0 0.2 0.2 {}
-C {capa.sym} 1400 200 0 0 {name=C3
-value=20f
-m=1}
-C {lab_pin.sym} 1400 170 0 1 {name=l49 lab=OUT}
-C {lab_pin.sym} 1400 230 0 1 {name=l50 lab=VSS}
-C {capa.sym} 1700 200 0 0 {name=C4
-value=20f
-m=1}
-C {lab_pin.sym} 1700 170 0 1 {name=l51 lab=OUT_B}
-C {lab_pin.sym} 1700 230 0 1 {name=l52 lab=VSS}
-T {wire estimate, TRIMH and TRIMH_B routes} 1400 260 0 0 0.2 0.2 {}

@@ -89,24 +89,31 @@ C {lab_pin.sym} 580 -100 0 0 {name=l21 lab=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l22 lab=VIN}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=Y}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C1
-model=cap_cmim
-w=5e-6
-l=5e-6
+T {MOS capacitors, no MIM, about 37 fF each at power-up} 900 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MC1
+l=5u
+w=4u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 900 -130 0 1 {name=l25 lab=VIN}
-C {lab_pin.sym} 900 -70 0 1 {name=l26 lab=X}
-C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=C2
-model=cap_cmim
-w=5e-6
-l=5e-6
+C {lab_pin.sym} 880 -100 0 0 {name=lc1g lab=X}
+C {lab_pin.sym} 920 -130 0 1 {name=lc1t lab=VIN}
+C {lab_pin.sym} 920 -70 0 1 {name=lc1b lab=VIN}
+C {lab_pin.sym} 920 -100 0 1 {name=lc1m lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MC2
+l=5u
+w=5u
+ng=1
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 -130 0 1 {name=l27 lab=Y}
-C {lab_pin.sym} 1100 -70 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 1080 -100 0 0 {name=lc2g lab=Y}
+C {lab_pin.sym} 1120 -130 0 1 {name=lc2t lab=VSS}
+C {lab_pin.sym} 1120 -70 0 1 {name=lc2b lab=VSS}
+C {lab_pin.sym} 1120 -100 0 1 {name=lc2m lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M7
 l=2u
 w=0.3u
@@ -517,17 +524,22 @@ m=1
 }
 C {lab_pin.sym} 300 2270 0 1 {name=l151 lab=DELAY_MID}
 C {lab_pin.sym} 300 2330 0 1 {name=l152 lab=DELAY}
-C {sg13g2_pr/cap_cmim.sym} 500 2300 0 0 {name=C3
-model=cap_cmim
-w=20e-6
-l=20e-6
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2300 0 0 {name=MC3
+l=15.5u
+w=15.5u
+ng=1
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2270 0 1 {name=l153 lab=DELAY}
-C {lab_pin.sym} 500 2330 0 1 {name=l154 lab=VSS}
-T {220 kOhm into 0.6 pF, 135 ns time constant,
-crossed near VIN/2 after about 100 ns} 300 2380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 2300 0 0 {name=lc3g lab=DELAY}
+C {lab_pin.sym} 520 2270 0 1 {name=lc3t lab=VSS}
+C {lab_pin.sym} 520 2330 0 1 {name=lc3b lab=VSS}
+C {lab_pin.sym} 520 2300 0 1 {name=lc3m lab=VSS}
+T {220 kOhm into an NMOS capacitor of 240 um2, crossed near
+VIN/2 after about 100 ns. Its capacitance rises from 0.3 pF
+below threshold to 0.9 pF, so the pulse is 100 to 120 ns over
+the corners, against 91 (ff_hot) and 110 ns (tt) with 0.6 pF of MIM} 300 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=M37
 l=0.45u
 w=0.5u
@@ -642,33 +654,3 @@ C {lab_pin.sym} 1620 2270 0 1 {name=l188 lab=EQ}
 C {lab_pin.sym} 1620 2330 0 1 {name=l189 lab=VSS}
 C {lab_pin.sym} 1620 2300 0 1 {name=l190 lab=VSS}
 T {drives 20 fF of switch gates and the route to the OTA} 1600 2360 0 0 0.2 0.2 {}
-T {wire estimates} 2000 400 0 0 0.3 0.3 {}
-C {capa.sym} 2000 500 0 0 {name=C4
-value=10f
-m=1}
-C {lab_pin.sym} 2000 470 0 1 {name=l191 lab=INP}
-C {lab_pin.sym} 2000 530 0 1 {name=l192 lab=VSS}
-C {capa.sym} 2200 500 0 0 {name=C5
-value=10f
-m=1}
-C {lab_pin.sym} 2200 470 0 1 {name=l193 lab=INN}
-C {lab_pin.sym} 2200 530 0 1 {name=l194 lab=VSS}
-T {wire estimate, INP and INN from the shifter, kept equal} 2000 560 0 0 0.2 0.2 {}
-C {capa.sym} 2000 700 0 0 {name=C6
-value=5f
-m=1}
-C {lab_pin.sym} 2000 670 0 1 {name=l195 lab=STROBE}
-C {lab_pin.sym} 2000 730 0 1 {name=l196 lab=VSS}
-T {wire estimate, STROBE across the StrongARM} 2000 760 0 0 0.2 0.2 {}
-C {capa.sym} 2000 900 0 0 {name=C7
-value=20f
-m=1}
-C {lab_pin.sym} 2000 870 0 1 {name=l197 lab=EQ}
-C {lab_pin.sym} 2000 930 0 1 {name=l198 lab=VSS}
-T {wire estimate, EQ route to the OTA} 2000 960 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1100 0 0 {name=C8
-value=10f
-m=1}
-C {lab_pin.sym} 2000 1070 0 1 {name=l199 lab=DOUT}
-C {lab_pin.sym} 2000 1130 0 1 {name=l200 lab=VSS}
-T {wire estimate, DOUT route to the controller} 2000 1160 0 0 0.2 0.2 {}

@@ -134,14 +134,3 @@ between NB and the tail gates would pass NB = 0.9 V with
 under 0.9 V of drive at ss_cold, near cut-off, and the tail
 gates would hold every kick from the tail node.} 360 320 0 0 0.2 0.2 {}
 
-C {capa.sym} 0 540 0 0 {name=C1
-m=1
-value=10f}
-C {lab_pin.sym} 0 510 0 0 {name=l29 lab=OUTP}
-C {lab_pin.sym} 0 570 0 0 {name=l30 lab=VSS}
-C {capa.sym} 200 540 0 0 {name=C2
-m=1
-value=10f}
-C {lab_pin.sym} 200 510 0 0 {name=l31 lab=OUTN}
-C {lab_pin.sym} 200 570 0 0 {name=l32 lab=VSS}
-T {wire estimate, outputs to the comparator} 0 600 0 0 0.2 0.2 {}
