@@ -159,6 +159,13 @@ class Drawing:
         self.text(f"{metal}.pin", net, (x1 + x2) / 2, (y1 + y2) / 2)
         self.text(f"{metal}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
 
+    # one HV finger with its gate brought down to a contact 0.53 um below the channel
+    def hv_finger(self, kind, width, length, x, y):
+        self.pcell(kind + "HV", {"w": size(width), "l": size(length), "ng": "1"}, x, y)
+        gate_x = x + 0.34 + length / 2
+        self.box("GatPoly", x + 0.34, y - 0.75, x + 0.34 + length, y - 0.18)
+        self.box("Cont", gate_x - 0.08, y - 0.61, gate_x + 0.08, y - 0.45)
+
     def via1(self, x, y):
         self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
