@@ -182,7 +182,7 @@ def levels(spans):
     return level, len(rows)
 
 
-def draw_loads(drawing, resistors, ports, y_top, tracks):
+def draw_loads(drawing, resistors, leaving, y_top, tracks):
     segments, model, width = {}, None, None
     left = dict(resistors)
     for role, (start, end) in STRINGS.items():
@@ -224,7 +224,7 @@ def draw_loads(drawing, resistors, ports, y_top, tracks):
     # nets that leave the row run left to their trunks, so their tracks start at the left edge
     for side in spans:
         for net, (low, high) in spans[side].items():
-            if net in ports:
+            if net in leaving:
                 spans[side][net] = (-RES_GAP - 1.0, high)
     track_levels = {side: levels(spans[side]) for side in spans}
     height = track_levels["top"][1] * PITCH + 1.6
@@ -269,7 +269,8 @@ def main():
         fail("trim_lshift holds only transistors and resistors")
 
     tracks = {}
-    y = draw_loads(drawing, resistors, ports, 0.0, tracks)
+    leaving = set(ports) | {net for d in transistors.values() for net in d["nets"]}
+    y = draw_loads(drawing, resistors, leaving, 0.0, tracks)
     rows = [Row(slots) for slots in slots_of(transistors)]
     for row in rows:
         row.y = y - row.above
