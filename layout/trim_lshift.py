@@ -19,6 +19,8 @@ SEGMENT = 63.0
 RES_GAP = 2.0
 PIN, HEAD = 0.28, 0.43
 
+TRUNK_ORDER = ["OUTP", "VIN", "OUTN", "NB", "N1", "VSS", "NA", "TRIMH"]
+
 TIE_REACH = 14.0
 GAP = 0.6
 WELL_GAP = 3.2
@@ -278,11 +280,13 @@ def main():
     for row in rows:
         row.draw(drawing, tracks)
 
-    # Metal3 trunks left of the rows, ports first in their order
+    # Metal3 trunks left of the rows, a static net between N1 and NA and between OUTP and OUTN
     count = {}
     for net, _ in tracks:
         count[net] = count.get(net, 0) + 1
-    trunk_nets = ports + sorted(n for n in count if n not in ports and count[n] > 1)
+    if sorted(TRUNK_ORDER) != sorted(ports):
+        fail("the trunk order does not hold every port")
+    trunk_nets = TRUNK_ORDER + sorted(n for n in count if n not in ports and count[n] > 1)
     trunk_x = {net: -2.0 - TRUNK_PITCH * i for i, net in enumerate(trunk_nets)}
     top_y = 2.0
     spans = {}
