@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 cosim: $(COSIM)
 
-DRAWN := ldo_core ldo_divider ldo_cout level_up trim_lshift ldo_inmux
+DRAWN := ldo_core ldo_divider ldo_cout level_up trim_lshift ldo_inmux trim_comp
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 gds: $(GDS)
