@@ -73,23 +73,29 @@ ldo_core, ldo_divider and ldo_cout are drawn, and every regulator bench simulate
 | sar_bench failures of checks, sar_reset unknown outputs | 0, 0 | 0 of 1031, 0 of 12 | sar_bench, sar_reset |
 | trim_sar flow: DRC, antenna, worst setup and hold slack | 0, 0, at least 0 | 0, 0, 98.4 ns and 0.153 ns | sar_flow |
 
-Every locked row and every own row is met at the five corners, and `signoff run` ends with SIGNOFF PASS for the regulator and for each drawn block. The four planted faults are caught (strobe_from_x, cm_on_gate, sar_falling_edge in the regulator's run, live_pair_dummies in the run of ldo_core). signoff/pending, which CI prints, lists what is not built yet: the layout of ldo_pass and of the smaller blocks, the assembled macro and the transient-boost mode. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+Every locked row and every own row is met at the five corners, and `signoff run` ends with SIGNOFF PASS for the regulator and for each drawn block. The four planted faults are caught (strobe_from_x, cm_on_gate, sar_falling_edge in the regulator's run, live_pair_dummies in the run of ldo_core). signoff/pending, which CI prints, lists what is not built yet: the layout of ldo_pass and ldo_bias, the assembled macro and the transient-boost mode. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Layout
 
-Three blocks are drawn, each by its own KLayout script that places the kit's PCells one at a time, with the PCell and via helpers in layout/kit.py. `make gds` draws them from their netlists into build/gds, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on them, and `signoff run signoff/CELL.toml` runs DRC, LVS, the extraction and the block's own row. The areas come from those runs.
+Seven blocks are drawn, each by its own KLayout script that places the kit's PCells one at a time, with the PCell and via helpers in layout/kit.py. `make gds` draws them from their netlists into build/gds, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on them, and `signoff run signoff/CELL.toml` runs DRC, LVS, the extraction and the block's own row. The areas come from those runs.
 
 | Block | Script | Size | Area | Own row, worst corner |
 |---|---|---|---|---|
 | ldo_core | layout/ldo_core.py | 370 x 339 um | 125,426 um2 | trimmed offset of the core alone, 10 samples a corner: 1.14 mV (at most 1.5) |
 | ldo_divider | layout/ldo_divider.py | 72 x 221 um | 15,964 um2 | 3 FB - VOUT, mean and 3 sigma of 10 samples a corner: -0.93 to +0.75 mV (within +/-1.4) |
 | ldo_cout | layout/ldo_cout.py | 460 x 269 um | 123,621 um2 | capacitance at 1 MHz: 192.8 pF at the wcs corners (at most 200), 175.3 pF at tt |
+| ldo_inmux | layout/ldo_inmux.py | 108 x 122 um | 13,132 um2 | offset added in run and trim mode: 2.8 uV at ff_hot_wcs (at most 50) |
+| trim_lshift | layout/trim_lshift.py | 64 x 94 um | 5,996 um2 | gain from N1 - NA to the comparator: 3.82 at ss_hot (at least 3) |
+| trim_comp | layout/trim_comp.py | 75 x 198 um | 14,832 um2 | input offset sigma, 10 samples a corner: 3.71 mV at ff_hot (at most 10) |
+| level_up | layout/level_up.py | 37 x 30 um | 1,091 um2 | slowest output edge at 1.08 V VDDL and 1.98 V VIN: 33.8 ns at ss_hot (at most 50) |
 
-The macro holds 188,900 um2 of cap_cmim in all (ldo_cout 116,500, Cc and the VC bypass in ldo_core 55,600, Cm in ldo_pass 9,200, the soft-start capacitor in ldo_inmux 6,700, and about 800 in small capacitors), which is 8% more than the 174,800 um2 per chip that the kit recommends (rule MIM.gR). An integrator must count it before placing a PLL loop filter of MIM beside it.
+The macro holds about 181,700 um2 of cap_cmim in all (ldo_cout 116,500, Cc and the VC bypass in ldo_core 55,600, Cm in ldo_pass 9,200, and the divider's 300), which is 4% more than the 174,800 um2 per chip that the kit recommends (rule MIM.gR). The soft-start capacitor and the small capacitors of trim_comp and level_up are now MOS capacitors, which saved 7,224 um2. An integrator must count the rest before placing a PLL loop filter of MIM beside it.
 
 ![ldo_core layout, drawn by layout/ldo_core.py](doc/img/ldo_core_layout.png)
 
 ![ldo_divider layout](doc/img/ldo_divider_layout.png) ![ldo_cout layout](doc/img/ldo_cout_layout.png)
+
+![ldo_inmux layout](doc/img/ldo_inmux_layout.png) ![trim_lshift layout](doc/img/trim_lshift_layout.png) ![trim_comp layout](doc/img/trim_comp_layout.png) ![level_up layout](doc/img/level_up_layout.png)
 
 ## Setting up
 

@@ -316,6 +316,86 @@ The macro's MIM, drawn or in the schematics, is 173,013 um2: ldo_cout 116,487, C
 
 One failure was met while drawing. The first TopMetal1 sheet kept 0.18 um inside the outer MIM edges, as the 18 um PCell does, but the 64.5 um PCell keeps 0.12 um, so every gap between units left a 0.06 um notch at the sheet's edge (18 TM1.b violations). The script now reads the inset from the placed PCell.
 
+## Layout of the small leaves (level_up, trim_lshift, ldo_inmux, trim_comp)
+
+The four small leaves are drawn by layout/level_up.py, layout/trim_lshift.py, layout/ldo_inmux.py and layout/trim_comp.py, each from its own netlist in build/netlist. They follow the scheme of ldo_core at a smaller scale. A table at the top of each script lists the rows from top to bottom, and each entry is one finger of a netlist device, so `M16` written four times takes four of M16's eight fingers, and `d:M16` is a dummy of M16's size with every terminal on its body net. The script stops when a device has fingers left over or an entry names no device. Every finger is one HV PCell with its gate brought down to a contact (kit.py's `hv_finger`), every source and drain strip runs up on Metal1 to a Metal2 track above its row, and every gate down to a track below it. Nets that join several tracks, and every port, run on Metal3 trunks left of the rows, and the ports are labelled on Metal3 at the top of their trunks. A tie starts every well and follows at most every 14 um along a row. Resistors are drawn as a meander of equal rppd segments, one column a segment with a dummy at each end and a substrate tie strip beside each dummy, and each link between segments takes its own Metal2 track, packed into levels where the spans do not overlap.
+
+| Block | Rows | Matching |
+|---|---|---|
+| level_up | PMOS row (drivers M8 and M10, cross-coupled loads M5 and M6, MC1, and M1 in a well on VDDL), NMOS row (M9, M3, M4, M11, keeper M7, MC2, M2) | M5 and M6 side by side between dummies, mirrored by M3 and M4 below, with the two output drivers outside them |
+| trim_lshift | load meander above, pair row, tail row | the loads cut into four 63 um segments each and interleaved ABBA over 16 columns, so both sides share one centroid; the pair as M1 M2 M2 M1 between dummies |
+| ldo_inmux | soft-start meander (8 units in 32 segments of 29.75 um), switch row, three rows of 8 fingers of MC1 in a well on VSS | none needed |
+| trim_comp | latch PMOS with the reset devices, latch NMOS, two input-pair rows, tail row, the logic rows, MC3, and the one-shot's meander at the bottom | M12 and M13 and M14 and M15 mirrored between dummies, with the reset devices of OP and ON, then DP and DN, mirrored outside them; M16 and M17 as ABBAABBA over BAABBAAB with dummies at the row ends |
+
+In trim_comp the StrongARM sits at the top and everything clocked below it. The tail M18 has a row of its own below the input pair, so the STROBE track lies under the tail and not beside the INP and INN tracks, and the clock level-up, the buffers, the NOR latch and the EQ one-shot come further down. INP and INN leave on two trunks right of the rows, where no other trunk runs. The comparator's own nodes (OP, DP, INP, TAIL, INN, DN, ON) are mirrored about the middle of every track stack, one empty track apart and between two tracks of the row's static net, and their tracks run the whole row, so each side sees the same wiring. Their trunks are mirrored the same way, with a VSS trunk on either side, and STROBE and the logic nets stay outside the shields. In trim_lshift the trunks are ordered so that a static net runs between N1 and NA (VSS) and between OUTP and OUTN (VIN).
+
+The figures below come from `signoff run signoff/CELL.toml` on each drawn block (extracted, C only) and from `python3 tools/rulecheck.py build/gds/CELL.gds`.
+
+| Check | level_up | trim_lshift | ldo_inmux | trim_comp |
+|---|---|---|---|---|
+| DRC, kit deck | no violation | no violation | no violation | no violation |
+| LVS | 13 devices, 6 ports | 9 devices, 8 ports | 15 devices, 8 ports | 50 devices, 8 ports |
+| area | 1,091 um2 (36.6 x 29.8 um) | 5,996 um2 (63.6 x 94.2 um) | 13,132 um2 (107.7 x 122.0 um) | 14,832 um2 (75.0 x 197.7 um) |
+| extracted wiring | 95 fF | 333 fF | 758 fF | 863 fF |
+| LU.b and wide-metal spacing | no violation | no violation | no violation | no violation |
+
+The own row of each block, at the five corners, on the extraction:
+
+| Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| level_up | slowest output edge to within 50 mV of its rail, 1.08 V VDDL, 1.98 V VIN, 240 fF loads | at most 50 ns | 24.3 | 25.3 | 33.8 | 24.8 | 24.8 |
+| trim_lshift | gain from N1 - NA to OUTP - OUTN at the first stage's level | at least 3 | 5.99 | 7.63 | 3.82 | 4.44 | 5.30 |
+| ldo_inmux | largest of the run-mode INP and INN errors and the trim-mode INP - INN, in uV | at most 50 | 0.005 | 0.0003 | 0.46 | 2.29 | 2.78 |
+| trim_comp | input offset sigma of 10 samples, in mV | at most 10 | 3.10 | 2.53 | 2.83 | 3.71 | 3.71 |
+
+The comparator's ten samples have means of +9.4, +7.8, +7.0, +8.8 and +8.8 mV at the five corners, against -1 mV on the schematic without mismatch, which is what its wiring still adds (see the failures below). Divided by the shifter's least gain of 3.82 it is at most 2.5 mV at N1 - NA, against the least trim margin of 13.7 mV there.
+
+The reported rows give for trim_lshift an output common mode of 213 to 318 mV below VIN and an input-referred offset sigma of 3.63 mV (10 samples at tt), and for level_up held outputs within 0.2 uV of their rails, and for ldo_inmux a soft-start time constant of 4.77, 5.06, 5.43, 4.51 and 5.47 us at tt, ss_cold, ss_hot, ff_hot and ff_hot_wcs.
+
+The extraction replaces the wire estimates that the schematics carried (10 fF on INP and INN in ldo_inmux, on OUTP and OUTN in trim_lshift and on INP, INN and DOUT in trim_comp, 20 fF on EQ and on level_up's outputs, 5 fF on STROBE). Inside the blocks the largest loads are now INP 11.9 fF and INN 13.1 fF in ldo_inmux, of which 5.2 fF is between them, OUTP 28.7 fF and OUTN 30.0 fF in trim_lshift, and in trim_comp OP 43.9 fF, ON 43.4 fF, INP 21.2 fF and INN 22.3 fF. The wire estimates between the blocks stay in spice/brace_rail.spice until the macro is drawn.
+
+Failures met while drawing, with their fixes:
+
+- **VIN shorted to OUTP and OUTN in trim_lshift.** The load tracks packed nets into levels by their spans, but the tracks of VIN, OUTP and OUTN then ran on to their trunks at the left across the spans of other nets on the same level. LVS found the ports shorted. The tracks of every net that leaves the meander now start at the left edge when the levels are packed.
+- **The soft-start string shorted in ldo_inmux.** The same fault, for RTOP and SOFT, which leave the meander for the switches and MC1 but are not ports. LVS found no rppd and one net for RTOP and SOFT, and the soft-start time constant read 0.12 us. Every net that a transistor also uses now counts as leaving.
+- **Two strings from VIN.** The string follower of ldo_divider stops where a net has two resistors, and both load strings of trim_lshift start at VIN. The scripts now search for the string that ends at the named net.
+- **An L-shaped ldo_inmux.** With one 119 um column a unit, the meander stood 130 um tall above 90 um wide rows, and the block was 107.7 x 210.6 um (22,676 um2). Cut into four 29.75 um segments a unit, the meander is as wide as the rows, and the block is 107.7 x 122.0 um (13,132 um2). Each segment adds two contact ends, which the time constant already includes.
+- **N1 to NA in trim_lshift.** With the trunks in port order, N1 and NA, and OUTP and OUTN, ran side by side over the block's height, with 6.9 fF between N1 and NA and 16.1 fF between OUTP and OUTN. The trunk order puts VSS and VIN between them, which leaves under 0.3 fF between N1 and NA and 9.1 fF between OUTP and OUTN.
+- **A 30 mV comparator offset from the wiring.** In the first cut of trim_comp the trunks stood in port order and then by name, and the tracks of each row by name. The extraction put 13.4 fF from OP to Q, 13.2 fF from ON to EQ_B, 4.6 fF from OP to STROBE and 12.9 fF from DP to TAIL against 4.2 fF from DN to TAIL. The ten-sample run found no decision change between -30 and +30 mV at tt and ss_cold, and benches/trim_comp_offset.sp on the extraction without mismatch (tools/ngrun at tt, the extracted netlist included in a copy of the deck) kept DOUT low over the whole ramp, where the schematic reads -1 mV. We mirrored OP, DP, INP, TAIL, INN, DN and ON about the middle of every track stack and of the trunks, one empty track apart and between two tracks of a static net, which gave -17 mV. Running the mirrored tracks over the full row and drawing both shield tracks even where no pin uses them gave -11 mV, with 38.2 fF on OP against 43.1 fF on ON, because VIN flanked OP's trunk and VSS flanked ON's. A second VSS trunk on the inner side now flanks both, OP and ON carry 43.6 and 43.2 fF, and the same run reads +7 mV. After the DOUT change below it reads +9 mV at tt and +7 mV at ss_cold. DN still carries 3 fF more than DP, because its strips cross more tracks on their way up.
+- **EQ beside DOUT.** The same first cut put the EQ and DOUT trunks side by side, with 26.0 fF between them and 14.5 fF from DELAY_B to DOUT. EQ fires a few ns after the rising clock edge, which is when the controller samples DOUT. DOUT now runs between the VIN and VDDL trunks and keeps an empty track on each side in its rows, which leaves 5.0 and 4.3 fF.
+- **The first decision of the offset bench.** The ten-sample run with the wiring above gave no value in 10 of its 50 runs, all at ss_cold and ss_hot. Each of them read DOUT high at the first strobe, at -30 mV, and then low until the real transition, so the search took the first decision for the answer. That decision can still show the latch's power-up state. The ramp now starts one cycle earlier, and the search begins at the second decision.
+- **A port that no device uses.** VIN is a port of ldo_inmux for the level above, and no device inside uses it. Its trunk is a short labelled stub, as NB in ldo_core.
+- **A corner parameter.** The shifter's bench set the N1 and NA level from the deck's temperature parameter, which `signoff` does not define, so every run stopped. The level is now a corner parameter (cm) in signoff/trim_lshift.toml.
+
+## MOS capacitors in place of MIM
+
+The kit's DRC includes the recommended rule MIM.gR, at most 174,800 um2 of MIM a chip, so every capacitor that needs no MIM is now a MOS capacitor. In these four leaves that is 7,224 um2 of cap_cmim: the 82 um soft-start capacitor of ldo_inmux (6,724 um2), the power-up capacitors of level_up and trim_comp (4 x 25 um2) and the one-shot's capacitor in trim_comp (400 um2). The macro's total falls from 188,900 to about 181,700 um2, which is still 4% over MIM.gR. The rest is in ldo_cout, ldo_core and ldo_pass.
+
+The soft-start capacitor was the hard one. SOFT sits at VREF (0.4 V) in run mode, and a capacitor to VIN or VOUT would carry the supply or the output into INP, so it must go to VSS. We compared the kit's devices at 0.4 V by the small-signal capacitance per um2 of gate (benches/blocks/moscap_cv.sp, AC at 100 kHz, `tools/ngrun CORNER`):
+
+| Device, gate on SOFT | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sg13_hv_pmos, source, drain and well on VSS | 2.14 | 2.07 | 2.19 | 2.23 |
+| sg13_hv_nmos, below threshold | 1.28 | 1.18 | 1.52 | 2.32 |
+| sg13_hv_svaricap, well on VSS | 4.55 | 4.48 | 4.31 | 4.62 |
+| sg13_lv_nmos | 10.8 | 10.3 | 10.2 | 11.3 |
+| cap_cmim, for comparison | 1.50 | 1.65 | 1.65 | 1.35 |
+
+The thin-oxide NMOS is the densest, but at 0.4 V a 1000 um2 device leaks 1.6 nA at tt and 13.6 nA at ff_hot through its gate, which would put 0.8 to 6.8 mV on INP through the 0.5 MOhm string, and it falls to 1.6 fF/um2 at 0 V. The varactor is flat and dense, but the sign-off's LVS cannot extract the kit's varactors. The HV NMOS changes by a factor of two over the corners. The HV PMOS with its well on VSS is depleted at 0.4 V and gives 1.8 fF/um2 at 0 V and 2.14 fF/um2 at 0.4 V (tt), 2.07 to 2.23 fF/um2 over the corners, and with no gate leakage, so MC1 is a 480u/10u PMOS in 24 fingers of 20 um, 10.3 pF at 0.4 V against 10.1 pF of MIM at tt.
+
+The soft-start time constant (benches/blocks/inmux_modes.sp with tools/ngrun, INP to 63% of VREF after trim, schematic) is now narrower over the corners than with the MIM, whose spread follows the capacitor corners:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| MIM, 10.1 pF | 5.06 us | 6.05 us | 6.24 us | 4.18 us | 6.19 us |
+| MOS, MC1 | 4.56 us | 4.83 us | 5.20 us | 4.32 us | 5.25 us |
+
+The power-up capacitors of level_up and trim_comp keep their function. X must follow VIN while VDDL is absent and Y must stay at VSS, so MC1 is a 4u/5u PMOS with its gate on X and its source, drain and well on VIN, and MC2 a 5u/5u NMOS with its gate on Y. At power-up both sit at zero bias, where they give 37 fF against the 38 fF of the 5 um MIM. The one-shot's capacitor MC3 is a 15.5u/15.5u NMOS from DELAY to VSS. Its capacitance rises from about 0.3 pF below threshold to 0.9 pF, so it was sized for the EQ width at tt (benches/blocks/comp_decide.sp, schematic): 108.2 ns at tt, 100.2 ns at ss_cold and 120.1 ns at ff_hot, against 109.6 and 91.3 ns at tt and ff_hot with the MIM. The comparator made every decision right at all three.
+
+Without VDDL, level_up with its MOS capacitors still wakes in run mode. benches/blocks/levelup_ramp.sp (tools/ngrun, schematic) reads OUT at most 4.0 mV and OUT_B within 0.2 mV of VIN at the five corners while VIN ramps over 10 us.
+
+The start-up rows hold on the leaves' schematics with the MOS capacitors (`signoff sim signoff/brace_rail.toml startup --corner tt --samples 0` and startup_exit at ss_hot): peak 1.1979 V and 2.17 mV settling error at tt, and 1.1971 V and 2.94 mV after the trim exit at ss_hot. With the four leaves extracted as well, the startup bench at tt reads 1.1978 V and 2.22 mV, and trim_decide at tt (`signoff sim signoff/brace_rail.toml trim_decide --corner tt --samples 0`) makes no wrong decision, with a least margin of 26.34 mV at the strobe against 24.98 mV in the full run with three drawn blocks. ldo_bias and ldo_pass were simulated from their schematics in both runs.
+
 ## Regulator benches on the extracted ldo_core
 
 - **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
