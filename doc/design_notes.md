@@ -394,7 +394,7 @@ The power-up capacitors of level_up and trim_comp keep their function. X must fo
 
 Without VDDL, level_up with its MOS capacitors still wakes in run mode. benches/blocks/levelup_ramp.sp (tools/ngrun, schematic) reads OUT at most 4.0 mV and OUT_B within 0.2 mV of VIN at the five corners while VIN ramps over 10 us.
 
-The start-up rows hold on the leaves' schematics with the MOS capacitors (`signoff sim signoff/brace_rail.toml startup --corner tt --samples 0` and startup_exit at ss_hot): peak 1.1979 V and 2.17 mV settling error at tt, and 1.1971 V and 2.94 mV after the trim exit at ss_hot. With the four leaves extracted as well, the startup bench at tt reads 1.1978 V and 2.22 mV, startup_exit at ss_hot 1.1970 V and 3.07 mV, the iq bench at tt 103.56 uA at 0.1 mA and 110.87 uA at 5 mA (the latch initial condition on OP and ON still reaches the extracted nets), and trim_decide at tt (`signoff sim signoff/brace_rail.toml trim_decide --corner tt --samples 0`) makes no wrong decision, with a least margin of 26.34 mV at the strobe against 24.98 mV in the full run with three drawn blocks. ldo_bias and ldo_pass were simulated from their schematics in these runs. The trim and startup_vddl benches, and the other corners, were not run with the four leaves extracted.
+The start-up rows hold on the leaves' schematics with the MOS capacitors (`signoff sim signoff/brace_rail.toml startup --corner tt --samples 0` and startup_exit at ss_hot): peak 1.1979 V and 2.17 mV settling error at tt, and 1.1971 V and 2.94 mV after the trim exit at ss_hot. With the four leaves extracted as well, the startup bench at tt reads 1.1978 V and 2.22 mV, startup_exit at ss_hot 1.1970 V and 3.07 mV, the iq bench at tt 103.56 uA at 0.1 mA and 110.87 uA at 5 mA (the figures of the full run, so the latch's initial condition on OP and ON still takes effect on the extraction), and trim_decide at tt (`signoff sim signoff/brace_rail.toml trim_decide --corner tt --samples 0`) makes no wrong decision, with a least margin of 26.34 mV at the strobe against 24.98 mV in the full run with three drawn blocks. ldo_bias and ldo_pass were simulated from their schematics in these runs. The trim and startup_vddl benches, and the other corners, were not run with the four leaves extracted.
 
 ## Regulator benches on the extracted ldo_core
 
