@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 cosim: $(COSIM)
 
-DRAWN := ldo_core ldo_divider ldo_cout ldo_pass ldo_bias
+DRAWN := ldo_bias ldo_core ldo_pass ldo_inmux ldo_divider ldo_cout trim_lshift trim_comp level_up
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 gds: $(GDS)
