@@ -39,7 +39,7 @@ def loop_deck(header, netlist):
 .options method=gear reltol=1e-4 rshunt=1e12
 .param vt_ac=0 iz_ac=0 lbreak=1G cbreak=1 rclose=1T
 
-xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FBD FBI brace_rail_loop
+xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FBD FBI GATE GATE brace_rail_loop
 
 * FBI keeps the DC of FBD through Lbreak and takes the test signal through Cbreak
 Lbreak FBD FBI {{lbreak}}

@@ -5,7 +5,7 @@ brace-rail loop gain at FB by Tian's method, 0.1 and 5 mA, resistor and current-
 .param vt_ac=1 it_ac=0
 .options method=gear reltol=1e-4
 
-xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FBD FBI brace_rail_loop
+xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FBD FBI GATE GATE brace_rail_loop
 
 * probe at the break: Vt in series from the divider tap to the OTA side, It into the OTA side
 Vt  FBI FBD dc 0 ac {vt_ac}

@@ -1,13 +1,14 @@
 * brace-rail top level, hand-written
 
-* The loop is closed at FB here. Benches that break it at FB (loop gain by
-* Tian's method) instantiate brace_rail_loop, whose divider tap FBD and OTA-side
-* FBI are separate ports.
+* The loop is closed at FB and at the gate here. Benches that break it (loop gain
+* by Tian's method) instantiate brace_rail_loop, whose divider tap FBD and OTA-side
+* FBI are separate ports, as are the core's gate drive GATEC and the pass device's
+* gate GATE. Every loop crosses the gate, the local one through Cm and SX too.
 .subckt brace_rail VIN VSS VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT
-xloop VIN VSS VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FB FB brace_rail_loop
+xloop VIN VSS VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FB FB GATE GATE brace_rail_loop
 .ends brace_rail
 
-.subckt brace_rail_loop VIN VSS VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FBD FBI
+.subckt brace_rail_loop VIN VSS VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT FBD FBI GATEC GATE
 
 * mode
 xlevel VIN VDDL VSS TRIM TRIMH TRIMH_B level_up
@@ -15,7 +16,7 @@ xlevel VIN VDDL VSS TRIM TRIMH TRIMH_B level_up
 * regulator
 xbias  VIN VSS IBIAS ISNS PB NB NT ldo_bias
 xinmux VREF FBI INP INN TRIMH TRIMH_B VIN VSS ldo_inmux
-xcore  VIN VSS VDDL INP INN GATE N1 NA PB NB NT CODE4 CODE3 CODE2 CODE1 CODE0 EQ TRIMH TRIMH_B SX ldo_core
+xcore  VIN VSS VDDL INP INN GATEC N1 NA PB NB NT CODE4 CODE3 CODE2 CODE1 CODE0 EQ TRIMH TRIMH_B SX ldo_core
 xpass  VIN GATE VOUT ISNS TRIMH_B SX ldo_pass
 xdiv   VOUT FBD VSS ldo_divider
 xcout  VOUT VSS ldo_cout

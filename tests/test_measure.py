@@ -538,3 +538,163 @@ def test_release_before_the_step_fails(tmp_path):
         write_step(tmp_path, f"vout_step_{tag}.dat", 0.06, 0.05)
     result = run("undershoot", "--dir", str(tmp_path), "--step-at", "50e-6", "--release-at", "20e-6", *STEP_LOADS)
     assert result.returncode != 0
+
+
+# output impedance against the output capacitor alone
+
+ZOUT_FREQ = np.logspace(5, 9, 641)
+
+
+def capacitor(freq, farads=175e-12):
+    return 1 / (2j * np.pi * freq * farads)
+
+
+def write_zout(folder, tag, regulator, amps):
+    write_op(folder, tag, 1.2, -amps)
+    write_complex(folder / f"zout_{tag}.dat", ZOUT_FREQ, regulator, capacitor(ZOUT_FREQ))
+
+
+def with_series_resistance(corner):
+    # the capacitor with a series resistor whose zero sits at corner: |Z/Zc| = |1 + jf/corner|
+    return capacitor(ZOUT_FREQ) * (1 + 1j * ZOUT_FREQ / corner)
+
+
+def with_resonance(resonance, q):
+    # Zc times a high-pass pair, as a local loop of quality q leaves it: peaks just above resonance
+    s = 1j * ZOUT_FREQ / resonance
+    return capacitor(ZOUT_FREQ) * s * s / (1 + s / q + s * s)
+
+
+def test_zout_of_a_capacitor_with_series_resistance(tmp_path):
+    # a zero at 100 MHz gives 10 dB at 300 MHz, the top of the band, and a zero at 1 GHz 0.4 dB
+    write_zout(tmp_path, "5ma", with_series_resistance(100e6), 5e-3)
+    write_zout(tmp_path, "0p1ma", with_series_resistance(1e9), 1e-4)
+    got = figures_of(run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3", "--load", "0p1ma=1e-4"))
+    assert got["zout_5ma_db"] == pytest.approx(10.0, abs=0.05)
+    assert got["zout_0p1ma_db"] == pytest.approx(10 * math.log10(1.09), abs=0.03)
+    assert got["zout_db"] == got["zout_5ma_db"]
+
+
+def test_zout_of_a_resonance(tmp_path):
+    # a pair of q = 2 at 40 MHz peaks 6.30 dB above the capacitor; at 1.5 GHz it is out of the band
+    write_zout(tmp_path, "5ma", with_resonance(40e6, 2.0), 5e-3)
+    got = figures_of(run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    assert got["zout_5ma_db"] == pytest.approx(resonant_peak_db(2.0), abs=0.03)
+    write_zout(tmp_path, "5ma", with_resonance(1.5e9, 2.0), 5e-3)
+    got = figures_of(run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    assert got["zout_5ma_db"] < 0
+
+
+@pytest.mark.parametrize("res_q, sink_q", [(1.0, 2.5), (2.5, 1.0)])
+def test_zout_prints_the_worse_base_in_either_order(tmp_path, res_q, sink_q):
+    write_zout(tmp_path, "5ma_res", with_resonance(40e6, res_q), 5e-3)
+    write_zout(tmp_path, "5ma_sink", with_resonance(40e6, sink_q), 5e-3)
+    got = figures_of(run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3", *BASES))
+    assert got["zout_5ma_db"] == pytest.approx(resonant_peak_db(2.5), abs=0.03)
+    assert got["zout_5ma_res_db"] == pytest.approx(resonant_peak_db(res_q), abs=0.03)
+    assert got["zout_5ma_sink_db"] == pytest.approx(resonant_peak_db(sink_q), abs=0.03)
+
+
+def test_zout_without_the_sink_run_fails(tmp_path):
+    write_zout(tmp_path, "5ma_res", with_resonance(40e6, 2.0), 5e-3)
+    write_op(tmp_path, "5ma_sink", 1.2, -5e-3)
+    result = run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3", *BASES)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_zout_of_a_garbled_file_fails(tmp_path):
+    write_zout(tmp_path, "5ma", with_resonance(40e6, 2.0), 5e-3)
+    path = tmp_path / "zout_5ma.dat"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_zout_sweep_short_of_300_mhz_fails(tmp_path):
+    write_op(tmp_path, "5ma", 1.2, -5e-3)
+    freq = ZOUT_FREQ[ZOUT_FREQ < 2e8]
+    write_complex(tmp_path / "zout_5ma.dat", freq, capacitor(freq), capacitor(freq))
+    assert run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+
+
+def test_zout_refuses_a_parked_regulator(tmp_path):
+    write_zout(tmp_path, "5ma", capacitor(ZOUT_FREQ), 5e-3)
+    write_op(tmp_path, "5ma", 0.002, -1e-8)
+    assert run("zout", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+
+
+# loop gain broken at the gate, where the circuit with the gate held has a slow right-half-plane pole
+
+def gate_loop(freq, far_poles=1):
+    s = 2j * np.pi * freq
+    forward = -1e5 / (1 - s / (2 * np.pi * 300)) / (1 + s / (2 * np.pi * 40e6)) ** far_poles
+    # the probe sits between the pass device's gate (2.7 pF) and a driver of 100 ohm
+    return tian_probe(freq, forward, 1 / (s * 2.7e-12), 100.0)
+
+
+def margin_by_hand(far_poles):
+    dense = np.logspace(1, 9, 400001)
+    loop = gate_loop(dense, far_poles)[0]
+    k = np.nonzero(np.abs(loop) < 1)[0][0]
+    return 180 + np.degrees(np.unwrap(np.angle(loop)))[k], dense[k]
+
+
+def write_gate_loop(folder, tag, far_poles):
+    freq = np.logspace(1, 9, 161)
+    _, _, v_return, v_forward, i_return = gate_loop(freq, far_poles)
+    write_op(folder, tag, 1.2, -5e-3)
+    write_complex(folder / f"tianv_{tag}.dat", freq, v_return, v_forward)
+    write_complex(folder / f"tiani_{tag}.dat", freq, i_return)
+
+
+def test_gate_loop_with_a_slow_right_half_plane_pole(tmp_path):
+    write_gate_loop(tmp_path, "5ma", 1)
+    got = figures_of(run("gateloop", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    margin, crossing = margin_by_hand(1)
+    # the RHP pole lifts the phase from -180 to -90, and the 40 MHz pole takes 30-odd degrees back
+    assert 50 < margin < 70
+    assert got["pm_5ma_deg"] == pytest.approx(margin, abs=0.5)
+    assert got["fc_5ma_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
+    # the FB reading refuses such a loop
+    assert run("loopgain", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+
+
+def test_gate_loop_past_minus_180_reads_a_negative_margin(tmp_path):
+    write_gate_loop(tmp_path, "5ma", 4)
+    got = figures_of(run("gateloop", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    margin, _ = margin_by_hand(4)
+    assert margin < 0
+    assert got["pm_5ma_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_gate_loop_of_an_ordinary_loop_agrees_with_fb_reading(tmp_path):
+    freq = np.logspace(2, 9, 141)
+    true_loop, _, v_return, v_forward, i_return = loop_case(freq)
+    write_op(tmp_path, "5ma", 1.2, -5e-3)
+    write_complex(tmp_path / "tianv_5ma.dat", freq, v_return, v_forward)
+    write_complex(tmp_path / "tiani_5ma.dat", freq, i_return)
+    got = figures_of(run("gateloop", "--dir", str(tmp_path), "--load", "5ma=5e-3"))
+    assert got["pm_5ma_deg"] == pytest.approx(exact_margin(freq, true_loop), abs=0.5)
+
+
+@pytest.mark.parametrize("res_poles, sink_poles", [(1, 2), (2, 1)])
+def test_gate_loop_prints_the_worse_base_in_either_order(tmp_path, res_poles, sink_poles):
+    write_gate_loop(tmp_path, "5ma_res", res_poles)
+    write_gate_loop(tmp_path, "5ma_sink", sink_poles)
+    got = figures_of(run("gateloop", "--dir", str(tmp_path), "--load", "5ma=5e-3", *BASES))
+    assert got["pm_5ma_deg"] == pytest.approx(margin_by_hand(2)[0], abs=0.5)
+    assert got["pm_5ma_res_deg"] == pytest.approx(margin_by_hand(res_poles)[0], abs=0.5)
+
+
+def test_gate_loop_missing_or_garbled_fails(tmp_path):
+    assert run("gateloop", "--dir", str(tmp_path), "--load", "5ma=5e-3").returncode != 0
+    write_gate_loop(tmp_path, "5ma", 1)
+    path = tmp_path / "tiani_5ma.dat"
+    path.write_text(path.read_text().replace("e+0", "e+O", 1))
+    result = run("gateloop", "--dir", str(tmp_path), "--load", "5ma=5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""

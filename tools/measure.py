@@ -72,7 +72,7 @@ def interpolate_log(freq, values, at):
 # with a suffix _res or _sink, and every figure is printed for each load and, under its
 # own name, for the worse of the two.
 
-HIGHER_IS_WORSE = ("fc_", "undershoot_", "overshoot_", "vout_peak_", "vout_end_err_", "iq_")
+HIGHER_IS_WORSE = ("fc_", "undershoot_", "overshoot_", "vout_peak_", "vout_end_err_", "iq_", "zout_")
 # a gain margin is left out where the phase never reaches -180 degrees
 MAY_BE_ABSENT = ("gm_",)
 
@@ -162,6 +162,53 @@ def loopgain(folder, loads, bases=()):
     return over_bases(measure_one, bases)
 
 
+# loop gain broken at the pass device's gate
+# With the gate held and a current-sink load, SX, Cm, VOUT, FB, the OTA and MS2 form a positive
+# loop, so the return ratio at the gate starts near -180 degrees with one slow right-half-plane
+# pole, and its phase rises by 90 degrees before it falls towards the crossover. The margin is
+# 180 degrees plus the phase unwrapped from that start, read at every 0 dB crossing.
+
+def gate_loop_figures(freq, loop):
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if phase[0] > 135:
+        phase = phase - 360
+    if not (abs(phase[0]) <= 45 or abs(phase[0] + 180) <= 45):
+        raise MeasureError(f"loop gain phase {phase[0]:.0f} deg at {freq[0]:g} Hz: neither 0 nor -180 degrees")
+    if gain_db[0] <= 0:
+        raise MeasureError("loop gain below 0 dB at the lowest frequency")
+    crossings = np.nonzero(np.diff(np.sign(gain_db)) != 0)[0]
+    if crossings.size == 0:
+        raise MeasureError("loop gain never crosses 0 dB in the sweep")
+    margins = []
+    for k in crossings:
+        share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+        log_crossing = math.log10(freq[k]) + share * (math.log10(freq[k + 1]) - math.log10(freq[k]))
+        margin = 180.0 + phase[k] + share * (phase[k + 1] - phase[k])
+        if margin > 180.0:
+            raise MeasureError(f"phase margin {margin:.0f} deg at {10 ** log_crossing:.3g} Hz: above 180 degrees")
+        margins.append((margin, 10 ** log_crossing))
+    margin, crossing = min(margins)
+    return {"pm_deg": float(margin), "fc_hz": float(crossing), "crossings": len(margins)}
+
+
+def gateloop(folder, loads, bases=()):
+    def measure_one(suffix):
+        figures = {}
+        for tag, amps in loads:
+            check_operating_point(folder / f"op_{tag}{suffix}.dat", amps)
+            freq, (v_return, v_forward) = read_columns(folder / f"tianv_{tag}{suffix}.dat", 2, complex_data=True)
+            freq_i, (i_return,) = read_columns(folder / f"tiani_{tag}{suffix}.dat", 1, complex_data=True)
+            if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+                raise MeasureError(f"{tag}{suffix}: the two runs have different sweeps")
+            result = gate_loop_figures(freq, tian_loop_gain(v_return, v_forward, i_return))
+            figures[f"pm_{tag}_deg"] = result["pm_deg"]
+            figures[f"fc_{tag}_mhz"] = result["fc_hz"] / 1e6
+        return figures
+
+    return over_bases(measure_one, bases)
+
+
 # supply rejection, 20 log |v(VIN) / v(VOUT)|
 
 PSRR_POINTS = (("10k", 1e4), ("100k", 1e5), ("1m", 1e6))
@@ -185,6 +232,33 @@ def psrr(folder, loads, bases=()):
                 figures[f"psrr_{name}{name_tag}_db"] = interpolate_log(freq, rejection, at)
             band = (freq >= low * 0.999) & (freq <= high * 1.001)
             figures[f"psrr_floor{name_tag}_db"] = float(rejection[band].min())
+        return figures
+
+    return over_bases(measure_one, bases)
+
+
+# closed-loop output impedance against the output capacitor alone
+# Both are driven by 1 A of ac current, so v(VOUT) and v(CREF) are the two impedances.
+
+ZOUT_BAND = (1e6, 300e6)
+
+
+def zout(folder, loads, bases=()):
+    def measure_one(suffix):
+        figures = {}
+        for tag, amps in loads:
+            check_operating_point(folder / f"op_{tag}{suffix}.dat", amps)
+            name = f"zout_{tag}{suffix}.dat"
+            freq, (regulator, capacitor) = read_columns(folder / name, 2, complex_data=True)
+            low, high = ZOUT_BAND
+            if freq[0] > low * 1.001 or freq[-1] < high * 0.999:
+                raise MeasureError(f"{name}: the sweep does not cover {low:g} Hz to {high:g} Hz")
+            if np.any(np.abs(capacitor) == 0):
+                raise MeasureError(f"{name}: the capacitor's impedance is zero")
+            ratio = 20 * np.log10(np.abs(regulator) / np.abs(capacitor))
+            band = (freq >= low * 0.999) & (freq <= high * 1.001)
+            figures[f"zout_{tag}_db"] = float(ratio[band].max())
+        figures["zout_db"] = max(figures.values())
         return figures
 
     return over_bases(measure_one, bases)
@@ -391,7 +465,7 @@ def parse_loads(words):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["loopgain", "psrr", "iq", "peak", "undershoot", "ripple", "noise"])
+    parser.add_argument("what", choices=["loopgain", "gateloop", "psrr", "zout", "iq", "peak", "undershoot", "ripple", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--load", action="append", default=[], help="TAG=AMPS, e.g. 5ma=5e-3")
     parser.add_argument("--event", action="append", default=[])
@@ -407,8 +481,12 @@ def main(argv=None):
             raise MeasureError("a base load is named twice")
         if args.what == "loopgain":
             figures = loopgain(folder, parse_loads(args.load), args.base)
+        elif args.what == "gateloop":
+            figures = gateloop(folder, parse_loads(args.load), args.base)
         elif args.what == "psrr":
             figures = psrr(folder, parse_loads(args.load), args.base)
+        elif args.what == "zout":
+            figures = zout(folder, parse_loads(args.load), args.base)
         elif args.what == "iq":
             figures = iq(folder, parse_loads(args.load))
         elif args.what == "peak":
