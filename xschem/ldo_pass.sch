@@ -10,8 +10,13 @@ T {sense copy, one finger of MP's
 own geometry inside its array, 1/180} -95 -170 0 1 0.2 0.2 {}
 T {park pull-up, holds GATE
 at VIN in trim mode} -310 -170 0 0 0.2 0.2 {}
-T {Cm, 14 pF, from VOUT into the cascode
-source SX, so the gate keeps following VIN} 260 10 0 0 0.2 0.2 {}
+T {Cm, 14 pF from VOUT into the cascode source SX,
+so the gate keeps following VIN, two units within MIM.g} 420 10 0 0 0.2 0.2 {}
+T {gate damper to VIN: MDR in triode in series with the
+MOS capacitor MDC, which sits in its own well on GD.
+Both follow the pass device's overdrive, so they damp
+the local loop through Cm at 5 mA and nearly vanish
+at 0.1 mA, and no DC current flows} -240 380 0 0 0.2 0.2 {}
 N 220 -140 220 -170 {lab=VIN}
 N -20 -140 -20 -170 {lab=VIN}
 N -380 -140 -380 -170 {lab=VIN}
@@ -61,10 +66,43 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 160 30 2 1 {name=CM
+C {sg13g2_pr/cap_cmim.sym} 160 30 2 1 {name=CM1
 model=cap_cmim
-w=96u
-l=96u
+w=68u
+l=68u
 m=1
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 340 30 2 1 {name=CM2
+model=cap_cmim
+w=68u
+l=68u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 340 0 0 0 {name=l1 lab=VOUT}
+C {lab_pin.sym} 340 60 0 0 {name=l2 lab=SX}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 300 0 0 {name=MDR
+l=0.5u
+w=30u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -220 300 0 0 {name=l3 lab=GATE}
+C {lab_pin.sym} -180 270 0 0 {name=l4 lab=VIN}
+C {lab_pin.sym} -180 300 0 0 {name=l5 lab=VIN}
+C {lab_pin.sym} -180 330 0 0 {name=l6 lab=GD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MDC
+l=2u
+w=600u
+ng=30
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 300 0 0 {name=l7 lab=GATE}
+C {lab_pin.sym} 120 270 0 0 {name=l8 lab=GD}
+C {lab_pin.sym} 120 300 0 0 {name=l9 lab=GD}
+C {lab_pin.sym} 120 330 0 0 {name=l10 lab=GD}
