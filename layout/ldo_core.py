@@ -22,6 +22,7 @@ PLACEMENT = [
     ("MS2S", "switch", None),
     ("MC", "switch", None),
     ("MCD", "switch", None),
+    ("MCB", "switch", None),
     ("MXH", "switch", None),
     ("MXT", "switch", None),
     ("MCL", "pmos", None),
@@ -32,7 +33,6 @@ PLACEMENT = [
     ("MSW*", "dac", None),
     ("RZ", "res", None),
     ("CC", "cap", None),
-    ("CB", "cap", None),
 ]
 
 # rows from top to bottom, with their arrangement

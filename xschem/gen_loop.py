@@ -89,8 +89,8 @@ def ldo_core():
     s.pmos('MCL', 1300, -300, 'VC', 'PB', 'VIN', 'VIN', '16u', '1u', 1)
     s.nmos('MCD', 1600, -300, 'VC', 'VC', 'VSS', 'VSS', '2u', '4u', 1,
            'cascode bias, SX about 0.38 V, 0.31 V across MC at ss_hot and 5 mA')
-    s.cmim('CB', 1900, -300, 'VC', 'VSS', '52u',
-           'VC bypass, 4 pF, so edges on the trim nets that cross VC do not swing the cascode')
+    s.nmos('MCB', 1900, -300, 'VSS', 'VC', 'VSS', 'VSS', '100u', '10u', 10,
+           'VC bypass, 4 pF of gate oxide on VC near 1.08 V, so edges on the trim nets that cross VC do not swing the cascode')
     s.nmos('MS2S', 900, 400, 'S2', 'TRIMH_B', 'VSS', 'VSS', '40u', '0.5u', 4, 'off in trim mode')
     s.nmos('MXH', 1300, 400, 'SX', 'NB', 'SXT', 'VSS', '4u', '2u', 1,
            'holds SX in trim mode, about 5 uA from NB through MC, so Cm does not drag SX and MS2 into N1 as VOUT decays')
@@ -109,8 +109,8 @@ def ldo_core():
            'MCP well at N1 in run mode, since with its well on VIN MCP is off at ss_cold')
     s.rsil('RZ', 1900, 200, 'CZ', 'CC', '0.5u', '670u',
            'Rz, 9 kOhm of rsil, the zero comes from Rz less 1/gm2 because Cc returns into SX')
-    s.cmim('CC', 2100, 200, 'CC', 'SX', '230u',
-           'Cc, 80 pF to SX, which does not follow VIN, so N1 carries no supply ripple')
+    s.cmim('CC', 2100, 200, 'CC', 'SX', '200u',
+           'Cc, 60 pF to SX, which does not follow VIN, so N1 carries no supply ripple')
 
     # equalizer
     s.nmos('MEQ1', 900, 700, 'N1', 'EQON', 'NA', 'VSS', '4u', '0.5u', 1)
