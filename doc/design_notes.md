@@ -4,7 +4,7 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 
 ## Regulation loop (ldo_bias, ldo_core, ldo_pass)
 
-The first entries record the Miller compensation (Cm from the gate to VOUT, Cc with Rz across the second stage, and Cff from VIN into NA), which held the three first corners. The cascode compensation in "Gate drive and compensation at five corners" below replaced it, and its figures are the ones that hold now.
+The first entries record the Miller compensation (Cm from the gate to VOUT, Cc with Rz across the second stage, and Cff from VIN into NA), which held the three first corners. The cascode compensation in "Gate drive and compensation at five corners" below replaced it. "The local loop through Cm" then added a gate damper, split Cm into two units, cut Cc to 60 pF and moved the VC bypass onto gate oxide, and its figures are the ones that hold now.
 
 - **The adaptive tail cut the loop gain.** The first sense copy fed a large share of the pass current into the tail, and the local loop through the sense copy, the tail and the gate pulled the gain of the first stage down. The sense copy is now 1/1800 of the pass device, so the load-proportional part adds only about 28% to the 30 uA tail at 5 mA (benches/blocks/loop_run.sp at tt).
 - **Phase margin at 0.1 mA with Cff alone.** Cff from VIN into NA added a zero-pole pair close to crossover. A 6 kOhm resistor in series with the 25 pF Cff moved the pair above crossover, and the margin at 0.1 mA rose to 54.5 degrees at tt (stability bench, tt).
@@ -62,7 +62,7 @@ With Cm from the gate to VOUT the pass stage is a local Miller loop, and with th
 The 5 mA crossover of that circuit (5 to 7 MHz) sits inside the band up to fL, so the PSRR floor is the loop's own peaking. We looked at two ways out.
 
 1. A conductance from the gate to VIN that exceeds the last column above about a third of the crossover. Any device that does this carries its current from VIN into the gate, and the second stage must sink it. At gm/Id of 20 to 25, the best that weak inversion gives at 105 and 27 C, 3 mS costs 120 to 150 uA at 5 mA, and the 0.49 to 0.60 mS needed at 0.1 mA costs 20 to 30 uA at light load. The ground current at 0.1 mA was 98.8 uA at tt, so the iq row (120 uA) would be lost before any high-pass network or trim switch was added.
-2. Cm taken off the gate and returned into the source of an NMOS cascode (MC) between MS2 and the gate. The gate then sees only Cg, and nearly all of Cg goes to the source and the well of MP, both on VIN, so the gate follows VIN through the pass device's own capacitance. The only capacitance from the gate to VOUT is the Cgd of MP, a few tens of fF in the operating point, which puts fL below 0.5 MHz at every listed point. Below the crossover the pass stage becomes an integrator 1/(s Cm) driven by the second-stage current, which is held by the local loop through Cm and MC with the same gmp Cm/Cout as above but with no current of its own. Its poles are the local unity gain gmp Cm/(2 pi Cout Cg), 147 and 17 MHz at tt (5 and 0.1 mA), 125 and 14 MHz at ss_hot, and the cascode pole gmc/(2 pi Cm), 10.8 and 10.5 MHz at tt and 8.0 and 7.7 MHz at ss_hot with gmc of 0.94 to 0.73 mS at 44 uA. At ss_hot and 5 mA the gate sits at 0.695 V and SX at 0.38 V, with 0.31 V across MC against a saturation voltage of 0.15 V.
+2. Cm taken off the gate and returned into the source of an NMOS cascode (MC) between MS2 and the gate. The gate then sees only Cg, and nearly all of Cg goes to the source and the well of MP, both on VIN, so the gate follows VIN through the pass device's own capacitance. The only capacitance from the gate to VOUT is MP's Cgd, 0.29 to 0.35 pF with its overlap, which puts fL at 2.4 to 2.8 MHz at 5 mA and 0.2 to 0.3 MHz at 0.1 mA (an earlier version of this note read the operating value cgd alone, a few tens of fF, and put fL below 0.5 MHz everywhere; see "The local loop through Cm"). Below the crossover the pass stage becomes an integrator 1/(s Cm) driven by the second-stage current, which is held by the local loop through Cm and MC with the same gmp Cm/Cout as above but with no current of its own. Its poles are the local unity gain gmp Cm/(2 pi Cout Cg), 147 and 17 MHz at tt (5 and 0.1 mA), 125 and 14 MHz at ss_hot, and the cascode pole gmc/(2 pi Cm), 10.8 and 10.5 MHz at tt and 8.0 and 7.7 MHz at ss_hot with gmc of 0.94 to 0.73 mS at 44 uA. At ss_hot and 5 mA the gate sits at 0.695 V and SX at 0.38 V, with 0.31 V across MC against a saturation voltage of 0.15 V.
 
 We built the second, because it needs no current and removes Cm from the gate instead of fighting it. The same argument moves Cc. A Miller Cc from N1 to a gate that follows VIN injects the supply into N1, so Cc (with Rz) now also returns into SX, which is held to ground through MC and MS2. Its zero then comes from Rz less 1/gm2, because the current through Cc enters SX against that of MS2. Cff was there to cancel the supply on N1 through the mirror, and with nothing left to cancel it only injected, so Cff, Rff and MFF are gone.
 
@@ -113,6 +113,91 @@ The first full run of the merged circuit (`signoff run signoff/brace_rail.toml`,
 
 - **A decaying VOUT reached N1 through SX.** trim_decide read one wrong decision at tt, in the last-bit step from 10010 to 10001 with VOUT falling through 12 kOhm: N1 - NA was -41.4 mV at the strobe where +34.7 mV is right. In trim mode the second stage is off, so MC carries no current and SX floats. VOUT fell 0.46 V in the first microsecond and dragged SX with it through Cm, from 0.82 V down to 0.43 V (a copy of the deck with SX, GATE, PB and NT probed), and SX reached N1 through the gate capacitance of MS2, whose channel follows SX while MS2S leaves its source open. We now hold SX in trim mode: MXH sinks 4.7 uA from SX on NB through MXT, a switch on TRIMH (tt, one operating point on the schematic), so MC conducts and holds SX one VGS below VC, near its run-mode level, and Cm draws its current from the parked gate through MC. The same step then reads +35 mV and trim_decide makes no wrong decision at tt (`signoff sim ... trim_decide --corner tt`, 26.8 mV least margin). In run mode MXT is off and the two devices add only their junctions to SX.
 - **MS2 off the mirror density.** trim_step_rounding read 0.752 of a step at ff_hot against 0.6. The search switched from code 15 to 16 about 0.45 mV away from where the run-mode offset crosses zero, because MS2 had been narrowed to 48u while the bias loop was mended, so in run mode N1 sat away from NA and the trim no longer carried over. The 1/8 sense share had already mended the bias loop, so MS2 is back at 63u, the mirror's density, and the sweep reads 0.549 of a step (trim_step_sweep at ff_hot, extracted). With 63u the phase margins are 75.1 / 56.6, 76.0 / 54.7 and 75.5 / 53.3 degrees at 5 / 0.1 mA (ff_hot, ss_hot, ss_cold, stability bench, extracted), against about 80 / 60 with 48u, and the loop gain at 5 mA rises to 86.7 to 92.5 dB. A 56u width that we tried first is off the 5 nm grid in six fingers, and the layout script refused it.
+
+### The local loop through Cm
+
+VOUT, Cm, SX, the cascode MC, the gate and the pass device form a loop that never crosses FB, so the stability bench could not see it. The stability_gate bench breaks the loop at the pass device's gate by Tian's method (ports GATEC and GATE of brace_rail_loop), and the zout bench drives 1 A of ac current into VOUT of the closed loop and into a second ldo_cout in the same deck, so their ratio is the output impedance against the drawn capacitor's own at the same corner. On the built circuit with the 1 um sense copy these read 32.2 degrees at 5 mA and 47.9 degrees at 0.1 mA at the gate, with a peak of 5.94 dB (1.98 times) near 35 MHz at 5 mA (tt, extracted ldo_core, current sink).
+
+With the gate held and a current-sink load, SX, Cm, VOUT, FB, the OTA and MS2 form a positive loop of their own, so the return ratio at the gate starts near -180 degrees with one slow right-half-plane pole (a few hundred Hz) and rises towards -90 degrees before it falls. The FB reading refuses such a loop, rightly for FB. The gate reading (`measure.py gateloop`) takes 180 degrees plus the phase unwrapped from that start at every 0 dB crossing, and refuses a rise of more than the one pole's 90 degrees. With the resistor load the same ratio starts near 0 degrees.
+
+**Hand analysis.** Broken at the gate, the local loop is T = gmp gmc Cm / (s Cout Cg (gmc + s Cm)), an integrator on Cout, an integrator on Cg and the cascode pole gmc/Cm. Closed, it is a pair at f0 = sqrt(gmp gmc/(Cout Cg))/(2 pi) with Q = Cm sqrt(gmp/(gmc Cout Cg)). The pair's frequency does not depend on Cm. With the operating points in the table above, f0 is 40 MHz at 5 mA and 13.5 MHz at 0.1 mA at tt, and Q is 3.7 and 1.3. The Cc branch on SX damps it further than the formula shows (the gate reading's 32 degrees is a Q near 2), but the formula shows the levers:
+
+- a smaller Cm lowers Q in proportion, but the main loop's crossover goes as gm1 (Rz - 1/gm2) gm2/Cm, and at 0.1 mA the main loop loses the phase fc/fu, where fu = gmp Cm/(2 pi Cout Cg) is the local loop's unity gain, about 17 MHz at 14 pF;
+- more cascode current lowers Q only as 1/sqrt(gmc), and the iq row leaves about 16 uA;
+- a resistor Rm in series with Cm moves the cascode pole down to 1/(2 pi Cm (Rm + 1/gmc)) and puts no zero into the loop;
+- a conductance G from the gate to VIN adds G/(2 pi f0 Cg) to 1/Q, 0.68 mS for one unit at tt and 5 mA. It must not load the gate at DC, or the second stage loses its gain, and it must not act at 0.1 mA, where the relevant frequencies are near 5 MHz and any added gate capacitance lowers fu.
+
+**Attempts.** Each row is one run of `signoff sim signoff/brace_rail.toml stability stability_gate zout --corner tt --samples 0 --schematic` (with psrr where a figure is given) on netlists edited by hand, worse of both loads. The rows above the line in the middle ran before the sense copy became one 10 um finger, the rows below after it.
+
+| Attempt | Gate margin, 5 / 0.1 mA (deg) | FB margin, 5 / 0.1 mA (deg) | Zout over Zcap, 5 / 0.1 mA (dB) | PSRR 1 MHz / lowest, 5 mA (dB) |
+|---|---|---|---|---|
+| built circuit | 32.4 / 51.7 | 79.3 / 61.3 | 5.86 / 1.69 | 27.1 / 14.9 |
+| Cm 10 pF | 41.9 / 44.8 | 75.2 / 49.3 | 4.29 / 2.11 | |
+| Cm 7 pF | 53.9 / 34.9 | 67.3 / 36.8 | 2.87 / 4.08 | |
+| Cm 10 pF, Rz 6.9 kOhm | 42.5 / 54.3 | 78.1 / 56.1 | 4.21 / 1.01 | |
+| Cm 8.5 pF, Rz 6.3 kOhm | 48.0 / 53.7 | 77.1 / 52.8 | 3.54 / 0.93 | |
+| Cm 7 pF, Rz 5.5 kOhm | 55.5 / 52.4 | 75.4 / 48.1 | 2.77 / 0.96 | |
+| Cm 7 pF, Rz 5 kOhm | 55.9 / 55.9 | 73.9 / 47.5 | 2.75 / 0.59 | 20.4 / 17.1 |
+| Cm 7 pF, Rz 5.5 kOhm, Cc 60 pF | 55.5 / 51.2 | 72.4 / 43.8 | 2.77 / 1.04 | 22.0 / 17.0 |
+| 2 kOhm in series with Cm | 3.3 / 22.7 | 106.9 / 69.5 | 22.3 / 8.3 | |
+| ten ML units instead of eight | 34.7 / 50.7 | 78.2 / 57.8 | 5.46 / 1.47 | |
+| 1 kOhm and 4 pF from the gate to VIN | 53.1 / 43.6 | 76.9 / 44.4 | 2.19 / 2.09 | |
+| 1 pF from the gate to VOUT | 45.9 / 52.8 | 78.8 / 58.6 | 3.64 / 1.37 | 24.5 / 8.5 |
+| 2 pF from the gate to VOUT | 57.7 / 53.9 | 78.4 / 56.7 | 2.39 / 1.16 | 21.4 / 6.4 |
+| diode-connected 1/90 copy of MP on the gate | 61.4 / 63.2 | 75.8 / 65.8 | 2.65 / 1.18 | 24.4 / 21.8 |
+| built circuit, 10 um sense copy | 32.1 / 51.9 | 79.5 / 61.8 | 5.94 / 1.71 | 27.9 / 14.1 |
+| MDR 30u/0.5u with an ideal 4 pF | 55.2 / 70.4 | 77.0 / 57.8 | 2.12 / 0.91 | 27.8 / 19.5 |
+| MDR with a 1000 um2 MOS capacitor, bulk on VIN | 49.3 / 48.5 | 77.0 / 51.7 | 3.10 / 1.48 | 27.8 / 18.6 |
+| MDR with MDC, 1200 um2 in its own well | 59.6 / 66.2 | 76.5 / 56.7 | 1.86 / 0.92 | 27.7 / 20.1 |
+| the same with Cc at 60 pF (built) | 59.5 / 66.0 | 74.9 / 54.6 | 1.87 / 0.92 | 27.7 / 20.1 |
+
+A smaller Cm damps the pair at 5 mA, as the hand analysis says, but at Cm 7 pF the FB margin at 0.1 mA was 45.7 degrees and the gate margin at 0.1 mA 42.1 degrees at ss_cold (same kind of run), and a smaller Rz cannot win that back, because it pushes the zero of Cc towards the crossover. The series resistor made the pair far worse, as expected. Capacitance from the gate to VOUT damps well but returns the gate to VOUT, and the lowest PSRR at 5 mA fell to 6 to 8 dB. The diode-connected copy damped best of all, but as a DC conductance on the gate it cut the 5 mA loop gain to 54.0 dB, below the 60 dB row.
+
+**The gate damper.** MDR is a PMOS of three 10 um fingers of MP's geometry, with its gate on GATE, its source on VIN and its drain on an internal node GD. MDC is a PMOS used as a capacitor, 30 fingers of 20u/2u with its gate on GATE and drain, source and bulk on GD in its own NWell. No DC current flows, so GD sits at VIN and MDR is in deep triode with the pass device's own gate drive. At 5 mA MP, MDR and MDC are all well on, so the gate sees MDC in series with MDR's channel, a damper to VIN that acts near the pair. At 0.1 mA MP is in weak inversion, and so are MDR and MDC, so the damper is nearly open and the gate keeps the capacitance that the main loop was built with. Both devices return to VIN, so the gate follows VIN as before, and the lowest PSRR at 5 mA rises. In trim mode MK parks the gate at VIN, MDR is off and GD drifts on its junction leakage, and MDR pulls it back to VIN as the gate comes down after the search. Cm stays at 14 pF, drawn as two cap_cmim units of 68 um (rule MIM.g). With Cm at 14 pF and the damper, Cc could drop from 80 to 60 pF at a cost of 2 degrees of FB margin at 0.1 mA, which brings the macro's MIM below MIM.gR (table below).
+
+The figures of the built circuit with ldo_core extracted (after `make netlist gds` and `signoff run signoff/ldo_core.toml`, which ends SIGNOFF PASS), each from `signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0 -j 2`, worse of both loads:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| gate margin, 5 / 0.1 mA (deg) | 59.4 / 62.2 | 57.9 / 53.7 | 58.1 / 56.6 | 61.4 / 66.5 | 56.3 / 55.5 |
+| gate crossover, 5 / 0.1 mA (MHz) | 23.1 / 5.1 | 23.6 / 6.1 | 18.0 / 4.2 | 21.7 / 4.1 | 19.4 / 4.3 |
+| Zout over Zcap, 1 to 300 MHz, 5 / 0.1 mA (dB) | 1.89 / 0.89 | 1.91 / 1.08 | 1.85 / 0.94 | 1.83 / 0.74 | 2.01 / 0.96 |
+| FB margin, 5 / 0.1 mA (deg) | 72.6 / 52.8 | 71.0 / 51.8 | 71.7 / 52.6 | 70.0 / 48.9 | 71.1 / 52.0 |
+| FB gain margin, 5 / 0.1 mA (dB) | 15.5 / 13.7 | 13.2 / 11.2 | 13.5 / 11.7 | 17.1 / 15.3 | 13.7 / 11.8 |
+| loop gain at 5 mA (dB) | 93.4 | 96.1 | 87.1 | 89.7 | 89.7 |
+| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 56.9 / 39.1 / 25.9 | 55.9 / 38.4 / 28.3 | 52.1 / 34.0 / 26.3 | 57.0 / 38.8 / 24.1 | 55.5 / 37.8 / 28.3 |
+| lowest PSRR, 5 / 0.1 mA (dB) | 19.5 / 25.0 | 18.8 / 26.0 | 17.5 / 26.2 | 19.2 / 22.6 | 20.0 / 27.2 |
+| line step (mV) | 7.0 | | 8.9 | 7.7 | |
+| load step 0.5 to 5 mA, dip / rise (mV) | 16.1 / 11.6 | | 18.8 / 16.9 | 24.1 / 16.1 | |
+| load step from 0.1 mA, dip (mV) | 27.9 | | 33.0 | 42.0 | |
+
+The quiescent current at 0.1 mA is 104.05 uA at tt (iq bench), the same as without the damper. The price is the load step: the 0.5 to 5 mA dip at tt grew from 8.0 to 16.1 mV (the schematic read 8.0 mV before, both with the two-way reading of each window), because MDC adds its inverted gate capacitance to the gate while it moves. It stays far inside the 100 mV row. The FB margin at 0.1 mA fell from 53.3 to 48.9 degrees at the worst corner.
+
+**Gate-to-VOUT capacitance of the pass device.** The PSP operating value cgd leaves out the overlap cgdol, and the note above took the gate-to-VOUT capacitance from cgd alone. An operating point of the regulator into its current sink (`tools/ngrun` with a small deck printing MP's cgg, cgd, cgdol, cgs and cgsol, schematic) gives:
+
+| Corner, load | cgd | cgdol | gate to VOUT | whole gate (cgg + cgdol + cgsol) | gmp | fL |
+|---|---|---|---|---|---|---|
+| tt, 5 mA | 10.6 fF | 307 fF | 0.318 pF | 3.30 pF | 31.5 mS | 2.76 MHz |
+| tt, 0.1 mA | -4.8 fF | 307 fF | 0.302 pF | 2.29 pF | 2.24 mS | 0.27 MHz |
+| ss_hot, 5 mA | 59.2 fF | 295 fF | 0.354 pF | 3.23 pF | 26.3 mS | 2.39 MHz |
+| ss_hot, 0.1 mA | -4.1 fF | 295 fF | 0.291 pF | 2.18 pF | 1.78 mS | 0.20 MHz |
+
+Here fL = gmp a/(2 pi Cout) with a the gate-to-VOUT share of the whole gate, and Cout 175 pF at tt and 192 pF at ss_hot. So at 5 mA the pass stage's own supply corner is 2.4 to 2.8 MHz, not below 0.5 MHz, and it sits close to the main crossover (about 3 MHz). The cascode still removed the 14 pF of Cm from the gate, which is what moved the 5 mA floor, but the argument that the gate follows VIN up to well past the crossover holds only at light load. The damper adds MDC to the gate's capacitance to VIN below its corner (MDC 4.75 pF and MDR 1.28 kOhm at tt and 5 mA, a corner near 26 MHz), which brings a down to 0.04 and fL to about 1.1 MHz at tt and 5 mA. At 0.1 mA MDR reads 18.7 kOhm and MDC 2.36 pF.
+
+**MIM of the macro.** The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). The VC bypass is now 4 pF of hv NMOS gate oxide (MCB, 100u/10u in ten fingers, about 4.1 fF/um2 at VC near 1.08 V), and Cc is 60 pF.
+
+| Capacitor | Before, um2 | Now, um2 |
+|---|---|---|
+| ldo_cout | 116,487 | 116,487 |
+| Cc in ldo_core | 52,900 | 40,000 |
+| CB in ldo_core | 2,704 | 0 (MCB, gate oxide) |
+| Cm in ldo_pass | 9,216 | 9,248 (two units) |
+| soft-start capacitor in ldo_inmux | 6,724 | 6,724 |
+| trim_comp and level_up | 500 | 500 |
+| divider speed-up capacitor | 324 | 324 |
+| total | 188,855 | 173,283 |
+
+The total now passes MIM.gR with 1,517 um2 to spare. If the soft-start capacitor and the small ones in trim_comp and level_up move to MOS capacitors as well, it falls to 166,059 um2.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
