@@ -109,8 +109,8 @@ def ldo_core():
            'MCP well at N1 in run mode, since with its well on VIN MCP is off at ss_cold')
     s.rsil('RZ', 1900, 200, 'CZ', 'CC', '0.5u', '670u',
            'Rz, 9 kOhm of rsil, the zero comes from Rz less 1/gm2 because Cc returns into SX')
-    s.cmim('CC', 2100, 200, 'CC', 'SX', '200u',
-           'Cc, 60 pF to SX, which does not follow VIN, so N1 carries no supply ripple')
+    s.cmim('CC', 2100, 200, 'CC', 'SX', '196u',
+           'Cc, 58 pF to SX, which does not follow VIN, so N1 carries no supply ripple')
 
     # equalizer
     s.nmos('MEQ1', 900, 700, 'N1', 'EQON', 'NA', 'VSS', '4u', '0.5u', 1)

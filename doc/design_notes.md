@@ -4,7 +4,7 @@ Each design failure met while building brace-rail, with its cause and the fix, a
 
 ## Regulation loop (ldo_bias, ldo_core, ldo_pass)
 
-The first entries record the Miller compensation (Cm from the gate to VOUT, Cc with Rz across the second stage, and Cff from VIN into NA), which held the three first corners. The cascode compensation in "Gate drive and compensation at five corners" below replaced it. "The local loop through Cm" then added a gate damper, split Cm into two units, cut Cc to 60 pF and moved the VC bypass onto gate oxide, and its figures are the ones that hold now.
+The first entries record the Miller compensation (Cm from the gate to VOUT, Cc with Rz across the second stage, and Cff from VIN into NA), which held the three first corners. The cascode compensation in "Gate drive and compensation at five corners" below replaced it. "The local loop through Cm" then added a gate damper, split Cm into two units, cut Cc to 58 pF and moved the VC bypass onto gate oxide, and its figures are the ones that hold now.
 
 - **The adaptive tail cut the loop gain.** The first sense copy fed a large share of the pass current into the tail, and the local loop through the sense copy, the tail and the gate pulled the gain of the first stage down. The sense copy is now 1/1800 of the pass device, so the load-proportional part adds only about 28% to the 30 uA tail at 5 mA (benches/blocks/loop_run.sp at tt).
 - **Phase margin at 0.1 mA with Cff alone.** Cff from VIN into NA added a zero-pole pair close to crossover. A 6 kOhm resistor in series with the 25 pF Cff moved the pair above crossover, and the margin at 0.1 mA rose to 54.5 degrees at tt (stability bench, tt).
@@ -149,29 +149,31 @@ With the gate held and a current-sink load, SX, Cm, VOUT, FB, the OTA and MS2 fo
 | MDR 30u/0.5u with an ideal 4 pF | 55.2 / 70.4 | 77.0 / 57.8 | 2.12 / 0.91 | 27.8 / 19.5 |
 | MDR with a 1000 um2 MOS capacitor, bulk on VIN | 49.3 / 48.5 | 77.0 / 51.7 | 3.10 / 1.48 | 27.8 / 18.6 |
 | MDR with MDC, 1200 um2 in its own well | 59.6 / 66.2 | 76.5 / 56.7 | 1.86 / 0.92 | 27.7 / 20.1 |
-| the same with Cc at 60 pF (built) | 59.5 / 66.0 | 74.9 / 54.6 | 1.87 / 0.92 | 27.7 / 20.1 |
+| the same with Cc at 60 pF | 59.5 / 66.0 | 74.9 / 54.6 | 1.87 / 0.92 | 27.7 / 20.1 |
 
 A smaller Cm damps the pair at 5 mA, as the hand analysis says, but at Cm 7 pF the FB margin at 0.1 mA was 45.7 degrees and the gate margin at 0.1 mA 42.1 degrees at ss_cold (same kind of run), and a smaller Rz cannot win that back, because it pushes the zero of Cc towards the crossover. The series resistor made the pair far worse, as expected. Capacitance from the gate to VOUT damps well but returns the gate to VOUT, and the lowest PSRR at 5 mA fell to 6 to 8 dB. The diode-connected copy damped best of all, but as a DC conductance on the gate it cut the 5 mA loop gain to 54.0 dB, below the 60 dB row.
 
-**The gate damper.** MDR is a PMOS of three 10 um fingers of MP's geometry, with its gate on GATE, its source on VIN and its drain on an internal node GD. MDC is a PMOS used as a capacitor, 30 fingers of 20u/2u with its gate on GATE and drain, source and bulk on GD in its own NWell. No DC current flows, so GD sits at VIN and MDR is in deep triode with the pass device's own gate drive. At 5 mA MP, MDR and MDC are all well on, so the gate sees MDC in series with MDR's channel, a damper to VIN that acts near the pair. At 0.1 mA MP is in weak inversion, and so are MDR and MDC, so the damper is nearly open and the gate keeps the capacitance that the main loop was built with. Both devices return to VIN, so the gate follows VIN as before, and the lowest PSRR at 5 mA rises. In trim mode MK parks the gate at VIN, MDR is off and GD drifts on its junction leakage, and MDR pulls it back to VIN as the gate comes down after the search. Cm stays at 14 pF, drawn as two cap_cmim units of 68 um (rule MIM.g). With Cm at 14 pF and the damper, Cc could drop from 80 to 60 pF at a cost of 2 degrees of FB margin at 0.1 mA, which brings the macro's MIM below MIM.gR (table below).
+**The gate damper.** MDR is a PMOS of three 10 um fingers of MP's geometry, with its gate on GATE, its source on VIN and its drain on an internal node GD. MDC is a PMOS used as a capacitor, 30 fingers of 20u/2u with its gate on GATE and drain, source and bulk on GD in its own NWell. No DC current flows, so GD sits at VIN and MDR is in deep triode with the pass device's own gate drive. At 5 mA MP, MDR and MDC are all well on, so the gate sees MDC in series with MDR's channel, a damper to VIN that acts near the pair. At 0.1 mA MP is in weak inversion, and so are MDR and MDC, so the damper is nearly open and the gate keeps the capacitance that the main loop was built with. Both devices return to VIN, so the gate follows VIN as before, and the lowest PSRR at 5 mA rises. In trim mode MK parks the gate at VIN, MDR is off and GD drifts on its junction leakage, and MDR pulls it back to VIN as the gate comes down after the search. Cm stays at 14 pF, drawn as two cap_cmim units of 68 um (rule MIM.g). With Cm at 14 pF and the damper, Cc could drop from 80 to 60 pF at a cost of 2 degrees of FB margin at 0.1 mA (last two rows above), and it is built at 58 pF (196 um), which brings the macro's MIM below MIM.gR (table below).
 
-The figures of the built circuit with ldo_core extracted (after `make netlist gds` and `signoff run signoff/ldo_core.toml`, which ends SIGNOFF PASS), each from `signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0 -j 2`, worse of both loads:
+The figures of the built circuit with ldo_core extracted (after `make netlist gds` and `signoff run signoff/ldo_core.toml`, which ends SIGNOFF PASS with 0.55 mV of trimmed offset at tt and 0.71 mV at the corners), each from `signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0 -j 2`, worse of both loads:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
 |---|---|---|---|---|---|
-| gate margin, 5 / 0.1 mA (deg) | 59.4 / 62.2 | 57.9 / 53.7 | 58.1 / 56.6 | 61.4 / 66.5 | 56.3 / 55.5 |
+| gate margin, 5 / 0.1 mA (deg) | 59.5 / 62.2 | 57.9 / 53.7 | 58.1 / 56.6 | 61.4 / 66.4 | 56.3 / 55.5 |
 | gate crossover, 5 / 0.1 mA (MHz) | 23.1 / 5.1 | 23.6 / 6.1 | 18.0 / 4.2 | 21.7 / 4.1 | 19.4 / 4.3 |
 | Zout over Zcap, 1 to 300 MHz, 5 / 0.1 mA (dB) | 1.89 / 0.89 | 1.91 / 1.08 | 1.85 / 0.94 | 1.83 / 0.74 | 2.01 / 0.96 |
-| FB margin, 5 / 0.1 mA (deg) | 72.6 / 52.8 | 71.0 / 51.8 | 71.7 / 52.6 | 70.0 / 48.9 | 71.1 / 52.0 |
-| FB gain margin, 5 / 0.1 mA (dB) | 15.5 / 13.7 | 13.2 / 11.2 | 13.5 / 11.7 | 17.1 / 15.3 | 13.7 / 11.8 |
+| FB margin, 5 / 0.1 mA (deg) | 72.4 / 52.4 | 70.8 / 51.6 | 71.6 / 52.4 | 69.6 / 48.4 | 71.0 / 51.8 |
+| FB gain margin, 5 / 0.1 mA (dB) | 15.5 / 13.7 | 13.2 / 11.2 | 13.5 / 11.7 | 17.1 / 15.3 | 13.7 / 11.7 |
 | loop gain at 5 mA (dB) | 93.4 | 96.1 | 87.1 | 89.7 | 89.7 |
-| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 56.9 / 39.1 / 25.9 | 55.9 / 38.4 / 28.3 | 52.1 / 34.0 / 26.3 | 57.0 / 38.8 / 24.1 | 55.5 / 37.8 / 28.3 |
-| lowest PSRR, 5 / 0.1 mA (dB) | 19.5 / 25.0 | 18.8 / 26.0 | 17.5 / 26.2 | 19.2 / 22.6 | 20.0 / 27.2 |
+| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 57.2 / 39.4 / 25.9 | 56.2 / 38.8 / 28.3 | 52.4 / 34.3 / 26.3 | 57.3 / 39.2 / 24.1 | 55.8 / 38.1 / 28.3 |
+| lowest PSRR, 5 / 0.1 mA (dB) | 19.5 / 25.0 | 18.8 / 26.0 | 17.6 / 26.2 | 19.2 / 22.6 | 20.0 / 27.2 |
 | line step (mV) | 7.0 | | 8.9 | 7.7 | |
-| load step 0.5 to 5 mA, dip / rise (mV) | 16.1 / 11.6 | | 18.8 / 16.9 | 24.1 / 16.1 | |
-| load step from 0.1 mA, dip (mV) | 27.9 | | 33.0 | 42.0 | |
+| load step 0.5 to 5 mA, dip / rise (mV) | 16.1 / 11.4 | | 18.8 / 16.6 | 24.1 / 15.8 | |
+| load step from 0.1 mA, dip (mV) | 27.9 | | 33.0 | 41.9 | |
 
-The quiescent current at 0.1 mA is 104.05 uA at tt (iq bench), the same as without the damper. The price is the load step: the 0.5 to 5 mA dip at tt grew from 8.0 to 16.1 mV (the schematic read 8.0 mV before, both with the two-way reading of each window), because MDC adds its inverted gate capacitance to the gate while it moves. It stays far inside the 100 mV row. The FB margin at 0.1 mA fell from 53.3 to 48.9 degrees at the worst corner.
+The quiescent current at 0.1 mA is 104.05 uA at tt (iq bench, 134.8 uA at 5 mA with the 10 um sense copy), the same as without the damper. The price is the load step: the 0.5 to 5 mA dip at tt grew from 8.0 to 16.1 mV (the schematic read 8.0 mV before, both with the two-way reading of each window), because MDC adds its inverted gate capacitance to the gate while it moves. It stays far inside the 100 mV row. The FB margin at 0.1 mA fell from 53.3 to 48.4 degrees at the worst corner.
+
+**The model.** The model's structures still fit the damped circuit. The local-loop pair comes out at 33.0, 24.1 and 31.5 MHz with q 0.93, 0.93 and 0.87 in T (tt, ss_hot, ff_hot), against 37 to 40 MHz and q 1.5 to 2.3 before, and the fit errors are at most 1.99 dB on T, 2.00 dB on Hs and 0.10 dB on Zo, except 9.1 dB on Zo at ff_hot at the notch near 10 kHz, as before. model_psrr reads 2.30, 1.40 and 2.28 dB (at most 3), model_psrr_100k 37.1, 33.0 and 36.9 dB, and model_psrr_1m 26.2, 26.4 and 25.1 dB (model bench, `signoff sim signoff/brace_rail.toml model --corner C --samples 0 -j 2`, extracted ldo_core). The 100 kHz error was 0.81 to 1.74 dB before, so it has less room now. The planted fault cm_on_gate still fails model_psrr_1m with the damper in place (7.2 dB at tt, on a patched copy).
 
 **Gate-to-VOUT capacitance of the pass device.** The PSP operating value cgd leaves out the overlap cgdol, and the note above took the gate-to-VOUT capacitance from cgd alone. An operating point of the regulator into its current sink (`tools/ngrun` with a small deck printing MP's cgg, cgd, cgdol, cgs and cgsol, schematic) gives:
 
@@ -184,20 +186,20 @@ The quiescent current at 0.1 mA is 104.05 uA at tt (iq bench), the same as witho
 
 Here fL = gmp a/(2 pi Cout) with a the gate-to-VOUT share of the whole gate, and Cout 175 pF at tt and 192 pF at ss_hot. So at 5 mA the pass stage's own supply corner is 2.4 to 2.8 MHz, not below 0.5 MHz, and it sits close to the main crossover (about 3 MHz). The cascode still removed the 14 pF of Cm from the gate, which is what moved the 5 mA floor, but the argument that the gate follows VIN up to well past the crossover holds only at light load. The damper adds MDC to the gate's capacitance to VIN below its corner (MDC 4.75 pF and MDR 1.28 kOhm at tt and 5 mA, a corner near 26 MHz), which brings a down to 0.04 and fL to about 1.1 MHz at tt and 5 mA. At 0.1 mA MDR reads 18.7 kOhm and MDC 2.36 pF.
 
-**MIM of the macro.** The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). The VC bypass is now 4 pF of hv NMOS gate oxide (MCB, 100u/10u in ten fingers, about 4.1 fF/um2 at VC near 1.08 V), and Cc is 60 pF.
+**MIM of the macro.** The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). The VC bypass is now 4 pF of hv NMOS gate oxide (MCB, 100u/10u in ten fingers, 4.06 pF at tt and 3.87 pF at ss_hot in the operating point), and Cc is 58 pF.
 
 | Capacitor | Before, um2 | Now, um2 |
 |---|---|---|
 | ldo_cout | 116,487 | 116,487 |
-| Cc in ldo_core | 52,900 | 40,000 |
+| Cc in ldo_core | 52,900 | 38,416 |
 | CB in ldo_core | 2,704 | 0 (MCB, gate oxide) |
 | Cm in ldo_pass | 9,216 | 9,248 (two units) |
 | soft-start capacitor in ldo_inmux | 6,724 | 6,724 |
 | trim_comp and level_up | 500 | 500 |
 | divider speed-up capacitor | 324 | 324 |
-| total | 188,855 | 173,283 |
+| total | 188,855 | 171,699 |
 
-The total now passes MIM.gR with 1,517 um2 to spare. If the soft-start capacitor and the small ones in trim_comp and level_up move to MOS capacitors as well, it falls to 166,059 um2.
+The total now passes MIM.gR with 3,101 um2 to spare. If the soft-start capacitor and the small ones in trim_comp and level_up move to MOS capacitors as well, it falls to 164,475 um2.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
