@@ -28,11 +28,11 @@ PLACEMENT = [
     ("MCN", "switch", None),
     ("MEQ*", "switch", None),
     ("MIV*N", "switch", None),
+    ("MCB", "switch", None),
     ("MU*", "dac", None),
     ("MSW*", "dac", None),
     ("RZ", "res", None),
     ("CC", "cap", None),
-    ("CB", "cap", None),
 ]
 
 # rows from top to bottom, with their arrangement
