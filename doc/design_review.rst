@@ -206,8 +206,8 @@ The design with ldo_core drawn and extracted was reviewed by running its own ben
    * - W6
      - `make` on a fresh clone stopped after the psrr bench, because `signoff sim` exits non-zero on a missed own row.
      - the README's main command fails
-     - `make` runs every bench of the regulator's configuration at tt through tools/typical.py, prints every figure, lists each missed row, and fails only on a bench that cannot run or a miss that signoff/pending does not list.
-     - tests/test_typical.py, and `make` on a fresh clone.
+     - Replaced after L6 below: `make` runs every bench at tt in one `signoff sim` call and exits with its status, so a missed row fails it.
+     - `make` on a fresh clone.
 
 Review of the revision
 ----------------------
@@ -246,3 +246,66 @@ Review of the revision
      - sends the design to a dead end
      - MOS Rz dropped. The rsil Rz stays, with its spread reached by the bcs and wcs corners at 105 C, and the zero now comes from Rz less 1/gm2 (W1).
      - stability at five corners.
+
+Review of the built regulator
+-----------------------------
+
+The regulator with the cascode compensation and ldo_core, ldo_divider and ldo_cout extracted was reviewed by reading its netlists, benches and scripts, by decks of the benches' form that break the loop at the gate and measure the closed-loop output impedance, and by reading a 10 ns load step as a waveform. The last column names the rows and runs that cover each case in the circuit as built now, with all nine leaves drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - VOUT, Cm, SX, the cascode MC, the gate and the pass device form a loop that never crosses FB. Broken at the gate it had 32 degrees at 5 mA near 27 to 35 MHz, and the closed-loop output impedance at 5 mA peaked at 1.8 to 2.0 times the output capacitor's own near 35 to 40 MHz.
+     - an underdamped pole pair on the PLL supply, unmeasured
+     - A gate damper in ldo_pass: a triode PMOS of the pass device's finger geometry (MDR) from VIN in series with a MOS capacitor (MDC) to the gate. Both follow the pass device's overdrive, so the damper is strong at 5 mA, where the local loop is fast, and nearly absent at 0.1 mA. Cm stays 14 pF, and Cc is 58 pF. The attempts with more cascode current, a smaller Cm and a resistor in the Cm branch are in the design notes.
+     - rows gate_pm_5ma and gate_pm_0p1ma (stability_gate bench, loop broken at the gate), zout_peak_5ma and zout_peak_0p1ma (zout bench), both base loads, five corners, extracted.
+   * - L2
+     - The loop-gain script checked the phase at the first frequency only, took 180 degrees plus the phase with no upper bound, and read the first 0 dB crossing only. A loop with a right-half-plane pole read 187.4 degrees.
+     - a measurement that can pass an unstable loop
+     - tools/measure.py refuses a phase that rises above +10 degrees before the last crossover and any margin above 180 degrees, and takes the least margin over every 0 dB crossing.
+     - tests/test_measure.py: the review's unstable loop must fail, a margin of 185 degrees must fail, and a loop that crosses 0 dB three times reads the margin of its worst crossing.
+   * - L3
+     - The sense copy was one 1 um finger against 10 um fingers and ran at 1/1604, and the documents described a tail that grows with load, which it hardly does.
+     - documents wrong, ratio off by the narrow-width difference
+     - The sense copy is one finger of the array's own geometry inside the array, with a cascode (MSC) gated from SX that holds its drain near the pass drain, so it is 1/180 at both loads. MNSM keeps the bias loop's share, since the 1/8 share of the device table turned the bias loop positive. The README and the design notes say that the tail is the fixed 30 uA with about 3% that grows with the load.
+     - rows pass_sense_ratio_0p1ma and pass_sense_ratio_5ma in signoff/ldo_pass.toml (ten samples, five corners, extracted ldo_pass).
+   * - L4
+     - Cm was one 96 um cap_cmim, larger than MIM.g allows, and the design notes put the pass device's gate-to-VOUT capacitance at a few tens of fF, leaving out the 0.3 pF of overlap.
+     - DRC once drawn, a design note wrong by ten times
+     - Cm is two 68 um units. The design notes give the gate-to-drain capacitance with its overlap and the pass stage's own supply corner from it.
+     - DRC of ldo_pass in signoff/ldo_pass.toml.
+   * - L5
+     - The load-step measure read only the dip after a step and the rise after a release, so the dip that follows a release to 0.1 mA went unread.
+     - a measurement blind to half of each window
+     - tools/measure.py reads each window both ways: the undershoot is the deeper dip after the step or the release, and the overshoot the higher rise.
+     - load_step rows at five corners; tests/test_measure.py with a rebound after the step and a dip after the release, in both orders.
+   * - L6
+     - `make` ran tools/typical.py, which parsed the sign-off's row lines and judged them against signoff/pending, with a test of that judgment.
+     - a judge of the sign-off's verdicts inside the product
+     - `make` runs every bench of the regulator at tt in one `signoff sim` call and exits with its status. tools/typical.py, its test and its cases are gone.
+     - `make` on a fresh clone.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - B4
+     - The kit's DRC includes MIM.gR, at most 174,800 um2 of MIM a chip, and the macro held 188,900 um2, so the assembled macro's DRC would fail and leave an integrator no MIM.
+     - the macro cannot pass as planned
+     - Capacitors that need no MIM are MOS capacitors: the VC bypass in ldo_core, the soft-start capacitor in ldo_inmux and the small capacitors of level_up and trim_comp. Cc is 58 pF instead of 80 pF. The total by block is in the README and the datasheet.
+     - the MIM total of the drawn leaves in the README, and the macro's DRC once it is assembled.
