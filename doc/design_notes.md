@@ -155,25 +155,27 @@ A smaller Cm damps the pair at 5 mA, as the hand analysis says, but at Cm 7 pF t
 
 **The gate damper.** MDR is a PMOS of three 10 um fingers of MP's geometry, with its gate on GATE, its source on VIN and its drain on an internal node GD. MDC is a PMOS used as a capacitor, 30 fingers of 20u/2u with its gate on GATE and drain, source and bulk on GD in its own NWell. No DC current flows, so GD sits at VIN and MDR is in deep triode with the pass device's own gate drive. At 5 mA MP, MDR and MDC are all well on, so the gate sees MDC in series with MDR's channel, a damper to VIN that acts near the pair. At 0.1 mA MP is in weak inversion, and so are MDR and MDC, so the damper is nearly open and the gate keeps the capacitance that the main loop was built with. Both devices return to VIN, so the gate follows VIN as before, and the lowest PSRR at 5 mA rises. In trim mode MK parks the gate at VIN, MDR is off and GD drifts on its junction leakage, and MDR pulls it back to VIN as the gate comes down after the search. Cm stays at 14 pF, drawn as two cap_cmim units of 68 um (rule MIM.g). With Cm at 14 pF and the damper, Cc could drop from 80 to 60 pF at a cost of 2 degrees of FB margin at 0.1 mA (last two rows above), and it is built at 58 pF (196 um), which brings the macro's MIM below MIM.gR (table below).
 
-The figures of the built circuit with ldo_core extracted (after `make netlist gds` and `signoff run signoff/ldo_core.toml`, which ends SIGNOFF PASS with 0.55 mV of trimmed offset at tt and 0.71 mV at the corners), each from `signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0 -j 2`, worse of both loads:
+The figures of the built circuit with ldo_core extracted (after `make netlist gds` and `signoff run signoff/ldo_core.toml`, which ends SIGNOFF PASS with 0.74 mV of trimmed offset at tt and 1.01 mV at the corners), each from `signoff sim signoff/brace_rail.toml BENCH --corner C --samples 0 -j 2`, worse of both loads:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs |
 |---|---|---|---|---|---|
-| gate margin, 5 / 0.1 mA (deg) | 59.5 / 62.2 | 57.9 / 53.7 | 58.1 / 56.6 | 61.4 / 66.4 | 56.3 / 55.5 |
-| gate crossover, 5 / 0.1 mA (MHz) | 23.1 / 5.1 | 23.6 / 6.1 | 18.0 / 4.2 | 21.7 / 4.1 | 19.4 / 4.3 |
-| Zout over Zcap, 1 to 300 MHz, 5 / 0.1 mA (dB) | 1.89 / 0.89 | 1.91 / 1.08 | 1.85 / 0.94 | 1.83 / 0.74 | 2.01 / 0.96 |
-| FB margin, 5 / 0.1 mA (deg) | 72.4 / 52.4 | 70.8 / 51.6 | 71.6 / 52.4 | 69.6 / 48.4 | 71.0 / 51.8 |
-| FB gain margin, 5 / 0.1 mA (dB) | 15.5 / 13.7 | 13.2 / 11.2 | 13.5 / 11.7 | 17.1 / 15.3 | 13.7 / 11.7 |
+| gate margin, 5 / 0.1 mA (deg) | 59.4 / 62.2 | 57.8 / 53.7 | 58.0 / 56.6 | 61.4 / 66.5 | 56.2 / 55.6 |
+| gate crossover, 5 / 0.1 mA (MHz) | 23.1 / 5.1 | 23.5 / 6.2 | 18.0 / 4.3 | 21.7 / 4.1 | 19.4 / 4.4 |
+| Zout over Zcap, 1 to 300 MHz, 5 / 0.1 mA (dB) | 1.89 / 0.89 | 1.90 / 1.11 | 1.84 / 0.95 | 1.82 / 0.74 | 2.01 / 0.98 |
+| FB margin, 5 / 0.1 mA (deg) | 72.8 / 52.7 | 71.3 / 51.9 | 72.1 / 52.8 | 70.1 / 48.7 | 71.6 / 52.2 |
+| FB gain margin, 5 / 0.1 mA (dB) | 15.5 / 13.8 | 13.1 / 11.3 | 13.5 / 11.8 | 17.1 / 15.4 | 13.6 / 11.8 |
 | loop gain at 5 mA (dB) | 93.4 | 96.1 | 87.1 | 89.7 | 89.7 |
-| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 57.2 / 39.4 / 25.9 | 56.2 / 38.8 / 28.3 | 52.4 / 34.3 / 26.3 | 57.3 / 39.2 / 24.1 | 55.8 / 38.1 / 28.3 |
-| lowest PSRR, 5 / 0.1 mA (dB) | 19.5 / 25.0 | 18.8 / 26.0 | 17.6 / 26.2 | 19.2 / 22.6 | 20.0 / 27.2 |
-| line step (mV) | 7.0 | | 8.9 | 7.7 | |
-| load step 0.5 to 5 mA, dip / rise (mV) | 16.1 / 11.4 | | 18.8 / 16.6 | 24.1 / 15.8 | |
-| load step from 0.1 mA, dip (mV) | 27.9 | | 33.0 | 41.9 | |
+| PSRR 10 kHz / 100 kHz / 1 MHz, 5 mA (dB) | 57.2 / 39.5 / 27.4 | 56.2 / 38.8 / 29.7 | 52.4 / 34.4 / 27.5 | 57.3 / 39.2 / 25.7 | 55.8 / 38.2 / 30.0 |
+| lowest PSRR, 5 / 0.1 mA (dB) | 20.0 / 26.7 | 18.9 / 26.7 | 17.6 / 27.6 | 19.7 / 24.4 | 20.4 / 27.8 |
+| line step (mV) | 7.2 | | 9.1 | 7.9 | |
+| load step 0.5 to 5 mA, dip / rise (mV) | 16.0 / 11.4 | | 18.7 / 16.6 | 24.0 / 15.8 | |
+| load step from 0.1 mA, dip (mV) | 27.7 | | 32.8 | 41.8 | |
 
-The quiescent current at 0.1 mA is 104.05 uA at tt (iq bench, 134.8 uA at 5 mA with the 10 um sense copy), the same as without the damper. The price is the load step: the 0.5 to 5 mA dip at tt grew from 8.0 to 16.1 mV (the schematic read 8.0 mV before, both with the two-way reading of each window), because MDC adds its inverted gate capacitance to the gate while it moves. It stays far inside the 100 mV row. The FB margin at 0.1 mA fell from 53.3 to 48.4 degrees at the worst corner.
+The quiescent current at 0.1 mA is 104.05 uA at tt (iq bench, 134.8 uA at 5 mA with the 10 um sense copy), the same as without the damper. At tt the VOUT ripple with TRIM_CLK running reads 0.21 mV (eq_ripple, no mismatch), the start-up and the exit from trim peak at 1.198 V and settle within 2.2 mV (startup and startup_exit, run before MCB moved to the end of its row). The price is the load step: the 0.5 to 5 mA dip at tt grew from 8.0 to 16.0 mV (the schematic read 8.0 mV before, both with the two-way reading of each window), because MDC adds its inverted gate capacitance to the gate while it moves. It stays far inside the 100 mV row. The FB margin at 0.1 mA fell from 53.3 to 48.7 degrees at the worst corner.
 
-**The model.** The model's structures still fit the damped circuit. The local-loop pair comes out at 33.0, 24.1 and 31.5 MHz with q 0.93, 0.93 and 0.87 in T (tt, ss_hot, ff_hot), against 37 to 40 MHz and q 1.5 to 2.3 before, and the fit errors are at most 1.99 dB on T, 2.00 dB on Hs and 0.10 dB on Zo, except 9.1 dB on Zo at ff_hot at the notch near 10 kHz, as before. model_psrr reads 2.30, 1.40 and 2.28 dB (at most 3), model_psrr_100k 37.1, 33.0 and 36.9 dB, and model_psrr_1m 26.2, 26.4 and 25.1 dB (model bench, `signoff sim signoff/brace_rail.toml model --corner C --samples 0 -j 2`, extracted ldo_core). The 100 kHz error was 0.81 to 1.74 dB before, so it has less room now. The planted fault cm_on_gate still fails model_psrr_1m with the damper in place (7.2 dB at tt, on a patched copy).
+- **The VC bypass in the middle of the switch row.** MCB was first placed beside MCD in ldo_core's switch row. Its ten 10 um fingers pushed MCN and the equalizer about 107 um along the row, and the N1 and NA trunks with them, and the least margin at the trim strobe fell from 15.05 to 6.39 mV at ss_hot, and by 8 to 13 mV at tt, ss_cold and ff_hot_wcs (trim_decide, extracted). On the schematic MCB and the MIM bypass read the same (27.0 mV at ss_hot), and with CB as MIM in the drawn core the margin came back to 15.4 mV, so the cause was the placement. MCB now sits at the far end of the switch row, and trim_decide reads 25.3, 27.2, 15.4, 14.1 and 19.6 mV at tt, ss_cold, ss_hot, ff_hot and ff_hot_wcs, with no wrong decision (`signoff sim ... trim_decide --corner C --samples 0 -j 2`, extracted).
+
+**The model.** The model's structures still fit the damped circuit. The local-loop pair comes out at 33.0, 24.3 and 31.8 MHz with q 0.93, 0.95 and 0.88 in T (tt, ss_hot, ff_hot), against 37 to 40 MHz and q 1.5 to 2.3 before, and the fit errors are at most 1.93 dB on T, 0.97 dB on Hs and 0.09 dB on Zo, except 9.1 dB on Zo at ff_hot at the notch near 10 kHz, as before. model_psrr reads 1.88, 1.14 and 1.76 dB (at most 3), model_psrr_100k 37.6, 33.3 and 37.5 dB, and model_psrr_1m 26.4, 26.4 and 25.3 dB (model bench, `signoff sim signoff/brace_rail.toml model --corner C --samples 0 -j 2`, extracted ldo_core). The planted fault cm_on_gate still fails model_psrr_1m with the damper in place (7.2 dB at tt, on a patched copy, before MCB moved to the end of its row).
 
 **Gate-to-VOUT capacitance of the pass device.** The PSP operating value cgd leaves out the overlap cgdol, and the note above took the gate-to-VOUT capacitance from cgd alone. An operating point of the regulator into its current sink (`tools/ngrun` with a small deck printing MP's cgg, cgd, cgdol, cgs and cgsol, schematic) gives:
 
@@ -199,7 +201,7 @@ Here fL = gmp a/(2 pi Cout) with a the gate-to-VOUT share of the whole gate, and
 | divider speed-up capacitor | 324 | 324 |
 | total | 188,855 | 171,699 |
 
-The total now passes MIM.gR with 3,101 um2 to spare. If the soft-start capacitor and the small ones in trim_comp and level_up move to MOS capacitors as well, it falls to 164,475 um2.
+The total now passes MIM.gR with 3,101 um2 to spare. With the soft-start capacitor and the small ones in trim_comp and level_up moved to MOS capacitors as well (7,224 um2), it falls to 164,475 um2, below the 165,000 um2 that we aim for, which leaves an integrator about 10,000 um2.
 
 ## Equalizer and comparator (trim_comp, level_up)
 
