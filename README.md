@@ -22,7 +22,7 @@ The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is 
 
 ## Normal operation
 
-In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The second stage drives the gate through an NMOS cascode, and both compensation capacitors return into the cascode's source SX: Cm (14 pF) from VOUT and Cc (60 pF with Rz) from the first stage. Nothing but the pass device's own capacitance then ties the gate, and most of that goes to VIN, so the gate follows VIN and a supply step reaches VOUT only weakly, while SX, held low by the cascode, splits the poles. A damper from the gate to VIN, a triode PMOS in series with a MOS capacitor, both driven by the pass device's own gate voltage, damps the local loop through Cm and MC at heavy load and nearly vanishes at light load. The OTA tail has a fixed 30 uA part and a part that grows with the load, taken from a 1/1800 sense copy of the pass device, and the loop crosses over at about 2.8 MHz at 0.1 mA and 3.2 MHz at 5 mA at tt. The DAC code comes from PCODE[4:0].
+In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The second stage drives the gate through an NMOS cascode, and both compensation capacitors return into the cascode's source SX: Cm (14 pF) from VOUT and Cc (58 pF with Rz) from the first stage. Nothing but the pass device's own capacitance then ties the gate, and most of that goes to VIN, so the gate follows VIN and a supply step reaches VOUT only weakly, while SX, held low by the cascode, splits the poles. VOUT, Cm, SX, the cascode and the gate also form a local loop of their own near 30 MHz. A damper from the gate to VIN, a triode PMOS in series with a MOS capacitor, both driven by the pass device's own gate voltage, damps it at heavy load and nearly vanishes at light load. The OTA tail is essentially a fixed 30 uA. A sense copy of one pass finger (1/180, with a cascode that holds its drain near VOUT) adds a load-proportional share to it, but that share is kept small because a larger one turns the bias loop positive, so the tail grows by only about 3% from 0.1 to 5 mA. The loop crosses over at about 2.8 MHz at 0.1 mA and 3.2 MHz at 5 mA at tt. The DAC code comes from PCODE[4:0].
 
 ## Trim
 

@@ -176,6 +176,7 @@ The figures of the built circuit with ldo_core extracted (after `make netlist gd
 The quiescent current at 0.1 mA is 104.05 uA at tt (iq bench, 134.8 uA at 5 mA with the 10 um sense copy), the same as without the damper. At tt the VOUT ripple with TRIM_CLK running reads 0.21 mV (eq_ripple, no mismatch), the start-up and the exit from trim peak at 1.198 V and settle within 2.2 mV (startup and startup_exit, run before MCB moved to the end of its row). The price is the load step: the 0.5 to 5 mA dip at tt grew from 8.0 to 16.0 mV (the schematic read 8.0 mV before, both with the two-way reading of each window), because MDC adds its inverted gate capacitance to the gate while it moves. It stays far inside the 100 mV row. The FB margin at 0.1 mA fell from 53.3 to 48.7 degrees at the worst corner.
 
 - **The VC bypass in the middle of the switch row.** MCB was first placed beside MCD in ldo_core's switch row. Its ten 10 um fingers pushed MCN and the equalizer about 107 um along the row, and the N1 and NA trunks with them, and the least margin at the trim strobe fell from 15.05 to 6.39 mV at ss_hot, and by 8 to 13 mV at tt, ss_cold and ff_hot_wcs (trim_decide, extracted). On the schematic MCB and the MIM bypass read the same (27.0 mV at ss_hot), and with CB as MIM in the drawn core the margin came back to 15.4 mV, so the cause was the placement. MCB now sits at the far end of the switch row, and trim_decide reads 25.3, 27.2, 15.4, 14.1 and 19.6 mV at tt, ss_cold, ss_hot, ff_hot and ff_hot_wcs, with no wrong decision (`signoff sim ... trim_decide --corner C --samples 0 -j 2`, extracted).
+- **The VC bypass in a row of its own.** At the far end of the switch row MCB sets the row's length, which pushes Cc to the right, and ldo_core grew from 125,426 to 154,820 um2 (`signoff run signoff/ldo_core.toml`). We tried MCB in a row of its own below Rz, which brings the block to 129,310 um2 (366 x 353 um). DRC, LVS and core_trim passed, and trim_decide at ss_hot read 16.5 mV with no wrong decision, but the VOUT ripple with TRIM_CLK running read 3.70 to 3.75 mV over the three samples of eq_ripple_run at tt (limit 2 mV), because VC's trunk then runs down past the DAC rows and the equalizer's drivers to the bottom of the block and picks up their edges (`signoff sim ... eq_ripple stability_gate --corner tt`, extracted). MCB stays at the end of the switch row, where VC's trunk is short, and the area is the price.
 
 **The model.** The model's structures still fit the damped circuit. The local-loop pair comes out at 33.0, 24.3 and 31.8 MHz with q 0.93, 0.95 and 0.88 in T (tt, ss_hot, ff_hot), against 37 to 40 MHz and q 1.5 to 2.3 before, and the fit errors are at most 1.93 dB on T, 0.97 dB on Hs and 0.09 dB on Zo, except 9.1 dB on Zo at ff_hot at the notch near 10 kHz, as before. model_psrr reads 1.88, 1.14 and 1.76 dB (at most 3), model_psrr_100k 37.6, 33.3 and 37.5 dB, and model_psrr_1m 26.4, 26.4 and 25.3 dB (model bench, `signoff sim signoff/brace_rail.toml model --corner C --samples 0 -j 2`, extracted ldo_core). The planted fault cm_on_gate still fails model_psrr_1m with the damper in place (7.2 dB at tt, on a patched copy, before MCB moved to the end of its row).
 
