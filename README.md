@@ -77,25 +77,34 @@ Every locked row and every own row is met at the five corners, and `signoff run`
 
 ## Layout
 
-Seven blocks are drawn, each by its own KLayout script that places the kit's PCells one at a time, with the PCell and via helpers in layout/kit.py. `make gds` draws them from their netlists into build/gds, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on them, and `signoff run signoff/CELL.toml` runs DRC, LVS, the extraction and the block's own row. The areas come from those runs.
+All nine leaves are drawn, each by its own KLayout script that places the kit's PCells one at a time, with the PCell and via helpers in layout/kit.py. `make gds` draws them from their netlists into build/gds, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on them, and `signoff run signoff/CELL.toml` runs DRC, LVS, the extraction and the block's own row. Sizes and areas are the bounding boxes from the clean-clone CI run at commit 34efed5, and the own rows come from the same run (extracted, ten fixed-seed samples at each corner where the row names samples).
 
 | Block | Script | Size | Area | Own row, worst corner |
 |---|---|---|---|---|
-| ldo_core | layout/ldo_core.py | 370 x 339 um | 125,426 um2 | trimmed offset of the core alone, 10 samples a corner: 1.14 mV (at most 1.5) |
+| ldo_bias | layout/ldo_bias.py | 65 x 54 um | 3,482 um2 | one tail unit on PB against 5 uA, 10 samples a corner: -10.7% at ss_cold (within +/-15%) |
+| ldo_core | layout/ldo_core.py | 457 x 339 um | 154,817 um2 | trimmed offset of the core alone, 10 samples a corner: 0.80 mV at ff_hot (at most 1.5) |
+| ldo_pass | layout/ldo_pass.py | 234 x 141 um | 32,880 um2 | pass-to-sense current ratio, 10 samples a corner: 167.0 at 0.1 mA and 190.0 at 5 mA, both ss_cold (162 to 198) |
+| ldo_inmux | layout/ldo_inmux.py | 108 x 122 um | 13,132 um2 | offset added in run and trim mode: 2.8 uV at ff_hot_wcs (at most 50) |
 | ldo_divider | layout/ldo_divider.py | 72 x 221 um | 15,964 um2 | 3 FB - VOUT, mean and 3 sigma of 10 samples a corner: -0.93 to +0.75 mV (within +/-1.4) |
 | ldo_cout | layout/ldo_cout.py | 460 x 269 um | 123,621 um2 | capacitance at 1 MHz: 192.8 pF at the wcs corners (at most 200), 175.3 pF at tt |
-| ldo_inmux | layout/ldo_inmux.py | 108 x 122 um | 13,132 um2 | offset added in run and trim mode: 2.8 uV at ff_hot_wcs (at most 50) |
-| trim_lshift | layout/trim_lshift.py | 64 x 94 um | 5,996 um2 | gain from N1 - NA to the comparator: 3.82 at ss_hot (at least 3) |
-| trim_comp | layout/trim_comp.py | 75 x 198 um | 14,832 um2 | input offset sigma, 10 samples a corner: 3.71 mV at ff_hot (at most 10) |
+| trim_lshift | layout/trim_lshift.py | 64 x 94 um | 5,996 um2 | gain from N1 - NA to the comparator: see below |
+| trim_comp | layout/trim_comp.py | 75 x 198 um | 14,832 um2 | input offset sigma, 10 samples a corner: see below |
 | level_up | layout/level_up.py | 37 x 30 um | 1,091 um2 | slowest output edge at 1.08 V VDDL and 1.98 V VIN: 33.8 ns at ss_hot (at most 50) |
 
-The macro holds about 181,700 um2 of cap_cmim in all (ldo_cout 116,500, Cc and the VC bypass in ldo_core 55,600, Cm in ldo_pass 9,200, and the divider's 300), which is 4% more than the 174,800 um2 per chip that the kit recommends (rule MIM.gR). The soft-start capacitor and the small capacitors of trim_comp and level_up are now MOS capacitors, which saved 7,224 um2. An integrator must count the rest before placing a PLL loop filter of MIM beside it.
+The leaves add up to 365,815 um2 before the macro is assembled. ldo_core carries 29,000 um2 of empty space beside its switch row, because the VC bypass, a MOS capacitor of ten 10 um fingers, sits at the row's far end and sets the row's length. In a row of its own the block was 129,310 um2, but VC's longer trunk then carried clock edges to VOUT (design notes, "The local loop through Cm").
 
-![ldo_core layout, drawn by layout/ldo_core.py](doc/img/ldo_core_layout.png)
+The cap_cmim of the macro adds up to 164,475 um2, below the 174,800 um2 per chip that the kit recommends (rule MIM.gR), which leaves an integrator about 10,000 um2 for a loop filter.
 
-![ldo_divider layout](doc/img/ldo_divider_layout.png) ![ldo_cout layout](doc/img/ldo_cout_layout.png)
+| Block | Capacitor | MIM, um2 |
+|---|---|---|
+| ldo_cout | output capacitor, 28 units | 116,487 |
+| ldo_core | Cc, 58 pF, 4 x 4 units | 38,416 |
+| ldo_pass | Cm, 14 pF, two units | 9,248 |
+| ldo_divider | speed-up capacitor | 324 |
 
-![ldo_inmux layout](doc/img/ldo_inmux_layout.png) ![trim_lshift layout](doc/img/trim_lshift_layout.png) ![trim_comp layout](doc/img/trim_comp_layout.png) ![level_up layout](doc/img/level_up_layout.png)
+The VC bypass in ldo_core, the soft-start capacitor in ldo_inmux and the small capacitors of trim_comp and level_up are MOS capacitors, and the gate damper's capacitor in ldo_pass is one too.
+
+![The nine leaves side by side, drawn by their scripts and placed by layout/leaves_image.py](doc/img/leaves_layout.png)
 
 ## Setting up
 
