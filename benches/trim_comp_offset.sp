@@ -27,7 +27,7 @@ VLEVELL levell 0 {vddl}
 .options method=gear reltol=1e-4
 .control
 save v(dout) v(levell)
-tran 0.5n 32u
+tran 0.5n 32u 0 5n
 
 * first decision that reads INP > INN, 22.5 ns after its falling edge
 let half_in = v(levell)[0]/2
