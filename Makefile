@@ -86,8 +86,8 @@ unit:
 # The regulator's run and the drawn blocks' runs go side by side, each into its own log,
 # and each log is printed when its run ends. Either run's failure fails the target.
 BLOCK_CONFIGS := $(filter-out signoff/brace_rail.toml,$(CONFIGS))
-REGULATOR_CORES ?= 5
-BLOCK_CORES ?= 3
+REGULATOR_CORES ?= 6
+BLOCK_CORES ?= 2
 
 signoff: build gds
 	@mkdir -p build/logs

@@ -151,19 +151,24 @@ The loop gain, the supply gain and the output impedance are fitted with fixed se
 
 ## Area
 
-| Block | Size | Area | Run |
-|---|---|---|---|
-| ldo_core | 370 x 339 um | 125,426 um2 | `signoff run signoff/ldo_core.toml` at ba0d544 |
-| ldo_divider | 72 x 221 um | 15,964 um2 | `signoff run signoff/ldo_divider.toml` |
-| ldo_cout | 460 x 269 um | 123,621 um2 | `signoff run signoff/ldo_cout.toml` |
+Every leaf is drawn. The sizes are the bounding boxes of the layouts that the clean-clone CI run at commit 34efed5 drew and checked, and the macro is not assembled yet, so no total outline is given.
 
-ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up are not drawn yet, and the macro is not assembled, so no total is given.
+| Block | Size | Area |
+|---|---|---|
+| ldo_bias | 65 x 54 um | 3,482 um2 |
+| ldo_core | 457 x 339 um | 154,817 um2 |
+| ldo_pass | 234 x 141 um | 32,880 um2 |
+| ldo_inmux | 108 x 122 um | 13,132 um2 |
+| ldo_divider | 72 x 221 um | 15,964 um2 |
+| ldo_cout | 460 x 269 um | 123,621 um2 |
+| trim_lshift | 64 x 94 um | 5,996 um2 |
+| trim_comp | 75 x 198 um | 14,832 um2 |
+| level_up | 37 x 30 um | 1,091 um2 |
+| sum of the leaves | | 365,815 um2 |
 
-The macro holds 188,900 um2 of cap_cmim, summed from the netlists at ba0d544: ldo_cout 116,500, Cc and the VC bypass in ldo_core 55,600, Cm in ldo_pass 9,200, the soft-start capacitor in ldo_inmux 6,700, and about 800 in the divider's speed-up capacitor, trim_comp and level_up. The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), so the macro alone is 8% over it. An integrator must plan the chip's other MIM, such as a PLL loop filter, with that in mind, and it may need a waiver of the recommended rule.
+The macro holds 164,475 um2 of cap_cmim: ldo_cout 116,487, Cc in ldo_core 38,416, Cm in ldo_pass 9,248 and the divider's speed-up capacitor 324. The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), so about 10,000 um2 remain for the rest of the chip, such as a PLL loop filter. The VC bypass, the soft-start capacitor, the gate damper's capacitor and the small capacitors of the comparator and the level shifter are MOS capacitors.
 
-![ldo_core layout](img/ldo_core_layout.png)
-
-![ldo_divider layout](img/ldo_divider_layout.png) ![ldo_cout layout](img/ldo_cout_layout.png)
+![The nine leaves side by side](img/leaves_layout.png)
 
 ## Curves
 

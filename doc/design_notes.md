@@ -569,6 +569,8 @@ The start-up rows hold on the leaves' schematics with the MOS capacitors (`signo
 
 ## Regulator benches on the extracted ldo_core
 
+- **Nine extracted leaves doubled the trim runs.** The search transient of the trim bench (50 us, tt) took 162 s with all nine leaves extracted and 73 s with ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up as schematics, and a 30 us regulation transient 20 s against 10 s (ngspice on a copy of the bench's deck from the clean-clone CI run at 34efed5, same timepoints within 8%). The extracted leaves carry their fingers and resistor segments as separate devices, and each costs a model evaluation at every iteration. ldo_pass adds the most (7 s of the 10), then trim_lshift and ldo_inmux. The time-outs of the trim, startup, startup_exit, trim_input_shift and model benches were raised so that a slow corner cannot time out, and the regulator's sign-off now takes six cores beside the blocks' two.
+- **The comparator's offset bench ran at a 0.5 ns largest step.** trim_comp_offset asked for `tran 0.5n 32u`, so ngspice took at least 64,000 steps, and the ten samples at five corners took 22 minutes of the blocks' sign-off. With a 5 ns largest step it reads the same ten offsets at ss_hot (3 to 11 mV) in a fifth of the time.
 - **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
 - **The trim exit made the start-up bench the slowest run.** On the extraction one start-up run with all eight transients took more than 20 minutes at ss_cold, of which the four exits from trim took 16, and it finished last in a 40 minute sign-off. The exit from trim is now its own bench (startup_exit, rows startup_exit_peak and startup_exit_settles), so it runs on its own core beside the VIN ramps.
 - **Phase margin on the extraction.** The Miller compensation gave 45.2 degrees at ss_cold and 5 mA and 52.1 degrees at ff_hot and 0.1 mA with the extracted ldo_core and the worse of both loads, against 51.4 and 51.2 on the schematic. The cascode compensation gives at least 75.1 and 53.3 degrees at the five corners (full run), above the 50 degrees of the revised plan.
