@@ -12,7 +12,7 @@ SPEC ?= build/signoff/brace_rail/spec
 RECORDS ?= build/records
 PLOT_OPTIONS ?=
 
-.PHONY: all build netlist cosim gds rulecheck layout-image typical sar sar-flow records test unit signoff signoff-regulator signoff-blocks pending crossings clean
+.PHONY: all build netlist cosim gds rulecheck layout-image typical sar sar-flow records test unit signoff pending crossings clean
 
 # the whole circuit at the typical corner
 all: build typical
@@ -83,27 +83,25 @@ test: build gds unit rulecheck signoff pending
 unit:
 	python3 -m pytest -q tests
 
-# The regulator's run and the drawn blocks' runs go side by side, each into its own log,
-# and each log is printed when its run ends. Either run's failure fails the target.
+# The regulator's run goes in the background beside the drawn blocks' runs, each into its own
+# log, which is printed when its run ends. make's job flags are cleared first, because the
+# OpenROAD flow that one bench runs is not safe under an inherited -j.
 BLOCK_CONFIGS := $(filter-out signoff/brace_rail.toml,$(CONFIGS))
 REGULATOR_CORES ?= 6
 BLOCK_CORES ?= 2
 
 signoff: build gds
 	@mkdir -p build/logs
-	@$(MAKE) --no-print-directory -j2 signoff-regulator signoff-blocks
-
-signoff-regulator:
-	@status=0; signoff run signoff/brace_rail.toml -j $(REGULATOR_CORES) > build/logs/brace_rail.log 2>&1 || status=$$?; \
-	  echo "== signoff run signoff/brace_rail.toml"; cat build/logs/brace_rail.log; exit $$status
-
-signoff-blocks:
-	@for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); status=0; \
+	@unset MAKEFLAGS MFLAGS MAKELEVEL; status=0; \
+	signoff run signoff/brace_rail.toml -j $(REGULATOR_CORES) > build/logs/brace_rail.log 2>&1 & regulator=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  signoff run $$config -j $(BLOCK_CORES) > build/logs/$$name.log 2>&1 || status=$$?; \
 	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	done; \
+	wait $$regulator || status=$$?; \
+	echo "== signoff run signoff/brace_rail.toml"; cat build/logs/brace_rail.log; \
+	exit $$status
 
 # trim_sar through the OpenROAD flow, into build/sar_flow
 sar-flow:

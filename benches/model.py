@@ -24,6 +24,20 @@ TRIM_CODES = (0, 15, 16, 31)
 UNIT_PER_NT = 1 / 8          # a DAC unit is 1 um of the 8 um NT diode, both at 4 um length
 
 
+def nt_diode_probe(netlist):
+    """The NT diode's current as an ngspice expression, summed over its fingers, since an
+    extracted ldo_bias carries each finger as a device of its own."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt ldo_bias .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SystemExit("model: no ldo_bias in the netlist")
+    names = [line.split()[0].lower() for line in match.group(0).splitlines()
+             if re.match(r"x\S+ nt nt vss vss sg13_hv_nmos ", line, re.I)]
+    if not names:
+        raise SystemExit("model: no NT diode in ldo_bias")
+    return " + ".join(f"@n.xbias.{name}.nsg13_hv_nmos[ids]" for name in names)
+
+
 class ModelError(Exception):
     pass
 
@@ -135,7 +149,7 @@ set vh = "$&level"
 alter vtrimh dc = 0
 alter vtrimhb dc = $vh
 op
-let unit = @n.xbias.xmnt.nsg13_hv_nmos[ids] * {UNIT_PER_NT}
+let unit = ({nt_diode_probe(netlist)}) * {UNIT_PER_NT}
 echo "@m unit_a $&unit"
 {chr(10).join(codes)}
 option temp = {other}

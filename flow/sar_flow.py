@@ -89,9 +89,14 @@ def read_figures(run):
     return figures
 
 
+# A make that calls this script passes its job server on through MAKEFLAGS, and the flow's own
+# make then runs steps in parallel that it cannot, so those variables are dropped.
+FLOW_ENV = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
 def run_logged(command, log, run):
     with open(log, "w") as out:
-        result = subprocess.run(command, cwd=run, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=run, stdout=out, stderr=subprocess.STDOUT, env=FLOW_ENV)
     if result.returncode != 0:
         tail = "\n".join(log.read_text().splitlines()[-20:])
         raise FlowError(f"{command[0]} stopped with code {result.returncode}, see {log}:\n{tail}")

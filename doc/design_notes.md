@@ -569,6 +569,7 @@ The start-up rows hold on the leaves' schematics with the MOS capacitors (`signo
 
 ## Regulator benches on the extracted ldo_core
 
+- **VOUT ripple with trim_lshift extracted.** The first full run with all nine leaves extracted (clean-clone CI at 34efed5) missed eq_ripple_run: 3.71 to 3.74 mV peak-to-peak at 5 mA over its three samples at tt (limit 2 mV), where the earlier run with three leaves extracted read 0.21 to 0.22 mV. Every period looked the same, a rise of about 1.7 mV some 25 ns after each rising TRIM_CLK edge and a dip of about 0.9 mV after each falling edge. We swapped one extracted leaf at a time for its schematic in a copy of the bench's deck (first sample, tt): trim_comp, level_up, ldo_inmux, ldo_pass, ldo_bias and ldo_core each left 3.6 to 4.2 mV, trim_lshift alone brought it to 0.24 mV, and every leaf but the divider and ldo_cout as schematics read 0.07 mV. The shifter is off in run mode, and the StrongARM's kickback onto SHP and SHN reaches N1 and NA only through the shifter's pair, so the drawn shifter passes it on more strongly than its schematic does. Its extraction has at most 0.12 fF from OUTP or OUTN to N1 or NA, but 6.8 fF from N1 to NB, whose trunk runs beside N1's, and 6.8 fF from NA to TRIMH. NB is a diode-connected bias line that also sets the shifter's tail and the fixed part of PB, so a kick that reaches NB through the shifter's idle tail would move both N1 and the OTA's bias. That path is our reading of the extraction and has not been confirmed by a run. A trunk order with NB away from N1 and from the outputs leaves no static trunk to keep N1 from NA, so the script needs another shield trunk first. The regulator benches take trim_lshift's schematic for now (pending row trim_lshift_extracted), and signoff/trim_lshift.toml still checks the drawn block alone.
 - **Nine extracted leaves doubled the trim runs.** The search transient of the trim bench (50 us, tt) took 162 s with all nine leaves extracted and 73 s with ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up as schematics, and a 30 us regulation transient 20 s against 10 s (ngspice on a copy of the bench's deck from the clean-clone CI run at 34efed5, same timepoints within 8%). The extracted leaves carry their fingers and resistor segments as separate devices, and each costs a model evaluation at every iteration. ldo_pass adds the most (7 s of the 10), then trim_lshift and ldo_inmux. The time-outs of the trim, startup, startup_exit, trim_input_shift and model benches were raised so that a slow corner cannot time out, and the regulator's sign-off now takes six cores beside the blocks' two.
 - **The comparator's offset bench ran at a 0.5 ns largest step.** trim_comp_offset asked for `tran 0.5n 32u`, so ngspice took at least 64,000 steps, and the ten samples at five corners took 22 minutes of the blocks' sign-off. With a 5 ns largest step it reads the same ten offsets at ss_hot (3 to 11 mV) in a fifth of the time.
 - **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
