@@ -87,8 +87,8 @@ unit:
 # log, which is printed when its run ends. make's job flags are cleared first, because the
 # OpenROAD flow that one bench runs is not safe under an inherited -j.
 BLOCK_CONFIGS := $(filter-out signoff/brace_rail.toml,$(CONFIGS))
-REGULATOR_CORES ?= 6
-BLOCK_CORES ?= 2
+REGULATOR_CORES ?= 7
+BLOCK_CORES ?= 1
 
 signoff: build gds
 	@mkdir -p build/logs

@@ -569,8 +569,12 @@ The start-up rows hold on the leaves' schematics with the MOS capacitors (`signo
 
 ## Regulator benches on the extracted ldo_core
 
+- **The model bench lost its DAC unit probe.** With ldo_bias extracted the model bench read no DAC unit current at any corner ("garbled mark"), because it probed MNT by its schematic name, and the extraction carries MNT's eight fingers as devices of their own. The bench now finds every finger with drain and gate on NT in the netlist it is given and sums their currents. model_psrr then reads 1.34 to 2.38 dB at the five corners, worst at tt (`signoff sim signoff/brace_rail.toml model --samples 0`, extracted).
+- **The flow inherited a job server.** In the same CI run sar_flow stopped in the stock flow's make with "No rule to make target 2_1_floorplan.sdc". The signoff target had started the regulator's and the blocks' runs through a sub-make with -j2, and GNU make 4.4 passes its job server on through MAKEFLAGS, so the flow's own make ran steps in parallel that it cannot. The flow script now drops MAKEFLAGS, MFLAGS and MAKELEVEL, and the signoff target runs the regulator in the background of one shell instead of a sub-make. `make -j2 sar-flow` then ends with 99.3 ns and 0.153 ns of setup and hold slack at the fast corner.
+- **startup_vddl at ss_cold.** With trim_lshift extracted the case with VDDL absent at 5 mA stopped at 6.89 us on a time step too small at VIN. The same deck finished with KLU and with a 10 ns largest step (copies of the deck), and with trim_lshift as schematic it finishes as it is, with a peak of 1.200 V and 1.91 mV of error at the end (`signoff sim ... startup_vddl --corner ss_cold --samples 0`), so the deck is left unchanged.
+- **CI time.** The clean-clone CI run at 34efed5 was stopped after 108 minutes in the planted faults, its regulator benches done. The regulator's sign-off had taken 5 cores beside the blocks' 3 and ran most of that time, against about 30 minutes with three leaves extracted. The trim bench alone took 55 runs of 4 to 6 minutes. The 45-minute aim is missed. What was done about it is in the two entries above on the trim runs and the comparator's offset bench, and a KLU solver took only 9% off a whole trim run at tt (283 against 310 s, the same figures to six digits), so it was not adopted. Drawing the pass device as multi-finger devices would cut ldo_pass's 253 devices in the extraction, which cost the most.
 - **VOUT ripple with trim_lshift extracted.** The first full run with all nine leaves extracted (clean-clone CI at 34efed5) missed eq_ripple_run: 3.71 to 3.74 mV peak-to-peak at 5 mA over its three samples at tt (limit 2 mV), where the earlier run with three leaves extracted read 0.21 to 0.22 mV. Every period looked the same, a rise of about 1.7 mV some 25 ns after each rising TRIM_CLK edge and a dip of about 0.9 mV after each falling edge. We swapped one extracted leaf at a time for its schematic in a copy of the bench's deck (first sample, tt): trim_comp, level_up, ldo_inmux, ldo_pass, ldo_bias and ldo_core each left 3.6 to 4.2 mV, trim_lshift alone brought it to 0.24 mV, and every leaf but the divider and ldo_cout as schematics read 0.07 mV. The shifter is off in run mode, and the StrongARM's kickback onto SHP and SHN reaches N1 and NA only through the shifter's pair, so the drawn shifter passes it on more strongly than its schematic does. Its extraction has at most 0.12 fF from OUTP or OUTN to N1 or NA, but 6.8 fF from N1 to NB, whose trunk runs beside N1's, and 6.8 fF from NA to TRIMH. NB is a diode-connected bias line that also sets the shifter's tail and the fixed part of PB, so a kick that reaches NB through the shifter's idle tail would move both N1 and the OTA's bias. That path is our reading of the extraction and has not been confirmed by a run. A trunk order with NB away from N1 and from the outputs leaves no static trunk to keep N1 from NA, so the script needs another shield trunk first. The regulator benches take trim_lshift's schematic for now (pending row trim_lshift_extracted), and signoff/trim_lshift.toml still checks the drawn block alone.
-- **Nine extracted leaves doubled the trim runs.** The search transient of the trim bench (50 us, tt) took 162 s with all nine leaves extracted and 73 s with ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up as schematics, and a 30 us regulation transient 20 s against 10 s (ngspice on a copy of the bench's deck from the clean-clone CI run at 34efed5, same timepoints within 8%). The extracted leaves carry their fingers and resistor segments as separate devices, and each costs a model evaluation at every iteration. ldo_pass adds the most (7 s of the 10), then trim_lshift and ldo_inmux. The time-outs of the trim, startup, startup_exit, trim_input_shift and model benches were raised so that a slow corner cannot time out, and the regulator's sign-off now takes six cores beside the blocks' two.
+- **Nine extracted leaves doubled the trim runs.** The search transient of the trim bench (50 us, tt) took 162 s with all nine leaves extracted and 73 s with ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up as schematics, and a 30 us regulation transient 20 s against 10 s (ngspice on a copy of the bench's deck from the clean-clone CI run at 34efed5, same timepoints within 8%). The extracted leaves carry their fingers and resistor segments as separate devices, and each costs a model evaluation at every iteration. ldo_pass adds the most (7 s of the 10), then trim_lshift and ldo_inmux. The time-outs of the trim, startup, startup_exit, trim_input_shift and model benches were raised so that a slow corner cannot time out, and the regulator's sign-off now takes seven cores beside the blocks' one.
 - **The comparator's offset bench ran at a 0.5 ns largest step.** trim_comp_offset asked for `tran 0.5n 32u`, so ngspice took at least 64,000 steps, and the ten samples at five corners took 22 minutes of the blocks' sign-off. With a 5 ns largest step it reads the same ten offsets at ss_hot (3 to 11 mV) in a fifth of the time.
 - **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
 - **The trim exit made the start-up bench the slowest run.** On the extraction one start-up run with all eight transients took more than 20 minutes at ss_cold, of which the four exits from trim took 16, and it finished last in a 40 minute sign-off. The exit from trim is now its own bench (startup_exit, rows startup_exit_peak and startup_exit_settles), so it runs on its own core beside the VIN ramps.
