@@ -250,7 +250,7 @@ Review of the revision
 Review of the built regulator
 -----------------------------
 
-The regulator with the cascode compensation and ldo_core, ldo_divider and ldo_cout extracted was reviewed by reading its netlists, benches and scripts, by decks of the benches' form that break the loop at the gate and measure the closed-loop output impedance, and by reading a 10 ns load step as a waveform. The last column names the rows and runs that cover each case in the circuit as built now, with all nine leaves drawn and extracted.
+The regulator with the cascode compensation and ldo_core, ldo_divider and ldo_cout extracted was reviewed by reading its netlists, benches and scripts, by decks of the benches' form that break the loop at the gate and measure the closed-loop output impedance, and by reading a 10 ns load step as a waveform. The last column names the rows and runs that cover each case in the circuit as built now, with all nine leaves drawn and every leaf but trim_lshift extracted in the regulator benches.
 
 .. list-table::
    :header-rows: 1
