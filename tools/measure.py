@@ -161,16 +161,21 @@ def loop_figures(freq, loop):
             "gm_db": float(gain_margin), "crossings": len(margins)}
 
 
+def tian_run(folder, tag, amps, suffix):
+    """The loop gain of one load from the operating point and the two Tian runs."""
+    check_operating_point(folder / f"op_{tag}{suffix}.dat", amps)
+    freq, (v_return, v_forward) = read_columns(folder / f"tianv_{tag}{suffix}.dat", 2, complex_data=True)
+    freq_i, (i_return,) = read_columns(folder / f"tiani_{tag}{suffix}.dat", 1, complex_data=True)
+    if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+        raise MeasureError(f"{tag}{suffix}: the two runs have different sweeps")
+    return freq, tian_loop_gain(v_return, v_forward, i_return)
+
+
 def loopgain(folder, loads, bases=()):
     def measure_one(suffix):
         figures = {}
         for tag, amps in loads:
-            check_operating_point(folder / f"op_{tag}{suffix}.dat", amps)
-            freq, (v_return, v_forward) = read_columns(folder / f"tianv_{tag}{suffix}.dat", 2, complex_data=True)
-            freq_i, (i_return,) = read_columns(folder / f"tiani_{tag}{suffix}.dat", 1, complex_data=True)
-            if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
-                raise MeasureError(f"{tag}{suffix}: the two runs have different sweeps")
-            result = loop_figures(freq, tian_loop_gain(v_return, v_forward, i_return))
+            result = loop_figures(*tian_run(folder, tag, amps, suffix))
             figures[f"loop_gain_{tag}_db"] = result["dc_db"]
             figures[f"pm_{tag}_deg"] = result["pm_deg"]
             figures[f"fc_{tag}_mhz"] = result["fc_hz"] / 1e6
@@ -222,12 +227,7 @@ def gateloop(folder, loads, bases=()):
     def measure_one(suffix):
         figures = {}
         for tag, amps in loads:
-            check_operating_point(folder / f"op_{tag}{suffix}.dat", amps)
-            freq, (v_return, v_forward) = read_columns(folder / f"tianv_{tag}{suffix}.dat", 2, complex_data=True)
-            freq_i, (i_return,) = read_columns(folder / f"tiani_{tag}{suffix}.dat", 1, complex_data=True)
-            if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
-                raise MeasureError(f"{tag}{suffix}: the two runs have different sweeps")
-            result = gate_loop_figures(freq, tian_loop_gain(v_return, v_forward, i_return))
+            result = gate_loop_figures(*tian_run(folder, tag, amps, suffix))
             figures[f"pm_{tag}_deg"] = result["pm_deg"]
             figures[f"fc_{tag}_mhz"] = result["fc_hz"] / 1e6
         return figures
