@@ -77,7 +77,7 @@ All nine leaves are drawn. The figures below come from the clean-clone CI run at
 | sar_bench failures of checks, sar_reset unknown outputs | 0, 0 | 0 of 1031, 0 of 12 | sar_bench, sar_reset |
 | trim_sar flow: setup and hold slack, fast corner | at least 0 | 99.3 ns and 0.153 ns | `make -j2 sar-flow` after the change |
 
-signoff/pending, which CI prints, lists what is not built yet: trim_lshift's extraction in the regulator benches, the assembled macro and the transient-boost mode. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
+The planted faults were run on the final tree with `signoff run signoff/brace_rail.toml --only faults`: strobe_from_x (8 wrong decisions at every corner), cm_on_gate and sar_falling_edge each made their row fail, and live_pair_dummies failed LVS in the ldo_core run at 34efed5. signoff/pending, which CI prints, lists what is not built yet: trim_lshift's extraction in the regulator benches, the assembled macro and the transient-boost mode. The design's failures and the attempts at missed rows are in doc/design_notes.md, and the review findings with the runs that cover them are in doc/design_review.rst.
 
 ## Layout
 
