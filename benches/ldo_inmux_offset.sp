@@ -1,4 +1,4 @@
-ldo_inmux offset in both modes and the soft-start time constant
+ldo_inmux offset in both modes, the soft-start time constant and the lock-out thresholds
 Vin vin 0 {vdd}
 Vref vref_src 0 0.4
 Vfb fb 0 0.401
@@ -19,6 +19,13 @@ Rtrimh trimh_src trimh 2k
 Rtrimhb trimhb_src trimh_b 2k
 X3 vref3 fb inp3 inn3 trimh trimh_b vin 0 ldo_inmux
 
+* run mode with VIN swept, TRIMH_B on VIN as level_up drives it. The operating point
+* takes VIN at its corner value and the sweeps stop at 0.3 V, because at 0 V the
+* inmux's nodes have no DC path.
+Rref4 vref_src vref4 10k
+Vsweep vsweep 0 {vdd}
+X4 vref4 fb inp4 inn4 0 vsweep vsweep 0 ldo_inmux
+
 * next stage: the OTA input gates
 Cinp1 inp1 0 400f
 Cinn1 inn1 0 400f
@@ -26,6 +33,8 @@ Cinp2 inp2 0 400f
 Cinn2 inn2 0 400f
 Cinp3 inp3 0 400f
 Cinn3 inn3 0 400f
+Cinp4 inp4 0 400f
+Cinn4 inn4 0 400f
 
 .options method=gear reltol=1e-6
 .control
@@ -40,5 +49,13 @@ tran 5n 30u
 meas tran t63 when v(inp3)=0.25285 rise=1 from=1.005u
 let tau_us = (t63 - 1.005u)*1e6
 echo "tau_us = $&tau_us"
+
+* INP at half of VREF: the soft start let go on the way up, held empty on the way down
+dc Vsweep 0.3 2 2m
+meas dc rise when v(inp4)=0.2 rise=1
+echo "uvlo_rise_v = $&rise"
+dc Vsweep 2 0.3 -2m
+meas dc fall when v(inp4)=0.2 fall=1
+echo "uvlo_fall_v = $&fall"
 .endc
 .end

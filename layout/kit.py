@@ -5,7 +5,7 @@ import sys
 import pya
 
 GRID = 0.005
-RESISTORS = ("rppd", "rsil")
+RESISTORS = ("rppd", "rsil", "rhigh")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),

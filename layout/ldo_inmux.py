@@ -9,10 +9,15 @@ from kit import fail, new_layout, read_netlist, size, split  # noqa: E402
 # The soft-start capacitor MC1 fills three rows of its own, with its well on VSS.
 ROWS = [
     ["M5", "M6", "M4", "M3", "M2", "M1"],
+    ["M13", "M12", "M7", "M9", "M11", "M8", "M10"],
 ] + [["MC1"] * 8] * 3
 
-# soft-start resistor: one string from RTOP to SOFT, a unit a column, a dummy at each end
-STRINGS = {"A": ("RTOP", "SOFT")}
+# resistor rows from top to bottom, a segment a column and a dummy at each end: the soft-start
+# string in rppd, then the lock-out's divider and pull-up in rhigh
+LOADS = [
+    ("rppd", {"A": ("RTOP", "SOFT")}),
+    ("rhigh", {"B": ("VIN", "DET"), "C": ("DET", "VSS"), "D": ("VIN", "UVD")}),
+]
 SEGMENT = 29.75
 RES_GAP = 2.0
 PIN, HEAD = 0.28, 0.43
@@ -175,10 +180,10 @@ def levels(spans):
     return level, len(rows)
 
 
-def draw_loads(drawing, resistors, leaving, y_top, tracks):
+def draw_loads(drawing, strings, resistors, leaving, y_top, tracks):
     segments, model, width = {}, None, None
     left = dict(resistors)
-    for role, (start, end) in STRINGS.items():
+    for role, (start, end) in strings.items():
         chain, left = string(left, start, end)
         segments[role] = []
         for device, a, b in chain:
@@ -193,12 +198,12 @@ def draw_loads(drawing, resistors, leaving, y_top, tracks):
         fail(f"the segments differ: {sorted(lengths)}")
     length = lengths.pop()
 
-    pattern = "A" * len(segments["A"])
+    pattern = "".join(role * len(segments[role]) for role in strings)
     columns = [None] + [segments[role].pop(0) + (role,) for role in pattern] + [None]
     pitch = width + RES_GAP
 
     # even segments of a string run upwards, odd ones downwards, so each link is one track
-    pins, step = [], {"A": 0, "B": 0}
+    pins, step = [], {role: 0 for role in strings}
     for index, column in enumerate(columns):
         if column is None:
             pins += [("VSS", index, "top"), ("VSS", index, "bottom")]
@@ -261,7 +266,12 @@ def main():
 
     tracks = {}
     leaving = set(ports) | {net for d in transistors.values() for net in d["nets"]}
-    y = draw_loads(drawing, resistors, leaving, 0.0, tracks)
+    if {d["model"] for d in resistors.values()} - {model for model, _ in LOADS}:
+        fail("a resistor model has no row")
+    y = 0.0
+    for model, strings in LOADS:
+        y = draw_loads(drawing, strings, {n: d for n, d in resistors.items() if d["model"] == model},
+                       leaving, y, tracks)
     rows = [Row(slots) for slots in slots_of(transistors)]
     for row in rows:
         row.y = y - row.above

@@ -210,3 +210,150 @@ C {lab_pin.sym} 1320 630 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1320 600 0 0 {name=l46 lab=VSS}
 T {discharge in trim. L = 1 um keeps its
 leakage into 490 kOhm far below 0.1 mV at 105 C} 1360 540 0 0 0.2 0.2 {}
+
+T {undervoltage lock-out} 0 850 0 0 0.3 0.3 {}
+T {Holds SOFT empty while VIN is low. SOFT keeps its charge
+while VIN is away, and a return of VIN with INP already at
+VREF overshoots VOUT to about 1.5 V.} 0 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1050 0 0 {name=R9
+w=0.5e-6
+l=238e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 1020 0 0 {name=l50 lab=VIN}
+C {lab_pin.sym} 0 1080 0 0 {name=l51 lab=DET}
+C {sg13g2_pr/rhigh.sym} 100 1050 0 0 {name=R10
+w=0.5e-6
+l=297.5e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 1020 0 0 {name=l52 lab=DET}
+C {lab_pin.sym} 100 1080 0 0 {name=l53 lab=HYS}
+C {sg13g2_pr/rhigh.sym} 200 1050 0 0 {name=R11
+w=0.5e-6
+l=29.75e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 1020 0 0 {name=l54 lab=HYS}
+C {lab_pin.sym} 200 1080 0 0 {name=l55 lab=VSS}
+T {8 : 10 : 1 units of 29.75 um, 1.7 MOhm and 1.1 uA
+at 1.8 V. DET is 0.56 VIN while R11 is
+shorted and 0.58 VIN once VIN is good} 0 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1050 0 0 {name=M7
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 1050 0 0 {name=l56 lab=DET}
+C {lab_pin.sym} 420 1020 0 0 {name=l57 lab=UVD}
+C {lab_pin.sym} 420 1080 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 420 1050 0 0 {name=l59 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 500 1050 0 0 {name=R12
+w=0.5e-6
+l=357e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 1020 0 0 {name=l60 lab=VIN}
+C {lab_pin.sym} 500 1080 0 0 {name=l61 lab=UVD}
+T {VIN good at 0.96 V (ff_hot_wcs) to 1.35 V
+(ss_cold) rising, 40 to 60 mV lower falling.
+4 um2 for matching. R12 gives it about
+1.7 uA once VIN is good} 400 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1000 0 0 {name=M8
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 1000 0 0 {name=l62 lab=UVD}
+C {lab_pin.sym} 720 970 0 1 {name=l63 lab=VIN}
+C {lab_pin.sym} 720 1030 0 1 {name=l64 lab=VOK}
+C {lab_pin.sym} 720 1000 0 1 {name=l65 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1100 0 0 {name=M9
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 1100 0 0 {name=l66 lab=UVD}
+C {lab_pin.sym} 720 1070 0 1 {name=l67 lab=VOK}
+C {lab_pin.sym} 720 1130 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 720 1100 0 1 {name=l69 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=M10
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1000 0 0 {name=l70 lab=VOK}
+C {lab_pin.sym} 920 970 0 1 {name=l71 lab=VIN}
+C {lab_pin.sym} 920 1030 0 1 {name=l72 lab=UVLO}
+C {lab_pin.sym} 920 1000 0 1 {name=l73 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=M11
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1100 0 0 {name=l74 lab=VOK}
+C {lab_pin.sym} 920 1070 0 1 {name=l75 lab=UVLO}
+C {lab_pin.sym} 920 1130 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 920 1100 0 1 {name=l77 lab=VSS}
+T {two inverters, so UVLO is at VSS with
+VIN good and at VIN below the threshold} 700 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1050 0 0 {name=M12
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 1050 0 0 {name=l78 lab=UVLO}
+C {lab_pin.sym} 1120 1020 0 0 {name=l79 lab=HYS}
+C {lab_pin.sym} 1120 1080 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1120 1050 0 0 {name=l81 lab=VSS}
+T {hysteresis} 1160 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1050 0 0 {name=M13
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 1050 0 0 {name=l82 lab=UVLO}
+C {lab_pin.sym} 1320 1020 0 0 {name=l83 lab=SOFT}
+C {lab_pin.sym} 1320 1080 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 1320 1050 0 0 {name=l85 lab=VSS}
+T {discharge below the threshold. W/L of 4
+leaves SOFT at 3 mV or less on a 10 us ramp,
+and L = 1 um keeps its leakage at 105 C to
+about 9 uV at INP} 1360 1000 0 0 0.2 0.2 {}

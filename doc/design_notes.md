@@ -26,7 +26,7 @@ The first entries record the Miller compensation (Cm from the gate to VOUT, Cc w
 - **Built compensation.** Rz is 17.5 kOhm of rsil (0.5 um by 1300 um), Cc and Cff are 30 pF and Cm is 14 pF. On the schematic with the worse of both loads the margins are 51.4, 55.0 and 58.2 degrees at 5 mA and 62.0, 57.7 and 51.2 degrees at 0.1 mA (ss_cold, tt, ff_hot), and the undershoot is 71.5, 71.0 and 91.4 mV (stability and load_step benches). The 55 degrees of the plan are missed at ss_cold and 5 mA and at ff_hot and 0.1 mA, and the 80 mV aim for the undershoot at ff_hot. Both need either a larger tail without the local loop above, or an Rz that tracks gm1 as well as gm2.
 - **The Miller gate PMOS cannot sit in a VIN well.** With MCP's well on VIN its body effect keeps it off at every corner, and MCN alone is off at ss_cold, where N1 sits at 0.84 to 0.87 V: the gate read 877 kOhm at 5 mA and 525 kOhm at 0.1 mA, and the loop gain made no sense. With its well on N1, a floating CZ in trim mode can forward-bias the drain junction into N1. MCP's well (net TGW) is therefore switched: MWV ties it to VIN in trim mode and MWN to N1 in run mode, where the gate carries no current.
 - **Supply rejection near 10 MHz.** At 5 mA the PSRR dips between 9 and 13 MHz at every corner. At ss_cold on the current sink at 12.6 MHz the gate swings 1.5 times and N1 4 times the VIN ripple, which is the closed loop peaking near its crossover. Rff of 12 or 17.6 kOhm instead of 6 kOhm did not move the dip (-6.0 and -5.9 dB at ss_cold), and an ideal 12 kOhm Rz with 59.5 degrees at ss_cold still left -2.0 dB. With the built compensation the floor at 5 mA is -3.9, -3.6 and -3.1 dB (ss_cold, tt, ff_hot), so the own row psrr_floor is missed. At 0.1 mA the floor is at least 6.0 dB.
-- **Start-up from VIN at 0 V.** The startup bench's operating point at t = 0 failed in gmin and source stepping and went through the transient fallback. With VREF present and VIN at 0 V, the soft-start chain and INP and INN hang between inmux switches that are all off. With VREF also at 0 V the operating point converges at once, and with only VDDL and IBIAS at 0 V it still fails. The ramps therefore start from uic, with every node discharged, as on a chip whose supply was off.
+- **Start-up from VIN at 0 V.** The startup bench's operating point at t = 0 failed in gmin and source stepping and went through the transient fallback. With VREF present and VIN at 0 V, the soft-start chain and INP and INN hang between inmux switches that are all off. With VREF also at 0 V the operating point converges at once, and with only VDDL and IBIAS at 0 V it still fails. The ramps therefore start from uic, with every node discharged, as at the first power-up of a die. A chip whose supply goes away keeps its charge, so the bench also runs an outage of VIN from the running regulator (Input mux below).
 - **Operating points that fail quietly.** Some exploration variants (an ideal resistor for Rz, seven tail units) stopped gmin and source stepping at 0.1 mA and ss_cold and left VOUT at 0.978 V, and ngspice printed that state without an error. The operating-point gate in tools/measure.py caught each of them. The built netlists converge at every corner and load.
 - **Load release overshoot.** The load_step bench now steps from the base load to 5 mA at 20 us and back at 50 us, with 1 us edges, from 0.5 mA and from 0.1 mA, on both base loads. With the extracted ldo_core of the earlier compensation (Cm and Cc on the gate, Cff, `signoff sim ... load_step --samples 0`), the release from 5 to 0.5 mA overshot by 104.4, 83.7, 133.4, 129.2 and 118.7 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, current sink worse everywhere), with VOUT up to 1.331 V at ss_hot. We probed the input pair on the schematic at tt with the 0.5 mA sink. The pair never slews: 16 mV of error at FB left MIP at 20.4 uA and MIN at 15.9 uA, and the error grew to 35 mV at the end of the edge. The gate has to rise by about 0.24 V within the edge, and the first stage gives it only gm1 times the error into Cc, so VOUT carries three times Cc r/gm1 plus the lag. At ss_hot on the schematic without a boost the gate reached 0.55 V/us near the end of the edge, so Cc r was 16.5 uA against 32.1 uA in the pair (0.51 of the tail), and the pair stood at 20.1 against 11.9 uA. The exploration runs below used a short deck with the release alone on the 0.5 mA sink (not kept), and the boost was checked with the load_step bench.
   1. A tail boost, a PMOS pair mirroring 1:4 into TAIL, turned on by a sense pair with a 1.5 mirror, read 108 mV on the schematic at tt. It turned on at about 22 mV of error, which is too late. Sized for 90 uA it read 115 mV. The step in tail current lifted TAIL and the common mode of the pair, N1 rose by 50 mV and MS2 drew 62 uA for a moment, so the gate first moved the wrong way, and VOUT then fell 60 mV below its level when the boost let go.
@@ -237,6 +237,12 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 
 - **The shifter's tail switch leaked in run mode.** A gate-switched tail left a few nA through the pair. The tail is now switched at its source.
 - **VREF loaded by the soft-start capacitor in trim mode.** The discharge switch and the INP switch shared a node, so the bench's 10 kOhm source saw the capacitor. An extra series switch disconnects VREF from the soft-start RC while TRIMH is high.
+- **The soft start kept its charge through an outage of VIN.** SOFT sits at VREF in run mode. When VIN went away, M5 and M4 turned off with level_up's outputs, and M6 discharges SOFT only in trim mode, so nothing but leakage emptied MC1. When VIN came back, INP was at the full reference at once, the loop started saturated with the gate low, and VOUT followed VIN up through the pass device until the gate took over. The ramp cases of the startup bench missed this, because they start from every node discharged, and that is the one state in which SOFT is empty. The bench now also takes VIN from the running regulator to 0 V in 1 us, holds it there for 15 us and brings it back on the 10 us ramp, with VREF, VDDL and IBIAS present, at 0.1 and 5 mA on both loads. Without a lock-out it read a peak of 1.498 V at tt (5 mA on the current sink, `signoff sim signoff/brace_rail.toml startup --corner tt`, extracted), against at most 1.30 V.
+  An undervoltage lock-out in ldo_inmux now holds SOFT empty while VIN is low. A divider of rhigh (R9, R10, R11 in 8, 10 and 1 units of 29.75 um) puts DET at 0.56 VIN. The detector M7 pulls UVD down against R12 once DET passes its threshold, and two inverters on VIN turn UVD into UVLO, which is at VIN below the threshold and at VSS above it. UVLO drives M13, which empties SOFT, and M12, which shorts R11 for the hysteresis. The lock-out adds 2.5 uA to the quiescent current (iq bench at tt, extracted: 103.5 uA, against 101.0 uA before). We tried two simpler detectors first, each in a block bench of ldo_inmux and level_up with VIN taken away and brought back on the 10 us ramp at the five corners (schematic, not kept):
+  1. UVD drove M13 directly, with no inverters. The detector's gain against its 1 MOhm pull-up was low, so UVD fell over about 0.2 V of VIN and still sat at 25 to 58 mV in run mode. With M13 at 4u/1u its leakage raised the offset bench's figure from 2.3 to 19.7 uV at ff_hot, and at 2u/2u, which leaks less, it left 0.10 V on SOFT at ff_hot_wcs, where UVD rose only to 0.72 V.
+  2. A long PMOS (0.5u/20u) as the pull-up, with the two inverters. At ff_hot the detector's subthreshold current exceeded the PMOS current at low VIN, so UVD never rose above 50 mV and SOFT was not emptied.
+  3. The rhigh pull-up with the two inverters and the hysteresis, which is built. UVLO is at VSS in run mode, M13's leakage raises the offset to 11.3 uV at ff_hot_wcs (block bench, schematic), and SOFT is left with at most 3.2 mV when VIN returns. In the outage case the peak is now the regulated level before the outage, 1.198 V at tt and ss_cold and 1.197 V at ff_hot, and VOUT is within 3.8 mV of 1.200 V at the end of the run (startup bench at each of the three corners, extracted).
+- **The outage case first read the operating point's code.** In the first cut VIN fell at 1 us. The operating point holds CODE at 00000 until the controller's reset ends at 0.2 us, so VOUT started at 1.261 V, and the case read a peak of 1.262 V that had nothing to do with the outage. VIN now falls at 10 us and the data start at 5 us, as in startup_exit.
 
 ## Controller and co-simulation
 
