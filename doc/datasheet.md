@@ -2,7 +2,7 @@
 
 brace-rail is a 1.2 V, 5 mA low-dropout regulator hard macro for IHP SG13G2. It needs no off-chip capacitor, and it is meant to supply a PLL and CDR from the 1.8 V rail that they share with SerDes logic. Its main figure is supply rejection. The input offset of its error amplifier is trimmed once at the tester by a 5-bit current DAC that balances the first-stage mirror, under the control of a successive-approximation controller (trim_sar) on the 1.2 V logic rail.
 
-Every figure on this page says which view it comes from and which run made it. "Extracted" means all nine leaves drawn and extracted (C only) inside the whole regulator, in ngspice 45. "Full run" is `signoff run signoff/brace_rail.toml` in the clean-clone CI run at commit 34efed5, at the five corners of the lock, with ten fixed-seed mismatch samples at each corner on the trim rows. That run had trim_lshift extracted too, and it missed the ripple row with it, so the regulator benches now take trim_lshift's schematic, and the ripple and model figures come from `signoff sim` runs after that change. Each small-signal and transient figure is the worse of a resistor load and a current-sink load of the same current, and the current sink is how the PLL and CDR load the regulator.
+Every figure on this page says which view it comes from and which run made it. "Extracted" means all nine leaves drawn and extracted (C only) inside the whole regulator, in ngspice 45. "Full run" is `signoff run signoff/brace_rail.toml` in the clean-clone CI run at commit 34efed5, at the five corners of the lock, with ten fixed-seed mismatch samples at each corner on the trim rows. That run had trim_lshift extracted too, and it missed the ripple row with it, so the regulator benches now take trim_lshift's schematic, and the ripple figure comes from a `signoff sim` run after that change. The noise and model tables come from an earlier full run with three leaves extracted, and they say so. Each small-signal and transient figure is the worse of a resistor load and a current-sink load of the same current, and the current sink is how the PLL and CDR load the regulator.
 
 ## Pins
 
@@ -92,15 +92,15 @@ The ground current at 5 mA is 29.9 uA above the quiescent current at tt, and mos
 
 ## Output noise
 
-The noise bench runs `.noise` at VOUT on the current-sink load, with the bench's reference ideal behind its 10 kOhm, so the noise of the reference itself is not included. The divider sets most of the noise above 10 kHz, and the flicker noise of the amplifier's input pair and mirror most of it below.
+The noise bench runs `.noise` at VOUT on the current-sink load, with the bench's reference ideal behind its 10 kOhm, so the noise of the reference itself is not included. The divider sets most of the noise above 10 kHz, and the flicker noise of the amplifier's input pair and mirror most of it below. The figures below come from the earlier full run with ldo_core, ldo_divider and ldo_cout extracted and the other leaves as schematics.
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Run |
 |---|---|---|---|---|---|---|---|
-| noise density | 5 mA, 1 kHz / 100 kHz / 1 MHz | 406 / 139 / 126 nV/rtHz | 361 / 119 / 100 nV/rtHz | 492 / 164 / 138 nV/rtHz | 450 / 164 / 158 nV/rtHz | 472 / 158 / 134 nV/rtHz | noise |
-| noise density | 0.1 mA, 1 kHz / 100 kHz / 1 MHz | 406 / 140 / 135 nV/rtHz | 361 / 119 / 104 nV/rtHz | 493 / 165 / 148 nV/rtHz | 450 / 165 / 175 nV/rtHz | 473 / 159 / 143 nV/rtHz | noise |
-| integrated noise | 5 mA, 10 Hz to 100 kHz / to 1 MHz | 69 / 141 uV | 60 / 118 uV | 80 / 163 uV | 79 / 169 uV | 78 / 157 uV | noise |
-| integrated noise | 0.1 mA, 10 Hz to 100 kHz / to 1 MHz | 70 / 146 uV | 60 / 119 uV | 81 / 168 uV | 79 / 177 uV | 78 / 162 uV | noise |
-| divider's share of the density | 5 mA, 100 kHz | 90 nV/rtHz | 83 nV/rtHz | 107 nV/rtHz | 97 nV/rtHz | 107 nV/rtHz | noise |
+| noise density | 5 mA, 1 kHz / 100 kHz / 1 MHz | 406 / 139 / 126 nV/rtHz | 361 / 119 / 100 nV/rtHz | 492 / 164 / 138 nV/rtHz | 450 / 164 / 158 nV/rtHz | 472 / 158 / 134 nV/rtHz | noise, earlier full run |
+| noise density | 0.1 mA, 1 kHz / 100 kHz / 1 MHz | 406 / 140 / 135 nV/rtHz | 361 / 119 / 104 nV/rtHz | 493 / 165 / 148 nV/rtHz | 450 / 165 / 175 nV/rtHz | 473 / 159 / 143 nV/rtHz | noise, earlier full run |
+| integrated noise | 5 mA, 10 Hz to 100 kHz / to 1 MHz | 69 / 141 uV | 60 / 118 uV | 80 / 163 uV | 79 / 169 uV | 78 / 157 uV | noise, earlier full run |
+| integrated noise | 0.1 mA, 10 Hz to 100 kHz / to 1 MHz | 70 / 146 uV | 60 / 119 uV | 81 / 168 uV | 79 / 177 uV | 78 / 162 uV | noise, earlier full run |
+| divider's share of the density | 5 mA, 100 kHz | 90 nV/rtHz | 83 nV/rtHz | 107 nV/rtHz | 97 nV/rtHz | 107 nV/rtHz | noise, earlier full run |
 
 ![Output noise density at the five corners, extracted](img/noise.png)
 
@@ -131,16 +131,16 @@ With the cascode compensation the step in trim mode is within 2% of the step in 
 
 ## Real-number model
 
-rtl/brace_rail_model.sv carries the input offset and the trim DAC, the DC loop gain, the supply rejection as the poles and zeros of the loop gain and of the supply gain with the loop open, and the output impedance for the load step. The model bench makes its parameters at each corner from the regulator with the loop opened at the amplifier input and from ldo_core in DC, and compares its PSRR with the transistors at 100 kHz and 5 mA.
+rtl/brace_rail_model.sv carries the input offset and the trim DAC, the DC loop gain, the supply rejection as the poles and zeros of the loop gain and of the supply gain with the loop open, and the output impedance for the load step. The model bench makes its parameters at each corner from the regulator with the loop opened at the amplifier input and from ldo_core in DC, and compares its PSRR with the transistors at 100 kHz and 5 mA. The figures below come from the earlier full run with ldo_core, ldo_divider and ldo_cout extracted and the other leaves as schematics. In the latest model bench runs (`signoff sim signoff/brace_rail.toml model --samples 0` at the five corners) model_psrr reads 1.34 to 2.38 dB, worst at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| model PSRR at 100 kHz, 5 mA | 35.2 dB | 34.9 dB | 31.3 dB | 34.9 dB | 34.3 dB | at least 26 dB | model bench, full run |
-| transistor PSRR at 100 kHz, 5 mA, same run | 36.8 dB | 36.2 dB | 32.1 dB | 36.6 dB | 35.8 dB | | model bench, full run, extracted |
-| model against transistors at 100 kHz | 1.64 dB | 1.31 dB | 0.81 dB | 1.74 dB | 1.55 dB | at most 3 dB | model bench, full run |
-| model PSRR at 1 MHz against transistors | 26.7 / 26.4 dB | 28.3 / 28.8 dB | 27.1 / 27.3 dB | 25.5 / 24.4 dB | 29.4 / 29.1 dB | model at least 12 dB | model bench, full run |
-| model DC loop gain, current-sink load | 114.0 dB | 109.5 dB | 101.2 dB | 114.3 dB | 114.3 dB | | model bench, full run |
-| model load step, small-signal | 3.4 mV | 2.5 mV | 4.6 mV | 4.9 mV | 4.0 mV | | model bench, full run |
+| model PSRR at 100 kHz, 5 mA | 35.2 dB | 34.9 dB | 31.3 dB | 34.9 dB | 34.3 dB | at least 26 dB | model bench, earlier full run |
+| transistor PSRR at 100 kHz, 5 mA, same run | 36.8 dB | 36.2 dB | 32.1 dB | 36.6 dB | 35.8 dB | | model bench, earlier full run, extracted |
+| model against transistors at 100 kHz | 1.64 dB | 1.31 dB | 0.81 dB | 1.74 dB | 1.55 dB | at most 3 dB | model bench, earlier full run |
+| model PSRR at 1 MHz against transistors | 26.7 / 26.4 dB | 28.3 / 28.8 dB | 27.1 / 27.3 dB | 25.5 / 24.4 dB | 29.4 / 29.1 dB | model at least 12 dB | model bench, earlier full run |
+| model DC loop gain, current-sink load | 114.0 dB | 109.5 dB | 101.2 dB | 114.3 dB | 114.3 dB | | model bench, earlier full run |
+| model load step, small-signal | 3.4 mV | 2.5 mV | 4.6 mV | 4.9 mV | 4.0 mV | | model bench, earlier full run |
 
 The loop gain, the supply gain and the output impedance are fitted with fixed sets of poles, zeros and pairs that follow the cascode compensation: a slow pole pair near 2 kHz for N1 with Cc and the pass stage with Cm, and a pair near 30 to 40 MHz for the local loop through Cm and the cascode, which shows in all three. The design notes list each factor. The model's load step has no slew limit and is taken at 5 mA, so it reads about half the transistor figure. The DC loop gain of the model is taken with the current-sink load, which gives no conductance at the output, and it is higher than the loop gain in the table above, which is the worse of both loads.
 
