@@ -9,7 +9,7 @@ from kit import fail, new_layout, read_netlist, size, split  # noqa: E402
 # The soft-start capacitor MC1 fills three rows of its own, with its well on VSS.
 ROWS = [
     ["M5", "M6", "M4", "M3", "M2", "M1"],
-    ["M13", "M12", "M7", "M9", "M11", "M8", "M10"],
+    ["M13", "M7", "M9", "M11", "M8", "M10"],
 ] + [["MC1"] * 8] * 3
 
 # resistor rows from top to bottom, a segment a column and a dummy at each end: the soft-start

@@ -236,21 +236,9 @@ b=0
 m=1
 }
 C {lab_pin.sym} 100 1020 0 0 {name=l52 lab=DET}
-C {lab_pin.sym} 100 1080 0 0 {name=l53 lab=HYS}
-C {sg13g2_pr/rhigh.sym} 200 1050 0 0 {name=R11
-w=0.5e-6
-l=29.75e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 200 1020 0 0 {name=l54 lab=HYS}
-C {lab_pin.sym} 200 1080 0 0 {name=l55 lab=VSS}
-T {8 : 10 : 1 units of 29.75 um, 1.7 MOhm and 1.1 uA
-at 1.8 V. DET is 0.56 VIN while R11 is
-shorted and 0.58 VIN once VIN is good} 0 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 1080 0 0 {name=l53 lab=VSS}
+T {8 : 10 units of 29.75 um, so DET is 0.56 VIN,
+1.6 MOhm and 1.1 uA at 1.8 V} 0 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1050 0 0 {name=M7
 l=2u
 w=2u
@@ -274,10 +262,9 @@ m=1
 }
 C {lab_pin.sym} 500 1020 0 0 {name=l60 lab=VIN}
 C {lab_pin.sym} 500 1080 0 0 {name=l61 lab=UVD}
-T {VIN good at 0.96 V (ff_hot_wcs) to 1.35 V
-(ss_cold) rising, 40 to 60 mV lower falling.
-4 um2 for matching. R12 gives it about
-1.7 uA once VIN is good} 400 1110 0 0 0.2 0.2 {}
+T {VIN good above 0.96 V (ff_hot_wcs) to 1.35 V
+(ss_cold). 4 um2 for matching. R12 gives it
+about 1.7 uA once VIN is good} 400 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1000 0 0 {name=M8
 l=0.45u
 w=1u
@@ -326,21 +313,11 @@ C {lab_pin.sym} 880 1100 0 0 {name=l74 lab=VOK}
 C {lab_pin.sym} 920 1070 0 1 {name=l75 lab=UVLO}
 C {lab_pin.sym} 920 1130 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 920 1100 0 1 {name=l77 lab=VSS}
-T {two inverters, so UVLO is at VSS with
-VIN good and at VIN below the threshold} 700 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1050 0 0 {name=M12
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1080 1050 0 0 {name=l78 lab=UVLO}
-C {lab_pin.sym} 1120 1020 0 0 {name=l79 lab=HYS}
-C {lab_pin.sym} 1120 1080 0 0 {name=l80 lab=VSS}
-C {lab_pin.sym} 1120 1050 0 0 {name=l81 lab=VSS}
-T {hysteresis} 1160 1020 0 0 0.2 0.2 {}
+T {two inverters, so UVLO is at VSS with VIN good
+and at VIN below the threshold. No hysteresis:
+with it the regulator's operating point failed at
+ss_cold, and ngspice's transient fallback left SOFT
+part charged} 700 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1050 0 0 {name=M13
 l=1u
 w=4u
