@@ -83,12 +83,13 @@ test: build gds unit rulecheck signoff pending
 unit:
 	python3 -m pytest -q tests
 
-# The regulator's run goes in the background beside the drawn blocks' runs, each into its own
-# log, which is printed when its run ends. make's job flags are cleared first, because the
-# OpenROAD flow that one bench runs is not safe under an inherited -j.
+# The regulator's run takes every core in the background, and the drawn blocks' runs go one
+# after another beside it on two more, each into its own log, which is printed when its run
+# ends. make's job flags are cleared first, because the OpenROAD flow that one bench runs is
+# not safe under an inherited -j.
 BLOCK_CONFIGS := $(filter-out signoff/brace_rail.toml,$(CONFIGS))
-REGULATOR_CORES ?= 7
-BLOCK_CORES ?= 1
+REGULATOR_CORES ?= $(shell nproc)
+BLOCK_CORES ?= 2
 
 signoff: build gds
 	@mkdir -p build/logs

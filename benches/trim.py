@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search with trim_sar co-simulated, then the trimmed regulator over load and line."""
+"""Trim search with trim_sar co-simulated, then the regulator with the result over load and line."""
 
 import argparse
 import os
@@ -14,10 +14,8 @@ LINES = (("1v62", 1.62), ("1v98", 1.98))
 SEARCH_START = "1.2u"      # START rises here; DONE follows about 6.3 us later
 SEARCH_CLOCKS = 10         # TRIM_CLK pulses, the last one 2 us after DONE
 RESULT_AT = "9.5u"
-UNTRIMMED_FROM = "45u"     # run mode with code 10000, eight soft-start time constants after DONE
-SEARCH_END = "50u"
-SETTLE_FROM = "25u"
-SETTLE_END = "30u"
+SEARCH_END = "10u"         # the last clock pulse has fallen; RESULT holds the code
+UNTRIMMED_CODE = "10000"   # the production code on PCODE before the result is applied
 CORE_PATH = "xdut.xloop.xcore"
 
 
@@ -52,25 +50,12 @@ def plant_lines(netlist_text, shift):
                    for name in input_fingers(netlist_text))
 
 
-def deck_text(header, netlist, vddl, shift=None, netlist_text=""):
+def search_deck(header, netlist, vddl, shift=None, netlist_text=""):
     threshold = vddl / 2
-    # reset drops an alter, so the shift is set again before every analysis
     plant = plant_lines(netlist_text, shift)
     bits = "\n".join(f"meas tran result{b} find v(r{b}) at={RESULT_AT}\nset bit{b} = 0\n"
                      f"if result{b} > {threshold}\n  set bit{b} = 1\nend" for b in range(4, -1, -1))
-    apply_result = "\n".join(f"alterparam pc{b} = $bit{b}" for b in range(4, -1, -1))
-    regulation = []
-    for line_tag, volts in LINES:
-        for load_tag, ohms in LOADS:
-            tag = f"{line_tag}_{load_tag}"
-            regulation.append(
-                f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\n{plant}tran 20n {SETTLE_END}\n"
-                f"meas tran vout_{tag} avg v(vout) from={SETTLE_FROM} to={SETTLE_END}\n"
-                f"let vin_diff = v(xdut.xloop.inn) - v(xdut.xloop.inp)\n"
-                f"meas tran vos_{tag} avg vin_diff from={SETTLE_FROM} to={SETTLE_END}\n"
-                f"let e = (vout_{tag} - 1.2) * 1000\nlet m = vos_{tag} * 1000\n"
-                f"echo \"@m err_{tag} $&e\"\necho \"@m vos_{tag} $&m\"")
-    return f"""brace-rail trim search and trimmed regulation
+    return f"""brace-rail trim search
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/brace_rail.spice
@@ -83,23 +68,59 @@ def deck_text(header, netlist, vddl, shift=None, netlist_text=""):
 xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
 
 .control
-* search at 0.1 mA with the production code 10000 on PCODE, then the exit into run mode.
-* The tester stops TRIM_CLK after DONE, which keeps the run short.
+* search at 0.1 mA with the production code 10000 on PCODE; the tester stops TRIM_CLK
+* after DONE and reads RESULT
 {plant}tran 20n {SEARCH_END}
 meas tran done_at when v(done)={threshold} rise=1
 echo "@m done_us $&done_at"
 {bits}
 echo "@m code $bit4$bit3$bit2$bit1$bit0"
-meas tran exit_peak max v(vout) from=done_at to={SEARCH_END}
-echo "@m exit_peak $&exit_peak"
-let vin_diff = v(xdut.xloop.inn) - v(xdut.xloop.inp)
-meas tran vos_untrim avg vin_diff from={UNTRIMMED_FROM} to={SEARCH_END}
-let m = vos_untrim * 1000
+.endc
+.end
+"""
+
+
+def regulation_deck(header, netlist, code, shift=None, netlist_text=""):
+    """Operating points in run mode with the controller idle and the code on its pins.
+
+    The co-simulated controller drives its outputs only once a transient runs, so an operating
+    point beside it sees CODE at 00000; with the code on PCODE through pins_idle the operating
+    point is the regulator's settled state.
+    """
+    plant = plant_lines(netlist_text, shift)
+    parse_code(code)
+    untrimmed = "\n".join(f"alterparam pc{4 - k} = {bit}" for k, bit in enumerate(UNTRIMMED_CODE))
+    trimmed = "\n".join(f"alterparam pc{4 - k} = {bit}" for k, bit in enumerate(code))
+    regulation = []
+    for line_tag, volts in LINES:
+        for load_tag, ohms in LOADS:
+            tag = f"{line_tag}_{load_tag}"
+            regulation.append(
+                f"alterparam vdd = {volts}\nalterparam rload = {ohms}\nreset\n{plant}op\n"
+                f"let e = (v(vout) - 1.2) * 1000\n"
+                f"let m = (v(xdut.xloop.inn) - v(xdut.xloop.inp)) * 1000\n"
+                f"echo \"@m err_{tag} $&e\"\necho \"@m vos_{tag} $&m\"")
+    return f"""brace-rail regulation with the trim result
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/brace_rail.spice
+.include {ROOT}/benches/lib/regulator_bench.spice
+.include {ROOT}/benches/lib/pins_idle.spice
+.param rload=12k
+.options method=gear reltol=1e-4
+
+xdut VIN 0 VDDL VREF IBIAS VOUT TRIM_CLK TRIM CODE4 CODE3 CODE2 CODE1 CODE0 DOUT brace_rail
+
+.control
+* untrimmed: the production code at the search's supply and 0.1 mA
+{untrimmed}
+reset
+{plant}op
+let m = (v(xdut.xloop.inn) - v(xdut.xloop.inp)) * 1000
 echo "@m vos_untrim $&m"
 
-* the search result applied on PCODE, the clock stopped
-{apply_result}
-alterparam clk_on = 0
+* the search result on PCODE, over line and load
+{trimmed}
 {chr(10).join(regulation)}
 .endc
 .end
@@ -137,7 +158,7 @@ def figures(marks):
     """The trim bench's figures from the marks of one run."""
     errors = [f"err_{line}_{load}" for line, _ in LINES for load, _ in LOADS]
     offsets = {load: [f"vos_{line}_{load}" for line, _ in LINES] for load, _ in LOADS}
-    needed = ["done_us", "code", "exit_peak", "vos_untrim"] + errors + sum(offsets.values(), [])
+    needed = ["done_us", "code", "vos_untrim"] + errors + sum(offsets.values(), [])
     missing = [name for name in needed if name not in marks]
     if missing:
         raise TrimError("the run printed no " + ", ".join(missing))
@@ -146,7 +167,6 @@ def figures(marks):
         "vos_trim_mv": worst_magnitude([marks[name] for names in offsets.values() for name in names]),
         "vos_untrim_mv": marks["vos_untrim"],
         "trim_code": marks["code"],
-        "trim_exit_peak_v": marks["exit_peak"],
         "search_done_us": marks["done_us"] * 1e6,
     }
     for load, names in offsets.items():
@@ -161,16 +181,27 @@ def check_shift(result, shift):
                         f"{result['vos_untrim_mv']:g} mV")
 
 
-def run(folder, header, netlist, vddl, shift=None):
-    deck = folder / "trim.sp"
-    netlist_text = Path(netlist).read_text() if shift is not None else ""
-    deck.write_text(deck_text(header, netlist, vddl, shift, netlist_text))
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           timeout=3600)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise TrimError(f"ngspice exited with {done.returncode}")
+        raise TrimError(f"ngspice exited with {done.returncode} on {deck.name}")
     return done.stdout
+
+
+def run(folder, header, netlist, vddl, shift=None):
+    """Marks of the search, then of the regulation with the code that the search found."""
+    netlist_text = Path(netlist).read_text() if shift is not None else ""
+    marks = parse_marks(run_deck(folder, "trim", search_deck(header, netlist, vddl, shift, netlist_text)))
+    if "code" not in marks:
+        raise TrimError("the search printed no code")
+    code = format(marks["code"], "05b")
+    marks.update(parse_marks(run_deck(folder, "regulation",
+                                      regulation_deck(header, netlist, code, shift, netlist_text))))
+    return marks
 
 
 def main(argv=None):
@@ -187,8 +218,7 @@ def main(argv=None):
         print(f"trim: {missing} is not set; run me through signoff", file=sys.stderr)
         return 2
     try:
-        output = run(folder, header, netlist, vddl, args.input_shift)
-        result = figures(parse_marks(output))
+        result = figures(run(folder, header, netlist, vddl, args.input_shift))
         check_shift(result, args.input_shift)
     except (TrimError, OSError, subprocess.TimeoutExpired) as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ import trim  # noqa: E402
 
 
 def marks(**overrides):
-    values = {"done_us": 7.5e-6, "code": 17, "exit_peak": 1.21, "vos_untrim": -3.2,
+    values = {"done_us": 7.5e-6, "code": 17, "vos_untrim": -3.2,
               "vos_1v62_0p1ma": 0.4, "vos_1v98_0p1ma": 0.3, "vos_1v62_5ma": -0.6, "vos_1v98_5ma": -0.5,
               "err_1v62_0p1ma": 1.0, "err_1v62_5ma": -2.0, "err_1v98_0p1ma": 0.5, "err_1v98_5ma": 1.5}
     values.update(overrides)
@@ -56,12 +56,29 @@ def test_garbled_code_fails():
             trim.parse_marks(f"@m code {word}\n")
 
 
-def test_deck_applies_the_result_after_the_untrimmed_offset():
-    text = trim.deck_text("h.lib", "n.spice", 1.2)
-    assert text.index("vos_untrim") < text.index("alterparam pc4 = $bit4")
-    assert text.index("alterparam pc4 = $bit4") < text.index("@m vos_1v62_5ma")
+def test_search_reads_the_result_bits():
+    text = trim.search_deck("h.lib", "n.spice", 1.2)
     assert "if result4 > 0.6" in text
-    assert "alterparam pc0 = $bit0" in text
+    assert "find v(r0) at=9.5u" in text
+    assert "@m code $bit4$bit3$bit2$bit1$bit0" in text
+    assert "controller.spice" in text
+
+
+def test_regulation_takes_the_untrimmed_offset_before_the_result():
+    text = trim.regulation_deck("h.lib", "n.spice", "01011")
+    assert "pins_idle.spice" in text and "controller.spice" not in text
+    untrimmed = text.index("@m vos_untrim")
+    assert text.index("alterparam pc4 = 1\nalterparam pc3 = 0") < untrimmed
+    result = text.index("alterparam pc4 = 0\nalterparam pc3 = 1\nalterparam pc2 = 0\n"
+                        "alterparam pc1 = 1\nalterparam pc0 = 1")
+    assert untrimmed < result < text.index("@m vos_1v62_0p1ma")
+    assert text.count("\nop\n") == 1 + len(trim.LINES) * len(trim.LOADS)
+
+
+@pytest.mark.parametrize("code", ["0101", "01021", ""])
+def test_regulation_refuses_a_garbled_code(code):
+    with pytest.raises(trim.TrimError):
+        trim.regulation_deck("h.lib", "n.spice", code)
 
 
 def test_without_signoff_environment_it_refuses(monkeypatch):
@@ -74,12 +91,15 @@ PAIR = Path(__file__).resolve().parent / "cases" / "input_pair"
 
 def test_shift_is_set_again_after_every_reset():
     netlist = (PAIR / "schematic.spice").read_text()
-    text = trim.deck_text("h.lib", "n.spice", 1.2, shift=-8.8e-3, netlist_text=netlist)
     plant = "alter @n.xdut.xloop.xcore.xmip.nsg13_hv_pmos[delvto] = -0.0088\n"
+    search = trim.search_deck("h.lib", "n.spice", 1.2, shift=-8.8e-3, netlist_text=netlist)
+    assert search.count(plant) == 1
+    text = trim.regulation_deck("h.lib", "n.spice", "10000", shift=-8.8e-3, netlist_text=netlist)
     assert text.count(plant) == 1 + len(trim.LINES) * len(trim.LOADS)
     for chunk in text.split("reset\n")[1:]:
         assert chunk.startswith(plant)
-    assert "alter @" not in trim.deck_text("h.lib", "n.spice", 1.2)
+    assert "alter @" not in trim.search_deck("h.lib", "n.spice", 1.2)
+    assert "alter @" not in trim.regulation_deck("h.lib", "n.spice", "10000")
 
 
 def test_shift_reaches_every_extracted_finger_of_mip_only():

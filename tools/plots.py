@@ -28,8 +28,8 @@ STYLES = {tag: style for tag, _, _, style in LOADS}
 BASE = "sink"
 
 PSRR_LIMITS = ((1e4, 46.0), (1e5, 26.0), (1e6, 12.0))
-STEP_AT = 20e-6
-RELEASE_AT = 50e-6
+STEP_AT = 5e-6
+RELEASE_AT = 35e-6
 STEP_BASES = (("0p5ma", "from 0.5 mA", "-"), ("0p1ma", "from 0.1 mA", "--"))
 PEAK_LIMIT = 1.3
 RESIDUAL_LIMIT = 1.5
