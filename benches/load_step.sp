@@ -18,14 +18,14 @@ alterparam ibase=0.5m
 alterparam rload=2.4k
 alterparam isink=0
 reset
-tran 5n 65u 2u
+tran 20n 65u 2u
 wrdata vout_step_0p5ma_res.dat v(vout)
 
 * 0.5 mA base on a current sink
 alterparam rload=1G
 alterparam isink=0.5m
 reset
-tran 5n 65u 2u
+tran 20n 65u 2u
 wrdata vout_step_0p5ma_sink.dat v(vout)
 
 * 0.1 mA base on a resistor
@@ -33,14 +33,14 @@ alterparam ibase=0.1m
 alterparam rload=12k
 alterparam isink=0
 reset
-tran 5n 65u 2u
+tran 20n 65u 2u
 wrdata vout_step_0p1ma_res.dat v(vout)
 
 * 0.1 mA base on a current sink
 alterparam rload=1G
 alterparam isink=0.1m
 reset
-tran 5n 65u 2u
+tran 20n 65u 2u
 wrdata vout_step_0p1ma_sink.dat v(vout)
 .endc
 .end

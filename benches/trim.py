@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LOADS = (("0p1ma", "12k"), ("5ma", "240"))
 LINES = (("1v62", 1.62), ("1v98", 1.98))
 SEARCH_START = "1.2u"      # START rises here; DONE follows about 6.3 us later
-SEARCH_CLOCKS = 10         # TRIM_CLK pulses, the last one 2 us after DONE
-RESULT_AT = "9.5u"
-SEARCH_END = "10u"         # the last clock pulse has fallen; RESULT holds the code
+SEARCH_CLOCKS = 10         # TRIM_CLK pulses; the tester stops the clock after DONE
+RESULT_AT = "7.9u"         # RESULT holds the code from DONE on
+SEARCH_END = "8u"
 UNTRIMMED_CODE = "10000"   # the production code on PCODE before the result is applied
 CORE_PATH = "xdut.xloop.xcore"
 
@@ -181,6 +181,15 @@ def check_shift(result, shift):
                         f"{result['vos_untrim_mv']:g} mV")
 
 
+def check_done(marks):
+    """The search must have printed a code, and DONE must have risen before RESULT was read."""
+    if "code" not in marks or "done_us" not in marks:
+        raise TrimError("the search printed no code or no DONE")
+    if not 0 < marks["done_us"] < float(RESULT_AT.rstrip("u")) * 1e-6:
+        raise TrimError(f"DONE at {marks['done_us'] * 1e6:g} us is not before the result is read "
+                        f"at {RESULT_AT}s")
+
+
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -196,8 +205,7 @@ def run(folder, header, netlist, vddl, shift=None):
     """Marks of the search, then of the regulation with the code that the search found."""
     netlist_text = Path(netlist).read_text() if shift is not None else ""
     marks = parse_marks(run_deck(folder, "trim", search_deck(header, netlist, vddl, shift, netlist_text)))
-    if "code" not in marks:
-        raise TrimError("the search printed no code")
+    check_done(marks)
     code = format(marks["code"], "05b")
     marks.update(parse_marks(run_deck(folder, "regulation",
                                       regulation_deck(header, netlist, code, shift, netlist_text))))

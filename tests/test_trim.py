@@ -59,7 +59,7 @@ def test_garbled_code_fails():
 def test_search_reads_the_result_bits():
     text = trim.search_deck("h.lib", "n.spice", 1.2)
     assert "if result4 > 0.6" in text
-    assert "find v(r0) at=9.5u" in text
+    assert f"find v(r0) at={trim.RESULT_AT}" in text
     assert "@m code $bit4$bit3$bit2$bit1$bit0" in text
     assert "controller.spice" in text
 
@@ -127,3 +127,14 @@ def test_a_shift_that_shows_passes(untrimmed):
 def test_a_shift_that_never_reached_the_pair_fails(untrimmed):
     with pytest.raises(trim.TrimError):
         trim.check_shift({"vos_untrim_mv": untrimmed}, -8.8e-3)
+
+
+def test_done_before_the_result_is_read_passes():
+    trim.check_done({"code": 15, "done_us": 7.5e-6})
+
+
+@pytest.mark.parametrize("marks", [{"code": 15, "done_us": 7.95e-6}, {"code": 15, "done_us": -1.0},
+                                   {"code": 15}, {"done_us": 7.5e-6}])
+def test_done_late_or_missing_fails(marks):
+    with pytest.raises(trim.TrimError):
+        trim.check_done(marks)
