@@ -198,7 +198,16 @@ def run_deck(folder, name, text):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode} on {deck.name}")
+    check_log(done.stdout + done.stderr, deck.name)
     return done.stdout
+
+
+def check_log(text, name):
+    """An analysis that ngspice aborts leaves the vectors of the one before it, which a mark
+    after it would print again, so any abort or error fails the run."""
+    for line in text.splitlines():
+        if "aborted" in line or line.lstrip().lower().startswith("error"):
+            raise TrimError(f"{name}: {line.strip()}")
 
 
 def run(folder, header, netlist, vddl, shift=None):

@@ -138,3 +138,14 @@ def test_done_before_the_result_is_read_passes():
 def test_done_late_or_missing_fails(marks):
     with pytest.raises(trim.TrimError):
         trim.check_done(marks)
+
+
+def test_a_clean_log_passes():
+    trim.check_log("Note: Starting dynamic gmin stepping\n@m err_1v62_5ma 1.4\nWARNING: vmax\n", "r.sp")
+
+
+@pytest.mark.parametrize("line", ["op simulation(s) aborted", "Error: no such vector v(vout)",
+                                  "  error on line 12"])
+def test_an_aborted_analysis_fails(line):
+    with pytest.raises(trim.TrimError):
+        trim.check_log(f"@m err_1v62_5ma 1.4\n{line}\n", "r.sp")
