@@ -49,7 +49,7 @@ First review
      - Leaving trim with VOUT near 0 slews the gate and VOUT peaks near VIN, or the loop never starts.
      - breaks function
      - Soft start in ldo_inmux. INP comes from VREF through an RC whose capacitor is discharged in trim mode.
-     - startup bench, ramp and trim exit at every corner (schematic), and trim_exit_peak_v in the trim bench.
+     - startup bench (VIN ramp and return of VIN) and startup_exit bench (exit from a search) at every corner, on the extraction.
    * - R8
      - Without VDDL, level_up settles on mismatch and can park the pass device.
      - breaks function
@@ -156,7 +156,7 @@ The first cut (every block on the schematic, three corners, ten mismatch samples
    * - V7
      - The startup bench's operating point converged only through the transient fallback, and both start-up events ran at 0.1 mA only.
      - start-up not shown at load
-     - With VIN at 0 V the soft-start chain hangs between inmux switches that are all off, so no operating point exists. The start-up decks start from every node discharged (uic) and run both events at 0.1 and 5 mA with both loads. startup_vddl runs VDDL 20 us late and VDDL absent.
+     - With VIN at 0 V the soft-start chain hangs between inmux switches that are all off, so no operating point exists. The VIN ramps start from every node discharged (uic), and each start-up event runs at 0.1 and 5 mA with both loads. startup_vddl runs VDDL 20 us late and VDDL absent.
      - rows startup_peak and startup_settles, and own rows startup_vddl_peak and startup_vddl_settles, at every corner.
    * - V8
      - MCP had its bulk on N1. A block bench printed a DAC leakage of 1147 nA. The ground current at 5 mA was not stated.
@@ -291,6 +291,11 @@ The regulator with the cascode compensation and ldo_core, ldo_divider and ldo_co
      - a judge of the sign-off's verdicts inside the product
      - `make` runs every bench of the regulator at tt in one `signoff sim` call and exits with its status. tools/typical.py, its test and its cases are gone.
      - `make` on a fresh clone.
+   * - L7
+     - VIN returning after an outage found SOFT still charged, so VOUT peaked at 1.45 to 1.55 V.
+     - breaks startup_peak
+     - An undervoltage lock-out in ldo_inmux empties SOFT while VIN is low.
+     - startup bench outage cases, five corners; row inmux_uvlo_release.
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -24,6 +24,8 @@ The error amplifier is a two-stage Miller OTA on sg13_hv devices. Its offset is 
 
 In run mode the OTA compares FB (VOUT/3) with INP, which follows VREF (0.4 V) through the soft-start RC, and drives the gate of the pass PMOS. The second stage drives the gate through an NMOS cascode, and both compensation capacitors return into the cascode's source SX: Cm (14 pF) from VOUT and Cc (58 pF with Rz) from the first stage. Nothing but the pass device's own capacitance then ties the gate, and most of that goes to VIN, so the gate follows VIN and a supply step reaches VOUT only weakly, while SX, held low by the cascode, splits the poles. VOUT, Cm, SX, the cascode and the gate also form a local loop of their own near 30 MHz. A damper from the gate to VIN, a triode PMOS in series with a MOS capacitor, both driven by the pass device's own gate voltage, damps it at heavy load and nearly vanishes at light load. The OTA tail is essentially a fixed 30 uA. A sense copy of one pass finger (1/180, with a cascode that holds its drain near VOUT) adds a load-proportional share to it, but that share is kept small because a larger one turns the bias loop positive, so the tail grows by only about 3% from 0.1 to 5 mA. The loop crosses over at about 2.3 MHz at 0.1 mA and 3.0 MHz at 5 mA at tt. The DAC code comes from PCODE[4:0].
 
+An undervoltage lock-out in ldo_inmux holds the soft-start capacitor empty while VIN is low, because that capacitor would otherwise keep its charge while VIN is away. VOUT therefore comes up through the soft start at every return of VIN, after an outage of any length as well as at the first power-up. The lock-out lets go at 0.96 to 1.35 V of VIN (extracted ldo_inmux alone, `signoff run signoff/ldo_inmux.toml`), at least 0.27 V below the lowest supply at the corners of the lock, so it needs no hysteresis.
+
 ## Trim
 
 | Step | What happens |
@@ -51,7 +53,7 @@ One code step is about 1.25 mV at the OTA input at 27 C, and the span is about +
 
 ## Results
 
-All nine leaves are drawn. The figures below come from the clean-clone CI run at commit 34efed5, in which `signoff run signoff/brace_rail.toml` simulated every regulator bench on all nine extractions (C only, with the wire resistance of ldo_cout's plates and ldo_pass's straps in their own runs) at the five corners of the lock (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs), with ten fixed-seed mismatch samples at each corner on the trim rows, in ngspice 45 with the IHP SG13G2 models. Each cell gives the worst corner, and the worse of the resistor and current-sink loads. That run failed four benches, and each was mended afterwards: eq_ripple read 3.74 mV with trim_lshift extracted, so the regulator benches now take trim_lshift's schematic, which stands in signoff/pending; the model bench probed a device of ldo_bias by its schematic name; the flow's make inherited a job server from the signoff target; and startup_vddl at ss_cold stopped on a time step too small with VDDL absent at 5 mA, which it no longer does with trim_lshift as schematic (`signoff sim ... startup_vddl --corner ss_cold`). The rows of those benches in the table name the run that read them after the change. The datasheet in doc gives every corner.
+All nine leaves are drawn. The figures below come from the clean-clone CI run at commit 34efed5, in which `signoff run signoff/brace_rail.toml` simulated every regulator bench on all nine extractions (C only, with the wire resistance of ldo_cout's plates and ldo_pass's straps in their own runs) at the five corners of the lock (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs), with ten fixed-seed mismatch samples at each corner on the trim rows, in ngspice 45 with the IHP SG13G2 models. Each cell gives the worst corner, and the worse of the resistor and current-sink loads. That run failed four benches, and each was mended afterwards: eq_ripple read 3.74 mV with trim_lshift extracted, so the regulator benches now take trim_lshift's schematic, which stands in signoff/pending; the model bench probed a device of ldo_bias by its schematic name; the flow's make inherited a job server from the signoff target; and startup_vddl at ss_cold stopped on a time step too small with VDDL absent at 5 mA, which it no longer does with trim_lshift as schematic (`signoff sim ... startup_vddl --corner ss_cold`). The rows of those benches in the table name the run that read them after the change. The undervoltage lock-out in ldo_inmux came after that run, and the rows that it moves, the start-up peaks and the supply currents, come from the clean-clone CI run at commit 02e0aea with the lock-out. The datasheet in doc gives every corner.
 
 | Figure | Limit | Worst, extracted | Run |
 |---|---|---|---|
@@ -68,9 +70,9 @@ All nine leaves are drawn. The figures below come from the clean-clone CI run at
 | VOUT excursion, 100 mV VIN step in 10 ns, both ways | at most 50 mV (own row) | 6.5 mV (ss_hot) | line_step |
 | load step 0.5 to 5 mA, undershoot (either window) | at most 100 mV | 22.3 mV (ff_hot) | load_step |
 | load release 5 to 0.5 mA, overshoot / peak | at most 100 mV / 1.30 V (own rows) | 15.8 mV / 1.213 V (ss_hot) | load_step |
-| start-up peak, VIN ramp / exit from trim | at most 1.30 V | 1.198 V / 1.198 V | startup, startup_exit |
-| quiescent current at 0.1 mA | at most 120 uA at tt | 101.0 uA | iq |
-| ground current at 5 mA | reported | 130.9 uA (tt) | iq |
+| start-up peak, VIN ramp / return of VIN after 15 us at 0 V / exit from trim | at most 1.30 V | 1.198 V / 1.198 V / 1.198 V | startup, startup_exit, clean-clone CI run at 02e0aea |
+| quiescent current at 0.1 mA | at most 120 uA at tt | 103.5 uA | iq, clean-clone CI run at 02e0aea |
+| ground current at 5 mA | reported | 133.5 uA (tt) | iq, clean-clone CI run at 02e0aea |
 | output noise at 100 kHz, 5 mA / 10 Hz to 1 MHz | reported | 135 nV/rtHz / 142 uV rms (tt) | noise |
 | VOUT ripple with TRIM_CLK running, 5 mA, 3 samples | at most 2 mV (own row) | 0.24 mV (tt), trim_lshift as schematic | `signoff sim signoff/brace_rail.toml eq_ripple --corner tt` after the change |
 | model PSRR against the transistors, 100 kHz, 5 mA | at most 3 dB | 2.38 dB (tt) | `signoff sim ... model --samples 0` at the five corners after the change |
@@ -81,21 +83,21 @@ The planted faults were run on the final tree with `signoff run signoff/brace_ra
 
 ## Layout
 
-All nine leaves are drawn, each by its own KLayout script that places the kit's PCells one at a time, with the PCell and via helpers in layout/kit.py. `make gds` draws them from their netlists into build/gds, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on them, and `signoff run signoff/CELL.toml` runs DRC, LVS, the extraction and the block's own row. Sizes and areas are the bounding boxes from the clean-clone CI run at commit 34efed5, and the own rows come from the same run (extracted, ten fixed-seed samples at each corner where the row names samples).
+All nine leaves are drawn, each by its own KLayout script that places the kit's PCells one at a time, with the PCell and via helpers in layout/kit.py. `make gds` draws them from their netlists into build/gds, `make rulecheck` measures the latch-up tie distance and the wide-metal spacing on them, and `signoff run signoff/CELL.toml` runs DRC, LVS, the extraction and the block's own row. Sizes and areas are the bounding boxes from the clean-clone CI run at commit 34efed5, and the own rows come from the same run (extracted, ten fixed-seed samples at each corner where the row names samples). ldo_inmux's row and size come from the clean-clone CI run at commit 02e0aea, with the undervoltage lock-out.
 
 | Block | Script | Size | Area | Own row, worst corner |
 |---|---|---|---|---|
 | ldo_bias | layout/ldo_bias.py | 65 x 54 um | 3,482 um2 | one tail unit on PB against 5 uA, 10 samples a corner: -10.7% at ss_cold (within +/-15%) |
 | ldo_core | layout/ldo_core.py | 457 x 339 um | 154,817 um2 | trimmed offset of the core alone, 10 samples a corner: 0.80 mV at ff_hot (at most 1.5) |
 | ldo_pass | layout/ldo_pass.py | 234 x 141 um | 32,880 um2 | pass-to-sense current ratio, 10 samples a corner: 167.0 at 0.1 mA and 190.0 at 5 mA, both ss_cold (162 to 198) |
-| ldo_inmux | layout/ldo_inmux.py | 108 x 122 um | 13,132 um2 | offset added in run and trim mode: 2.8 uV at ff_hot_wcs (at most 50) |
+| ldo_inmux | layout/ldo_inmux.py | 111 x 173 um | 19,208 um2 | offset added in run and trim mode: 11.4 uV at ff_hot_wcs (at most 50); VIN at which the lock-out lets go of the soft start: 1.35 V at ss_cold (at most 1.5) |
 | ldo_divider | layout/ldo_divider.py | 72 x 221 um | 15,964 um2 | 3 FB - VOUT, mean and 3 sigma of 10 samples a corner: -0.93 to +0.75 mV (within +/-1.4) |
 | ldo_cout | layout/ldo_cout.py | 460 x 269 um | 123,621 um2 | capacitance at 1 MHz: 192.8 pF at the wcs corners (at most 200), 175.3 pF at tt |
 | trim_lshift | layout/trim_lshift.py | 64 x 94 um | 5,996 um2 | gain from N1 - NA to the comparator: see below |
 | trim_comp | layout/trim_comp.py | 75 x 198 um | 14,832 um2 | input offset sigma, 10 samples a corner: see below |
 | level_up | layout/level_up.py | 37 x 30 um | 1,091 um2 | slowest output edge at 1.08 V VDDL and 1.98 V VIN: 33.8 ns at ss_hot (at most 50) |
 
-The leaves add up to 365,815 um2 before the macro is assembled. ldo_core carries 29,000 um2 of empty space beside its switch row, because the VC bypass, a MOS capacitor of ten 10 um fingers, sits at the row's far end and sets the row's length. In a row of its own the block was 129,310 um2, but VC's longer trunk then carried clock edges to VOUT (design notes, "The local loop through Cm").
+The leaves add up to 371,891 um2 before the macro is assembled. ldo_core carries 29,000 um2 of empty space beside its switch row, because the VC bypass, a MOS capacitor of ten 10 um fingers, sits at the row's far end and sets the row's length. In a row of its own the block was 129,310 um2, but VC's longer trunk then carried clock edges to VOUT (design notes, "The local loop through Cm").
 
 The cap_cmim of the macro adds up to 164,475 um2, below the 174,800 um2 per chip that the kit recommends (rule MIM.gR), which leaves an integrator about 10,000 um2 for a loop filter.
 
@@ -122,7 +124,7 @@ Run what CI runs (build from source, the tests, `signoff run` on every configura
 
     make test
 
-`.ci/run` installs what CI needs and then calls `make test`. With all nine leaves extracted it is much longer than before. A clean-clone run at commit 34efed5 with an empty HOME on 8 cores built and passed the 177 tests in about 4 minutes, ended every block's sign-off with SIGNOFF PASS (ldo_bias, ldo_core with its planted fault, ldo_cout, ldo_divider, ldo_inmux, ldo_pass, level_up, trim_comp, trim_lshift) within 36 minutes, and finished the regulator's benches after about 100 minutes, with other runs beside it for part of that time. It was stopped at 108 minutes while the planted faults ran, after four benches had failed (see Results), so that run did not pass, and no clean-clone run of the final commit was made. The 45-minute aim is missed, and the design notes say why. `make` at the typical corner was not timed on a fresh clone at this commit.
+`.ci/run` installs what CI needs and then calls `make test`. A clean-clone run at commit 32a1ede with an empty HOME on this machine's 8 cores, with nothing beside it, exited 0 in 102 minutes: the 186 tests passed, every block's sign-off ended SIGNOFF PASS within 49 minutes beside the regulator's, and `signoff run signoff/brace_rail.toml` ended SIGNOFF PASS (44 of 44 spec items, 3 of 3 planted faults). The same run at 02e0aea, before the trim search and the load steps were shortened, took 124 minutes. The commits after 32a1ede add a check of the trim bench's ngspice logs, run by its unit tests and against the 110 trim logs of that run, and change documents only. The specification's aim of 30 minutes is missed by far and CI stops at two hours; the design notes ("CI ran past two hours") say where the time goes. `make` at the typical corner was not timed on a fresh clone at this commit.
 
 Other targets, outside CI:
 

@@ -2,7 +2,7 @@
 
 brace-rail is a 1.2 V, 5 mA low-dropout regulator hard macro for IHP SG13G2. It needs no off-chip capacitor, and it is meant to supply a PLL and CDR from the 1.8 V rail that they share with SerDes logic. Its main figure is supply rejection. The input offset of its error amplifier is trimmed once at the tester by a 5-bit current DAC that balances the first-stage mirror, under the control of a successive-approximation controller (trim_sar) on the 1.2 V logic rail.
 
-Every figure on this page says which view it comes from and which run made it. "Extracted" means all nine leaves drawn and extracted (C only) inside the whole regulator, in ngspice 45. "Full run" is `signoff run signoff/brace_rail.toml` in the clean-clone CI run at commit 34efed5, at the five corners of the lock, with ten fixed-seed mismatch samples at each corner on the trim rows. That run had trim_lshift extracted too, and it missed the ripple row with it, so the regulator benches now take trim_lshift's schematic, and the ripple figure comes from a `signoff sim` run after that change. The noise and model tables come from an earlier full run with three leaves extracted, and they say so. Each small-signal and transient figure is the worse of a resistor load and a current-sink load of the same current, and the current sink is how the PLL and CDR load the regulator.
+Every figure on this page says which view it comes from and which run made it. "Extracted" means all nine leaves drawn and extracted (C only) inside the whole regulator, in ngspice 45. "Full run" is `signoff run signoff/brace_rail.toml` in the clean-clone CI run at commit 34efed5, at the five corners of the lock, with ten fixed-seed mismatch samples at each corner on the trim rows. That run had trim_lshift extracted too, and it missed the ripple row with it, so the regulator benches now take trim_lshift's schematic, and the ripple figure comes from a `signoff sim` run after that change. The noise and model tables come from an earlier full run with three leaves extracted, and they say so. The undervoltage lock-out in ldo_inmux came after the full run, and the rows that it moves name the clean-clone CI run at commit 02e0aea, which ran the same configuration on the circuit with the lock-out. Each small-signal and transient figure is the worse of a resistor load and a current-sink load of the same current, and the current sink is how the PLL and CDR load the regulator.
 
 ## Pins
 
@@ -39,6 +39,8 @@ The controller trim_sar, on VDDL:
 
 In run mode (TRIM low) the regulator holds VOUT at three times the voltage on INP, which follows VREF through a soft-start RC. The DAC takes its code from PCODE through trim_sar. Without VDDL the level shifter rests in run mode and the DAC sinks are off, so the regulator still starts and regulates, untrimmed.
 
+While VIN is below the undervoltage lock-out's threshold the soft-start capacitor is held empty, so VOUT rises through the soft start whenever VIN returns, whatever the length of the outage. The lock-out lets go at 0.96 V (ff_hot_wcs) to 1.35 V (ss_cold) of VIN and has no hysteresis (extracted ldo_inmux alone, `signoff run signoff/ldo_inmux.toml`). Below it VOUT is not regulated.
+
 In trim mode (TRIM high) the pass gate is parked at VIN, so VOUT falls and the load must tolerate that. Both amplifier inputs sit on VREF, and the first stage works open loop as the preamplifier of the comparator.
 
 ## Trim at the tester
@@ -49,7 +51,7 @@ The trim is run once, at the temperature of use, with the load at 0.1 mA or less
 2. Run TRIM_CLK at 1 MHz with a 50% duty cycle. Change START, PCODE and RST_N at most 100 ns after a falling clock edge, which is how the controller's flow constrains them.
 3. Raise START. The next rising edge takes it and TRIM rises, one set-up cycle follows, and five decision cycles set the code MSB first. DONE rises on the sixth rising edge after the one that took START, so 7.5 us after the start of a trim bench run whose START rises at 1.2 us (trim, full run).
 4. When DONE is high, read RESULT[4:0] after the next falling edge and drive it on PCODE[4:0]. Lower START. TRIM_CLK may then stop.
-5. Leaving trim mode restarts the regulator through its soft start. VOUT rises to 1.200 V without overshoot (peak 1.198 V) and is within 3.2 mV of it at the end of the 56 us run (startup_exit, full run).
+5. Leaving trim mode restarts the regulator through its soft start. VOUT rises to 1.200 V without overshoot (peak 1.198 V) and is within 3.1 mV of it at the end of the 56 us run (startup_exit, CI run at 02e0aea).
 
 A second search needs START to fall and rise again. Holding START high past DONE starts nothing.
 
@@ -82,10 +84,12 @@ Corners: tt (typical, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, worst-case pass
 | load release peak | 5 to 0.5 mA | 1.209 V | 1.206 V | 1.213 V | 1.212 V | 1.211 V | at most 1.30 V | load_step |
 | load step from 0.1 mA, undershoot | 0.1 to 5 mA and back | 26.1 mV | 17.4 mV | 30.8 mV | 39.0 mV | 28.6 mV | reported | load_step |
 | load step from 0.1 mA, overshoot | 0.1 to 5 mA and back | 21.4 mV | 15.5 mV | 28.8 mV | 29.8 mV | 26.2 mV | reported | load_step |
-| start-up peak | 10 us VIN ramp | 1.198 V | 1.198 V | 1.197 V | 1.197 V | 1.197 V | at most 1.30 V | startup |
-| exit from trim, peak | 0.1 and 5 mA | 1.198 V | 1.198 V | 1.197 V | 1.197 V | 1.197 V | at most 1.30 V | startup_exit |
-| quiescent current | 0.1 mA, run mode | 101.0 uA | | | | | at most 120 uA at tt | iq |
-| ground current | 5 mA, run mode | 130.9 uA | | | | | reported | iq |
+| start-up peak | 10 us VIN ramp, every node empty | 1.198 V | 1.198 V | 1.197 V | 1.197 V | 1.197 V | at most 1.30 V | startup, CI run at 02e0aea |
+| start-up peak, return of VIN | 15 us at 0 V, then the 10 us ramp | 1.198 V | 1.198 V | 1.197 V | 1.197 V | 1.197 V | at most 1.30 V | startup, CI run at 02e0aea |
+| VOUT error at the end of the start-up runs | 50 us after the ramp, 34 us after the return | 3.2 mV | 3.8 mV | 5.3 mV | 3.2 mV | 4.5 mV | at most 10 mV | startup, CI run at 02e0aea |
+| exit from trim, peak | 0.1 and 5 mA | 1.198 V | 1.198 V | 1.197 V | 1.197 V | 1.197 V | at most 1.30 V | startup_exit, CI run at 02e0aea |
+| quiescent current | 0.1 mA, run mode | 103.5 uA | | | | | at most 120 uA at tt | iq, CI run at 02e0aea |
+| ground current | 5 mA, run mode | 133.5 uA | | | | | reported | iq, CI run at 02e0aea |
 | VOUT ripple, TRIM_CLK running | 5 mA, 3 samples | 0.24 mV | | | | | at most 2 mV | eq_ripple, `signoff sim` at tt with trim_lshift as schematic |
 
 The ground current at 5 mA is 29.9 uA above the quiescent current at tt, and most of it is the sense copy's own 28 uA, which flows to ground through the bias block. Only about 1/150 of it reaches the bias line PB, so the amplifier's tail grows by about 3% from 0.1 to 5 mA.
@@ -156,20 +160,20 @@ The loop gain, the supply gain and the output impedance are fitted with fixed se
 
 ## Area
 
-Every leaf is drawn. The sizes are the bounding boxes of the layouts that the clean-clone CI run at commit 34efed5 drew and checked, and the macro is not assembled yet, so no total outline is given.
+Every leaf is drawn. The sizes are the bounding boxes of the layouts that the clean-clone CI run at commit 34efed5 drew and checked, and ldo_inmux's, with the undervoltage lock-out, that of the clean-clone CI run at commit 02e0aea. The macro is not assembled yet, so no total outline is given.
 
 | Block | Size | Area |
 |---|---|---|
 | ldo_bias | 65 x 54 um | 3,482 um2 |
 | ldo_core | 457 x 339 um | 154,817 um2 |
 | ldo_pass | 234 x 141 um | 32,880 um2 |
-| ldo_inmux | 108 x 122 um | 13,132 um2 |
+| ldo_inmux | 111 x 173 um | 19,208 um2 |
 | ldo_divider | 72 x 221 um | 15,964 um2 |
 | ldo_cout | 460 x 269 um | 123,621 um2 |
 | trim_lshift | 64 x 94 um | 5,996 um2 |
 | trim_comp | 75 x 198 um | 14,832 um2 |
 | level_up | 37 x 30 um | 1,091 um2 |
-| sum of the leaves | | 365,815 um2 |
+| sum of the leaves | | 371,891 um2 |
 
 The macro holds 164,475 um2 of cap_cmim: ldo_cout 116,487, Cc in ldo_core 38,416, Cm in ldo_pass 9,248 and the divider's speed-up capacitor 324. The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), so about 10,000 um2 remain for the rest of the chip, such as a PLL loop filter. The VC bypass, the soft-start capacitor, the gate damper's capacitor and the small capacitors of the comparator and the level shifter are MOS capacitors.
 

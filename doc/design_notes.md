@@ -28,7 +28,7 @@ The first entries record the Miller compensation (Cm from the gate to VOUT, Cc w
 - **Supply rejection near 10 MHz.** At 5 mA the PSRR dips between 9 and 13 MHz at every corner. At ss_cold on the current sink at 12.6 MHz the gate swings 1.5 times and N1 4 times the VIN ripple, which is the closed loop peaking near its crossover. Rff of 12 or 17.6 kOhm instead of 6 kOhm did not move the dip (-6.0 and -5.9 dB at ss_cold), and an ideal 12 kOhm Rz with 59.5 degrees at ss_cold still left -2.0 dB. With the built compensation the floor at 5 mA is -3.9, -3.6 and -3.1 dB (ss_cold, tt, ff_hot), so the own row psrr_floor is missed. At 0.1 mA the floor is at least 6.0 dB.
 - **Start-up from VIN at 0 V.** The startup bench's operating point at t = 0 failed in gmin and source stepping and went through the transient fallback. With VREF present and VIN at 0 V, the soft-start chain and INP and INN hang between inmux switches that are all off. With VREF also at 0 V the operating point converges at once, and with only VDDL and IBIAS at 0 V it still fails. The ramps therefore start from uic, with every node discharged, as at the first power-up of a die. A chip whose supply goes away keeps its charge, so the bench also runs an outage of VIN from the running regulator (Input mux below).
 - **Operating points that fail quietly.** Some exploration variants (an ideal resistor for Rz, seven tail units) stopped gmin and source stepping at 0.1 mA and ss_cold and left VOUT at 0.978 V, and ngspice printed that state without an error. The operating-point gate in tools/measure.py caught each of them. The built netlists converge at every corner and load.
-- **Load release overshoot.** The load_step bench now steps from the base load to 5 mA at 20 us and back at 50 us, with 1 us edges, from 0.5 mA and from 0.1 mA, on both base loads. With the extracted ldo_core of the earlier compensation (Cm and Cc on the gate, Cff, `signoff sim ... load_step --samples 0`), the release from 5 to 0.5 mA overshot by 104.4, 83.7, 133.4, 129.2 and 118.7 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, current sink worse everywhere), with VOUT up to 1.331 V at ss_hot. We probed the input pair on the schematic at tt with the 0.5 mA sink. The pair never slews: 16 mV of error at FB left MIP at 20.4 uA and MIN at 15.9 uA, and the error grew to 35 mV at the end of the edge. The gate has to rise by about 0.24 V within the edge, and the first stage gives it only gm1 times the error into Cc, so VOUT carries three times Cc r/gm1 plus the lag. At ss_hot on the schematic without a boost the gate reached 0.55 V/us near the end of the edge, so Cc r was 16.5 uA against 32.1 uA in the pair (0.51 of the tail), and the pair stood at 20.1 against 11.9 uA. The exploration runs below used a short deck with the release alone on the 0.5 mA sink (not kept), and the boost was checked with the load_step bench.
+- **Load release overshoot.** The load_step bench now steps from the base load to 5 mA and back 30 us later, with 1 us edges, from 0.5 mA and from 0.1 mA, on both base loads. With the extracted ldo_core of the earlier compensation (Cm and Cc on the gate, Cff, `signoff sim ... load_step --samples 0`), the release from 5 to 0.5 mA overshot by 104.4, 83.7, 133.4, 129.2 and 118.7 mV (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs, current sink worse everywhere), with VOUT up to 1.331 V at ss_hot. We probed the input pair on the schematic at tt with the 0.5 mA sink. The pair never slews: 16 mV of error at FB left MIP at 20.4 uA and MIN at 15.9 uA, and the error grew to 35 mV at the end of the edge. The gate has to rise by about 0.24 V within the edge, and the first stage gives it only gm1 times the error into Cc, so VOUT carries three times Cc r/gm1 plus the lag. At ss_hot on the schematic without a boost the gate reached 0.55 V/us near the end of the edge, so Cc r was 16.5 uA against 32.1 uA in the pair (0.51 of the tail), and the pair stood at 20.1 against 11.9 uA. The exploration runs below used a short deck with the release alone on the 0.5 mA sink (not kept), and the boost was checked with the load_step bench.
   1. A tail boost, a PMOS pair mirroring 1:4 into TAIL, turned on by a sense pair with a 1.5 mirror, read 108 mV on the schematic at tt. It turned on at about 22 mV of error, which is too late. Sized for 90 uA it read 115 mV. The step in tail current lifted TAIL and the common mode of the pair, N1 rose by 50 mV and MS2 drew 62 uA for a moment, so the gate first moved the wrong way, and VOUT then fell 60 mV below its level when the boost let go.
   2. The same detector driving an NMOS sink on N1 instead, with a 1.1 mirror and 20 kOhm at its source, read 40.0, 33.6, 50.7, 50.6 and 47.4 mV on the schematic at the five corners. Without the resistor the boost ran from a few uA at ss_hot (90 mV) to a chattering 40 uA at tt.
   3. Drawn as it was, the extraction read 106 mV at tt. BY carried 101 fF of wiring and rises on a fraction of a microampere, so it took 0.8 us to reach the threshold of MBD. With the boost devices at the start of their rows (shorter tracks to the trunks) BY fell to 61 fF, and with half-length devices the load_step bench read 56.5 mV at tt and 79.4 mV at ss_hot on the extraction. That core failed core_trim in `signoff run signoff/ldo_core.toml`, though: 6 of 30 mismatch samples read more than 1.5 mV of trimmed offset, worst 6.40 mV at ss_cold. The 4u/1u sense pair and 1u/1u mirror fingers had too much offset for a dead zone of about 10 mV, so in some samples MBD conducted at rest and pulled the run-mode balance away from the trimmed one.
@@ -238,10 +238,11 @@ The trim rows are judged by benches/trim_decide.sp, which takes the real equaliz
 - **The shifter's tail switch leaked in run mode.** A gate-switched tail left a few nA through the pair. The tail is now switched at its source.
 - **VREF loaded by the soft-start capacitor in trim mode.** The discharge switch and the INP switch shared a node, so the bench's 10 kOhm source saw the capacitor. An extra series switch disconnects VREF from the soft-start RC while TRIMH is high.
 - **The soft start kept its charge through an outage of VIN.** SOFT sits at VREF in run mode. When VIN went away, M5 and M4 turned off with level_up's outputs, and M6 discharges SOFT only in trim mode, so nothing but leakage emptied MC1. When VIN came back, INP was at the full reference at once, the loop started saturated with the gate low, and VOUT followed VIN up through the pass device until the gate took over. The ramp cases of the startup bench missed this, because they start from every node discharged, and that is the one state in which SOFT is empty. The bench now also takes VIN from the running regulator to 0 V in 1 us, holds it there for 15 us and brings it back on the 10 us ramp, with VREF, VDDL and IBIAS present, at 0.1 and 5 mA on both loads. Without a lock-out it read a peak of 1.498 V at tt (5 mA on the current sink, `signoff sim signoff/brace_rail.toml startup --corner tt`, extracted), against at most 1.30 V.
-  An undervoltage lock-out in ldo_inmux now holds SOFT empty while VIN is low. A divider of rhigh (R9, R10, R11 in 8, 10 and 1 units of 29.75 um) puts DET at 0.56 VIN. The detector M7 pulls UVD down against R12 once DET passes its threshold, and two inverters on VIN turn UVD into UVLO, which is at VIN below the threshold and at VSS above it. UVLO drives M13, which empties SOFT, and M12, which shorts R11 for the hysteresis. The lock-out adds 2.5 uA to the quiescent current (iq bench at tt, extracted: 103.5 uA, against 101.0 uA before). We tried two simpler detectors first, each in a block bench of ldo_inmux and level_up with VIN taken away and brought back on the 10 us ramp at the five corners (schematic, not kept):
+  An undervoltage lock-out in ldo_inmux now holds SOFT empty while VIN is low. A divider of rhigh (R9 and R10, 8 and 10 units of 29.75 um) puts DET at 0.56 VIN. The detector M7 pulls UVD down against R12 once DET passes its threshold, and two inverters on VIN turn UVD into UVLO, which is at VIN below the threshold and at VSS above it and drives M13 to empty SOFT. We tried three other detectors first. The first two ran in a block bench of ldo_inmux and level_up with VIN taken away and brought back on the 10 us ramp at the five corners (schematic, not kept):
   1. UVD drove M13 directly, with no inverters. The detector's gain against its 1 MOhm pull-up was low, so UVD fell over about 0.2 V of VIN and still sat at 25 to 58 mV in run mode. With M13 at 4u/1u its leakage raised the offset bench's figure from 2.3 to 19.7 uV at ff_hot, and at 2u/2u, which leaks less, it left 0.10 V on SOFT at ff_hot_wcs, where UVD rose only to 0.72 V.
   2. A long PMOS (0.5u/20u) as the pull-up, with the two inverters. At ff_hot the detector's subthreshold current exceeded the PMOS current at low VIN, so UVD never rose above 50 mV and SOFT was not emptied.
-  3. The rhigh pull-up with the two inverters and the hysteresis, which is built. UVLO is at VSS in run mode, M13's leakage raises the offset to 11.3 uV at ff_hot_wcs (block bench, schematic), and SOFT is left with at most 3.2 mV when VIN returns. In the outage case the peak is now the regulated level before the outage, 1.198 V at tt and ss_cold and 1.197 V at ff_hot, and VOUT is within 3.8 mV of 1.200 V at the end of the run (startup bench at each of the three corners, extracted).
+  3. The rhigh pull-up and the two inverters, with M12 shorting one more unit at the foot of the divider while UVLO was high, for 42 to 58 mV of hysteresis. In the clean-clone CI run at commit 4bef812, which was stopped in the planted faults, its outage case met startup_peak at the five corners (1.197 to 1.198 V), but the positive feedback left the whole regulator without an operating point at ss_cold. Gmin and source stepping failed in every deck that starts from one, and ngspice's transient fallback ended with SOFT at 0.340 V and VOUT at 1.017 V, so psrr, stability, stability_gate and zout failed their operating-point gate at 5 mA on the resistor, and line_step read 40.6 mV of soft start still rising. With M12's gate tied to VSS in a copy of that run's psrr deck, the same operating point converged in dynamic gmin stepping.
+  4. The same without M12 and its unit, which is built. The supply stays at least 0.27 V above the threshold at the corners of the lock and 0.2 V with ss devices, bcs passives and -40 C at 1.62 V (the ss_bcs_cold crossing, Crossings of the ranges), so the lock-out needs no hysteresis. Extracted alone (`signoff run signoff/ldo_inmux.toml`) it lets go at 0.963 V (ff_hot_wcs) to 1.347 V (ss_cold), M13's leakage raises the offset to 11.4 uV at ff_hot_wcs, and in the block bench SOFT is left with at most 3.2 mV when VIN returns. In the clean-clone CI run at 02e0aea, with every leaf extracted, VOUT peaks at 1.197 to 1.198 V after the return of VIN and ends within 5.3 mV of 1.200 V (ss_hot) at the five corners, the first power-up and the exit from trim peak at 1.197 to 1.198 V as well, and the quiescent current at tt is 103.5 uA.
 - **The outage case first read the operating point's code.** In the first cut VIN fell at 1 us. The operating point holds CODE at 00000 until the controller's reset ends at 0.2 us, so VOUT started at 1.261 V, and the case read a peak of 1.262 V that had nothing to do with the outage. VIN now falls at 10 us and the data start at 5 us, as in startup_exit.
 
 ## Controller and co-simulation
@@ -580,7 +581,13 @@ The start-up rows hold on the leaves' schematics with the MOS capacitors (`signo
 - **startup_vddl at ss_cold.** With trim_lshift extracted the case with VDDL absent at 5 mA stopped at 6.89 us on a time step too small at VIN. The same deck finished with KLU and with a 10 ns largest step (copies of the deck), and with trim_lshift as schematic it finishes as it is, with a peak of 1.200 V and 1.91 mV of error at the end (`signoff sim ... startup_vddl --corner ss_cold --samples 0`), so the deck is left unchanged.
 - **CI time.** The clean-clone CI run at 34efed5 was stopped after 108 minutes in the planted faults, its regulator benches done. The regulator's sign-off had taken 5 cores beside the blocks' 3 and ran most of that time, against about 30 minutes with three leaves extracted. The trim bench alone took 55 runs of 4 to 6 minutes. The 45-minute aim is missed. What was done about it is in the two entries above on the trim runs and the comparator's offset bench, and a KLU solver took only 9% off a whole trim run at tt (283 against 310 s, the same figures to six digits), so it was not adopted. Drawing the pass device as multi-finger devices would cut ldo_pass's 253 devices in the extraction, which cost the most.
 - **VOUT ripple with trim_lshift extracted.** The first full run with all nine leaves extracted (clean-clone CI at 34efed5) missed eq_ripple_run: 3.71 to 3.74 mV peak-to-peak at 5 mA over its three samples at tt (limit 2 mV), where the earlier run with three leaves extracted read 0.21 to 0.22 mV. Every period looked the same, a rise of about 1.7 mV some 25 ns after each rising TRIM_CLK edge and a dip of about 0.9 mV after each falling edge. We swapped one extracted leaf at a time for its schematic in a copy of the bench's deck (first sample, tt): trim_comp, level_up, ldo_inmux, ldo_pass, ldo_bias and ldo_core each left 3.6 to 4.2 mV, trim_lshift alone brought it to 0.24 mV, and every leaf but the divider and ldo_cout as schematics read 0.07 mV. The shifter is off in run mode, and the StrongARM's kickback onto SHP and SHN reaches N1 and NA only through the shifter's pair, so the drawn shifter passes it on more strongly than its schematic does. Its extraction has at most 0.12 fF from OUTP or OUTN to N1 or NA, but 6.8 fF from N1 to NB, whose trunk runs beside N1's, and 6.8 fF from NA to TRIMH. NB is a diode-connected bias line that also sets the shifter's tail and the fixed part of PB, so a kick that reaches NB through the shifter's idle tail would move both N1 and the OTA's bias. That path is our reading of the extraction and has not been confirmed by a run. A trunk order with NB away from N1 and from the outputs leaves no static trunk to keep N1 from NA, so the script needs another shield trunk first. The regulator benches take trim_lshift's schematic for now (pending row trim_lshift_extracted), and signoff/trim_lshift.toml still checks the drawn block alone.
-- **Nine extracted leaves doubled the trim runs.** The search transient of the trim bench (50 us, tt) took 162 s with all nine leaves extracted and 73 s with ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up as schematics, and a 30 us regulation transient 20 s against 10 s (ngspice on a copy of the bench's deck from the clean-clone CI run at 34efed5, same timepoints within 8%). The extracted leaves carry their fingers and resistor segments as separate devices, and each costs a model evaluation at every iteration. ldo_pass adds the most (7 s of the 10), then trim_lshift and ldo_inmux. The time-outs of the trim, startup, startup_exit, trim_input_shift and model benches were raised so that a slow corner cannot time out, and the regulator's sign-off now takes seven cores beside the blocks' one.
+- **Nine extracted leaves doubled the trim runs.** The search transient of the trim bench (50 us, tt) took 162 s with all nine leaves extracted and 73 s with ldo_pass, ldo_bias, ldo_inmux, trim_lshift, trim_comp and level_up as schematics, and a 30 us regulation transient 20 s against 10 s (ngspice on a copy of the bench's deck from the clean-clone CI run at 34efed5, same timepoints within 8%). The extracted leaves carry their fingers and resistor segments as separate devices, and each costs a model evaluation at every iteration. ldo_pass adds the most (7 s of the 10), then trim_lshift and ldo_inmux. The time-outs of the trim, startup, startup_exit, trim_input_shift and model benches were raised so that a slow corner cannot time out.
+- **CI ran past two hours.** With the lock-out in ldo_inmux, CI did not finish within its two hours. A clean-clone run at 8db1e47 on this machine (with other runs beside it for its first minutes) spent its first 64 minutes on the 55 trim runs alone, 7.9 to 10.6 minutes each on seven cores, and had not reached the own rows' benches at 96 minutes. Three causes were found on copies of the trim bench's deck from that run at tt:
+  1. The operating point of each regulation run had CODE at 00000. The co-simulated controller drives its pins only once a transient runs, so every regulation run began with VOUT at 1.2606 V, took the code at 0.21 us, and settled through the soft-start RC for 25 us before its window (1.19787 V at 25 to 30 us, still rising by 12 uV). The regulation runs now go in a second deck with the controller idle and the code on its pins (benches/lib/pins_idle.spice), whose operating point is the settled state: 1.2017485 V and 0.5983 mV at 1.62 V and 12 kOhm, against 1.201743 V and 0.5988 mV at 25 to 30 us in the old run, and a 10 us transient from it does not move VOUT. The untrimmed offset is read the same way at code 10000, and the search transient no longer runs on through the exit to 50 us (it ends at 10 us here, and at 8 us after the second round below). trim at ss_cold with the 10 us search gives the same code (01111), output errors within 8 uV and offsets within 0.4 uV of that CI run, in 5 minutes against 8.5 (`signoff sim ... trim --corner ss_cold --samples 0`). The trim exit, which the search run also read, is judged by the startup_exit bench.
+  2. The lock-out's resistor strings. The extraction carries ldo_inmux's resistors as 66 segments, against 34 before the lock-out and 11 devices on the schematic, and a 30 us regulation transient took 37.8 s with the extracted ldo_inmux against 30.4 s with its schematic. The layout is left as it is.
+  3. Order and cores. The benches started in the order of their first rows, so the 20-minute startup_exit runs came last. The own rows of the longest benches now come first, the regulator's sign-off takes every core, and the blocks' runs go beside it on two more. load_step steps at 5 us instead of 20 us, since its operating point is settled already.
+
+  With these changes the clean-clone run at 02e0aea exited 0 in 124 minutes on this machine, with nothing beside it: the 55 trim runs took 7.0 minutes on average, load_step 20 minutes a corner, startup 16, startup_exit 21, and 13 minutes of planted faults after 109 minutes of benches. That is still too close to two hours, so two more changes followed. RESULT holds the code from DONE on, so the search transient ends at 8 us, and the run fails if DONE has not risen by 7.9 us; trim at ss_cold gives the same code and figures as with the 10 us search. load_step took a 5 ns largest step, four times that of the start-up benches, and with their 20 ns it reads its six figures at ff_hot within 0.33 mV of that run (22.67 against 22.35 mV undershoot, 14.88 against 14.92 mV overshoot) in 3.8 minutes beside two other runs, against 14.9 minutes in that run beside nine. The clean-clone run at 32a1ede with both changes exited 0 in 102 minutes with nothing beside it (85 minutes of benches, 15 of planted faults, every configuration SIGNOFF PASS). That is still far above the specification's 30-minute aim.
 - **The comparator's offset bench ran at a 0.5 ns largest step.** trim_comp_offset asked for `tran 0.5n 32u`, so ngspice took at least 64,000 steps, and the ten samples at five corners took 22 minutes of the blocks' sign-off. With a 5 ns largest step it reads the same ten offsets at ss_hot (3 to 11 mV) in a fifth of the time.
 - **Operating points that failed on the extraction.** With ldo_core's layout key set, the first full `signoff run signoff/brace_rail.toml` lost the load_step run at tt ("Transient op failed, timestep too small", after a singular matrix at an inner node of the Rz meander) and the startup_vddl run at ff_hot (timestep too small at 3.3 us, at node VIN). Both had converged on the schematic. Every regulator run now has `rshunt=1e12` in the configuration's ngspice options, which the trim decks already used for the floating plates of Cc and Cff. With it the same two runs converge (load_step at tt: 69.3 mV, startup_vddl at ff_hot: 1.2006 V and 2.68 mV, `signoff sim` on the extraction). 1e12 Ohm draws 1 pA at 1 V, far below every current that the rows read.
 - **The trim exit made the start-up bench the slowest run.** On the extraction one start-up run with all eight transients took more than 20 minutes at ss_cold, of which the four exits from trim took 16, and it finished last in a 40 minute sign-off. The exit from trim is now its own bench (startup_exit, rows startup_exit_peak and startup_exit_settles), so it runs on its own core beside the VIN ramps.
@@ -623,6 +630,6 @@ Every row that these four benches print holds at the three crossings. The trim, 
 | loop_run (resistor load) | phase margin, 5 / 0.1 mA | 81.0 / 63.2 deg | 77.0 / 58.8 deg | 79.7 / 58.3 deg | 76.8 / 60.7 deg |
 | loop_run (resistor load) | undershoot | 5.9 mV | 12.3 mV | 8.7 mV | 7.6 mV |
 
-The other block benches (divider_op, inmux_modes, levelup_switch, levelup_ramp, lshift_settle) ran too, and none of them stopped working. The earlier record of the crossings said that every locked row held at every crossing, but at the passives crossing only block benches had run, with a resistor load and no PSRR. That sentence was wrong for what had been run, and it is replaced by the tables above.
+The other block benches (divider_op, inmux_modes, levelup_switch, levelup_ramp, lshift_settle) ran too, and none of them stopped working. After the undervoltage lock-out was added to ldo_inmux, its own bench (benches/ldo_inmux_offset.sp, `tools/ngrun` on the schematic) ran at the four crossings: the lock-out lets go at 0.96 to 1.42 V (highest at ss_bcs_cold), and the offset stays at most 11.3 uV (ff_wcs_hot). The earlier record of the crossings said that every locked row held at every crossing, but at the passives crossing only block benches had run, with a resistor load and no PSRR. That sentence was wrong for what had been run, and it is replaced by the tables above.
 
 One bench failure was found in the first crossings run, before the cascode compensation. lshift_dc and lshift_settle chose the shifter's input common mode from the supply, as a stand-in for the corner, so at ss_cold_1v98 they fed 0.7 V where NA sits near 0.9 V at -40 C, and the tail read 35 mV with a gain of 3.8. The common mode now follows the temperature that ngrun passes (temp_c). A second run of `make crossings` read its own summary file as an input, and the script now writes the summary after the runs are read.
